@@ -1,0 +1,49 @@
+# Azorx receiver lane
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG ?= signoff/azorx.toml
+CORNER ?= typ
+BENCH ?= lane
+DEPS := build/.deps
+
+.PHONY: all lane test pytest signoff sim pending plots clean deps
+
+all: lane
+
+# python packages the benches and tests import
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# the transistor lane at the typical corner
+lane: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) lane --corner typ
+
+# one bench at one corner, while designing
+sim: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending: figures not met and parts not built"
+	@cat signoff/pending
+
+signoff: $(DEPS)
+	@set -e; for c in $(CONFIGS); do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$c; \
+	done
+
+test: pytest pending signoff
+
+plots: $(DEPS)
+	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py
+
+clean:
+	rm -rf build

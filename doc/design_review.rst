@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases by hand and reported faults that they could show. A second reading of the plan added cases 8 and 9. Each row gives the failing case, its severity, what the design does about it and the run that covers it now or the release that adds that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - After the dark trim the code sits at 32 and the threshold at the zero level. A loop that only balances ones and zeros stops anywhere from code 34 to 49 at 50 uApp, leaving 0.6 uA of zero-side margin against 1.4 uA rms of noise, and near 34 instead of 365 at 1 mApp.
+     - high
+     - The loop balances ones and zeros to pull the threshold into the eye, then centres it with the edge samples taken where D(k) and D(k+1) differ, which read one and zero equally only at the crossing level. The lane starts from the centred code that the model computes, not from a balanced one.
+     - The lane prints one-side and zero-side margins at the latch inputs. The logic bench cases at 20 uApp, 50 uApp, 1 mApp and a step down from 1 mApp come with the logic (release 0.2).
+   * - 2
+     - All eight demultiplexers clocked from one converter on phase 0: some line always changes within 25 ps of that edge, and converter delay drifts by tens of picoseconds over corners.
+     - high
+     - Converters on phases 2 and 6. Lines from phases 0 to 3 are captured on the phase-6 clock and lines from phases 4 to 7 on the phase-2 clock, about 100 ps from their nearest transitions, and merge into clk_word after the first rank.
+     - The lane prints the setup and hold slack of every first-rank flop against the tspc_dff bench's setup and hold.
+   * - 3
+     - The TIA's input and feedback node near 0.9 V leaves a limiter no room for a tail. Taking the output from the gain collector puts 1.8 V across an uncascoded HBT, and tails on VSS under VCC-level inputs reach 1.63 V to 1.73 V against the model's 1.6 V.
+     - high
+     - Cascoded TIA gain stage with follower outputs at a stated common mode, a first limiter stage of its own (lim_input) matched to it, degenerated or sg13_hv_nmos tails, and the fast_hot corner in the locked set.
+     - Each HBT block's netlist states its worst Vce. The lane prints overstress_count at every corner with warn=1.
+   * - 4
+     - TRIM needed LOS asserted, but a DC-coupled rectifier reads offset, the DAC pedestal and each trial as signal, so reset under light, late light and a pulled fiber all ended in FAIL.
+     - high
+     - AC-coupled rectifier, codes reset to band 0, integral minimum and DAC 32, TRIM entered on LOS or on no data transitions and skipped under light, WAIT_LIGHT with no time-out, LOS in LOCK or DATA returns to WAIT_LIGHT.
+     - Not built yet: logic bench cases for reset under light, late light, LOS during LOCK, an 8 uA dark offset, no band found and an offset beyond the DAC's reach (release 0.2), and the LOS blocks (release 1.0).
+   * - 5
+     - A band that reaches 2.70 GHz at slow_hot runs at 3.4 to 3.8 GHz at fast_cold, so clk_word runs at up to 475 MHz against a 400 MHz timing target.
+     - high
+     - The model prints the top ring frequency at every corner and the logic is timed at it. The band search runs upward from band 0 with the integral at minimum, and the first divider stage must toggle at the top frequency.
+     - The divider bench checks the first stage's highest toggle rate. The model's tuning table at every corner comes in release 0.2.
+   * - 6
+     - At slow_hot kT rises by 1.26 and base resistance by 1.38, so the noise items sum to 1.73 uA and a fuller estimate to 1.81 to 1.85 uA against 1.8 uA. The dummy side is as noisy as the signal side.
+     - medium
+     - The dummy half's output is low-passed near 100 MHz inside the TIA, so only its DC reaches the limiter, and the DAC's drain capacitance counts in the input capacitance.
+     - The noise deck at every corner.
+   * - 7
+     - A successive approximation on sign decisions ends anywhere within one step, and the dark trim lands near the 31/32 carry of a binary DAC, where nonlinearity is about eight times the unit mismatch. The worst of 20 samples reaches about 1.9 uA against 2 uA.
+     - medium
+     - A pedestal of 32.5 steps, so the search rounds, and the six low bits thermometer-coded.
+     - The DAC bench prints the step and the nonlinearity around codes 32 and 49. The offset deck with 20 mismatch samples and the logic's own search rule comes in release 0.2.
+   * - 8
+     - After DATA at 800 uApp the code settles near 299. Power drops to 50 uApp, lim_input sees about -400 mV of offset and stays switched, LOS asserts, and WAIT_LIGHT holds a code near 260 with no time-out, so LOS never deasserts under good light.
+     - high
+     - On entry to WAIT_LIGHT the logic reloads the stored dark-trim code, or 32 if TRIM was skipped. The model's LOS includes lim_input saturation.
+     - Not built yet: a logic bench case with a large power drop (release 0.2), listed as pending with the logic.
+   * - 9
+     - Reset sets the lowest integral code and only LOCK enables the integral loop, so BAND can stop at 2.56 GHz at fast_cold with the integral already at its lower limit. The proportional path removes only 25 MHz, votes nearly cancel and LOCK times out.
+     - high
+     - Before LOCK the logic binary-searches the integral code with fa_counter until the ring is within 0.2% of 2.5 GHz, and moves to the neighbouring band if the search ends at a limit. The lane's first-cut model already picks band and integral code from the ring's tuning table rather than from the first band above the target.
+     - Not built yet: a logic bench case at fast_cold's band spacing (release 0.2), listed as pending with the logic.

@@ -1,0 +1,60 @@
+Block interfaces
+================
+
+The blocks connect at the levels below. A block that needs another level at its input makes it itself (an emitter follower, for example), so a driver never has to know who it drives. Every level holds at the five locked corners (typ, slow_hot, slow_cold, fast_cold, fast_hot), with VCC 2.375 to 2.625 V and VDD 1.14 to 1.26 V.
+
+Supplies and bias
+-----------------
+
+====== ========================================================================
+port   convention
+====== ========================================================================
+VCC    2.5 V HBT supply, the deck parameter ``vcc``
+VDD    1.2 V CMOS supply, the deck parameter ``vdd``
+VSS    ground and substrate
+IB     100 uA flows into each IB port from the bias block. The block ends it in its own diode-connected mirror input, whose voltage stays between 0.4 V and 1.5 V. Where one bias output feeds N identical blocks, it carries N times 100 uA.
+====== ========================================================================
+
+The bias outputs are assigned as follows.
+
+====== ============================ =========
+output loads                        current
+====== ============================ =========
+IB0    tia                          100 uA
+IB1    dcr_dac                      100 uA
+IB2    lim_input                    100 uA
+IB3    two lim_stage                200 uA
+IB4    eight latch                  800 uA
+IB5    four ring_stage              400 uA
+IB6    ring_tune                    100 uA
+IB7    eight clk_buf                800 uA
+IB8    four alex_pd                 400 uA
+IB9    ten cml2cmos                 1000 uA
+IB10   los_rect (not built yet)     100 uA
+IB11   los_comp (not built yet)     100 uA
+====== ============================ =========
+
+Signal levels
+-------------
+
+=========================== ==================================================================================
+interface                   convention
+=========================== ==================================================================================
+pad_esd CORE to tia INP     photodiode anode through the pad, DC near one Vbe (0.8 to 1.0 V)
+tia OUTP/OUTN to lim_input  emitter-follower outputs, common mode 1.25 V (1.05 to 1.45 V over corners), 50 mVppd at 50 uApp. OUTN is low-passed near 100 MHz.
+dcr_dac INP/INN             current sinks on the TIA input nodes, output compliance down to 0.6 V
+CML outputs                 collector nodes with load resistors to VCC. The high level sits within 50 mV of VCC and the single-ended swing is 0.3 to 0.4 V (limiter 0.4 V).
+lim_stage to latch DP/DN    CML, 0.4 V single-ended, eight latches in parallel. Each latch data input presents at most 15 fF per side.
+ring_stage to clk_buf       CML, 0.3 to 0.4 V single-ended. Each clk_buf input presents at most 10 fF per side.
+latch QP/QN                 CML, 0.3 to 0.4 V single-ended, to one cml2cmos and to the alex_pd of its slots
+clk_buf OUTP/OUTN           drives one latch clock, and on phases 2 and 6 also a cml2cmos
+alex_pd PROP                current into ring_tune's summing node, the mean proportional current plus or minus Ip
+ring_tune TUNE              one tuning current, shared by the four ring_stage TUNE ports
+cml2cmos OUT                1.2 V CMOS rail to rail
+band, int, dac codes        1.2 V CMOS levels, static during a lane run
+=========================== ==================================================================================
+
+Phases and sampling
+-------------------
+
+The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 2 and 6 give two CMOS clocks. The demux lines from phases 0 to 3 are captured on the phase-6 clock and those from phases 4 to 7 on the phase-2 clock.
