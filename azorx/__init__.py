@@ -1,0 +1,1 @@
+"""Azorx receiver: stimulus and measurement code for the lane's benches."""
