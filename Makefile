@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots clean deps
+.PHONY: all lane test pytest signoff sim pending plots clean deps dac
 
 all: lane
 
@@ -44,6 +44,10 @@ test: pytest pending signoff
 plots: $(DEPS)
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py
+
+# the DC-restore DAC's unit array and decoders
+dac:
+	$(PYTHON) scripts/gen_dcr_dac.py
 
 clean:
 	rm -rf build
