@@ -46,16 +46,75 @@ ERROR_PATTERNS = (
 )
 
 
-def run(deck_text, folder, name):
-    """Write DECK_TEXT as FOLDER/NAME.sp, run ngspice in batch mode, return the log text."""
+def _ngspice(folder, deck_name, log):
+    with open(log, "w") as out:
+        return subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+
+def self_heating_off(netlist_text):
+    """The netlist with selft=0 on every npn13G2 instance."""
+    out = []
+    for line in netlist_text.split("\n"):
+        if re.match(r"^x\S*\s.*\bnpn13G2\b", line, re.I):
+            line = re.split(r"\s[$;]", line)[0]
+            line = re.sub(r"\s+selft=\S+", "", line, flags=re.I) + " selft=0"
+        out.append(line)
+    return "\n".join(out)
+
+
+def seed_operating_point(deck_text, folder, name):
+    """Node voltages of the deck's operating point with HBT self-heating off, as .nodeset lines.
+
+    With self-heating on, one wild Newton step can push an HBT's thermal
+    node below 0 K, and the NaN that follows defeats every fallback of the
+    operating point. The same circuit without self-heating converges, and
+    its solution is a close start for the real one. Returns None when even
+    this run fails.
+    """
+    folder = Path(folder)
+    header, netlist = kit_environment()
+    cold_cells = folder / f"{name}_cells_cold.spice"
+    cold_cells.write_text(self_heating_off(netlist.read_text()))
+    seed = deck_text.replace(f".include {netlist}", f".include {cold_cells}")
+    control = re.search(r"^\.control$.*?^\.endc$", seed, re.M | re.S)
+    if not control:
+        return None
+    seed = seed[:control.start()] + ".control\nset wr_vecnames\nset wr_singlescale\nop\nwrdata seed.txt all\n.endc" + seed[control.end():]
+    (folder / f"{name}_seed.sp").write_text(seed)
+    _ngspice(folder, f"{name}_seed.sp", folder / f"{name}_seed.log")
+    table = folder / "seed.txt"
+    if not table.is_file():
+        return None
+    lines = table.read_text().split("\n")
+    if len(lines) < 2:
+        return None
+    names, values = lines[0].split(), lines[1].split()
+    out = []
+    for node, value in zip(names, values):
+        if "#" in node or node in ("time", "v-sweep"):
+            continue
+        node = node[2:-1] if node.startswith("v(") else node
+        out.append(f".nodeset v({node})={value}")
+    return "\n".join(out) + "\n"
+
+
+def run(deck_text, folder, name, seed=False):
+    """Write DECK_TEXT as FOLDER/NAME.sp, run ngspice in batch mode, return the log text.
+
+    With seed, the operating point starts from a run without self-heating.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    if seed:
+        nodesets = seed_operating_point(deck_text, folder, name)
+        if nodesets:
+            (folder / f"{name}_seed.ns").write_text(nodesets)
+            deck_text = deck_text.replace("\n.control\n", f"\n.include {name}_seed.ns\n.control\n", 1)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    result = _ngspice(folder, deck.name, log)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")

@@ -68,11 +68,12 @@ def peak_distortion_levels(taps, main):
     return worst_one, worst_zero
 
 
-def eye_height(pulse_time, pulse, ui, transfer_in, transfer_out, phases=50):
+def eye_height(pulse_time, pulse, ui, level_zero, transfer_in, transfer_out, phases=50):
     """Latch-input inner eye: peak distortion at the TIA output, then the DC transfer.
 
     pulse is the TIA output's response to one bit with the all-zeros
-    response subtracted. transfer_in and transfer_out are the DC levels at
+    response subtracted, and level_zero the TIA output with no light.
+    transfer_in and transfer_out are the DC levels at
     the TIA output and at the latch inputs over the same photocurrent sweep,
     so limiting is taken as static. Both rise with the photocurrent. The
     best phase over one UI is used.
@@ -80,7 +81,7 @@ def eye_height(pulse_time, pulse, ui, transfer_in, transfer_out, phases=50):
     order = np.argsort(transfer_in)
     level_in = np.asarray(transfer_in)[order]
     level_out = np.asarray(transfer_out)[order]
-    base = transfer_in[0]
+    base = level_zero
     peak = pulse_time[np.argmax(pulse)]
     best = None
     for offset in np.linspace(-ui / 2, ui / 2, phases):

@@ -59,9 +59,9 @@ class Bench:
         text += ".option warn=1 maxwarns=100000\n"
         return text + body + "\n.end\n"
 
-    def run(self, name, text):
+    def run(self, name, text, seed=True):
         log(f"lane: {name} at {self.corner}")
-        return ngspice.run(text, self.dir / name, name)
+        return ngspice.run(text, self.dir / name, name, seed=seed)
 
     def codes(self, prefix, value, width, node_prefix):
         """CMOS code drivers, each a source behind 1 kohm."""
@@ -76,106 +76,157 @@ class Bench:
                 f"vpd cath 0 {self.vcc}\n")
 
 
+# Bias: the core's operating point, which the other decks hold by .ic
+
+BIAS_BODY = """
+{supplies}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
+{loads}
+.nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
+.nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={g1} v(xbias.g2)={g2} v(xbias.h0)={h0}
+.control
+op
+{prints}
+.endc
+"""
+BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0")
+BIAS_UNITS = (1, 1, 1, 2, 8, 4, 1, 8, 4, 10, 1, 1)
+
+
+def bias_core(bench):
+    """Operating point of the bias block with each output in a diode-like load.
+
+    Each output drives a resistor that sits near 0.9 V at its nominal
+    current, close to the blocks' mirror inputs. The core's node voltages are
+    then held by .ic in the decks that include the bias block, because
+    ngspice's operating point fails on the whole lane without them.
+    """
+    loads = "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS))
+    prints = "".join(f'echo "bias_{node} = $&v(xbias.{node})"\n' for node in BIAS_NODES)
+    body = BIAS_BODY.format(supplies=bench.supplies(), loads=loads, prints=prints,
+                            g1=bench.vcc - 0.95, g2=bench.vcc - 1.3, h0=bench.vcc - 0.27)
+    found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
+    core = {}
+    for node in BIAS_NODES:
+        if f"bias_{node}" not in found:
+            raise ngspice.SimulationError(f"bias core run printed no value for {node}")
+        core[node] = found[f"bias_{node}"]
+    return core
+
+
+def hold(prefix, values):
+    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in values.items()) + "\n"
+
+
 # Front end: threshold, crossing level, centred code, delay and pulse response
 
 FRONT_BODY = """
 {supplies}
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
+{hold}
 xpd cath anode iph pin_diode
 xbond anode pad bond_wire
 {codes}
 xfe pad d8 d7 d6 d5 d4 d3 d2 d1 d0 lp ln ib0 ib1 ib2 ib3 vcc vdd 0 rx_front
 {latch_load}
-{source}
+iph 0 iph pwl({pwl})
 .control
 set wr_singlescale
 set wr_vecnames
-{analyses}
+tran 0.5p {stop:.4e} 0 {tmax}
+let s_tia = v(xfe.ton) - v(xfe.top)
+let s_lat = v(lp) - v(ln)
+let i_ph = v(iph) * 1m
+wrdata {name}.txt s_tia s_lat i_ph
 .endc
 """
 
-LATCH_LOAD = "xlk{k} lp ln ckb ckb q{k}p q{k}n ib4 vcc 0 latch\n"
+LATCH_INPUT_F = 7.1e-15
+
+# The transfer curve comes from a slow ramp of the photocurrent, 5 uA/ns,
+# which the 7 GHz front end follows within 0.1 uA.
+RAMP_START = 1e-9
+RAMP_STOP = 11e-9
+PATTERN_START = 0.3e-9
 
 
-def latch_load(vcc):
-    """The eight latches on the limiter output as its load.
+def latch_load():
+    """The eight latches' data inputs as their small-signal capacitance.
 
-    Their clocks sit at the clock buffer's common mode, so every tail is
-    half on. With the clocks switched, the operating point of the front end
-    and the latches together does not converge.
+    The real latches are not used here: the operating point of the front end
+    with eight latches whose clocks are held does not converge in ngspice.
+    Each data input presents 7.1 fF a side at 2.5 GHz (latch bench).
     """
-    text = "".join(LATCH_LOAD.format(k=k) for k in range(8))
-    return text + f"vckb ckb 0 {vcc - CLOCK_BELOW_VCC:.4f}\n"
+    farads = 8 * LATCH_INPUT_F
+    return f"clatp lp 0 {farads:.4e}\nclatn ln 0 {farads:.4e}\n"
 
 
-def front_end(bench):
-    """DC transfer and pattern runs of rx_front at START_CODE, then at the centred code."""
-    results = {}
-    pattern = prbs.pwl_points(FRONT_PATTERN, IPP, delay=PULSE_DELAY)
-    pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(*pattern))
-    stop = PULSE_DELAY + len(FRONT_PATTERN) * UI + 200e-12
-    load = latch_load(bench.vcc)
+def front_end(bench, core):
+    """Transfer and pattern runs of rx_front at START_CODE, then a pattern run at the centred code."""
+    ramp = [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, IPP)]
+    times, values = prbs.pwl_points(FRONT_PATTERN, IPP, delay=PATTERN_START)
 
-    def run(code, name):
-        analyses = (
-            "dc iph 0 50u 0.5u\n"
-            "let s_tia = v(xfe.ton) - v(xfe.top)\nlet s_lat = v(lp) - v(ln)\n"
-            f"wrdata {name}_dc.txt s_tia s_lat\n"
-            "reset\n"
-            f"tran 0.5p {stop:.4e}\n"
-            "let s_tia = v(xfe.ton) - v(xfe.top)\nlet s_lat = v(lp) - v(ln)\n"
-            f"wrdata {name}_tran.txt s_tia s_lat\n"
-        )
+    def run(code, name, points, stop, tmax):
+        pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
         body = FRONT_BODY.format(
-            supplies=bench.supplies(), codes=bench.codes("dac", code, 9, "d"),
-            latch_load=load,
-            source=f"iph 0 iphs dc 0 pwl({pwl})\nviph iphs iph 0\n",
-            analyses=analyses)
+            supplies=bench.supplies(), hold="",
+            codes=bench.codes("dac", code, 9, "d"), latch_load=latch_load(),
+            pwl=pwl, stop=stop, tmax=tmax, name=name)
         bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
-        folder = bench.dir / name
-        dc = read_wrdata(folder / f"{name}_dc.txt")
-        tran = read_wrdata(folder / f"{name}_tran.txt")
-        return dc, tran
+        wave = read_wrdata(bench.dir / name / f"{name}.txt")
+        return wave.scale, wave.vectors
 
-    dc0, tran0 = run(START_CODE, "front_start")
-    currents = dc0.scale
-    threshold0 = front.zero_crossing(currents, dc0.vectors["s_lat"])
-    rise = PULSE_DELAY + RISE_BIT * UI
-    fall = PULSE_DELAY + FALL_BIT * UI
-    cross_level = front.edge_crossing_level(tran0.scale, tran0.vectors["s_tia"], rise, fall, UI)
-    crossing = front.level_to_current(cross_level, currents, dc0.vectors["s_tia"])
+    def transfer(code, name):
+        time, vectors = run(code, name, ramp, RAMP_STOP, "10p")
+        part = time >= RAMP_START
+        return vectors["i_ph"][part], vectors["s_tia"][part], vectors["s_lat"][part]
+
+    def pattern(code, name):
+        stop = PATTERN_START + len(FRONT_PATTERN) * UI + 200e-12
+        time, vectors = run(code, name, list(zip(times, values)), stop, "1p")
+        return time, vectors["s_tia"], vectors["s_lat"]
+
+    current, tia0, lat0 = transfer(START_CODE, "front_transfer")
+    time0, s_tia0, _ = pattern(START_CODE, "front_start")
+    threshold0 = front.zero_crossing(current, lat0)
+    rise = PATTERN_START + RISE_BIT * UI
+    fall = PATTERN_START + FALL_BIT * UI
+    cross_level = front.edge_crossing_level(time0, s_tia0, rise, fall, UI)
+    crossing = front.level_to_current(cross_level, current, tia0)
     code = front.centred_code(START_CODE, threshold0, crossing)
     log(f"lane: threshold {threshold0 * 1e6:.2f} uA at code {START_CODE}, "
         f"crossing {crossing * 1e6:.2f} uA, centred code {code}")
 
-    dc, tran = run(code, "front_centred")
-    threshold = front.zero_crossing(dc.scale, dc.vectors["s_lat"])
-    time = tran.scale
-    s_lat = tran.vectors["s_lat"]
-    rises = measure.crossing_times(time, s_lat, 0.0, "rise")
-    falls = measure.crossing_times(time, s_lat, 0.0, "fall")
+    time1, _, s_lat1 = pattern(code, "front_centred")
+    # the DAC moves the transfer by one step a code
+    shift = (code - START_CODE) * front.DAC_STEP
+    threshold = threshold0 + shift
+    rises = measure.crossing_times(time1, s_lat1, 0.0, "rise")
+    falls = measure.crossing_times(time1, s_lat1, 0.0, "fall")
     delay_rise = rises[rises > rise - UI / 2][0] - rise
     delay_fall = falls[falls > fall - UI / 2][0] - fall
 
-    s_tia = tran0.vectors["s_tia"]
-    before = PULSE_DELAY + (PULSE_BIT - 1) * UI
-    baseline = np.interp(before, tran0.scale, s_tia)
-    window = (tran0.scale >= before) & (tran0.scale <= PULSE_DELAY + (PULSE_BIT + 11) * UI)
-    pulse_time = tran0.scale[window]
-    pulse = s_tia[window] - baseline
+    before = PATTERN_START + (PULSE_BIT - 1) * UI
+    baseline = np.interp(before, time0, s_tia0)
+    window = (time0 >= before) & (time0 <= PATTERN_START + (PULSE_BIT + 11) * UI)
+    pulse_time = time0[window]
+    pulse = s_tia0[window] - baseline
 
-    results.update(
-        code=code, threshold=threshold, crossing=crossing, step=(threshold - threshold0) / (code - START_CODE)
-        if code != START_CODE else front.DAC_STEP,
+    # the TIA is linear, so its dark level at the centred code extrapolates the ramp
+    slope, offset = np.polyfit(current, tia0, 1)
+    level_zero = offset - slope * shift
+
+    return dict(
+        code=code, threshold=threshold, crossing=crossing,
         delay=(delay_rise + delay_fall) / 2, delay_rise=delay_rise, delay_fall=delay_fall,
-        eye_model=front.eye_height(pulse_time, pulse, UI, dc.vectors["s_tia"], dc.vectors["s_lat"]),
+        eye_model=front.eye_height(pulse_time, pulse, UI, level_zero, tia0, lat0),
     )
-    return results
 
 
 def main(mode):
     bench = Bench()
-    fe = front_end(bench)
+    core = bias_core(bench)
+    fe = front_end(bench, core)
     figure("dac_code", fe["code"])
     figure("threshold_ua", fe["threshold"] * 1e6)
     figure("crossing_ua", fe["crossing"] * 1e6)

@@ -1,0 +1,127 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. They are grouped by block in the order the blocks were brought up, and the lane's own bring-up comes last.
+
+Front end
+---------
+
+TIA oscillation near 25 GHz
+   Above about 20 GHz the bond wire hides the diode's capacitance, and the TIA's input resistance went negative from 17 to 37 GHz. AC sweeps did not show it, step transients did. Fixed with 3 fF across the feedback resistor and 26 fF across the level-shift resistor, which cancels the pole at the tap. Typical bandwidth fell from 11.7 to 7.9 GHz.
+
+TIA input damping
+   An R-C damping network at the input took slow_hot bandwidth down to 4.9 GHz and raised noise to 1.72 uA. It was dropped in favour of the two capacitors above.
+
+TIA level shift
+   A level-shift divider to ground cut loop gain by 2.4 and left 1.7 GHz of bandwidth. The feedback resistor is now split with a current sink at the tap.
+
+TIA sinks without current
+   The sink mirror's base was tied to the emitter node, so the sinks carried nothing. The base now goes to IB.
+
+TIA cascode bias
+   The cascode bias was too low and left the input HBT with its base-collector junction 0.15 V forward. A series resistor in the bias stack lifts it.
+
+Dummy filter offset
+   A 1.5 k dummy filter carried the limiter's base current and gave up to 10 mV of offset at slow_hot, with a 3 mV slow tail on OUTN. It is now 600 ohm with 2.65 pF, which leaves about 4 mV of offset (trimmed by the DAC) and a 1.3 mV tail.
+
+TIA sink degeneration
+   The sinks had 0.25 V of emitter degeneration, under the 0.3 V rule. Both bias resistors were raised.
+
+Limiter and DAC
+---------------
+
+Limiter gain
+   An npn13G2 with Nx=1 has 28.5 ohm of emitter resistance and 108 ohm of base resistance, so a stage gave 4 to 5 dB. Pairs are now Nx=2 to 4 with less degeneration.
+
+Limiter bandwidth under the latch load
+   With the eight real latches on it, the last stage reached 7.7 GHz at 4 mA. It now runs 5 mA into 80 ohm loads with emitter peaking.
+
+DAC cascode in triode
+   The unit cascode gate sat at 0.57 V, so the units ran in triode. The gate bias diode was resized to put it at 0.86 V.
+
+DAC full scale
+   Code 511 reached only 613 uA because the shared cascode starved. The binary bits got a cascode of their own with a 1.03 V gate.
+
+Samplers and converters
+-----------------------
+
+cml2cmos through an HV PMOS pair
+   With about 1.4 V of gate drive the pair never switched on a 0.25 V input. Replaced by a self-biased HBT level shift.
+
+cml2cmos folded cascode
+   The fold node through an HV PMOS had a time constant near 100 ps at 50 uA, and a resistor-fed fold lost most of the signal to the source resistor. Both were dropped for an LV NMOS comparator with a mirror load.
+
+cml2cmos differential cascode switch
+   Fed by mirrored currents, both pull-downs conducted and both outputs sat low. Replaced by the mirror-load comparator.
+
+cml2cmos gate level
+   An HV NMOS Vgs as the level reference put the comparator gates at 1.28 to 1.39 V, over the 1.32 V thin-oxide limit, and the pair went into triode. An LV NMOS with a 1.5 k replica reference now sets about 0.8 V.
+
+cml2cmos delay
+   Two output inverters gave 185 ps, because a fan-out-of-four delay is 40 to 60 ps in this kit before layout. One inverter with crossed inputs gives 134 ps.
+
+clk_buf output level
+   Follower outputs at VCC minus Vbe put 1.77 V across the off side of the cml2cmos input pair at slow_cold. The output high is now set by a shared load resistor at VCC minus 0.55 V, with followers at the input.
+
+Latch output swing
+   The slave's outputs swung 422 mV. Its load was cut to about 247 ohm.
+
+Ring and phase detector
+-----------------------
+
+Ring operating point
+   The operating point gave NaN at slow_hot with only some phases held. All eight phases are now held in one consistent pattern.
+
+Ring stage current
+   Holding the stage total constant by injecting current from a PMOS burnt ten times the tuning current a stage. The current is now subtracted at one tenth scale in a diode ahead of the cross-coupled tail.
+
+ring_tune IB level
+   The IB input sat at 0.34 V, under the 0.4 V bias compliance. Larger units bring it to 0.46 V.
+
+Integral step
+   A uniform integral step exceeded 100 ppm at the fast_cold bottom and left no band overlap. The integral reference is now a fixed part plus 1/25 of the band sum.
+
+Band mirror
+   The band mirror's node fell to 0.19 V and compressed. Its LV PMOS was widened.
+
+Ring top at slow_hot
+   The top band reached only 2.61 GHz at slow_hot. The delay capacitor was cut from 16 to 15.2 um, then set to 15.6 um once the real clk_buf loaded the ring (which lowered the frequency 4.4%).
+
+Deck parameter named int
+   ngspice reads `int` as its int() function, so every code bit came out 0. The parameter is `intcode`.
+
+CMOS demultiplexer and divider
+------------------------------
+
+Case-folded net names
+   Ports CKW, CK6 and CK2 shared names with internal nets ckw, ck6 and ck2. ngspice folds case, so the buffers were shorted input to output. The internal nets were renamed.
+
+Clock buffer drive
+   A 4u/2u output stage gave 110 ps into 50 fF. It is now 8u/4u.
+
+First-rank hold
+   The 90 ps clock-driver delay put the first-rank capture about 10 ps before the next data edge. The data now passes a matching cmos_buf.
+
+Word bank timing
+   Clocking each bank from the other group's word clock put its edge about 20 ps from the shift-register change. Each bank now uses its own group's word clock.
+
+CKW2 duty cycle
+   A heavily loaded q3 retimed on phase 2 gave CKW2 an irregular duty cycle. CKW2 now samples q1, and clk_out is clocked from the CKW buffer.
+
+Bias
+----
+
+Core oscillation
+   The core oscillated at 110 to 280 MHz because its gm (1.3 mS) exceeded the base driver's under the Miller capacitor. The core now has 2.5 k of emitter degeneration, runs at 20 uA with a 50 uA driver and a 2 pF capacitor.
+
+Start-up at slow_cold
+   A start-up released by the base voltage left slow_cold in a near-zero-current state. The release now comes from a copy of the core current against a weak sink. A four times stronger sink stayed partly on at fast_cold and moved IB0 from 91 to 107 uA, so the weak sink was kept.
+
+Self-heating at zero bias
+   The npn13G2 self-heating node gives NaN at zero bias and the core's operating point failed. Self-heating is off in the two core transistors, which dissipate about 10 uW.
+
+Lane bring-up
+-------------
+
+Front end with latch loads
+   The operating point of the front end with the eight latches as its load did not converge while the latch clocks were held switched, in any of ngspice's fallbacks (gmin stepping, source stepping, transient operating point). With the clocks held at the clock buffer's common mode, so that every latch tail is half on, it converges. The front end's block simulations now hold the latch clocks there.
