@@ -1,4 +1,4 @@
-* lim_input: cascoded first limiter stage for the TIA output window, worst Vce 1.32 V typ, 1.20 V fast_hot
+* lim_input: cascoded first limiter stage for the TIA output window, worst Vce 1.30 V typ, 1.35 V fast_hot (op bench), 1.32 V and 1.20 V with signal (lim_ac)
 .subckt lim_input INP INN OUTP OUTN IB VCC VSS
 
 * input pair, degenerated so gain follows a resistor ratio

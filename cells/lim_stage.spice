@@ -1,4 +1,4 @@
-* lim_stage: CML limiter stage with emitter peaking for the latch load, worst Vce 1.17 V typ, 1.40 V fast_hot
+* lim_stage: CML limiter stage with emitter peaking for the latch load, worst Vce 1.10 V typ, 1.07 V fast_hot (op bench), 1.17 V and 1.40 V with signal (lim_ac)
 .subckt lim_stage INP INN OUTP OUTN IB VCC VSS
 
 * switching pair

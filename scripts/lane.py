@@ -23,6 +23,7 @@ UI = prbs.UI
 IPP = 50e-6
 TARGET_GHZ = 2.5
 START_CODE = 49
+START_BAND = 5
 PULSE_DELAY = 200e-12
 FRONT_PATTERN = [0] * 8 + [1] + [0] * 12 + [1] * 8 + [0] * 8 + [1, 0, 1, 1, 0, 0]
 RISE_BIT = 21
@@ -169,7 +170,7 @@ def front_end(bench, core):
     def run(code, name, points, stop, tmax):
         pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
         body = FRONT_BODY.format(
-            supplies=bench.supplies(), hold="",
+            supplies=bench.supplies(), hold=hold("xbias.", core),
             codes=bench.codes("dac", code, 9, "d"), latch_load=latch_load(),
             pwl=pwl, stop=stop, tmax=tmax, name=name)
         bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
@@ -223,6 +224,232 @@ def front_end(bench, core):
     )
 
 
+# Ring: tuning table around the target, then the start phase
+
+RING_BODY = """
+{supplies}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
+{loads}
+{codes}
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0
++ prop ib5 ib6 vdd vcc 0 ring
+{buffers}
+{detectors}
+{ring_ic}
+{hold}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop:.4e} 0 1p
+let ck0 = v(k0p) - v(k0n)
+let ph = v(ph0) - v(ph4)
+wrdata {name}.txt ck0 ph
+.endc
+"""
+
+RING_STOP = 4e-9
+RING_SETTLE = 1.5e-9
+
+
+def ring_ic(vcc, prefix=""):
+    """A consistent phase pattern that starts the ring."""
+    high, low = vcc, vcc - 0.35
+    levels = [high, high, low, low, low, low, high, high]
+    return ".ic " + " ".join(f"v({prefix}ph{k})={level:.4f}" for k, level in enumerate(levels)) + "\n"
+
+
+def ring_run(bench, core, band, integral, name):
+    """Ring with ring_tune, its eight clk_buf and static phase detectors.
+
+    Each clk_buf output carries 15 fF for its latch clock input and the
+    phase-2 and phase-6 buffers also a cml2cmos. The latches themselves are
+    left out, for the same operating-point reason as in the front end.
+    """
+    buffers = "".join(f"xcb{k} ph{k} ph{(k + 4) % 8} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
+                      f"ck{k}p k{k}p 0 15f\nck{k}n k{k}n 0 15f\n" for k in range(8))
+    buffers += "xcv2 k2p k2n c2 ib9 vcc vdd 0 cml2cmos\nxcv6 k6p k6n c6 ib9 vcc vdd 0 cml2cmos\n"
+    buffers += "cc2 c2 0 30f\ncc6 c6 0 30f\n"
+    detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
+    detectors += "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
+    loads = "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS) if k in (0, 1, 2, 3, 4))
+    codes = bench.codes("band", band, 4, "band") + bench.codes("int", integral, 10, "int")
+    body = RING_BODY.format(supplies=bench.supplies(), loads=loads, codes=codes, buffers=buffers,
+                            detectors=detectors, ring_ic=ring_ic(bench.vcc), hold=hold("xbias.", core),
+                            stop=RING_STOP, name=name)
+    bench.run(name, bench.deck(f"ring at band {band}, integral {integral}", body, ["lane/ring.spice"]))
+    wave = read_wrdata(bench.dir / name / f"{name}.txt")
+    return wave.scale, wave.vectors["ck0"], wave.vectors["ph"]
+
+
+def ring_tuning(bench, core):
+    """Band and integral code for TARGET_GHZ from a handful of ring runs."""
+    target = TARGET_GHZ * 1e9
+    runs = {}
+
+    def freq(band, integral):
+        if (band, integral) not in runs:
+            time, ck0, ph = ring_run(bench, core, band, integral, f"ring_b{band}_i{integral}")
+            runs[band, integral] = (ring.frequency(time, ph, RING_SETTLE), time, ck0)
+            log(f"lane: ring band {band} integral {integral}: {runs[band, integral][0] / 1e9:.4f} GHz")
+        return runs[band, integral][0]
+
+    band = START_BAND
+    for _ in range(ring.BANDS):
+        low, high = freq(band, 0), freq(band, ring.INT_CODES - 1)
+        if low > target and band > 0:
+            band -= 1
+        elif high < target and band < ring.BANDS - 1:
+            band += 1
+        else:
+            break
+    integral = ring.integral_code(target, low, high)
+    if integral is None:
+        raise ValueError(f"no band holds {TARGET_GHZ} GHz; band {band} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    first = freq(band, integral)
+    guess = ring.secant(0 if first > target else ring.INT_CODES - 1,
+                        low if first > target else high, integral, first, target)
+    if guess != integral:
+        second = freq(band, guess)
+        if abs(second - target) < abs(first - target):
+            integral = guess
+    return band, integral, runs[band, integral]
+
+
+# The transistor lane
+
+LANE_BODY = """
+{supplies}
+xpd cath anode iph pin_diode
+xbond anode pad bond_wire
+{codes}
+xlane pad d8 d7 d6 d5 d4 d3 d2 d1 d0 band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0
++ {words} clkw clko vcc vdd 0 lane
+{word_loads}
+{pwl}
+{ring_ic}
+{hold}
+{latch_seed}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop:.4e} 0 1p
+let s_lat = v(xlane.lp) - v(xlane.ln)
+{lets}
+let i_vcc = -i(vcc)
+let i_vdd = -i(vdd)
+wrdata lane_wave.txt s_lat {vectors} i_vcc i_vdd
+.endc
+"""
+
+WORDS = [f"dw{i}" for i in range(32)] + [f"ew{i}" for i in range(32)]
+
+
+def latch_seed(vcc):
+    """Every latch in the '0' state, as the dark input at t = 0 gives."""
+    lines = []
+    for k in range(8):
+        lines.append(f".nodeset v(xlane.xlat{k}.mp)={vcc - 0.25:.4f} v(xlane.xlat{k}.mn)={vcc:.4f} "
+                     f"v(xlane.q{k}p)={vcc - 0.33:.4f} v(xlane.q{k}n)={vcc:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def lane_run(bench, core, dac, band, integral, delay, bits):
+    codes = (bench.codes("dac", dac, 9, "d") + bench.codes("band", band, 4, "band")
+             + bench.codes("int", integral, 10, "int"))
+    times, values = prbs.pwl_points(bits, IPP, delay=delay)
+    pwl = "iph 0 iph pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values)) + ")\n"
+    word_loads = "".join(f"c{w} {w} 0 5f\n" for w in WORDS) + "cclkw clkw 0 10f\ncclko clko 0 10f\n"
+    lets, vectors = [], []
+    for k in range(8):
+        lets.append(f"let ck{k} = v(xlane.ck{k}p) - v(xlane.ck{k}n)")
+        vectors += [f"ck{k}", f"xlane.xdmx{k}.dl", f"xlane.xdmx{k}.ckl", f"xlane.xdmx{k}.ckwl"]
+    vectors += WORDS
+    stop = delay + len(bits) * UI + LANE_TAIL
+    body = LANE_BODY.format(supplies=bench.supplies(), codes=codes, words=" ".join(WORDS),
+                            word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(bench.vcc, "xlane."),
+                            latch_seed=latch_seed(bench.vcc), hold=hold("xlane.xbias.", core), stop=stop, lets="\n".join(lets),
+                            vectors=" ".join(vectors))
+    text = bench.run("lane", bench.deck("transistor lane", body, [
+        "lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "lane/clk_div.spice", "lane/lane.spice"]))
+    return read_wrdata(bench.dir / "lane" / "lane_wave.txt"), bench.dir / "lane" / "lane.log", text
+
+
+LANE_TAIL = 8e-9
+
+
+def flop_timing(bench):
+    """Setup and hold of tspc_dff from its own bench deck, run at this corner."""
+    deck = (ROOT / "benches" / "tspc_char.sp").read_text()
+    title, rest = deck.split("\n", 1)
+    text = f"{title}\n{bench.head}" + rest.replace(".include benches/", f".include {ROOT}/benches/")
+    found = ngspice.values(bench.run("tspc_char", text))
+    for key in ("setup_ps", "hold_ps"):
+        if key not in found:
+            raise ngspice.SimulationError(f"tspc_char printed no {key}")
+    return found["setup_ps"] * 1e-12, found["hold_ps"] * 1e-12
+
+
+def start_delay(time, clock, front_delay):
+    """PRBS start that puts the phase-0 latch clock edges on bit centres at the latch inputs."""
+    edges = measure.crossing_times(time, clock, 0.0, "rise")
+    edges = edges[edges > RING_SETTLE]
+    angle = np.angle(np.mean(np.exp(2j * np.pi * edges / UI)))
+    phase = (angle / (2 * np.pi) * UI) % UI
+    delay = (phase - front_delay - UI / 2) % UI
+    while delay < 200e-12:
+        delay += UI
+    return delay
+
+
+def received_bits(wave, vdd):
+    """Bits at the data demultiplexer outputs, ordered by the latch clock edge that took each."""
+    time = wave.scale
+    vec = wave.vectors
+    half = vdd / 2
+    taken = []
+    for line in (0, 2, 4, 6):
+        latch_edges = measure.crossing_times(time, vec[f"ck{line}"], 0.0, "rise")
+        capture = measure.crossing_times(time, vec[f"xlane.xdmx{line}.ckl"], half, "rise")
+        bank = measure.crossing_times(time, vec[f"xlane.xdmx{line}.ckwl"], half, "rise")
+        line_data = vec[f"xlane.xdmx{line}.dl"]
+        changes = measure.crossing_times(time, line_data, half)
+        before = np.searchsorted(latch_edges, changes) - 1
+        lag = float(np.median(changes[before >= 0] - latch_edges[before[before >= 0]]))
+        sampled = np.interp(capture - 1e-12, time, line_data) > half
+
+        word_base = 8 * (line // 2)
+        words = []
+        for edge in bank:
+            last = np.searchsorted(capture, edge) - 1
+            if last - 8 < 0 or edge + 150e-12 > time[-1]:
+                continue
+            values = [np.interp(edge + 150e-12, time, vec[f"dw{word_base + i}"]) > half for i in range(8)]
+            words.append((last, values))
+        if not words:
+            raise measure.MeasureError(f"no complete word on data line {line}")
+
+        # Which capture edge fills Q0 is settled by agreement with the line itself.
+        best = None
+        for offset in (-1, 0, 1, 2):
+            agree = sum(values[i] == sampled[last - (7 - i) - offset]
+                        for last, values in words for i in range(8) if 0 <= last - (7 - i) - offset)
+            if best is None or agree > best[0]:
+                best = (agree, offset)
+        offset = best[1]
+        for last, values in words:
+            for i in range(8):
+                index = last - (7 - i) - offset
+                if index < 0:
+                    continue
+                source = latch_edges[latch_edges <= capture[index] - lag]
+                if len(source):
+                    taken.append((source[-1], int(values[i])))
+    taken.sort()
+    times = np.array([t for t, _ in taken])
+    keep = np.concatenate(([True], np.diff(times) > UI / 4))
+    return [bit for (t, bit), k in zip(taken, keep) if k]
+
+
 def main(mode):
     bench = Bench()
     core = bias_core(bench)
@@ -232,8 +459,52 @@ def main(mode):
     figure("crossing_ua", fe["crossing"] * 1e6)
     figure("front_delay_ps", fe["delay"] * 1e12)
     figure("eye_model_mv", fe["eye_model"] * 1e3)
+
+    band, integral, (freq, time, ck0) = ring_tuning(bench, core)
+    figure("band", band)
+    figure("int_code", integral)
+    figure("ring_ghz", freq / 1e9)
+    delay = start_delay(time, ck0, fe["delay"])
+    figure("start_delay_ps", delay * 1e12)
     if mode == "model":
         return 0
+
+    setup, hold = flop_timing(bench)
+    bits = prbs.lane_bits()
+    wave, log_path, _ = lane_run(bench, core, fe["code"], band, integral, delay, bits)
+    received = received_bits(wave, bench.vdd)
+    check = measure.compare_bits(bits, received)
+    figure("bit_errors", check.bit_errors)
+    figure("bits_checked", check.bits_checked)
+
+    time = wave.scale
+    s_lat = wave.vectors["s_lat"]
+    first_bit = delay + fe["delay"]
+    payload = first_bit + len(prbs.PREAMBLE) * UI
+    window = time >= payload
+    eye = measure.eye_height_mv(time[window], s_lat[window], bits, UI, first_bit)
+    figure("eye_height_mv", eye.height_mv)
+    figure("eye_error_pct", 100 * abs(fe["eye_model"] * 1e3 - eye.height_mv) / abs(eye.height_mv))
+    edges = np.sort(np.concatenate([measure.crossing_times(time, wave.vectors[f"ck{k}"], 0.0, "rise")
+                                    for k in (0, 2, 4, 6)]))
+    edges = edges[(edges > payload) & (edges < first_bit + len(bits) * UI)]
+    margins = measure.sampling_margins_mv(time, s_lat, bits, UI, first_bit, edges)
+    figure("one_margin_mv", margins.one_mv)
+    figure("zero_margin_mv", margins.zero_mv)
+
+    end = first_bit + len(bits) * UI
+    energy = measure.energy_pj_per_bit(time, {"vcc": (bench.vcc, wave.vectors["i_vcc"]),
+                                              "vdd": (bench.vdd, wave.vectors["i_vdd"])}, payload, end)
+    figure("energy_pj_per_bit", energy)
+    figure("overstress_count", measure.overstress_count(log_path))
+
+    for line in range(8):
+        data = measure.crossing_times(time, wave.vectors[f"xlane.xdmx{line}.dl"], bench.vdd / 2)
+        clock = measure.crossing_times(time, wave.vectors[f"xlane.xdmx{line}.ckl"], bench.vdd / 2, "rise")
+        clock = clock[clock > payload]
+        slack = measure.setup_hold_slack(data, clock, setup, hold)
+        figure(f"setup_slack_ps_line{line}", slack.setup * 1e12)
+        figure(f"hold_slack_ps_line{line}", slack.hold * 1e12)
     return 0
 
 
