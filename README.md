@@ -26,20 +26,27 @@ The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_
 
 ## Results
 
-Every figure comes from the schematic (no layout is extracted yet) and names the bench and corner of its run.
+Every figure comes from the schematic (no layout is extracted yet) and names the bench and corner of its run. Rows of the specification that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors, 127 bits after a 16-bit preamble, 50 uApp | see below | lane, typ, schematic | pending |
-| TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.3 (slow_cold), 60.6 (typ) | tia_ac, schematic | met on the schematic; the row asks for the extracted TIA |
-| TIA bandwidth | 6.07 GHz (slow_hot), 6.58 (slow_cold), 7.95 (typ) | tia_ac, schematic | met on the schematic; the row asks for the extracted TIA |
-| input-referred noise to 7.5 GHz | 1.46 uA (slow_hot), 1.17 (typ) | noise, schematic | met at the corners run |
-| ring at 2.500 GHz | band 5, integral 787 | ring_freq, typ, schematic | |
+| PRBS7 bit errors and bits checked, 50 uApp | not yet measured: the whole-lane run has not completed | lane, typ, schematic | pending |
+| centred DC-restore code | 46 (threshold 24.89 uA against a crossing level of 24.98 uA) | lane block simulations, typ, schematic | |
+| ring band and integral code for 2.5 GHz | band 5, integral 775, 2.49994 GHz | lane block simulations, typ, schematic | |
+| front-end delay, photocurrent to latch inputs | 59.6 ps | lane block simulations, typ, schematic | |
+| latch-input eye, model | 808 mVppd | lane model, typ (peak distortion at the TIA output through the limiter's DC transfer) | compared with the lane once it runs |
+| TIA transimpedance at 100 MHz | 60.6 dBohm | tia_ac, typ, schematic, real bias block | the row asks for slow corners and the extracted TIA: pending |
+| TIA bandwidth | 7.77 GHz | tia_ac, typ, schematic, real bias block | as above |
+| TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
+| input-referred noise to 7.5 GHz | 1.17 uA (typ), 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | pending at the corners whose run fails |
+| worst HBT Vce at the operating point | TIA 1.30 V, lim_input 1.30 V, lim_stage 1.10 V (typ); 1.36, 1.35, 1.07 V (fast_hot); no warnings | op, schematic | |
+| limiter chain gain and bandwidth | 28.1 dB, 12.9 GHz (typ), 30.9 dB, 9.4 GHz (slow_cold) | lim_ac, schematic | |
+| DAC step near codes 30 to 51 | 1.488 uA (typ), 1.518 uA (fast_hot) | dac_dc, schematic | |
 | proportional step | +28.7 / -29.0 MHz a vote | ring_freq, typ, schematic | |
-| limiter chain gain and bandwidth | 28.1 dB, 12.9 GHz | lim_ac, typ, schematic | |
-| DAC step near codes 32 to 51 | 1.488 uA | dac_dc, typ, schematic | |
+| tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
+| bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
-The lane rows, the model rows, the offset, loss-of-signal, logic and flow rows are open, each with its reason in `signoff/pending`.
+The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run). No lane eye plot is committed yet, because the lane run has not completed.
 
 ## Using it
 
