@@ -47,8 +47,8 @@ CML outputs                 collector nodes with load resistors to VCC. The high
 lim_stage to latch DP/DN    CML, 0.4 V single-ended, eight latches in parallel. Each latch data input presents at most 15 fF per side.
 ring_stage to clk_buf       CML, 0.3 to 0.4 V single-ended. Each clk_buf input presents at most 10 fF per side.
 latch QP/QN                 CML, 0.3 to 0.4 V single-ended, to one cml2cmos and to the alex_pd of its slots
-clk_buf OUTP/OUTN           drives one latch clock, and on phases 2 and 6 also a cml2cmos
-alex_pd PROP                current into ring_tune's summing node, the mean proportional current plus or minus Ip
+clk_buf OUTP/OUTN           high VCC - 0.55 V and low VCC - 0.85 V from 214 ohm into one latch clock (phases 2 and 6 also drive a cml2cmos)
+alex_pd PROP                each detector sinks Ip (1 + early - late) with Ip = 50 uA, and ring_tune sources the four detectors' mean. An early vote lowers the frequency.
 ring_tune TUNE              one tuning current, shared by the four ring_stage TUNE ports
 cml2cmos OUT                1.2 V CMOS rail to rail
 band, int, dac codes        1.2 V CMOS levels, static during a lane run
