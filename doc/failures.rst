@@ -124,7 +124,7 @@ Lane bring-up
 -------------
 
 Front end with latch loads
-   The operating point of the front end with the eight latches as its load did not converge while the latch clocks were held switched, in any of ngspice's fallbacks (gmin stepping, source stepping, transient operating point). With the clocks held at the clock buffer's common mode, so that every latch tail is half on, it converges. The front end's block simulations now hold the latch clocks there.
+   The operating point of the front end with the eight latches as its load did not converge while the latch clocks were held switched, in any of ngspice's fallbacks (gmin stepping, source stepping, transient operating point). With the clocks held at the clock buffer's common mode, so that every latch tail is half on, it converges, but the real bias block then broke it again. The front end's block simulations now load the limiter with the latches' input capacitance (7.1 fF a side each) instead of the latches.
 
 Operating point of blocks together
    ngspice's operating point failed (every fallback, ending in "timestep too small") whenever the latches, the bias block or both sat in one deck with other blocks, although each block converged alone. Two causes were found. When a latch clock is switched, the off pair's common-emitter node floats on leakage, and Newton's steps there drive an HBT's self-heating node below 0 K; the NaN that follows stops gmin stepping, source stepping and the transient operating point alike. The bias block's delta-Vbe loop also defeats plain Newton from close to its solution. The benches now start from a two-step operating point: the same deck with self-heating off on every HBT (which converges), then the real deck from that solution as nodesets, with the bias core held by .ic at its own operating point where the deck runs a transient. The front end's block simulations load the limiter with the latches' input capacitance instead of the latches. This converges at typ for every block simulation of the lane bench and for the TIA's AC and noise decks. It does not yet converge for the whole lane deck, where the first step itself exhausts gmin stepping, source stepping and the transient operating point, nor for the TIA's AC and noise decks at slow_hot. Both stay listed as pending.

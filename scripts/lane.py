@@ -29,7 +29,6 @@ FRONT_PATTERN = [0] * 8 + [1] + [0] * 12 + [1] * 8 + [0] * 8 + [1, 0, 1, 1, 0, 0
 RISE_BIT = 21
 FALL_BIT = 29
 PULSE_BIT = 8
-CLOCK_BELOW_VCC = 0.7
 
 
 def log(message):
