@@ -36,10 +36,16 @@ xp1 dh dl dh dl dh dl prop ibp vcc 0 alex_pd
 xp2 dh dl dh dl dh dl prop ibp vcc 0 alex_pd
 xp3 dh dl dh dl dh dl prop ibp vcc 0 alex_pd
 
-* summing node and the ring's tuning input at band 7
-xt 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 prop tune ibt vdd vcc 0 ring_tune
+* PROP load in ring_tune at band 7, the stages' tuning inputs and steering bases
+xt 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 prop tune steerp steern ibt vdd vcc 0 ring_tune
 cwp prop 0 20f
 xtl1 tune tune 0 0 sg13_hv_nmos w=10u l=1u m=4
+xqlp clp steerp slp 0 npn13G2 Nx=4
+xqln cln steern sln 0 npn13G2 Nx=4
+xrcp vcc clp 0 rppd w=1u l=15u
+xrcn vcc cln 0 rppd w=1u l=15u
+xrlp slp 0 0 rppd w=1u l=15u
+xrln sln 0 0 rppd w=1u l=15u
 .option warn=1
 
 .control
@@ -58,8 +64,8 @@ let late = (ic1+ic2)/2*1e6
 let vcef = vcc - v(xdut.efp)
 let vcel = v(xdut.a1) - v(xdut.s1)
 let vceu = vcc - v(xdut.a1)
-let vcemax = maximum(vcef) > maximum(vcel) ? maximum(vcef) : maximum(vcel)
-let vcemax = vcemax > maximum(vceu) ? vcemax : maximum(vceu)
+let vcemax = maximum(vcef) gt maximum(vcel) ? maximum(vcef) : maximum(vcel)
+let vcemax = vcemax gt maximum(vceu) ? vcemax : maximum(vceu)
 let itot = (idut + ia1)*1e3
 echo "prop_none_ua = $&none"
 echo "prop_early_ua = $&early"

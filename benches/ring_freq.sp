@@ -120,7 +120,7 @@ let swing = (vhigh-vlow)*1000
 let icc = iring*1000
 let vce1 = v(ph4)-v(xr.xs0.e1)
 let vce2 = v(ph4)-v(xr.xs0.e2)
-let vcemax = maximum(vce1) > maximum(vce2) ? maximum(vce1) : maximum(vce2)
+let vcemax = maximum(vce1) gt maximum(vce2) ? maximum(vce1) : maximum(vce2)
 echo "freq_ghz = $&freq"
 echo "swing_mv = $&swing"
 echo "ring_icc_ma = $&icc"

@@ -1,5 +1,5 @@
-* ring_tune: band and integral current DACs and proportional summing node for the ring
-.subckt ring_tune BAND3 BAND2 BAND1 BAND0 INT9 INT8 INT7 INT6 INT5 INT4 INT3 INT2 INT1 INT0 PROP TUNE IB VDD VCC VSS
+* ring_tune: band and integral current DACs, proportional load and level shift for the ring, worst Vce 1.01 V slow_cold
+.subckt ring_tune BAND3 BAND2 BAND1 BAND0 INT9 INT8 INT7 INT6 INT5 INT4 INT3 INT2 INT1 INT0 PROP TUNE STEERP STEERN IB VDD VCC VSS
 
 * reference, 40 units of 2.5 uA
 xmr IB IB VSS VSS sg13_lv_nmos w=1u l=4u m=40 ; diode, IB node at 0.46 V typ
@@ -62,25 +62,28 @@ xmc X VG Y VSS sg13_hv_nmos w=80u l=0.5u ; wide, low Vov at 170 uA
 xpx X X VCC VCC sg13_hv_pmos w=20u l=0.5u
 xpt TUNE X VCC VCC sg13_hv_pmos w=20u l=0.5u m=4 ; TUNE is 4x X, one share a stage
 
-* PROP source, 450 uA: 200 uA mean of four alex_pd plus 250 uA for the common gate
-xmf NF IB VSS VSS sg13_lv_nmos w=1u l=4u m=4
-xmcf PF VG NF VSS sg13_hv_nmos w=10u l=0.5u
-xpfd PF PF VCC VCC sg13_hv_pmos w=10u l=0.5u
-xpf PROP PF VCC VCC sg13_hv_pmos w=10u l=0.5u m=45 ; 45x 10 uA
+* fixed share of X
+xmx Y IB VSS VSS sg13_lv_nmos w=0.98u l=4u m=4 ; 9.8 uA, band 0 at integral 0 near 2.15 GHz at fast_cold
 
-* common-gate bias holds PROP 0.3 V below VCC
-xrr VCC RR VSS rhigh w=0.5u l=11u ; 30 kohm, 0.3 V at 10 uA
-xpr VCG VCG RR VCC sg13_hv_pmos w=4u l=0.5u
-xmcr VCG VG NR VSS sg13_hv_nmos w=10u l=0.5u
-xmr2 NR IB VSS VSS sg13_lv_nmos w=1u l=4u m=4
+* PROP load and its reference, matched rppd
+* The four detectors sink 200 uA from PROP with no vote and 50 uA more or less a vote.
+* REF carries a quarter of that through four times the resistance, so it sits at PROP's
+* no-vote level.
+xrl VCC PROP VSS rppd w=4u l=6u ; 416 ohm, 21 mV a vote
+xrf VCC REF VSS rppd w=1u l=6u ; 4x, drop of the 200 uA mean at 50 uA
+xmf NF IB VSS VSS sg13_lv_nmos w=1u l=4u m=20 ; 50 uA
+xmcf REF VG NF VSS sg13_hv_nmos w=10u l=0.5u
 
-* common gate and 1/28 return into X
-xpcg Z VCG PROP VCC sg13_hv_pmos w=4u l=0.5u m=25 ; 25x replica density
-xmz Z Z VSS VSS sg13_hv_nmos w=10u l=1u m=28 ; 28:1 return
-xmzo X Z VSS VSS sg13_hv_nmos w=10u l=1u
+* followers, one Vbe down to the stages' steering pairs
+* Their loads are resistors because a cascode on VG would couple each vote's step into the
+* DAC cascode and move TUNE for about 2 ns.
+xqp VCC PROP STEERP VSS npn13G2 Nx=1 ; Nx=1 at 55 uA
+xqn VCC REF STEERN VSS npn13G2 Nx=1
+xrep STEERP VSS VSS rhigh w=0.5u l=11u ; 30 kohm, 55 uA from 1.65 V
+xren STEERN VSS VSS rhigh w=0.5u l=11u
 
 * wire loads
 cw1 X VSS 5f
-cw2 Z VSS 5f
-cw3 Y VSS 5f
+cw2 Y VSS 5f
+cw3 REF VSS 5f
 .ends ring_tune

@@ -48,7 +48,7 @@ lim_stage to latch DP/DN    CML, 0.4 V single-ended, eight latches in parallel. 
 ring_stage to clk_buf       CML, 0.3 to 0.4 V single-ended. Each clk_buf input presents at most 10 fF per side.
 latch QP/QN                 CML, 0.3 to 0.4 V single-ended, to one cml2cmos and to the alex_pd of its slots
 clk_buf OUTP/OUTN           high VCC - 0.55 V and low VCC - 0.85 V from 214 ohm into one latch clock (phases 2 and 6 also drive a cml2cmos)
-alex_pd PROP                each detector sinks Ip (1 + early - late) with Ip = 50 uA, and ring_tune sources the four detectors' mean. An early vote lowers the frequency.
+alex_pd PROP                each detector sinks Ip (1 + early - late) with Ip = 50 uA. ring_tune loads PROP with 416 ohm to VCC (21 mV a vote) and steers each ring stage's tails by PROP against a reference at the no-vote level. An early vote lowers the frequency.
 ring_tune TUNE              one tuning current, shared by the four ring_stage TUNE ports
 cml2cmos OUT                1.2 V CMOS rail to rail
 band, int, dac codes        1.2 V CMOS levels, static during a lane run
