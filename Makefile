@@ -41,9 +41,13 @@ signoff: $(DEPS)
 
 test: pytest pending signoff
 
+# the eye comes from the last `make lane` run
+LANE_RUN := build/signoff/azorx.sim.lane/spec/lane/typ
 plots: $(DEPS)
+	@test -f $(LANE_RUN)/lane/lane_wave.txt || { echo "no lane waveform: run make lane first" >&2; exit 1; }
 	$(PYTHON) scripts/plot_channel.py
-	$(PYTHON) scripts/plot_eye.py
+	$(PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane/lane_wave.txt --vectors s_lat --run "lane bench, typ, schematic" \
+	  --first-bit $$(awk '/^(start|front)_delay_ps = /{s += $$3} END {print s * 1e-12}' $(LANE_RUN)/command.log)
 
 # the DC-restore DAC's unit array and decoders
 dac:

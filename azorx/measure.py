@@ -131,6 +131,23 @@ def sampling_margins_mv(time, volts, sent, ui, first_bit_time, sample_times, thr
     return Margins(1e3 * float(values[bits == 1].min()), 1e3 * float(-values[bits == 0].max()))
 
 
+def phase_wander_ps(sample_times, first_bit_time, ui):
+    """Peak-to-peak wander of the sampling instants against the bit grid, in ps.
+
+    Each instant's phase is taken modulo the UI about the instants' mean
+    phase, so a phase that wanders across a bit boundary is not folded.
+    """
+    sample_times = _finite(sample_times, "sampling instants")
+    if ui <= 0:
+        raise MeasureError(f"UI must be positive, got {ui}")
+    if sample_times.size < 2:
+        raise MeasureError("need at least two sampling instants")
+    angle = 2 * np.pi * (sample_times - first_bit_time) / ui
+    centre = np.angle(np.mean(np.exp(1j * angle)))
+    offset = np.angle(np.exp(1j * (angle - centre)))
+    return 1e12 * float(offset.max() - offset.min()) * ui / (2 * np.pi)
+
+
 # Energy
 
 def energy_pj_per_bit(time, supplies, start, stop, bit_rate=10e9):

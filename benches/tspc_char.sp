@@ -8,6 +8,10 @@ tspc_dff clock-to-q, setup, hold and toggle frequency
 .param old = 0
 .param fdiv = 4e9
 
+* search depth and the toggle sweep, which the lane bench trims to save time
+.csparam searches = 10
+.csparam toggle_sweep = 1
+
 vdd vdd 0 {vdd}
 
 * aperture: the converter stand-ins invert, so the sources are inverted
@@ -66,7 +70,7 @@ foreach polarity 0 1
   let lo = -50e-12
   let pass_pin = 1
   let step = 0
-  while step < 10
+  while step < searches
     let mid = (hi + lo)/2
     alterparam lead = $&mid
     reset
@@ -111,7 +115,7 @@ foreach polarity 0 1
   let lo = -100e-12
   let pass_pin = 1
   let step = 0
-  while step < 10
+  while step < searches
     let mid = (hi + lo)/2
     alterparam lag = $&mid
     reset
@@ -152,6 +156,9 @@ alterparam lag = 1n
 * toggle: highest clock frequency, in 0.25 GHz steps, at which tq runs at exactly half rate
 let fmax = 0
 let f = 2e9
+if toggle_sweep = 0
+  let f = 13e9
+end
 while f < 12.1e9
   alterparam fdiv = $&f
   reset

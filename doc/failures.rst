@@ -78,6 +78,21 @@ Ring stage current
 ring_tune IB level
    The IB input sat at 0.34 V, under the 0.4 V bias compliance. Larger units bring it to 0.46 V.
 
+Proportional step and latency
+   The detectors' PROP current reached the stage tails through a common-gate PMOS, a 28:1 mirror, a PMOS mirror and each stage's TUNE mirror, about 2 ns, and moved the ring 1.15% a vote, so the bang-bang loop dithered 50 to 110 ps. PROP now has a 416 ohm load, and followers drive a small steering pair in each stage between the two tails. One vote moves the ring 0.141% within 53 ps at typ (ring_prop).
+
+Vote coupled into the DAC cascode
+   The new followers' sinks were first cascoded from VG, the DAC cascode's gate, so each vote moved X and TUNE and left a slow tail of about 10% of the step for 2 ns. The followers now have resistor loads.
+
+Steering pair at slow_hot
+   With the steering collectors tied straight to E1 and E2, the ring's operating point failed at slow_hot in gmin and source stepping with NaN. 190 ohm in each collector (10 mV) converges. The root cause was not found.
+
+Band edges with the steering pair
+   The pair's 50 uA added to each tail raised band 0 at fast_cold by 27 MHz and lowered the slow_hot top by 13 MHz. The fixed tails now give up those 50 uA, and a fixed 9.8 uA into Y replaces the offset that the old return path put into X.
+
+Vce figures read as redirection
+   In ring_freq and pd_vote, a ``>`` inside a ``let`` of the control block was read as output redirection, so the worst-Vce figures held only their first term. They now use ``gt``. The printed values did not change.
+
 Integral step
    A uniform integral step exceeded 100 ppm at the fast_cold bottom and left no band overlap. The integral reference is now a fixed part plus 1/25 of the band sum.
 
@@ -128,3 +143,35 @@ Front end with latch loads
 
 Operating point of blocks together
    ngspice's operating point failed (every fallback, ending in "timestep too small") whenever the latches, the bias block or both sat in one deck with other blocks, although each block converged alone. Two causes were found. When a latch clock is switched, the off pair's common-emitter node floats on leakage, and Newton's steps there drive an HBT's self-heating node below 0 K; the NaN that follows stops gmin stepping, source stepping and the transient operating point alike. The bias block's delta-Vbe loop also defeats plain Newton from close to its solution. The benches now start from a two-step operating point: the same deck with self-heating off on every HBT (which converges), then the real deck from that solution as nodesets, with the bias core held by .ic at its own operating point where the deck runs a transient. The front end's block simulations load the limiter with the latches' input capacitance instead of the latches. This converges at typ for every block simulation of the lane bench and for the TIA's AC and noise decks. It does not yet converge for the whole lane deck, where the first step itself exhausts gmin stepping, source stepping and the transient operating point, nor for the TIA's AC and noise decks at slow_hot. Both stay listed as pending.
+
+Lane start, one block swapped at a time
+   The lane was started on behavioural stand-ins for every leaf block, then blocks were swapped for their transistors one group at a time and the start (the transient's own operating point, with the ring phases and bias core held and the latches seeded) was rerun after each swap, with a 0.5 ns run, at typ. The table gives the result.
+
+   ============================================ ============ =============================
+   transistor blocks (cumulative)               start        fallback that converged
+   ============================================ ============ =============================
+   none                                         yes          plain Newton
+   bias                                         yes          dynamic gmin
+   pad_esd, tia, dcr_dac                        yes          dynamic gmin
+   lim_input, lim_stage                         yes          dynamic gmin
+   clk_buf                                      yes          dynamic gmin
+   ring_stage, ring_tune                        no           none
+   latch                                        no           none
+   alex_pd                                      no           none
+   cml2cmos                                     no           none
+   tspc_dff and the CMOS cells                  no           none
+   ============================================ ============ =============================
+
+   ring_stage alone breaks the start (ring_tune as a stand-in fails too). With self-heating off in its six HBTs, or with nodesets on its emitter and tail nodes, the start converges again, so a Newton step on the stage's thermal nodes is the trigger. Every failed run names the bias core's HBT as the trouble device, but by then most node voltages are NaN, so the name says nothing about the cause. With the ring's nodesets in place the latch broke the start again. The pieces below were the way through.
+
+Seed run let the held nodes go
+   The two-step start ran its first step as a plain ``op``, which ignores ``.ic``. The bias core and the ring phases, which the lane holds by ``.ic``, were then free, the bias loop started from zero and the seed failed, so the real run started with no nodesets. The seed is now the first point of a short transient, which is the operating point with the ``.ic`` nodes held.
+
+Converter input pair from a zero start
+   A single cml2cmos with static inputs failed plain Newton and dynamic gmin stepping, and needed true gmin stepping. From the all-zero start the input pair's collectors sit at 0 V under bases at VCC, so the pair starts deep in saturation. A nodeset of the two collectors near VCC lets plain Newton converge at once. Without the input pair the cell converged directly.
+
+TSPC demultiplexers at DC
+   The eight demux8 and clk_div alone, with their inputs held, failed plain Newton and both gmin methods and converged only by source stepping, because the flops' dynamic nodes are held by leakage alone. Their start piece now goes straight to source stepping, which takes 12 CPU-s instead of 67.
+
+Whole-lane operating point, found by adding blocks
+   With the lane level cut down and the left-out blocks' nets tied, the start (a transient's operating point with the ring phases and bias core held) converged for the bias, front end, ring and clock buffers, and still converged with the eight latches added. Adding the four phase detectors broke it, and so did adding the ten converters instead, with the bias outputs of either replaced by ideal currents too. The detectors without the front end converged. The whole lane with nodesets for every net from these pieces still did not converge in four CPU-minutes, but with every net held at those voltages its operating point converged and the transient ran. The lane's start is now built that way: the analog core from scratch, the core with detectors and converters from the core's voltages (and the converters' collectors near VCC), the demultiplexers and divider alone from the converters' outputs, then the real run with every net held for its operating point and let go at t = 0. Self-heating is off in the pieces and on in the real run, whose operating point solves the thermal nodes.

@@ -7,6 +7,7 @@ Figures go to stdout as `name = number`, progress to stderr.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from azorx import measure, ngspice, prbs  # noqa: E402
+from azorx.receive import received_bits  # noqa: E402
 from azorx.waveform import read_wrdata  # noqa: E402
 from model import front, ring  # noqa: E402
 
@@ -29,6 +31,9 @@ FRONT_PATTERN = [0] * 8 + [1] + [0] * 12 + [1] * 8 + [0] * 8 + [1, 0, 1, 1, 0, 0
 RISE_BIT = 21
 FALL_BIT = 29
 PULSE_BIT = 8
+
+# largest time step of every transient in the bench
+STEP = "2p"
 
 
 def log(message):
@@ -52,6 +57,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vcc = float(os.environ["SIGNOFF_VCC"])
         self.head = ngspice.header_block()
+        self.cpu = {}
 
     def deck(self, title, body, includes=()):
         text = f"* {title}\n{self.head}"
@@ -59,21 +65,34 @@ class Bench:
         text += ".option warn=1 maxwarns=100000\n"
         return text + body + "\n.end\n"
 
-    def run(self, name, text, seed=True):
+    def run(self, name, text, seed=True, seed_options=""):
         log(f"lane: {name} at {self.corner}")
-        return ngspice.run(text, self.dir / name, name, seed=seed)
+        before = ngspice.cpu_seconds()
+        try:
+            return ngspice.run(text, self.dir / name, name, seed=seed, hold=seed, seed_options=seed_options)
+        finally:
+            spent = ngspice.cpu_seconds() - before
+            self.cpu[name] = spent
+            log(f"lane: {name} took {spent:.1f} CPU s")
 
     def codes(self, prefix, value, width, node_prefix):
-        """CMOS code drivers, each a source behind 1 kohm."""
-        lines = []
-        for index, bit in zip(reversed(range(width)), bits_of(value, width)):
-            lines.append(f"v{prefix}{index} {node_prefix}{index}s 0 {bit * self.vdd:.4f}")
-            lines.append(f"r{prefix}{index} {node_prefix}{index}s {node_prefix}{index} 1k")
-        return "\n".join(lines) + "\n"
+        return code_drivers(prefix, value, width, node_prefix, self.vdd)
 
     def supplies(self):
-        return (f"vcc vcc 0 {self.vcc}\nvdd vdd 0 {self.vdd}\n"
-                f"vpd cath 0 {self.vcc}\n")
+        return supplies(self.vcc, self.vdd)
+
+
+def code_drivers(prefix, value, width, node_prefix, vdd):
+    """CMOS code drivers, each a source behind 1 kohm."""
+    lines = []
+    for index, bit in zip(reversed(range(width)), bits_of(value, width)):
+        lines.append(f"v{prefix}{index} {node_prefix}{index}s 0 {bit * vdd:.4f}")
+        lines.append(f"r{prefix}{index} {node_prefix}{index}s {node_prefix}{index} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def supplies(vcc, vdd):
+    return f"vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\nvpd cath 0 {vcc}\n"
 
 
 # Bias: the core's operating point, which the other decks hold by .ic
@@ -101,7 +120,7 @@ def bias_core(bench):
     then held by .ic in the decks that include the bias block, because
     ngspice's operating point fails on the whole lane without them.
     """
-    loads = "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS))
+    loads = bias_loads(used=())
     prints = "".join(f'echo "bias_{node} = $&v(xbias.{node})"\n' for node in BIAS_NODES)
     body = BIAS_BODY.format(supplies=bench.supplies(), loads=loads, prints=prints,
                             g1=bench.vcc - 0.95, g2=bench.vcc - 1.3, h0=bench.vcc - 0.27)
@@ -112,6 +131,11 @@ def bias_core(bench):
             raise ngspice.SimulationError(f"bias core run printed no value for {node}")
         core[node] = found[f"bias_{node}"]
     return core
+
+
+def bias_loads(used):
+    """Diode-like loads on the bias outputs that a block deck leaves unused, as in the bias core run."""
+    return "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS) if k not in used)
 
 
 def hold(prefix, values):
@@ -129,6 +153,7 @@ xbond anode pad bond_wire
 {codes}
 xfe pad d8 d7 d6 d5 d4 d3 d2 d1 d0 lp ln ib0 ib1 ib2 ib3 vcc vdd 0 rx_front
 {latch_load}
+{loads}
 iph 0 iph pwl({pwl})
 .control
 set wr_singlescale
@@ -162,7 +187,7 @@ def latch_load():
 
 
 def front_end(bench, core):
-    """Transfer and pattern runs of rx_front at START_CODE, then a pattern run at the centred code."""
+    """Transfer and pattern runs of rx_front at START_CODE: the centred code, the delay and the pulse."""
     ramp = [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, IPP)]
     times, values = prbs.pwl_points(FRONT_PATTERN, IPP, delay=PATTERN_START)
 
@@ -170,7 +195,7 @@ def front_end(bench, core):
         pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
         body = FRONT_BODY.format(
             supplies=bench.supplies(), hold=hold("xbias.", core),
-            codes=bench.codes("dac", code, 9, "d"), latch_load=latch_load(),
+            codes=bench.codes("dac", code, 9, "d"), latch_load=latch_load(), loads=bias_loads(used=(0, 1, 2, 3)),
             pwl=pwl, stop=stop, tmax=tmax, name=name)
         bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
         wave = read_wrdata(bench.dir / name / f"{name}.txt")
@@ -183,11 +208,11 @@ def front_end(bench, core):
 
     def pattern(code, name):
         stop = PATTERN_START + len(FRONT_PATTERN) * UI + 200e-12
-        time, vectors = run(code, name, list(zip(times, values)), stop, "1p")
+        time, vectors = run(code, name, list(zip(times, values)), stop, STEP)
         return time, vectors["s_tia"], vectors["s_lat"]
 
     current, tia0, lat0 = transfer(START_CODE, "front_transfer")
-    time0, s_tia0, _ = pattern(START_CODE, "front_start")
+    time0, s_tia0, s_lat0 = pattern(START_CODE, "front_start")
     threshold0 = front.zero_crossing(current, lat0)
     rise = PATTERN_START + RISE_BIT * UI
     fall = PATTERN_START + FALL_BIT * UI
@@ -197,12 +222,13 @@ def front_end(bench, core):
     log(f"lane: threshold {threshold0 * 1e6:.2f} uA at code {START_CODE}, "
         f"crossing {crossing * 1e6:.2f} uA, centred code {code}")
 
-    time1, _, s_lat1 = pattern(code, "front_centred")
-    # the DAC moves the transfer by one step a code
+    # The DAC moves the transfer by one step a code. At START_CODE the
+    # threshold is off the crossing level, which moves the rising and falling
+    # crossings by equal and opposite amounts, so their mean is the delay.
     shift = (code - START_CODE) * front.DAC_STEP
     threshold = threshold0 + shift
-    rises = measure.crossing_times(time1, s_lat1, 0.0, "rise")
-    falls = measure.crossing_times(time1, s_lat1, 0.0, "fall")
+    rises = measure.crossing_times(time0, s_lat0, 0.0, "rise")
+    falls = measure.crossing_times(time0, s_lat0, 0.0, "fall")
     delay_rise = rises[rises > rise - UI / 2][0] - rise
     delay_fall = falls[falls > fall - UI / 2][0] - fall
 
@@ -239,7 +265,7 @@ xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band3 band2 band1 band0 int9 int8 int7 int
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.4e} 0 1p
+tran 0.5p {stop:.4e} 0 {step}
 let ck0 = v(k0p) - v(k0n)
 let ph = v(ph0) - v(ph4)
 wrdata {name}.txt ck0 ph
@@ -268,14 +294,20 @@ def ring_run(bench, core, band, integral, name):
                       f"ck{k}p k{k}p 0 15f\nck{k}n k{k}n 0 15f\n" for k in range(8))
     buffers += "xcv2 k2p k2n c2 ib9 vcc vdd 0 cml2cmos\nxcv6 k6p k6n c6 ib9 vcc vdd 0 cml2cmos\n"
     buffers += "cc2 c2 0 30f\ncc6 c6 0 30f\n"
+    # IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
+    buffers += "".join(f"xcvl{k} dh dl l{k} ib9 vcc vdd 0 cml2cmos\ncl{k} l{k} 0 30f\n" for k in range(8))
+    buffers += converter_seed(bench.vcc, "", ["xcv2", "xcv6"] + [f"xcvl{k}" for k in range(8)])
     detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
     detectors += "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
-    loads = "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS) if k in (0, 1, 2, 3, 4))
+    loads = bias_loads(used=(5, 6, 7, 8, 9))
     codes = bench.codes("band", band, 4, "band") + bench.codes("int", integral, 10, "int")
     body = RING_BODY.format(supplies=bench.supplies(), loads=loads, codes=codes, buffers=buffers,
                             detectors=detectors, ring_ic=ring_ic(bench.vcc), hold=hold("xbias.", core),
-                            stop=RING_STOP, name=name)
-    bench.run(name, bench.deck(f"ring at band {band}, integral {integral}", body, ["lane/ring.spice"]))
+                            stop=RING_STOP, step=STEP, name=name)
+    # Without self-heating the ring deck fails plain Newton and both gmin
+    # methods and converges by source stepping, so its seed goes there first.
+    bench.run(name, bench.deck(f"ring at band {band}, integral {integral}", body, ["lane/ring.spice"]),
+              seed_options="noopiter gminsteps=0")
     wave = read_wrdata(bench.dir / name / f"{name}.txt")
     return wave.scale, wave.vectors["ck0"], wave.vectors["ph"]
 
@@ -326,12 +358,11 @@ xlane pad d8 d7 d6 d5 d4 d3 d2 d1 d0 band3 band2 band1 band0 int9 int8 int7 int6
 {word_loads}
 {pwl}
 {ring_ic}
-{hold}
-{latch_seed}
+{start}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.4e} 0 1p
+tran 0.5p {stop:.4e} 0 {step}
 let s_lat = v(xlane.lp) - v(xlane.ln)
 {lets}
 let i_vcc = -i(vcc)
@@ -352,9 +383,13 @@ def latch_seed(vcc):
     return "\n".join(lines) + "\n"
 
 
-def lane_run(bench, core, dac, band, integral, delay, bits):
-    codes = (bench.codes("dac", dac, 9, "d") + bench.codes("band", band, 4, "band")
-             + bench.codes("int", integral, 10, "int"))
+def lane_body(vcc, vdd, dac, band, integral, delay, bits, start=""):
+    """The lane deck's body: supplies, codes, photocurrent, the lane and its outputs.
+
+    start holds extra .ic and .nodeset lines for the operating point.
+    """
+    codes = (code_drivers("dac", dac, 9, "d", vdd) + code_drivers("band", band, 4, "band", vdd)
+             + code_drivers("int", integral, 10, "int", vdd))
     times, values = prbs.pwl_points(bits, IPP, delay=delay)
     pwl = "iph 0 iph pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values)) + ")\n"
     word_loads = "".join(f"c{w} {w} 0 5f\n" for w in WORDS) + "cclkw clkw 0 10f\ncclko clko 0 10f\n"
@@ -364,16 +399,108 @@ def lane_run(bench, core, dac, band, integral, delay, bits):
         vectors += [f"ck{k}", f"xlane.xdmx{k}.dl", f"xlane.xdmx{k}.ckl", f"xlane.xdmx{k}.ckwl"]
     vectors += WORDS
     stop = delay + len(bits) * UI + LANE_TAIL
-    body = LANE_BODY.format(supplies=bench.supplies(), codes=codes, words=" ".join(WORDS),
-                            word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(bench.vcc, "xlane."),
-                            latch_seed=latch_seed(bench.vcc), hold=hold("xlane.xbias.", core), stop=stop, lets="\n".join(lets),
-                            vectors=" ".join(vectors))
-    text = bench.run("lane", bench.deck("transistor lane", body, [
-        "lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "lane/clk_div.spice", "lane/lane.spice"]))
+    return LANE_BODY.format(supplies=supplies(vcc, vdd), codes=codes, words=" ".join(WORDS),
+                            word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(vcc, "xlane."),
+                            start=start, stop=stop, step=STEP, lets="\n".join(lets), vectors=" ".join(vectors))
+
+
+LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "lane/clk_div.spice", "lane/lane.spice")
+
+# ngspice's operating point of the whole lane fails in every fallback, while
+# its parts converge. The start is therefore built from pieces of the lane
+# level itself, so that node names match, each run without self-heating.
+# The analog core (front end, ring, clock buffers, samplers and bias) starts
+# from scratch. The detectors and converters then join it with the core's
+# nets held, all but the bias outputs that feed them. The demultiplexers and
+# divider run alone with their inputs held at the converters' outputs. The
+# real run holds every net at the voltages found, so its own operating point
+# solves only device-internal and thermal nodes, and lets them go at t = 0.
+TIED = [f"LINE{k}" for k in range(8)] + ["CKC2", "CKC6", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
+CMOS_SIDE = re.compile(r"xdmx\d+|xdiv|cwline\d+|cwckc\d+", re.I)
+CORE_LOADED = re.compile(r"xlane\.(ib8|ib9|xbias\.h_[89])")
+# The four detectors sink about 200 uA from PROP with no vote. 12 kohm draws
+# that much in the core piece, so the ring's steering pairs and tails are
+# at their no-vote levels when the core's nets are held for the next piece.
+DETECTOR_LOAD = "rtieprop PROP VSS 12k"
+START_PIECES = (
+    ("start_core", lambda name: not re.fullmatch(r"x(pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
+    ("start_sampled", lambda name: not re.fullmatch(r"xdmx\d+|xdiv", name, re.I), TIED, ""),
+    ("start_demux", lambda name: CMOS_SIDE.fullmatch(name) is not None, ["PAD"], ""),
+)
+
+
+def lane_piece(keep, tied, extra=""):
+    """The lane level with only the instances that `keep` accepts, the nets in `tied` tied to VSS by 1 Mohm, and `extra` lines."""
+    out, skip = [], False
+    for line in (ROOT / "lane" / "lane.spice").read_text().split("\n"):
+        fields = line.split()
+        if line.startswith("+") and skip:
+            continue
+        skip = bool(fields) and fields[0][0].lower() in "xcr" and not keep(fields[0])
+        if skip:
+            continue
+        if line.lower().startswith(".ends lane"):
+            out += [f"rtie{net.lower()} {net} VSS 1meg" for net in tied] + [extra]
+            # Weak pulls on the latch outputs, without which the detectors'
+            # and converters' piece did not converge from the core's voltages.
+            if "LINE0" in tied:
+                out += [f"rtieq{k}p Q{k}P VCC 100k\nrtieq{k}n Q{k}N VCC 120k" for k in range(8)]
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc2", "xcvc6")):
+    """Input-stage collectors of every cml2cmos near VCC, where Newton does not saturate the pair."""
+    return "".join(f".nodeset v({prefix}{name}.an)={vcc - 0.125:.4f} v({prefix}{name}.ap)={vcc - 0.125:.4f}\n"
+                   for name in names)
+
+
+def lane_start(bench, body):
+    """Node voltages for the lane's start, from its pieces' operating points."""
+    found = {}
+    for name, keep, tied, extra in START_PIECES:
+        folder = bench.dir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        ngspice.write_spiceinit(folder)
+        (folder / "lane_piece.spice").write_text(lane_piece(keep, tied, extra))
+        levels = list(LANE_LEVELS[:-1]) + [folder / "lane_piece.spice"]
+        if name == "start_core":
+            seed = ""
+        elif name == "start_sampled":
+            seed = ngspice.held({node: value for node, value in found.items() if not CORE_LOADED.fullmatch(node)})
+            seed += converter_seed(bench.vcc)
+        else:
+            seed = "".join(f".ic v({node})={found[node]}\n" for node in found
+                            if re.fullmatch(r"xlane\.(line\d|ckc\d)", node))
+        deck = bench.deck(f"lane start, {name}", body.replace("\n.control\n", f"\n{seed}.control\n", 1), levels)
+        log(f"lane: {name} at {bench.corner}")
+        before = ngspice.cpu_seconds()
+        # The TSPC flops' dynamic nodes defeat Newton and gmin stepping in the
+        # last piece, and source stepping alone solves them, so it goes first.
+        options = "noopiter gminsteps=0" if name == "start_demux" else ""
+        piece = ngspice.operating_point(deck, folder, name, options=options)
+        bench.cpu[name] = ngspice.cpu_seconds() - before
+        log(f"lane: {name} took {bench.cpu[name]:.1f} CPU s")
+        if piece is None:
+            raise ngspice.SimulationError(f"the lane's start failed at {name}; see {folder / name}.log")
+        if name == "start_demux":
+            piece = {node: value for node, value in piece.items() if not re.fullmatch(r"xlane\.(line\d|ckc\d)", node)}
+        found.update(piece)
+    return found
+
+
+def lane_run(bench, core, dac, band, integral, delay, bits):
+    start = hold("xlane.xbias.", core) + latch_seed(bench.vcc)
+    body = lane_body(bench.vcc, bench.vdd, dac, band, integral, delay, bits, start)
+    found = lane_start(bench, body)
+    body = body.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
+    text = bench.run("lane", bench.deck("transistor lane", body, LANE_LEVELS), seed=False)
     return read_wrdata(bench.dir / "lane" / "lane_wave.txt"), bench.dir / "lane" / "lane.log", text
 
 
-LANE_TAIL = 8e-9
+# The last word of every line leaves its bank at most one word period (eight
+# ring periods) after its last bit reached the first rank.
+LANE_TAIL = 4.5e-9
 
 
 def flop_timing(bench):
@@ -381,6 +508,9 @@ def flop_timing(bench):
     deck = (ROOT / "benches" / "tspc_char.sp").read_text()
     title, rest = deck.split("\n", 1)
     text = f"{title}\n{bench.head}" + rest.replace(".include benches/", f".include {ROOT}/benches/")
+    # seven search steps resolve 2 ps of a 200 ps window; the toggle sweep is not needed here
+    text = text.replace(".csparam searches = 10", ".csparam searches = 7")
+    text = text.replace(".csparam toggle_sweep = 1", ".csparam toggle_sweep = 0")
     found = ngspice.values(bench.run("tspc_char", text))
     for key in ("setup_ps", "hold_ps"):
         if key not in found:
@@ -398,55 +528,6 @@ def start_delay(time, clock, front_delay):
     while delay < 200e-12:
         delay += UI
     return delay
-
-
-def received_bits(wave, vdd):
-    """Bits at the data demultiplexer outputs, ordered by the latch clock edge that took each."""
-    time = wave.scale
-    vec = wave.vectors
-    half = vdd / 2
-    taken = []
-    for line in (0, 2, 4, 6):
-        latch_edges = measure.crossing_times(time, vec[f"ck{line}"], 0.0, "rise")
-        capture = measure.crossing_times(time, vec[f"xlane.xdmx{line}.ckl"], half, "rise")
-        bank = measure.crossing_times(time, vec[f"xlane.xdmx{line}.ckwl"], half, "rise")
-        line_data = vec[f"xlane.xdmx{line}.dl"]
-        changes = measure.crossing_times(time, line_data, half)
-        before = np.searchsorted(latch_edges, changes) - 1
-        lag = float(np.median(changes[before >= 0] - latch_edges[before[before >= 0]]))
-        sampled = np.interp(capture - 1e-12, time, line_data) > half
-
-        word_base = 8 * (line // 2)
-        words = []
-        for edge in bank:
-            last = np.searchsorted(capture, edge) - 1
-            if last - 8 < 0 or edge + 150e-12 > time[-1]:
-                continue
-            values = [np.interp(edge + 150e-12, time, vec[f"dw{word_base + i}"]) > half for i in range(8)]
-            words.append((last, values))
-        if not words:
-            raise measure.MeasureError(f"no complete word on data line {line}")
-
-        # Which capture edge fills Q0 is settled by agreement with the line itself.
-        best = None
-        for offset in (-1, 0, 1, 2):
-            agree = sum(values[i] == sampled[last - (7 - i) - offset]
-                        for last, values in words for i in range(8) if 0 <= last - (7 - i) - offset)
-            if best is None or agree > best[0]:
-                best = (agree, offset)
-        offset = best[1]
-        for last, values in words:
-            for i in range(8):
-                index = last - (7 - i) - offset
-                if index < 0:
-                    continue
-                source = latch_edges[latch_edges <= capture[index] - lag]
-                if len(source):
-                    taken.append((source[-1], int(values[i])))
-    taken.sort()
-    times = np.array([t for t, _ in taken])
-    keep = np.concatenate(([True], np.diff(times) > UI / 4))
-    return [bit for (t, bit), k in zip(taken, keep) if k]
 
 
 def main(mode):
@@ -490,6 +571,7 @@ def main(mode):
     margins = measure.sampling_margins_mv(time, s_lat, bits, UI, first_bit, edges)
     figure("one_margin_mv", margins.one_mv)
     figure("zero_margin_mv", margins.zero_mv)
+    figure("phase_wander_ps", measure.phase_wander_ps(edges, first_bit, UI))
 
     end = first_bit + len(bits) * UI
     energy = measure.energy_pj_per_bit(time, {"vcc": (bench.vcc, wave.vectors["i_vcc"]),
@@ -504,6 +586,8 @@ def main(mode):
         slack = measure.setup_hold_slack(data, clock, setup, hold)
         figure(f"setup_slack_ps_line{line}", slack.setup * 1e12)
         figure(f"hold_slack_ps_line{line}", slack.hold * 1e12)
+    log("lane: CPU seconds " + ", ".join(f"{name} {spent:.0f}" for name, spent in bench.cpu.items()))
+    figure("cpu_s", sum(bench.cpu.values()))
     return 0
 
 

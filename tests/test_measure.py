@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from azorx.measure import (MeasureError, compare_bits, crossing_times, energy_pj_per_bit,
-                           eye_height_mv, overstress_count, sampling_margins_mv,
+                           eye_height_mv, overstress_count, phase_wander_ps, sampling_margins_mv,
                            setup_hold_slack)
 from azorx.prbs import lane_bits
 
@@ -379,3 +379,32 @@ def test_transition_on_the_edge_violates_setup():
 def test_slack_rejects_input_without_an_answer(data, clock):
     with pytest.raises(MeasureError):
         setup_hold_slack(data, clock, 20 * PS, 15 * PS)
+
+
+# Sampling phase wander
+
+def test_phase_wander_of_a_known_sinusoid():
+    ui = 100e-12
+    k = np.arange(200)
+    times = 1e-9 + k * ui + ui / 2 + 5e-12 * np.sin(2 * np.pi * k / 37)
+    assert phase_wander_ps(times, 1e-9, ui) == pytest.approx(10.0, abs=0.05)
+
+
+def test_phase_wander_is_not_folded_at_the_bit_boundary():
+    ui = 100e-12
+    k = np.arange(100)
+    # instants near the boundary, 3 ps either side of it
+    times = k * ui + np.where(k % 2 == 0, -3e-12, 3e-12)
+    assert phase_wander_ps(times, 0.0, ui) == pytest.approx(6.0, abs=0.01)
+
+
+def test_phase_wander_scales_with_the_ui():
+    k = np.arange(50)
+    times = k * 200e-12 + 100e-12 + np.where(k % 3 == 0, 8e-12, 0.0)
+    assert phase_wander_ps(times, 0.0, 200e-12) == pytest.approx(8.0, abs=0.01)
+
+
+@pytest.mark.parametrize("times", [[], [1e-9], [1e-9, np.nan]])
+def test_phase_wander_needs_usable_instants(times):
+    with pytest.raises(MeasureError):
+        phase_wander_ps(times, 0.0, 100e-12)

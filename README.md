@@ -43,7 +43,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | worst HBT Vce at the operating point | TIA 1.30 V, lim_input 1.30 V, lim_stage 1.10 V (typ); 1.36, 1.35, 1.07 V (fast_hot); no warnings | op, schematic | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.9 GHz (typ), 30.9 dB, 9.4 GHz (slow_cold) | lim_ac, schematic | |
 | DAC step near codes 30 to 51 | 1.488 uA (typ), 1.518 uA (fast_hot) | dac_dc, schematic | |
-| proportional step | +28.7 / -29.0 MHz a vote | ring_freq, typ, schematic | |
+| proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
