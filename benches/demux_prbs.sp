@@ -9,9 +9,9 @@ demux8 and clk_div: PRBS5 on one line of each capture group at 2.5 Gb/s
 
 vdd vdd 0 {vdd}
 
-* ring phases 6 and 2 through converter stand-ins (sources inverted)
-vck6 s6 0 pulse({vdd} 0 {300p-15p} 30p 30p {tring/2-30p} {tring})
-vck2 s2 0 pulse({vdd} 0 {100p-15p} 30p 30p {tring/2-30p} {tring})
+* ring phases 5 and 1 through converter stand-ins (sources inverted)
+vck6 s6 0 pulse({vdd} 0 {250p-15p} 30p 30p {tring/2-30p} {tring})
+vck2 s2 0 pulse({vdd} 0 {50p-15p} 30p 30p {tring/2-30p} {tring})
 xc6 s6 ck6 vdd 0 dmx_conv
 xc2 s2 ck2 vdd 0 dmx_conv
 cck6 ck6 0 25f  $ three more demux8 and the wire
@@ -37,8 +37,8 @@ xa line0 ck6 ckw qa7 qa6 qa5 qa4 qa3 qa2 qa1 qa0 vdd 0 demux8
 xb line4 ck2 ckw2 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd 0 demux8
 
 * loads: logic inputs and routing
-cckw ckw 0 40f    $ logic clock tree and three more demux8 (phase-6 group)
-cckw2 ckw2 0 20f  $ three more demux8 (phase-2 group)
+cckw ckw 0 40f    $ logic clock tree and three more demux8 (phase-5 group)
+cckw2 ckw2 0 20f  $ three more demux8 (phase-1 group)
 ccko cko 0 20f    $ logic clock tree
 cqa0 qa0 0 10f
 cqa1 qa1 0 10f
@@ -127,8 +127,8 @@ let bits_checked = 2*bits
 
 echo "bit_errors = $&bit_errors"
 echo "bits_checked = $&bits_checked"
-echo "errors_phase6_group = $&best_a"
-echo "errors_phase2_group = $&best_b"
+echo "errors_phase5_group = $&best_a"
+echo "errors_phase1_group = $&best_b"
 echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -6,7 +6,7 @@ clk_div output frequencies and highest dividing input frequency
 
 vdd vdd 0 {vdd}
 
-* phases 6 and 2 of the ring through converter stand-ins (sources inverted)
+* phases 5 and 1 of the ring through converter stand-ins (sources inverted)
 vck6 s6 0 pulse({vdd} 0 {0.5/fring} {min(30p, 0.25/fring)} {min(30p, 0.25/fring)} {0.5/fring - min(30p, 0.25/fring)} {1/fring})
 vck2 s2 0 pulse(0 {vdd} {0.5/fring} {min(30p, 0.25/fring)} {min(30p, 0.25/fring)} {0.5/fring - min(30p, 0.25/fring)} {1/fring})
 xc6 s6 ck6 vdd 0 dmx_conv

@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 2
      - All eight demultiplexers clocked from one converter on phase 0: some line always changes within 25 ps of that edge, and converter delay drifts by tens of picoseconds over corners.
      - high
-     - Converters on phases 2 and 6. Lines from phases 0 to 3 are captured on the phase-6 clock and lines from phases 4 to 7 on the phase-2 clock, about 100 ps from their nearest transitions, and merge into clk_word after the first rank.
+     - Converters on two phases four apart, each group's lines captured on the other group's phase and merged into clk_word after the first rank. The plan's phases 6 and 2 left lines 0 and 4 with -19 and -17 ps of hold slack in the first typical lane run, because the clock path lags the data by about 75 ps, so the capture moved to phases 5 and 1.
      - The lane prints the setup and hold slack of every first-rank flop against the tspc_dff bench's setup and hold.
    * - 3
      - The TIA's input and feedback node near 0.9 V leaves a limiter no room for a tail. Taking the output from the gain collector puts 1.8 V across an uncascoded HBT, and tails on VSS under VCC-level inputs reach 1.63 V to 1.73 V against the model's 1.6 V.
@@ -80,7 +80,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R2
      - The lane costs 105 CPU-s per simulated ns at a 1 ps step, so five corners do not fit a two-core CI machine.
      - high
-     - LANE_COST_FIX
+     - Partly mended. The bench runs every transient at 2 ps (1 and 2 ps gave the same decisions and eye), stops 4.5 ns after the last bit (one word period of the demultiplexer), runs one front-end pattern instead of two, trims the flop characterisation to the setup and hold it needs, and seeds the ring decks by source stepping. The first typical run took 1934 CPU-s (32 minutes): 1160 for the lane's transient, 411 for its start, 187 for four ring runs, 112 for the flop and 63 for the front end. The start piece with the converters (375 s) and the transient itself still put a corner over the 20-minute target.
      - The lane prints its CPU seconds per run and in all (cpu_s), and the README gives them.
    * - R3
      - The ring deck fed bias output IB9, sized for ten converters, into two, so each ran at five times its current.

@@ -47,7 +47,7 @@ CML outputs                 collector nodes with load resistors to VCC. The high
 lim_stage to latch DP/DN    CML, 0.4 V single-ended, eight latches in parallel. Each latch data input presents at most 15 fF per side.
 ring_stage to clk_buf       CML, 0.3 to 0.4 V single-ended. Each clk_buf input presents at most 10 fF per side.
 latch QP/QN                 CML, 0.3 to 0.4 V single-ended, to one cml2cmos and to the alex_pd of its slots
-clk_buf OUTP/OUTN           high VCC - 0.55 V and low VCC - 0.85 V from 214 ohm into one latch clock (phases 2 and 6 also drive a cml2cmos)
+clk_buf OUTP/OUTN           high VCC - 0.55 V and low VCC - 0.85 V from 214 ohm into one latch clock (phases 1 and 5 also drive a cml2cmos)
 alex_pd PROP                each detector sinks Ip (1 + early - late) with Ip = 50 uA. ring_tune loads PROP with 416 ohm to VCC (21 mV a vote) and steers each ring stage's tails by PROP against a reference at the no-vote level. An early vote lowers the frequency.
 ring_tune TUNE              one tuning current, shared by the four ring_stage TUNE ports
 cml2cmos OUT                1.2 V CMOS rail to rail
@@ -57,4 +57,4 @@ band, int, dac codes        1.2 V CMOS levels, static during a lane run
 Phases and sampling
 -------------------
 
-The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 2 and 6 give two CMOS clocks. The demux lines from phases 0 to 3 are captured on the phase-6 clock and those from phases 4 to 7 on the phase-2 clock.
+The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 1 and 5 give two CMOS clocks. The demux lines from phases 0 to 3 are captured on the phase-5 clock and those from phases 4 to 7 on the phase-1 clock. The plan put them on phases 6 and 2, but the clock path through its converter and buffer lags the data path by about 75 ps, which left lines 0 and 4 short of hold, so the capture moved one phase earlier.

@@ -1,5 +1,5 @@
 * demux8: one 2.5 Gb/s latch line to an eight-bit word, shift register and word bank
-* CK is the line's capture clock (phase 6 or phase 2) and CKW the word clock
+* CK is the line's capture clock (phase 5 or phase 1) and CKW the word clock
 * derived from the same phase, which reaches the bank about four gate delays
 * after CK and so samples the shift register well inside its bit.
 .subckt demux8 D CK CKW Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDD VSS

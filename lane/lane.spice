@@ -42,7 +42,7 @@ xpd1 Q2P Q2N Q3P Q3N Q4P Q4N PROP IB8 VCC VSS alex_pd
 xpd2 Q4P Q4N Q5P Q5N Q6P Q6N PROP IB8 VCC VSS alex_pd
 xpd3 Q6P Q6N Q7P Q7N Q0P Q0N PROP IB8 VCC VSS alex_pd
 
-* converters: eight latch lines and the phase-2 and phase-6 clocks
+* converters: eight latch lines and the phase-1 and phase-5 clocks
 xcv0 Q0P Q0N LINE0 IB9 VCC VDD VSS cml2cmos
 xcv1 Q1P Q1N LINE1 IB9 VCC VDD VSS cml2cmos
 xcv2 Q2P Q2N LINE2 IB9 VCC VDD VSS cml2cmos
@@ -51,19 +51,19 @@ xcv4 Q4P Q4N LINE4 IB9 VCC VDD VSS cml2cmos
 xcv5 Q5P Q5N LINE5 IB9 VCC VDD VSS cml2cmos
 xcv6 Q6P Q6N LINE6 IB9 VCC VDD VSS cml2cmos
 xcv7 Q7P Q7N LINE7 IB9 VCC VDD VSS cml2cmos
-xcvc2 CK2P CK2N CKC2 IB9 VCC VDD VSS cml2cmos
-xcvc6 CK6P CK6N CKC6 IB9 VCC VDD VSS cml2cmos
+xcvc1 CK1P CK1N CKC1 IB9 VCC VDD VSS cml2cmos
+xcvc5 CK5P CK5N CKC5 IB9 VCC VDD VSS cml2cmos
 
-* divider and demultiplexers: phases 0 to 3 captured on phase 6, 4 to 7 on phase 2
-xdiv CKC6 CKC2 CLKW CLKW2 CLKO VDD VSS clk_div
-xdmx0 LINE0 CKC6 CLKW DW7 DW6 DW5 DW4 DW3 DW2 DW1 DW0 VDD VSS demux8
-xdmx1 LINE1 CKC6 CLKW EW7 EW6 EW5 EW4 EW3 EW2 EW1 EW0 VDD VSS demux8
-xdmx2 LINE2 CKC6 CLKW DW15 DW14 DW13 DW12 DW11 DW10 DW9 DW8 VDD VSS demux8
-xdmx3 LINE3 CKC6 CLKW EW15 EW14 EW13 EW12 EW11 EW10 EW9 EW8 VDD VSS demux8
-xdmx4 LINE4 CKC2 CLKW2 DW23 DW22 DW21 DW20 DW19 DW18 DW17 DW16 VDD VSS demux8
-xdmx5 LINE5 CKC2 CLKW2 EW23 EW22 EW21 EW20 EW19 EW18 EW17 EW16 VDD VSS demux8
-xdmx6 LINE6 CKC2 CLKW2 DW31 DW30 DW29 DW28 DW27 DW26 DW25 DW24 VDD VSS demux8
-xdmx7 LINE7 CKC2 CLKW2 EW31 EW30 EW29 EW28 EW27 EW26 EW25 EW24 VDD VSS demux8
+* divider and demultiplexers: phases 0 to 3 captured on phase 5, 4 to 7 on phase 1
+xdiv CKC5 CKC1 CLKW CLKW2 CLKO VDD VSS clk_div
+xdmx0 LINE0 CKC5 CLKW DW7 DW6 DW5 DW4 DW3 DW2 DW1 DW0 VDD VSS demux8
+xdmx1 LINE1 CKC5 CLKW EW7 EW6 EW5 EW4 EW3 EW2 EW1 EW0 VDD VSS demux8
+xdmx2 LINE2 CKC5 CLKW DW15 DW14 DW13 DW12 DW11 DW10 DW9 DW8 VDD VSS demux8
+xdmx3 LINE3 CKC5 CLKW EW15 EW14 EW13 EW12 EW11 EW10 EW9 EW8 VDD VSS demux8
+xdmx4 LINE4 CKC1 CLKW2 DW23 DW22 DW21 DW20 DW19 DW18 DW17 DW16 VDD VSS demux8
+xdmx5 LINE5 CKC1 CLKW2 EW23 EW22 EW21 EW20 EW19 EW18 EW17 EW16 VDD VSS demux8
+xdmx6 LINE6 CKC1 CLKW2 DW31 DW30 DW29 DW28 DW27 DW26 DW25 DW24 VDD VSS demux8
+xdmx7 LINE7 CKC1 CLKW2 EW31 EW30 EW29 EW28 EW27 EW26 EW25 EW24 VDD VSS demux8
 
 * wire loads: the phase lines, the converter outputs and the CMOS clock trunks
 cwck0p CK0P VSS 10f
@@ -106,8 +106,8 @@ cwline4 LINE4 VSS 10f
 cwline5 LINE5 VSS 10f
 cwline6 LINE6 VSS 10f
 cwline7 LINE7 VSS 10f
-cwckc2 CKC2 VSS 20f
-cwckc6 CKC6 VSS 20f
+cwckc1 CKC1 VSS 20f
+cwckc5 CKC5 VSS 20f
 cwprop PROP VSS 30f
 * IB10 and IB11 feed the loss-of-signal blocks, which are not built yet
 .ends lane

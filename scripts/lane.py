@@ -287,16 +287,16 @@ def ring_run(bench, core, band, integral, name):
     """Ring with ring_tune, its eight clk_buf and static phase detectors.
 
     Each clk_buf output carries 15 fF for its latch clock input and the
-    phase-2 and phase-6 buffers also a cml2cmos. The latches themselves are
+    phase-1 and phase-5 buffers also a cml2cmos. The latches themselves are
     left out, for the same operating-point reason as in the front end.
     """
     buffers = "".join(f"xcb{k} ph{k} ph{(k + 4) % 8} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
                       f"ck{k}p k{k}p 0 15f\nck{k}n k{k}n 0 15f\n" for k in range(8))
-    buffers += "xcv2 k2p k2n c2 ib9 vcc vdd 0 cml2cmos\nxcv6 k6p k6n c6 ib9 vcc vdd 0 cml2cmos\n"
-    buffers += "cc2 c2 0 30f\ncc6 c6 0 30f\n"
+    buffers += "xcv1 k1p k1n c1 ib9 vcc vdd 0 cml2cmos\nxcv5 k5p k5n c5 ib9 vcc vdd 0 cml2cmos\n"
+    buffers += "cc1 c1 0 30f\ncc5 c5 0 30f\n"
     # IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
     buffers += "".join(f"xcvl{k} dh dl l{k} ib9 vcc vdd 0 cml2cmos\ncl{k} l{k} 0 30f\n" for k in range(8))
-    buffers += converter_seed(bench.vcc, "", ["xcv2", "xcv6"] + [f"xcvl{k}" for k in range(8)])
+    buffers += converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
     detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
     detectors += "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
     loads = bias_loads(used=(5, 6, 7, 8, 9))
@@ -415,8 +415,9 @@ LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "l
 # divider run alone with their inputs held at the converters' outputs. The
 # real run holds every net at the voltages found, so its own operating point
 # solves only device-internal and thermal nodes, and lets them go at t = 0.
-TIED = [f"LINE{k}" for k in range(8)] + ["CKC2", "CKC6", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
+TIED = [f"LINE{k}" for k in range(8)] + ["CKC1", "CKC5", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
 CMOS_SIDE = re.compile(r"xdmx\d+|xdiv|cwline\d+|cwckc\d+", re.I)
+DEMUX_NETS = re.compile(r"xlane\.(xdmx\d|xdiv)\..*|xlane\.clkw2|[de]w\d+|clk[wo]")
 CORE_LOADED = re.compile(r"xlane\.(ib8|ib9|xbias\.h_[89])")
 # The four detectors sink about 200 uA from PROP with no vote. 12 kohm draws
 # that much in the core piece, so the ring's steering pairs and tails are
@@ -441,15 +442,16 @@ def lane_piece(keep, tied, extra=""):
             continue
         if line.lower().startswith(".ends lane"):
             out += [f"rtie{net.lower()} {net} VSS 1meg" for net in tied] + [extra]
-            # Weak pulls on the latch outputs, without which the detectors'
-            # and converters' piece did not converge from the core's voltages.
+            # Weak pulls on the latch outputs. The detectors' and converters'
+            # piece needed them when it started from nodesets. With the core
+            # held it has not been tried without them.
             if "LINE0" in tied:
                 out += [f"rtieq{k}p Q{k}P VCC 100k\nrtieq{k}n Q{k}N VCC 120k" for k in range(8)]
         out.append(line)
     return "\n".join(out) + "\n"
 
 
-def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc2", "xcvc6")):
+def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc1", "xcvc5")):
     """Input-stage collectors of every cml2cmos near VCC, where Newton does not saturate the pair."""
     return "".join(f".nodeset v({prefix}{name}.an)={vcc - 0.125:.4f} v({prefix}{name}.ap)={vcc - 0.125:.4f}\n"
                    for name in names)
@@ -484,7 +486,8 @@ def lane_start(bench, body):
         if piece is None:
             raise ngspice.SimulationError(f"the lane's start failed at {name}; see {folder / name}.log")
         if name == "start_demux":
-            piece = {node: value for node, value in piece.items() if not re.fullmatch(r"xlane\.(line\d|ckc\d)", node)}
+            # only its own nets: the pad, tied off in this piece, sits at 0 V here
+            piece = {node: value for node, value in piece.items() if DEMUX_NETS.fullmatch(node)}
         found.update(piece)
     return found
 
