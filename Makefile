@@ -46,8 +46,9 @@ LANE_RUN := build/signoff/azorx.sim.lane/spec/lane/typ
 plots: $(DEPS)
 	@test -f $(LANE_RUN)/lane/lane_wave.txt || { echo "no lane waveform: run make lane first" >&2; exit 1; }
 	$(PYTHON) scripts/plot_channel.py
+	first=$$(awk '/^(start|front)_delay_ps = /{s += $$3} END {print s * 1e-12}' $(LANE_RUN)/command.log); \
 	$(PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane/lane_wave.txt --vectors s_lat --run "lane bench, typ, schematic" \
-	  --first-bit $$(awk '/^(start|front)_delay_ps = /{s += $$3} END {print s * 1e-12}' $(LANE_RUN)/command.log)
+	  --first-bit $$first --start $$first
 
 # the DC-restore DAC's unit array and decoders
 dac:

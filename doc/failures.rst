@@ -135,6 +135,27 @@ Start-up at slow_cold
 Self-heating at zero bias
    The npn13G2 self-heating node gives NaN at zero bias and the core's operating point failed. Self-heating is off in the two core transistors, which dissipate about 10 uW.
 
+Behavioural lane
+----------------
+
+Stand-in deck rejected
+   The first stand-in file had never been run, and ngspice rejected it at once on a resistor whose value was an expression of a branch current. The ring stage's speed is now a B-source current scaled by the stage's share of TUNE.
+
+Stand-in limiters inverted
+   The lim_input and lim_stage stand-ins inverted, but the cells do not, and rx_front relies on that, so every bit would have come out inverted. They are now non-inverting.
+
+Stand-in ring's operating point
+   The ring stand-in's state moved at a rate proportional to v(TUNE), which is 0 V on the first iteration, so its node was singular and ngspice fell back to gmin stepping. A 1 Gohm leak fixes it.
+
+Stand-ins too slow as B-sources
+   With every block as B-sources the behavioural lane cost 12.6 CPU-s per simulated ns, three quarters of it in device loading. The CMOS stand-ins are now XSPICE digital models behind bridges and the CML outputs are linear, which gives about 1.3 CPU-s per ns.
+
+XSPICE names and delays
+   XSPICE node names inside a subcircuit clashed with port names that differ only in case (ck and CK, q and Q), so the flop never captured, and adc_bridge and d_dff default to 1 ns delays, which put outputs two ring periods late. The names were changed and every delay is set.
+
+Holes at the ends of the received stream
+   The eight lines' first and last words fall at different times, so the merged stream had holes at both ends. compare_bits only absorbed them because they fell in the preamble and the dark tail. received_bits now cuts the stream to the span that every line covers.
+
 Lane bring-up
 -------------
 
@@ -184,4 +205,7 @@ Time step of the lane
 
 Pad held at 0 V at the start
    The first full lane runs counted several hundred HBT overstress warnings, every one in the TIA within 0.7 ns of t = 0, and the latch inputs swung full scale before the data began. The demultiplexer piece of the start ties the pad to ground, and its voltages overwrote the core's for the pad and the diode's anode, so the real run held the TIA input at 0 V and let it jump to 0.86 V at t = 0. The demultiplexer piece now hands on only its own nets.
+
+Seed run that never ends at fast_cold
+   In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then made no progress in its first time step for the rest of the bench's time limit. The seed needs only the operating point, but ngspice goes on to integrate. Not mended yet.
 

@@ -1,0 +1,25 @@
+from pathlib import Path
+
+from azorx.ngspice import held, initial_solution, nodesets
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_initial_solution_reads_the_operating_point_of_a_run_that_failed_later():
+    found = initial_solution((CASES / "initial_solution.log").read_text())
+    assert found == {"vcc": "2.5", "anode": "0.855744", "xlane.q0p": "2.33647", "xlane.xbias.xq1.t": "0"}
+
+
+def test_initial_solution_is_none_when_the_operating_point_failed():
+    assert initial_solution((CASES / "op_failed.log").read_text()) is None
+    assert initial_solution("") is None
+
+
+def test_held_leaves_the_supplies_and_thermal_nodes_free():
+    lines = held({"vcc": "2.5", "xlane.q0p": "2.33647", "xlane.xbias.xq1.t": "0.4"}).splitlines()
+    assert lines == [".ic v(xlane.q0p)=2.33647"]
+
+
+def test_nodesets_keep_every_net_but_the_supplies():
+    lines = nodesets({"vdd": "1.2", "xlane.q0p": "2.33647", "xlane.xbias.xq1.t": "0.4"}).splitlines()
+    assert lines == [".nodeset v(xlane.q0p)=2.33647", ".nodeset v(xlane.xbias.xq1.t)=0.4"]

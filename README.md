@@ -2,7 +2,7 @@
 
 Azorx is receiver IP for the electrical side of a short-reach 850 nm optical module. It takes the photocurrent of an external PIN diode at 10 Gb/s NRZ and delivers a 64-bit word at 156.25 MHz, on IHP SG13G2, with npn13G2 HBTs on a 2.5 V supply and 1.2 V CMOS for bias, trim and demultiplexing. The front end is a nested-feedback TIA: an active inner loop around a cascoded HBT gain stage, inside a passive resistive outer loop, so the lane keeps its bandwidth without shunt-peaking inductors.
 
-This release is the whole lane in SPICE, every block of its data path as first-cut transistors. Nothing is drawn yet.
+This release is the whole lane in SPICE, every block of its data path as first-cut transistors, carrying PRBS7 at the typical corner. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -17,12 +17,12 @@ This release is the whole lane in SPICE, every block of its data path as first-c
  ring_stage x4 (8 phases) -- clk_buf x8 ----------^          |                   |
      ^  ring_tune (band, integral) <-- alex_pd x4 (proportional) <---------------+
      |                                        8 x cml2cmos -- 8 x demux8 (TSPC) -- 32 data + 32 edge bits
-     |         2 x cml2cmos (phases 2, 6) -- clk_div (Johnson /8, /2) --^           @ clk_word
+     |         2 x cml2cmos (phases 1, 5) -- clk_div (Johnson /8, /2) --^           @ clk_word
      +--- band, integral, DAC codes (from the model; the logic is not built yet)
  bias (PTAT, IB0..IB11) feeds every IB input
 ```
 
-The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Two departures from the plan's ports: `clk_div` has a phase-2 input and a phase-2 copy of clk_word (CK2, CKW2), so that each demultiplexer bank is clocked from its own group's phase, and the demultiplexer and divider use three small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`).
+The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase; and the demultiplexer and divider use three small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`).
 
 ## Results
 
@@ -30,11 +30,16 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | not yet measured: the whole-lane run has not completed | lane, typ, schematic | pending |
-| centred DC-restore code | 46 (threshold 24.89 uA against a crossing level of 24.98 uA) | lane block simulations, typ, schematic | |
-| ring band and integral code for 2.5 GHz | band 5, integral 775, 2.49994 GHz | lane block simulations, typ, schematic | |
-| front-end delay, photocurrent to latch inputs | 59.6 ps | lane block simulations, typ, schematic | |
-| latch-input eye, model | 808 mVppd | lane model, typ (peak distortion at the TIA output through the limiter's DC transfer) | compared with the lane once it runs |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7) | lane, typ, schematic, 2 ps step | met at typ; other corners pending |
+| latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 406 mV one-side and 398 mV zero-side margin | lane, typ, schematic | the eye row is held at the slow corners with the extracted TIA: pending |
+| sampling phase wander, peak to peak | 5.1 ps over the payload | lane, typ, schematic | |
+| first-rank demultiplexer slack, worst line | 106 ps setup (line 7), 29 ps hold (line 0) | lane, typ, schematic | |
+| analog lane energy with ring, logic excluded | 19.8 pJ/bit | lane, typ, schematic | met |
+| HBT safe-operating-area warnings | 0 | lane, typ, schematic | met at typ; other corners pending |
+| centred DC-restore code | 46 (threshold 25.01 uA against a crossing level of 25.60 uA) | lane block simulations, typ, schematic | |
+| ring band and integral code for 2.5 GHz | band 5, integral 727, 2.50008 GHz | lane block simulations, typ, schematic | |
+| front-end delay, photocurrent to latch inputs | 59.7 ps | lane block simulations, typ, schematic | |
+| latch-input eye, model | 804 mVppd, 0.2% from the transistor lane | lane model, typ (peak distortion at the TIA output through the limiter's DC transfer) | met at typ; other corners pending |
 | TIA transimpedance at 100 MHz | 61.4 dBohm (slow_cold), 60.6 (typ); slow_hot does not converge | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
 | TIA bandwidth | 7.07 GHz (slow_cold), 7.77 (typ); slow_hot does not converge | tia_ac, schematic, real bias block | as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
@@ -47,7 +52,26 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
-The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run). No lane eye plot is committed yet, because the lane run has not completed.
+The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate, which the model will estimate with the noise and jitter it states (release 0.2).
+
+The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
+
+## The lane bench
+
+`make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread and a 2 ps largest step, which gave the same decisions and eye as 1 ps.
+
+ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers, samplers and bias) is solved first, then the phase detectors and converters with the core held, then the demultiplexers and divider with their inputs held. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
+
+| step | gives | CPU s, typ |
+|---|---|---|
+| front-end ramp and pattern | centred DAC code, delay, model eye | 74 |
+| four ring runs | band, integral code, start phase | 215 |
+| tspc_dff characterisation | first-rank setup and hold | 91 |
+| start pieces | the voltages the lane's operating point holds | 370 |
+| lane transient | bits, eye, margins, energy, slack | 1278 |
+| in all | | 2029 (34 minutes) |
+
+The figures are the CPU seconds of one typical run, single-threaded, with other simulations running on the same machine. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 14 minutes over it, mostly in the second start piece (342 s of true gmin stepping on the converters) and the transient (1278 s for 19 ns). At the other four corners the lane bench stops in its block simulations, before the lane deck (see `signoff/pending`), so they have no lane CPU figure yet.
 
 ## Using it
 
@@ -58,6 +82,6 @@ make lane     # the transistor lane at the typical corner: bit errors and bits c
 make test     # the project's tests, then signoff on each configuration in signoff/
 ```
 
-Other targets: `make sim BENCH=tia_ac CORNER=slow_hot` runs one bench at one corner, `make pytest` the measurement tests, `make plots` the plots in `doc/img/`, `make dac` rewrites the DAC's netlist from its generator.
+Other targets: `make sim BENCH=tia_ac CORNER=slow_hot` runs one bench at one corner, `make pytest` the measurement tests, `make plots` the plots in `doc/img/` (after `make lane`, whose run gives the eye), `make dac` rewrites the DAC's netlist from its generator.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off tool installed on the machine. `signoff run signoff/azorx.toml` runs every bench at the locked corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, CI ends with SIGNOFF OPEN.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pillow and pytest, and `signoff`, the sign-off tool installed on the machine. `signoff run signoff/azorx.toml` runs every bench at the locked corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, CI ends with SIGNOFF OPEN.
