@@ -209,3 +209,6 @@ Pad held at 0 V at the start
 Seed run that never ends at fast_cold
    In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then made no progress in its first time step for the rest of the bench's time limit. The seed needs only the operating point, but ngspice goes on to integrate. Not mended yet.
 
+AC decks lost their seed
+   When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
+

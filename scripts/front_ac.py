@@ -23,7 +23,8 @@ def main(name):
     deck = (lane.ROOT / "benches" / f"{name}.sp").read_text()
     title, rest = deck.split("\n", 1)
     rest = rest.replace(".include benches/", f".include {lane.ROOT}/benches/")
-    found = ngspice.values(bench.run(name, f"{title}\n{bench.head}{rest}"))
+    # an AC deck's operating point ignores .ic, so the seed goes in as nodesets
+    found = ngspice.values(bench.run(name, f"{title}\n{bench.head}{rest}", hold=False))
     for key in FIGURES[name]:
         if key not in found:
             raise ngspice.SimulationError(f"{name} printed no {key}")
