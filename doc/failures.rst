@@ -206,8 +206,8 @@ Time step of the lane
 Pad held at 0 V at the start
    The first full lane runs counted several hundred HBT overstress warnings, every one in the TIA within 0.7 ns of t = 0, and the latch inputs swung full scale before the data began. The demultiplexer piece of the start ties the pad to ground, and its voltages overwrote the core's for the pad and the diode's anode, so the real run held the TIA input at 0 V and let it jump to 0.86 V at t = 0. The demultiplexer piece now hands on only its own nets.
 
-Seed run that never ends at fast_cold
-   In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then made no progress in its first time step for the rest of the bench's time limit. The seed needs only the operating point, but ngspice goes on to integrate. Not mended yet.
+Seed run that stalls at fast_cold
+   In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then spent most of 2798 CPU-s on its first time steps, so the bench reached its 60-minute limit in the next run. The seed needs only the operating point, but ngspice goes on to integrate. Not mended yet.
 
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
