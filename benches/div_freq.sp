@@ -15,7 +15,7 @@ cck6 ck6 0 25f  $ four demux8 clock inputs and wire
 cck2 ck2 0 25f  $ four demux8 clock inputs and wire
 
 xdiv ck6 ck2 ckw ckw2 cko vdd 0 clk_div
-cckw ckw 0 40f    $ logic clock tree and four demux8 (phase-6 group)
+cckw ckw 0 40f    $ logic clock tree and four demux8 (phase-5 group)
 cckw2 ckw2 0 20f  $ four demux8
 ccko cko 0 20f    $ logic clock tree
 

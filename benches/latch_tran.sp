@@ -23,7 +23,7 @@ vrn rn 0 pulse({vcc-0.02} {vcc-0.37} 100p 30p 30p 170p 400p)
 rrp rp cinp 120
 rrn rn cinn 120
 xbuf cinp cinn ckp ckn ibb vccx 0 clk_buf
-* phases 2 and 6 also drive a clock converter
+* phases 1 and 5 also drive a clock converter
 xckc ckp ckn ckout ibc vccx vddd 0 cml2cmos
 cck ckout 0 30f
 

@@ -198,7 +198,7 @@ Whole-lane operating point, found by adding blocks
    With the lane level cut down and the left-out blocks' nets tied, the start (a transient's operating point with the ring phases and bias core held) converged for the bias, front end, ring and clock buffers, and still converged with the eight latches added. Adding the four phase detectors broke it, and so did adding the ten converters instead, with the bias outputs of either replaced by ideal currents too. The detectors without the front end converged. The whole lane with nodesets for every net from these pieces still did not converge in four CPU-minutes, but with every net held at those voltages its operating point converged and the transient ran. The lane's start is now built that way, each piece without self-heating: the analog core from scratch, with a 12 kohm load on PROP for the detectors' mean current; the detectors and converters with every net of the core held but the bias outputs that feed them; the demultiplexers and divider alone, with their inputs held at the converters' outputs; then the real run with every net held for its operating point and let go at t = 0, with self-heating on. The second piece still needs true gmin stepping, about 400 CPU-s at typ, and the ten converters are what makes it slow (eight of them alone took 316 CPU-s, the detectors alone converged plainly). Started from nodesets instead of held nets, the second piece converged in one trial and failed in two others.
 
 First rank of lines 0 and 4 short of hold
-   The first typical lane run that reached its end had 6 errors in 127 bits, all on data lines 0 and 4, while the sampling instants sat within 3 ps of the bit centres and both margins were near 400 mV. The first-rank flops of those lines had -19 and -17 ps of hold slack, because the capture clock passes a converter and a buffer from a clk_buf output and lags the data path by about 75 ps. The capture clocks moved from phases 6 and 2 to phases 5 and 1, which gives every line about 30 ps or more of hold and 100 ps or more of setup by the same run's figures.
+   The first typical lane run that reached its end had 6 errors in 127 bits, all on data lines 0 and 4, while the sampling instants sat within 3 ps of the bit centres and both margins were near 400 mV. The first-rank flops of those lines had -19 and -17 ps of hold slack, because the capture clock passes a converter and a buffer from a clk_buf output and lags the data path by about 75 ps. The capture clocks moved from phases 6 and 2 to phases 5 and 1. The typical run after the change gives every line at least 29 ps of hold and 106 ps of setup slack, and no bit errors.
 
 Time step of the lane
    The lane at 1 ps and at 2 ps, with the same codes and start, gave the same 6 errors at the same bits and latch-input eyes of 797.0 and 797.2 mV, so the bench runs at 2 ps. The 1 ps transient took 2116 CPU-s and the 2 ps one 1160 CPU-s.
