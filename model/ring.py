@@ -54,3 +54,33 @@ def start_time(clock_edges, first_centre, ui, period, earliest):
     offset = (edge - earliest - first_centre) % ui
     t_s = earliest + offset
     return t_s, edge - t_s
+
+
+class TuningTable:
+    """Ring frequency against band and integral code at one corner.
+
+    Each band is given by its frequencies at integral codes 0 and 1023, and
+    the frequency is taken as linear in the integral code between them.
+    """
+
+    def __init__(self, bands):
+        self.bands = [(float(low), float(high)) for low, high in bands]
+        if len(self.bands) != BANDS:
+            raise ValueError(f"a tuning table needs {BANDS} bands, got {len(self.bands)}")
+        for band, (low, high) in enumerate(self.bands):
+            if not 0 < low < high:
+                raise ValueError(f"band {band} runs from {low} to {high} Hz")
+
+    def frequency(self, band, integral):
+        low, high = self.bands[band]
+        return low + (high - low) * integral / (INT_CODES - 1)
+
+    def lowest(self):
+        return self.bands[0][0]
+
+    def highest(self):
+        return self.bands[-1][1]
+
+    def least_overlap(self):
+        """Least overlap of neighbouring bands, in Hz (negative for a gap)."""
+        return min(self.bands[k][1] - self.bands[k + 1][0] for k in range(BANDS - 1))
