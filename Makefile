@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots clean deps dac
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac
 
 all: lane
 
@@ -49,6 +49,11 @@ plots: $(DEPS)
 	first=$$(awk '/^(start|front)_delay_ps = /{s += $$3} END {print s * 1e-12}' $(LANE_RUN)/command.log); \
 	$(PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane/lane_wave.txt --vectors s_lat --run "lane bench, typ, schematic" \
 	  --first-bit $$first --start $$first
+
+# the model's jitter tolerance, from a model run's params.json or the typed-in typical loop
+MODEL_PARAMS ?= tests/cases/lane_typ_model.json
+plots-model: $(DEPS)
+	$(PYTHON) scripts/plot_jtol.py $(MODEL_PARAMS)
 
 # the DC-restore DAC's unit array and decoders
 dac:

@@ -1,0 +1,109 @@
+The lane model
+==============
+
+The model is plain Python in ``model/``. It takes the figures that the block simulations give at one corner, collected in ``LaneParams``, and turns them into the rows that only a model can give: the ring's tuning range, jitter tolerance, lock time and the 1e-12 sensitivity estimate, with the sampling budget behind them. Nothing in it is fitted to the transistor lane. The lane bench compares the two on the latch-input eye.
+
+``lane_model.rows(params, pulse)`` returns every figure as a dict in the rows' units, and ``lane_model.write_params`` puts the parameters, the loop and the rows of a run into ``params.json`` for the plots. A whole corner takes about 5 CPU seconds.
+
+Parameters
+----------
+
+=============================== ============================================================ ===============================
+parameter                       meaning                                                      from
+=============================== ============================================================ ===============================
+``table``                       ring frequency at integral codes 0 and 1023 of each band     ring runs at the corner
+``prop_step``, ``prop_latency`` frequency step for one net vote, and its delay               ring_prop bench
+``dac_step``                    DC-restore step at the centred code                          dac_dc bench
+``ipp``, ``crossing``           input amplitude and the photocurrent at the crossing         front-end ramp and pattern runs
+``pulse`` (optional)            TIA output for one bit at ``ipp``, dark level removed        front-end pattern run
+``eye_ua``                      inner eye referred to the photocurrent, used without a pulse front end
+``noise_rms``                   input-referred noise current                                 noise bench
+``random_jitter_rms``           random jitter of the sampling clock                          assumed, 1 ps rms
+=============================== ============================================================ ===============================
+
+The plan's sampling budget supplies three more allowances that no bench measures yet: 5 ps of phase spacing error, 10 ps of latch aperture and setup, and, only when no pulse is given, 25 ps of ISI.
+
+The eye
+-------
+
+The pulse is scaled so that its cursors, one UI apart, sum to ``ipp``, which refers it to the photocurrent. We build the PRBS7 waveform from it by superposition and take the median time at which it crosses the threshold (``crossing``). That is where a bang-bang loop puts its edge samples, because there the old and the new bit are read equally often. The data sample sits half a UI later. Around that point, peak distortion gives the worst '1' above the threshold and the worst '0' below it as the sampling point moves over a UI. The width over which both stay open is the eye's open width, and the UI less that width is the ISI item of the budget. The mean slope of the PRBS7 waveform through the threshold sets how input noise turns into timing noise at an edge sample.
+
+Without a pulse the eye is a diamond. Each side falls linearly from ``eye_ua``/2 at the sampling point to zero at half of the UI less 25 ps, and the crossing slope is ``eye_ua`` over that width.
+
+The CDR loop
+------------
+
+``model/cdr.py`` steps the loop one bit at a time, a data sample and then an edge sample one ring slot (an eighth of a ring period) later. With the integral code giving ``f_int``, and ``a_even`` and ``a_odd`` the net proportional votes held over the two slots, the sampling instants advance as::
+
+    T_slot = 1 / (8 f_int)
+    t_edge = t_data + T_slot / (1 + prop_step * a_even)
+    t_next = t_edge + T_slot / (1 + prop_step * a_odd)
+
+The input carries sinusoidal jitter ``J(t) = A/2 * UI * sin(2 pi f_sj t)`` on every edge. A sample at time t reads the bit that holds at ``t - J(t) + n``, where n is Gaussian with::
+
+    sigma_t = sqrt(random_jitter_rms^2 + (noise_rms / slope)^2)
+
+so a sample far from a transition is always right and one close to it reads either bit. Each step's detector compares the previous data sample, the previous edge sample and this data sample. If the two data samples are equal there is no vote. Otherwise an edge sample that matches the new bit is an up vote (the clock is late, so the ring speeds up) and one that matches the old bit is a down vote.
+
+A vote acts from ``prop_latency`` after its data sample for one ring period, so it covers eight slots. Its weight in each later slot is the part of that slot it overlaps. At 53 ps of latency the first slot gets 0.94, the next seven get 1 and the ninth 0.06.
+
+The integral path follows the logic's rule. Every 32 bits the word's net vote is added to an accumulator. When it reaches +32 it drops by 32 and the code rises by one, and the same holds downward, with the code held between 0 and 1023. The ring sees a new code eight words later. Its frequency is linear in the code within the trained band, so one code is the band's span over 1023.
+
+Each data sample's phase error is its distance from the centre of the bit it reads. It counts as an error once it is further than half the loop's open width from the centre. That width is the eye's open width less the phase spacing error, the aperture and the random jitter at 1e-12 (2 x 7.03 x ``random_jitter_rms``), because the loop simulation itself produces the dither and the tracking error. Every run uses PRBS7 and a fixed seed.
+
+Loop figures
+------------
+
+================ ====================================================================================================================================================
+figure           how it is found
+================ ====================================================================================================================================================
+dither           peak-to-peak phase error over 20000 bits after 4000 settling bits, with no input jitter
+jitter tolerance the largest sinusoidal jitter at 4 MHz with no error in 20000 bits after 4000 settling bits, by ten bisection steps between 0 and 8 UIpp (see below)
+lock time        the training sequence timed from the table, then the loop's own pull-in (below)
+================ ====================================================================================================================================================
+
+The jitter search stretches its count to 1.25 jitter periods at low frequencies. A loop that still passes at 8 UIpp reports 8, which is then a lower bound.
+
+Lock time adds these steps from reset:
+
+=============== ========================================================================================================================================================================================================================================
+step            time
+=============== ========================================================================================================================================================================================================================================
+band search     one fa_counter window (1024 cycles of the 156.25 MHz reference, 6.55 us) for each band from 0 up to the first band that reaches 2.5 GHz at integral code 1023
+integral search ten windows of the binary search
+trim            9 steps of TRIM_SETTLE word clocks (64 assumed) and 256 samples (8 words)
+centring        one 256-bit window for each DAC step between the dark trim and the crossing
+pull-in         from the loop simulation, started 0.2% off the target either way (the integral search's tolerance) at four phases across the UI, until the sampling point stays inside the open width and the integral code within 2 of the trained code
+=============== ========================================================================================================================================================================================================================================
+
+Waiting for light is not counted, since it has no fixed length.
+
+Budget and sensitivity
+----------------------
+
+The timing budget follows the plan's table: ISI from the eye, the dither from the loop, the phase spacing and aperture allowances, random jitter at 1e-12, and the margin left of the UI. The voltage budget is taken on the worse side of the eye at ``ipp``. The sampling point is placed half of the dither, phase spacing and aperture away from the lock point, in whichever direction closes the eye more. From the side that is left there we take the threshold offset (one DAC step, where the centring loop leaves it) and Q times the noise.
+
+The sensitivity estimate asks for the input at which that side meets Q = 7.03, the Q for a 1e-12 error rate. Peak distortion is linear in the input, so the side m and its closing rate k scale with s = Ipp / ``ipp``, and we solve::
+
+    s * m - offset = Q * sqrt(noise_rms^2 + (s * k * random_jitter_rms)^2)
+
+for s. The estimate assumes Gaussian input noise and random jitter, a threshold one DAC step off the crossing, a front end that stays linear below ``ipp``, and no sinusoidal jitter or supply noise. ``budget.sensitivity`` returns a line of text that states these values, for the model bench's log. It is an estimate from the model, and no simulated run is long enough to show a 1e-12 error rate.
+
+Typical figures
+---------------
+
+The figures below come from the model functions applied to the blocks of the lane bench's typical run of release 0.1 (schematic): band 5 of the ring (2.3778 to 2.5494 GHz), the ring_prop step and latency, the noise bench's 1.16 uA and the pulse of the front-end pattern run. The model bench has not produced them at a corner yet, and the ring rows and the band search wait for the table of every band.
+
+=================================== ================
+figure                              model, typ
+=================================== ================
+jitter tolerance at 4 MHz           2.55 UIpp
+dither                              6.0 ps pp
+inner eye and open width at ``ipp`` 45.8 uA, 93.0 ps
+open width left for the loop        63.9 ps
+timing noise at an edge sample      1.35 ps rms
+pull-in from 0.2% off               0.65 us
+sensitivity estimate                23.7 uApp
+=================================== ================
+
+The jitter tolerance against frequency is in ``doc/img/jitter_tolerance.png``, made by ``make plots-model`` from the typed-in loop in ``tests/cases/lane_typ_model.json``. Pass ``MODEL_PARAMS=`` with a model run's ``params.json`` to plot that run instead.
