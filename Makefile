@@ -50,10 +50,11 @@ plots: $(DEPS)
 	$(PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane/lane_wave.txt --vectors s_lat --run "lane bench, typ, schematic" \
 	  --first-bit $$first --start $$first
 
-# the model's jitter tolerance, from a model run's params.json or the typed-in typical loop
+# the model's jitter tolerance and bathtub, from a model run's params.json or the typed-in typical case
 MODEL_PARAMS ?= tests/cases/lane_typ_model.json
 plots-model: $(DEPS)
 	$(PYTHON) scripts/plot_jtol.py $(MODEL_PARAMS)
+	$(PYTHON) scripts/plot_bathtub.py $(MODEL_PARAMS)
 
 # the DC-restore DAC's unit array and decoders
 dac:

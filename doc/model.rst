@@ -89,6 +89,8 @@ The sensitivity estimate asks for the input at which that side meets Q = 7.03, t
 
 for s. The estimate assumes Gaussian input noise and random jitter, a threshold one DAC step off the crossing, a front end that stays linear below ``ipp``, and no sinusoidal jitter or supply noise. ``budget.sensitivity`` returns a line of text that states these values, for the model bench's log. It is an estimate from the model, and no simulated run is long enough to show a 1e-12 error rate.
 
+The bathtub curve (``budget.error_rate``) gives the estimated error rate as the sampling point moves away from the lock point. The sampling instant spreads uniformly over the dither and as a Gaussian over the random jitter, and the threshold offset is put on whichever side gives more errors.
+
 Typical figures
 ---------------
 
@@ -106,4 +108,4 @@ pull-in from 0.2% off               0.65 us
 sensitivity estimate                23.7 uApp
 =================================== ================
 
-The jitter tolerance against frequency is in ``doc/img/jitter_tolerance.png``, made by ``make plots-model`` from the typed-in loop in ``tests/cases/lane_typ_model.json``. Pass ``MODEL_PARAMS=`` with a model run's ``params.json`` to plot that run instead.
+The jitter tolerance against frequency is in ``doc/img/jitter_tolerance.png`` and the bathtub at 50 and 20 uApp in ``doc/img/bathtub.png``. ``make plots-model`` makes both from the typed-in case in ``tests/cases/lane_typ_model.json``. Its bathtub uses a diamond eye with the typical run's inner eye and open width, which is more pessimistic than the pulse eye. Pass ``MODEL_PARAMS=`` with a model run's ``params.json`` to plot that run instead.

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import erfc
 
 from azorx.prbs import PRBS7_PERIOD, prbs7
 from model import front
@@ -238,3 +239,35 @@ def sensitivity(eye, sampling):
             f"The eye is {eye.source}, scaled linearly with the input. "
             "No sinusoidal jitter, supply noise or limiter compression is included.")
     return ipp, text
+
+
+def error_rate(eye, sampling, offsets, scale=1.0, dither_points=16, jitter_points=41):
+    """Estimated error rate against the sampling point's distance from the lock point.
+
+    The sampling instant spreads uniformly over the loop's dither and as a
+    Gaussian over the random jitter. The threshold sits `offset` off the
+    crossing toward whichever side gives more errors, and both eye sides
+    scale with `scale` (Ipp over the eye's ipp).
+    """
+    dither = (np.linspace(-0.5, 0.5, dither_points) * sampling.dither_pp if sampling.dither_pp > 0
+              else np.zeros(1))
+    if sampling.random_jitter_rms > 0:
+        jitter = np.linspace(-6, 6, jitter_points)
+        weight = np.exp(-jitter ** 2 / 2)
+        jitter = jitter * sampling.random_jitter_rms
+    else:
+        jitter, weight = np.zeros(1), np.ones(1)
+    spread = (dither[:, None] + jitter[None, :]).ravel()
+    weights = np.broadcast_to(weight, (len(dither), len(weight))).ravel()
+    weights = weights / weights.sum()
+
+    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    when = offsets[:, None] + spread[None, :]
+    one = scale * np.interp(when, eye.offsets, eye.one_side)
+    zero = scale * np.interp(when, eye.offsets, eye.zero_side)
+    rates = []
+    for shift in (sampling.offset, -sampling.offset):
+        wrong = 0.5 * (erfc((one - shift) / (np.sqrt(2) * sampling.noise_rms))
+                       + erfc((zero + shift) / (np.sqrt(2) * sampling.noise_rms))) / 2
+        rates.append(wrong @ weights)
+    return np.maximum(*rates)

@@ -6,6 +6,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from model import budget, cdr, ring
 from model.params import LaneParams
 
@@ -34,6 +36,7 @@ class Result:
     sensitivity_text: str
     loop: cdr.Loop
     eye: budget.Eye
+    sampling: budget.Sampling
 
 
 def trained_codes(table, target=TARGET):
@@ -122,7 +125,7 @@ def evaluate(params, pulse=None):
     rows.update({f"lock_{name}_us": value * 1e6 for name, value in steps.items()})
     rows.update({f"budget_{name}_ps": value * 1e12 for name, value in timing.items()})
     rows.update({f"budget_{name}_ua": value * 1e6 for name, value in voltage.items()})
-    return Result(rows, text, loop, eye)
+    return Result(rows, text, loop, eye, sampling)
 
 
 def rows(params, pulse=None):
@@ -147,6 +150,10 @@ def write_params(folder, params, result, run):
         "run": run,
         "params": params_dict(params),
         "loop": dataclasses.asdict(result.loop),
+        "eye": {"offsets": result.eye.offsets.tolist(), "one_side": result.eye.one_side.tolist(),
+                "zero_side": result.eye.zero_side.tolist(), "slope": result.eye.slope, "ipp": result.eye.ipp,
+                "source": result.eye.source},
+        "sampling": dataclasses.asdict(result.sampling),
         "rows": result.rows,
         "sensitivity": result.sensitivity_text,
     }
@@ -181,3 +188,24 @@ def load_loop(path):
         return cdr.Loop(**content["loop"]), str(content["run"])
     except (KeyError, TypeError) as error:
         raise ValueError(f"{path} has no complete loop: {error}") from error
+
+
+def load_eye(path):
+    """The eye, the sampling and the run's name from a params.json.
+
+    The eye is either the arrays a model run writes, or eye_ua, ipp and isi
+    for a diamond eye.
+    """
+    content = _read(path)
+    try:
+        found = dict(content["eye"])
+        if "offsets" in found:
+            arrays = {name: np.asarray(found.pop(name), dtype=float) for name in ("offsets", "one_side", "zero_side")}
+            if not arrays["offsets"].shape == arrays["one_side"].shape == arrays["zero_side"].shape:
+                raise ValueError(f"{path} has eye arrays of unequal length")
+            eye = budget.Eye(**arrays, **found)
+        else:
+            eye = budget.diamond_eye(found["eye_ua"], found["ipp"], found["isi"])
+        return eye, budget.Sampling(**content["sampling"]), str(content["run"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path} has no complete eye and sampling: {error}") from error

@@ -238,6 +238,10 @@ def test_pulse_eye_rejects_bad_pulses():
         budget.pulse_eye(time, values, IPP, 60e-6)
 
 
+def q(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
 def asymmetric_eye(mirror):
     offsets = np.linspace(-UI / 2, UI / 2, 401)
     closing = np.where(offsets > 0, 0.8e6, 0.4e6)
@@ -255,6 +259,26 @@ def test_budget_takes_the_worse_direction_and_side(mirror):
     # 5 ps toward the steep side closes the lower side by 4 uA
     assert items["side"] == pytest.approx(20e-6)
     assert items["timing"] == pytest.approx(4e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_error_rate_of_a_flat_eye_takes_the_worse_threshold_offset(swap):
+    offsets = np.linspace(-UI / 2, UI / 2, 11)
+    low, high = np.full(11, 10e-6), np.full(11, 14e-6)
+    eye = budget.Eye(offsets, high if swap else low, low if swap else high, 1e6, IPP, "flat")
+    sampling = budget.Sampling(1e-6, 2e-6, 0.0, 0.0)
+    # the offset toward the 10 uA side leaves 8 and 16 noise sigmas
+    assert budget.error_rate(eye, sampling, [0.0])[0] == pytest.approx(0.5 * (q(8) + q(16)), rel=1e-6)
+    assert budget.error_rate(eye, sampling, [0.0], scale=0.5)[0] == pytest.approx(0.5 * (q(3) + q(9)), rel=1e-6)
+
+
+def test_error_rate_rises_away_from_the_lock_point_and_with_jitter():
+    eye = budget.diamond_eye(40e-6, IPP)
+    quiet = budget.Sampling(1e-6, 0.0, 0.5e-12, 0.0)
+    rates = budget.error_rate(eye, quiet, [-20e-12, 0.0, 20e-12])
+    assert rates[1] < rates[0] and rates[1] < rates[2]
+    noisy = budget.Sampling(1e-6, 0.0, 3e-12, 10e-12)
+    assert budget.error_rate(eye, noisy, [20e-12])[0] > rates[2]
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -310,6 +334,9 @@ def test_params_file_round_trip(tmp_path, typical_rows):
     loop, run = lane_model.load_loop(path)
     assert loop == typical_rows.loop and run == "model bench, typ"
     assert json.loads(path.read_text())["rows"]["jtol_uipp"] == typical_rows.rows["jtol_uipp"]
+    eye, sampling, _ = lane_model.load_eye(path)
+    assert eye.height() == pytest.approx(typical_rows.eye.height())
+    assert sampling == typical_rows.sampling
 
 
 def test_missing_or_garbled_params_fail(tmp_path):
@@ -346,8 +373,8 @@ def test_the_typical_case_reads_as_a_loop():
 
 # plot
 
-def _plot(*args):
-    spec = importlib.util.spec_from_file_location("plot_jtol", ROOT / "scripts" / "plot_jtol.py")
+def _plot(*args, script="plot_jtol.py"):
+    spec = importlib.util.spec_from_file_location(script[:-3], ROOT / "scripts" / script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     try:
@@ -361,6 +388,21 @@ def test_jitter_tolerance_plot(tmp_path):
     out = tmp_path / "jtol.png"
     assert _plot(TYPICAL, "--low", 10e6, "--high", 40e6, "--points", 2, "--out", out) == 0
     assert out.stat().st_size > 10000
+
+
+def test_bathtub_plot(tmp_path):
+    out = tmp_path / "bathtub.png"
+    assert _plot(TYPICAL, "--out", out, script="plot_bathtub.py") == 0
+    assert out.stat().st_size > 10000
+
+
+def test_bathtub_plot_fails_without_an_eye(tmp_path):
+    content = json.loads(TYPICAL.read_text())
+    del content["eye"]
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps(content))
+    assert _plot(partial, "--out", tmp_path / "x.png", script="plot_bathtub.py") == 1
+    assert not (tmp_path / "x.png").exists()
 
 
 def test_jitter_tolerance_plot_fails_on_a_garbled_file(tmp_path):
