@@ -16,7 +16,9 @@ PHASE_SPACING = 5e-12
 APERTURE = 10e-12
 ISI_WITHOUT_PULSE = 25e-12
 
-OFFSETS = 401
+# offsets reach past half a UI so that the eye's width is always bounded
+OFFSET_SPAN = 0.75
+OFFSETS = 601
 SYNTH_STEPS = 50
 
 
@@ -79,7 +81,7 @@ def diamond_eye(eye_ua, ipp, isi=ISI_WITHOUT_PULSE, ui=UI):
     if not 0 < eye_ua < ipp:
         raise ValueError(f"inner eye {eye_ua} A does not fit an input of {ipp} A")
     width = ui - isi
-    offsets = np.linspace(-ui / 2, ui / 2, OFFSETS)
+    offsets = np.linspace(-OFFSET_SPAN * ui, OFFSET_SPAN * ui, OFFSETS)
     side = eye_ua / 2 * (1 - 2 * np.abs(offsets) / width)
     return Eye(offsets, side, side.copy(), eye_ua / width, ipp,
                f"a diamond eye of {eye_ua * 1e6:.1f} uA and {width * 1e12:.0f} ps, with no pulse response")
@@ -142,7 +144,7 @@ def pulse_eye(time, values, ipp, crossing, ui=UI):
     sample = time[0] + edge + ui / 2
     sample += ui * np.round((peak - sample) / ui)
 
-    offsets = np.linspace(-ui / 2, ui / 2, OFFSETS)
+    offsets = np.linspace(-OFFSET_SPAN * ui, OFFSET_SPAN * ui, OFFSETS)
     one_side = np.empty(OFFSETS)
     zero_side = np.empty(OFFSETS)
     for k, offset in enumerate(offsets):

@@ -129,7 +129,13 @@ def evaluate(params, pulse=None):
 
 
 def rows(params, pulse=None):
-    """Every figure the model bench prints at a corner, in the rows' units."""
+    """Every figure the model bench prints at a corner, in the rows' units.
+
+    pulse is (time, values): the TIA output's response to one bit at
+    params.ipp with the dark response removed, over about a UI before and
+    ten after, as the front-end pattern run gives it. Without it the eye is
+    a diamond of params.eye_ua.
+    """
     return evaluate(params, pulse).rows
 
 

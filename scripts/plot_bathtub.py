@@ -31,7 +31,7 @@ def main(argv=None):
         eye, sampling, run = load_eye(args.params)
         if any(amplitude <= 0 for amplitude in args.inputs):
             raise ValueError("input amplitudes must be positive")
-        offsets = np.linspace(eye.offsets[0], eye.offsets[-1], 201)
+        offsets = np.linspace(-budget.UI / 2, budget.UI / 2, 201)
         curves = [(amplitude, budget.error_rate(eye, sampling, offsets, amplitude / eye.ipp))
                   for amplitude in args.inputs]
     except (OSError, ValueError) as error:
