@@ -315,6 +315,10 @@ def test_rows_at_a_corner(typical_rows):
     # band 7 is the eighth fa_counter window, then ten for the integral search
     assert found["lock_band_us"] == pytest.approx(8 * 1024 / 156.25)
     assert found["lock_integral_us"] == pytest.approx(10 * 1024 / 156.25)
+    # nine trim steps of 64 settling and 8 sampling words at 312.5 MHz
+    assert found["lock_trim_us"] == pytest.approx(9 * 72 / 312.5)
+    # 25 uA of crossing is 17 steps of 1.5 uA, one 256-bit window each
+    assert found["lock_centre_us"] == pytest.approx(17 * 256 * 1e-4)
     assert found["lock_time_us"] > found["lock_band_us"] + found["lock_integral_us"]
     assert "1.20 uA rms input noise" in typical_rows.sensitivity_text
 
@@ -323,6 +327,12 @@ def test_rows_with_a_pulse_response():
     found = lane_model.rows(make_params(crossing=15e-6), pulse=trapezoid_pulse())
     assert found["budget_eye_ua"] == pytest.approx(50, rel=0.01)
     assert found["budget_isi_ps"] == pytest.approx(20, abs=0.6)
+
+
+def test_rows_fail_when_no_band_reaches_the_target():
+    low = ring.TuningTable([[2.0e9 + 10e6 * b, 2.05e9 + 10e6 * b] for b in range(ring.BANDS)])
+    with pytest.raises(ValueError, match="no band"):
+        lane_model.rows(make_params(table=low))
 
 
 def test_params_file_round_trip(tmp_path, typical_rows):
