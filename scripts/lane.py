@@ -19,7 +19,10 @@ sys.path.insert(0, str(ROOT))
 from azorx import measure, ngspice, prbs  # noqa: E402
 from azorx.receive import received_bits  # noqa: E402
 from azorx.waveform import read_wrdata  # noqa: E402
-from model import front, ring  # noqa: E402
+import dac_sims  # noqa: E402
+import ring_sims  # noqa: E402
+from model import front, lane_model, ring, train  # noqa: E402
+from model.params import LaneParams  # noqa: E402
 
 UI = prbs.UI
 IPP = 50e-6
@@ -533,28 +536,54 @@ def start_delay(time, clock, front_delay):
     return delay
 
 
+def lane_params(bench, core, fe):
+    """The lane's parameters at this corner, each from a block simulation of this run."""
+    from front_ac import deck_figures
+    table = ring_sims.ring_table(bench, core)
+    prop_step, prop_latency = ring_sims.proportional_step(bench, core)
+    noise = deck_figures(bench, "noise")["irn_ua"] * 1e-6
+    return LaneParams(corner=bench.corner, table=table, dac_step=fe["dac_step"], dark_threshold=fe["dark_threshold"],
+                      ipp=IPP, crossing=fe["crossing"], eye_ua=fe["eye_ua"], prop_step=prop_step,
+                      prop_latency=prop_latency, noise_rms=noise)
+
+
 def main(mode):
     bench = Bench()
     core = bias_core(bench)
-    fe = front_end(bench, core)
+    fe = front_end(bench, core, dac_sims.dac_step(bench, core))
     figure("dac_code", fe["code"])
     figure("threshold_ua", fe["threshold"] * 1e6)
     figure("crossing_ua", fe["crossing"] * 1e6)
     figure("front_delay_ps", fe["delay"] * 1e12)
     figure("eye_model_mv", fe["eye_model"] * 1e3)
 
-    band, integral, (freq, time, ck0) = ring_tuning(bench, core)
+    params = lane_params(bench, core, fe)
+    result = lane_model.evaluate(params, pulse=(fe["pulse_time"], fe["pulse"]))
+    for name, value in result.rows.items():
+        figure(name, value)
+    log(f"lane: model assumes {result.sensitivity_text}")
+    lane_model.write_params(bench.dir, params, result, f"model bench, {bench.corner}, schematic blocks")
+    if mode == "model":
+        log("lane: CPU seconds " + ", ".join(f"{name} {spent:.0f}" for name, spent in bench.cpu.items()))
+        figure("cpu_s", sum(bench.cpu.values()))
+        return 0
+
+    # the logic, trained in Icarus on this corner's model, picks the lane's codes
+    before = ngspice.cpu_seconds()
+    codes = train.train_codes(params, bench.dir / "train")
+    bench.cpu["train"] = ngspice.cpu_seconds() - before
+    band, integral, dac = codes["band"], codes["int_code"], codes["dac_code"]
     figure("band", band)
     figure("int_code", integral)
-    figure("ring_ghz", freq / 1e9)
+    figure("dac_code_trained", dac)
+    time, ck0, ph = ring_run(bench, core, band, integral, f"ring_b{band}_i{integral}")
+    figure("ring_ghz", ring.frequency(time, ph, RING_SETTLE) / 1e9)
     delay = start_delay(time, ck0, fe["delay"])
     figure("start_delay_ps", delay * 1e12)
-    if mode == "model":
-        return 0
 
     setup, hold = flop_timing(bench)
     bits = prbs.lane_bits()
-    wave, log_path, _ = lane_run(bench, core, fe["code"], band, integral, delay, bits)
+    wave, log_path, _ = lane_run(bench, core, dac, band, integral, delay, bits)
     received = received_bits(wave, bench.vdd)
     check = measure.compare_bits(bits, received)
     figure("bit_errors", check.bit_errors)
