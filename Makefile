@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots clean deps dac
+.PHONY: all lane test pytest signoff sim pending plots clean deps dac synth reset rtl-smoke
 
 all: lane
 
@@ -53,6 +53,19 @@ plots: $(DEPS)
 # the DC-restore DAC's unit array and decoders
 dac:
 	$(PYTHON) scripts/gen_dcr_dac.py
+
+# the logic: generic synthesis as a lint, the reset test and a training smoke test
+synth:
+	$(PYTHON) scripts/synth_check.py build/synth
+
+reset:
+	$(PYTHON) scripts/reset_test.py build/reset
+
+rtl-smoke:
+	mkdir -p build/rtl_smoke
+	iverilog -g2012 -s train_tb -o build/rtl_smoke/train_tb.vvp $(addprefix rtl/,$(shell cat rtl/files.f)) tests/rtl/train_tb.sv
+	cd build/rtl_smoke && vvp -n train_tb.vvp | tee train_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl_smoke/train_tb.log
 
 clean:
 	rm -rf build

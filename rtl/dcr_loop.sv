@@ -1,0 +1,271 @@
+// DC restore: sets the DAC code, and with it the latches' threshold.
+// In the dark, trim runs a successive approximation from the top bit and keeps
+// each trial bit while the majority of 256 data samples still reads one.
+// With light, tracking moves the code one step whenever a 256-sample window
+// holds more than BALANCE_LIMIT extra ones (up) or zeros (down), and once the
+// data is balanced it also centres the threshold on the crossing level, using
+// the edge samples taken where neighbouring data bits differ.
+module dcr_loop #(
+  parameter int BALANCE_LIMIT   = 16,
+  parameter int BALANCE_RUN     = 4,
+  parameter int CENTRE_WINDOW   = 4096,
+  parameter int CENTRE_DEADBAND = 128,
+  parameter int CENTRE_EARLY    = 256,
+  parameter int SETTLE_WINDOWS  = 8
+) (
+  input  logic        clk_word,
+  input  logic        rst_n,
+  input  logic [31:0] data_word,
+  input  logic [31:0] edge_word,
+
+  // modes from the sequencer, highest priority first
+  input  logic        clear,
+  input  logic        trim,
+  input  logic        restore,
+  input  logic        track,
+  input  logic [7:0]  trim_settle,
+
+  output logic [8:0]  dac_code,
+  output logic [8:0]  dark_code,
+  output logic        trim_done,
+  output logic        centring,
+  output logic        settled,
+  output logic        quiet
+);
+
+  localparam logic [8:0] ZERO_CODE = 9'd32;
+  localparam logic [8:0] CODE_MAX  = 9'd511;
+  localparam int SAMPLE_BITS = $clog2(CENTRE_WINDOW) + 1;
+
+  typedef enum logic [2:0] {TRIM_IDLE, TRIM_SETTLE, TRIM_SKIP, TRIM_SAMPLE, TRIM_DONE} trim_step_t;
+
+  function automatic logic [5:0] ones32(input logic [31:0] bits);
+    ones32 = '0;
+    for (int i = 0; i < 32; i = i + 1)
+      ones32 = ones32 + bits[i];
+  endfunction
+
+  // word statistics
+  logic [31:0] data_last;
+  logic [31:0] edge_last;
+  logic [31:0] transition;
+  logic [5:0]  data_ones;
+  logic [5:0]  edge_samples;
+  logic [5:0]  edge_ones;
+
+  assign transition = data_last ^ {data_word[0], data_last[31:1]};
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      data_last    <= '0;
+      edge_last    <= '0;
+      data_ones    <= '0;
+      edge_samples <= '0;
+      edge_ones    <= '0;
+    end else begin
+      data_last    <= data_word;
+      edge_last    <= edge_word;
+      data_ones    <= ones32(data_last);
+      edge_samples <= ones32(transition);
+      edge_ones    <= ones32(transition & edge_last);
+    end
+  end
+
+  // 256-sample windows of data: balance, trim majority and the quiet flag
+  logic [2:0] window_words;
+  logic [8:0] window_ones;
+  logic       window_transitions;
+  logic [8:0] window_total;
+  logic       window_ready;
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      window_words       <= '0;
+      window_ones        <= '0;
+      window_transitions <= 1'b0;
+      window_total       <= '0;
+      window_ready       <= 1'b0;
+      quiet              <= 1'b0;
+    end else begin
+      window_words <= window_words + 1'b1;
+      window_ready <= (window_words == 3'd7);
+      if (window_words == 3'd7) begin
+        window_total       <= window_ones + data_ones;
+        window_ones        <= '0;
+        quiet              <= !(window_transitions || edge_samples != '0);
+        window_transitions <= 1'b0;
+      end else begin
+        window_ones        <= window_ones + data_ones;
+        window_transitions <= window_transitions || edge_samples != '0;
+      end
+    end
+  end
+
+  // Centring windows of CENTRE_WINDOW edge samples at data transitions. A
+  // window closes early once the excess of ones or zeros reaches CENTRE_EARLY,
+  // so a threshold far from the crossing moves one step every few words.
+  logic [SAMPLE_BITS-1:0] centre_samples;
+  logic [SAMPLE_BITS-1:0] centre_ones;
+  logic signed [SAMPLE_BITS+1:0] centre_excess;
+  logic centre_close;
+  logic centre_ready;
+  logic centre_up;
+  logic centre_down;
+
+  assign centre_excess = $signed({2'b00, centre_ones} << 1) - $signed({2'b00, centre_samples});
+  assign centre_close  = centre_samples >= CENTRE_WINDOW
+                      || centre_excess >= CENTRE_EARLY || centre_excess <= -CENTRE_EARLY;
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      centre_samples <= '0;
+      centre_ones    <= '0;
+      centre_ready   <= 1'b0;
+      centre_up      <= 1'b0;
+      centre_down    <= 1'b0;
+    end else begin
+      centre_ready <= 1'b0;
+      centre_up    <= 1'b0;
+      centre_down  <= 1'b0;
+      if (!centring) begin
+        centre_samples <= '0;
+        centre_ones    <= '0;
+      end else if (centre_close) begin
+        centre_ready   <= 1'b1;
+        centre_up      <= centre_excess > CENTRE_DEADBAND;
+        centre_down    <= centre_excess < -CENTRE_DEADBAND;
+        centre_samples <= edge_samples;
+        centre_ones    <= edge_ones;
+      end else begin
+        centre_samples <= centre_samples + edge_samples;
+        centre_ones    <= centre_ones + edge_ones;
+      end
+    end
+  end
+
+  // balance decisions
+  logic balance_up;
+  logic balance_down;
+
+  assign balance_up   = window_ready && window_total > 9'd128 + BALANCE_LIMIT / 2;
+  assign balance_down = window_ready && window_total < 9'd128 - BALANCE_LIMIT / 2;
+
+  // code, trim and tracking
+  trim_step_t trim_step;
+  logic [3:0] trim_bit;
+  logic [8:0] trim_kept;
+  logic [7:0] settle_words;
+  logic [$clog2(BALANCE_RUN+1)-1:0] balanced_windows;
+  logic [8:0] settle_reference;
+  logic [$clog2(SETTLE_WINDOWS+1)-1:0] settle_count;
+  logic [8:0] trim_result;
+  logic [9:0] code_distance;
+
+  assign trim_result   = (window_total > 9'd128) ? dac_code : trim_kept;
+  assign code_distance = {1'b0, dac_code} - {1'b0, settle_reference};
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      dac_code         <= ZERO_CODE;
+      dark_code        <= ZERO_CODE;
+      trim_step        <= TRIM_IDLE;
+      trim_bit         <= '0;
+      trim_kept        <= '0;
+      trim_done        <= 1'b0;
+      settle_words     <= '0;
+      centring         <= 1'b0;
+      balanced_windows <= '0;
+      settle_reference <= ZERO_CODE;
+      settle_count     <= '0;
+      settled          <= 1'b0;
+    end else begin
+      if (!trim) begin
+        trim_step <= TRIM_IDLE;
+        trim_done <= 1'b0;
+      end
+      if (!track) begin
+        centring         <= 1'b0;
+        balanced_windows <= '0;
+        settle_count     <= '0;
+        settled          <= 1'b0;
+      end
+
+      if (clear) begin
+        dac_code  <= ZERO_CODE;
+        dark_code <= ZERO_CODE;
+
+      end else if (trim) begin
+        case (trim_step)
+          TRIM_IDLE: begin
+            trim_bit     <= 4'd8;
+            trim_kept    <= '0;
+            dac_code     <= 9'd256;
+            settle_words <= '0;
+            trim_step    <= TRIM_SETTLE;
+          end
+          TRIM_SETTLE: begin
+            settle_words <= settle_words + 1'b1;
+            if (settle_words >= trim_settle)
+              trim_step <= TRIM_SKIP;
+          end
+          // the window that is running now began before the settling ended
+          TRIM_SKIP:
+            if (window_ready)
+              trim_step <= TRIM_SAMPLE;
+          TRIM_SAMPLE:
+            if (window_ready) begin
+              if (trim_bit == 4'd0) begin
+                dac_code  <= trim_result;
+                dark_code <= trim_result;
+                trim_done <= 1'b1;
+                trim_step <= TRIM_DONE;
+              end else begin
+                trim_kept    <= trim_result;
+                dac_code     <= trim_result | (9'd1 << (trim_bit - 1'b1));
+                trim_bit     <= trim_bit - 1'b1;
+                settle_words <= '0;
+                trim_step    <= TRIM_SETTLE;
+              end
+            end
+          default: ;
+        endcase
+
+      end else if (restore) begin
+        dac_code <= dark_code;
+
+      end else if (track) begin
+        if (balance_up && dac_code != CODE_MAX)
+          dac_code <= dac_code + 1'b1;
+        else if (balance_down && dac_code != 9'd0)
+          dac_code <= dac_code - 1'b1;
+        else if (centre_up && dac_code != CODE_MAX)
+          dac_code <= dac_code + 1'b1;
+        else if (centre_down && dac_code != 9'd0)
+          dac_code <= dac_code - 1'b1;
+
+        // centring starts after BALANCE_RUN balanced windows in a row
+        if (!centring && window_ready) begin
+          if (balance_up || balance_down)
+            balanced_windows <= '0;
+          else if (balanced_windows == BALANCE_RUN - 1) begin
+            centring         <= 1'b1;
+            settle_reference <= dac_code;
+            settle_count     <= '0;
+          end else
+            balanced_windows <= balanced_windows + 1'b1;
+        end
+
+        // settled once the code stays within one step for SETTLE_WINDOWS centring windows
+        if (centring && centre_ready) begin
+          if (code_distance != 10'd0 && code_distance != 10'd1 && code_distance != 10'h3ff) begin
+            settle_reference <= dac_code;
+            settle_count     <= '0;
+          end else if (settle_count != SETTLE_WINDOWS)
+            settle_count <= settle_count + 1'b1;
+        end
+        settled <= centring && settle_count == SETTLE_WINDOWS;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,64 @@
+// PRBS7 checker (x^7 + x^6 + 1) that synchronises itself on the received
+// data: every bit is predicted from the received bits six and seven places
+// before it, so no seed or lock search is needed, and one wrong bit shows as
+// up to three errors. Both counts clear when checking is enabled and saturate.
+module prbs_check (
+  input  logic        clk_word,
+  input  logic        rst_n,
+  input  logic [31:0] data_word,
+  input  logic        enable,
+  output logic [15:0] error_count,
+  output logic [15:0] word_count
+);
+
+  localparam logic [15:0] COUNT_MAX = 16'hffff;
+
+  logic [6:0]  history;
+  logic [38:0] stream;
+  logic [31:0] mismatch;
+  logic [31:0] mismatch_last;
+  logic [5:0]  word_errors;
+  logic        enable_last;
+  logic [16:0] error_sum;
+
+  function automatic logic [5:0] ones32(input logic [31:0] bits);
+    ones32 = '0;
+    for (int i = 0; i < 32; i = i + 1)
+      ones32 = ones32 + bits[i];
+  endfunction
+
+  // the last seven bits of the previous word, oldest first, then this word
+  assign stream = {data_word, history};
+
+  always_comb
+    for (int i = 0; i < 32; i = i + 1)
+      mismatch[i] = stream[i + 7] ^ stream[i + 1] ^ stream[i];
+
+  assign error_sum = error_count + word_errors;
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      history       <= '0;
+      mismatch_last <= '0;
+      word_errors   <= '0;
+      enable_last   <= 1'b0;
+      error_count   <= '0;
+      word_count    <= '0;
+    end else begin
+      history       <= data_word[31:25];
+      mismatch_last <= mismatch;
+      word_errors   <= ones32(mismatch_last);
+      enable_last   <= enable;
+
+      if (enable && !enable_last) begin
+        error_count <= '0;
+        word_count  <= '0;
+      end else if (enable) begin
+        error_count <= error_sum[16] ? COUNT_MAX : error_sum[15:0];
+        if (word_count != COUNT_MAX)
+          word_count <= word_count + 1'b1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,335 @@
+// Training sequencer on clk_ref. BAND picks the first band whose ring reaches
+// the target at the top integral code, then binary-searches the integral code
+// with the frequency counter. TRIM runs the dark trim when LOS is asserted or
+// the data shows no transitions, WAIT_LIGHT waits for steady light on the dark
+// code, LOCK runs the loops until the DC restore settles, and DATA checks PRBS.
+module train_seq #(
+  parameter int FA_SETTLE   = 64,
+  parameter int LOS_HOLDOFF = 1024
+) (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+
+  // settings
+  input  logic        restart,
+  input  logic [15:0] fa_target,
+  input  logic [15:0] fa_tolerance,
+  input  logic [15:0] band_timeout,
+  input  logic [15:0] trim_timeout,
+  input  logic [15:0] lock_timeout,
+  input  logic [15:0] light_wait,
+
+  // synchronised levels
+  input  logic        los,
+  input  logic        word_ready,
+  input  logic        quiet,
+  input  logic        int_load_done,
+  input  logic        trim_done,
+  input  logic        settled,
+
+  // held steady by dcr_loop while trim_done is set
+  input  logic [8:0]  trim_code,
+
+  // frequency counter
+  output logic        fa_start,
+  input  logic        fa_busy,
+  input  logic        fa_done,
+  input  logic [11:0] fa_count,
+
+  // controls
+  output logic [3:0]  band,
+  output logic        int_load,
+  output logic [9:0]  int_value,
+  output logic        int_enable,
+  output logic        dcr_clear,
+  output logic        dcr_trim,
+  output logic        dcr_restore,
+  output logic        dcr_track,
+  output logic        prbs_enable,
+  output logic [8:0]  dark_code,
+  output logic [15:0] status
+);
+
+  typedef enum logic [2:0] {
+    BAND       = 3'd0,
+    TRIM       = 3'd1,
+    WAIT_LIGHT = 3'd2,
+    LOCK       = 3'd3,
+    DATA       = 3'd4,
+    FAIL       = 3'd5,
+    RESET      = 3'd7
+  } state_t;
+
+  typedef enum logic [2:0] {LOAD, RELEASE, SETTLE, MEASURE, COUNTING, HOLDOFF} step_t;
+
+  // SCAN tries each band at the top code, SEARCH is the binary search,
+  // ZERO measures code 0 itself and FINAL only loads the chosen code
+  typedef enum logic [1:0] {SCAN, SEARCH, ZERO, FINAL} search_t;
+
+  localparam logic [3:0] FAIL_NO_BAND      = 4'd1;
+  localparam logic [3:0] FAIL_BAND_TIMEOUT = 4'd2;
+  localparam logic [3:0] FAIL_TRIM_LIMIT   = 4'd3;
+  localparam logic [3:0] FAIL_TRIM_TIMEOUT = 4'd4;
+  localparam logic [3:0] FAIL_LOCK_TIMEOUT = 4'd5;
+  localparam logic [3:0] FAIL_INT_LIMIT    = 4'd6;
+
+  state_t  state;
+  state_t  state_last;
+  step_t   step;
+  search_t search;
+  logic [3:0]  fail_code;
+  logic        trim_skipped;
+  logic        band_done;
+  logic [9:0]  search_code;
+  logic [3:0]  search_bit;
+  logic        moved_up;
+  logic        moved_down;
+  logic [10:0] delay;
+
+  // time in the current state, in ticks of 1024 clk_ref cycles
+  logic [9:0]  prescaler;
+  logic [15:0] ticks;
+  logic        timed;
+
+  // ticks are cleared the cycle after a state change, so a new state ignores them once
+  assign timed = (state == state_last);
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state_last <= RESET;
+      prescaler  <= '0;
+      ticks      <= '0;
+    end else begin
+      state_last <= state;
+      if (state != state_last || (state == WAIT_LIGHT && los)) begin
+        prescaler <= '0;
+        ticks     <= '0;
+      end else begin
+        prescaler <= prescaler + 1'b1;
+        if (prescaler == 10'h3ff && ticks != 16'hffff)
+          ticks <= ticks + 1'b1;
+      end
+    end
+  end
+
+  // count against the target
+  logic [16:0] count_wide;
+  logic        above;
+  logic        in_tolerance;
+  logic [9:0]  kept;
+
+  assign count_wide = {5'd0, fa_count};
+  assign above      = count_wide >= {1'b0, fa_target};
+  assign in_tolerance     = count_wide + fa_tolerance >= {1'b0, fa_target}
+                   && count_wide <= {1'b0, fa_target} + fa_tolerance;
+  assign kept       = above ? search_code : int_value;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= RESET;
+      step         <= LOAD;
+      search       <= SCAN;
+      fail_code    <= '0;
+      trim_skipped <= 1'b0;
+      band_done    <= 1'b0;
+      band         <= '0;
+      int_value    <= '0;
+      search_code  <= '0;
+      search_bit   <= '0;
+      moved_up     <= 1'b0;
+      moved_down   <= 1'b0;
+      delay        <= '0;
+      dark_code    <= 9'd32;
+    end else if (restart) begin
+      state        <= RESET;
+      step         <= LOAD;
+      fail_code    <= '0;
+      trim_skipped <= 1'b0;
+      band_done    <= 1'b0;
+      band         <= '0;
+      dark_code    <= 9'd32;
+    end else begin
+      case (state)
+        RESET:
+          if (word_ready && !int_load_done && !trim_done && !fa_busy) begin
+            state      <= BAND;
+            step       <= LOAD;
+            search     <= SCAN;
+            band       <= '0;
+            int_value  <= 10'd1023;
+            moved_up   <= 1'b0;
+            moved_down <= 1'b0;
+            dark_code  <= 9'd32;
+          end
+
+        BAND:
+          if (timed && ticks >= band_timeout) begin
+            state     <= FAIL;
+            fail_code <= FAIL_BAND_TIMEOUT;
+          end else begin
+            case (step)
+              LOAD:
+                if (int_load_done)
+                  step <= RELEASE;
+              RELEASE:
+                if (!int_load_done) begin
+                  delay <= '0;
+                  step  <= SETTLE;
+                  if (search == FINAL) begin
+                    band_done <= 1'b1;
+                    if (los || quiet)
+                      state <= TRIM;
+                    else begin
+                      trim_skipped <= 1'b1;
+                      state        <= WAIT_LIGHT;
+                    end
+                  end
+                end
+              SETTLE: begin
+                if (delay != FA_SETTLE)
+                  delay <= delay + 1'b1;
+                else if (!fa_busy)
+                  step <= MEASURE;
+              end
+              MEASURE:
+                step <= COUNTING;
+              COUNTING:
+                if (fa_done) begin
+                  step <= LOAD;
+                  case (search)
+                    SCAN:
+                      if (above) begin
+                        search      <= SEARCH;
+                        search_code <= '0;
+                        search_bit  <= 4'd9;
+                        int_value   <= 10'd512;
+                      end else if (band == 4'd15) begin
+                        state     <= FAIL;
+                        fail_code <= FAIL_NO_BAND;
+                      end else begin
+                        band      <= band + 1'b1;
+                        int_value <= 10'd1023;
+                      end
+
+                    SEARCH:
+                      if (in_tolerance)
+                        search <= FINAL;
+                      else if (search_bit != 4'd0) begin
+                        search_code <= kept;
+                        search_bit  <= search_bit - 1'b1;
+                        int_value   <= kept | (10'd1 << (search_bit - 1'b1));
+                      end else if (kept == 10'd1023) begin
+                        // the target lies above this band
+                        search_code <= '0;
+                        search_bit  <= 4'd9;
+                        int_value   <= 10'd512;
+                        if (band == 4'd15 || moved_down) begin
+                          state     <= FAIL;
+                          fail_code <= FAIL_INT_LIMIT;
+                        end else begin
+                          band     <= band + 1'b1;
+                          moved_up <= 1'b1;
+                        end
+                      end else if (kept == 10'd0) begin
+                        search    <= ZERO;
+                        int_value <= '0;
+                      end else begin
+                        // one code step jumped across the tolerance: keep the code below the target
+                        search    <= FINAL;
+                        int_value <= kept;
+                      end
+
+                    ZERO:
+                      if (above && !in_tolerance) begin
+                        // the target lies below this band
+                        search      <= SEARCH;
+                        search_code <= '0;
+                        search_bit  <= 4'd9;
+                        int_value   <= 10'd512;
+                        if (band == 4'd0 || moved_up) begin
+                          state     <= FAIL;
+                          fail_code <= FAIL_INT_LIMIT;
+                        end else begin
+                          band       <= band - 1'b1;
+                          moved_down <= 1'b1;
+                        end
+                      end else
+                        search <= FINAL;
+
+                    default: ;
+                  endcase
+                end
+              default:
+                step <= LOAD;
+            endcase
+          end
+
+        TRIM:
+          if (timed && ticks >= trim_timeout) begin
+            state     <= FAIL;
+            fail_code <= FAIL_TRIM_TIMEOUT;
+          end else if (step == HOLDOFF) begin
+            // LOS is ignored until the rectifier has settled after the last trial
+            delay <= delay + 1'b1;
+            if (delay == LOS_HOLDOFF - 1)
+              state <= WAIT_LIGHT;
+          end else if (trim_done) begin
+            dark_code <= trim_code;
+            if (trim_code == 9'd0 || trim_code == 9'd511) begin
+              state     <= FAIL;
+              fail_code <= FAIL_TRIM_LIMIT;
+            end else begin
+              delay <= '0;
+              step  <= HOLDOFF;
+            end
+          end
+
+        WAIT_LIGHT:
+          if (timed && ticks != '0 && ticks >= light_wait)
+            state <= LOCK;
+
+        LOCK:
+          if (los)
+            state <= WAIT_LIGHT;
+          else if (settled)
+            state <= DATA;
+          else if (timed && ticks >= lock_timeout) begin
+            state     <= FAIL;
+            fail_code <= FAIL_LOCK_TIMEOUT;
+          end
+
+        DATA:
+          if (los)
+            state <= WAIT_LIGHT;
+
+        default: ;
+      endcase
+    end
+  end
+
+  // controls, registered so that no decode glitch reaches a synchroniser
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      fa_start    <= 1'b0;
+      int_load    <= 1'b0;
+      int_enable  <= 1'b0;
+      dcr_clear   <= 1'b0;
+      dcr_trim    <= 1'b0;
+      dcr_restore <= 1'b0;
+      dcr_track   <= 1'b0;
+      prbs_enable <= 1'b0;
+    end else begin
+      fa_start    <= state == BAND && step == MEASURE;
+      int_load    <= state == BAND && step == LOAD;
+      int_enable  <= state == LOCK || state == DATA;
+      dcr_clear   <= state == BAND;
+      dcr_trim    <= state == TRIM && step != HOLDOFF;
+      dcr_restore <= state == WAIT_LIGHT;
+      dcr_track   <= state == LOCK || state == DATA;
+      prbs_enable <= state == DATA;
+    end
+  end
+
+  assign status = {6'd0, band_done, los, trim_skipped, fail_code, state};
+
+endmodule
