@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots clean deps dac synth reset rtl-smoke
+.PHONY: all lane test pytest signoff sim pending plots clean deps dac synth reset rtl-smoke logic plots-training
 
 all: lane
 
@@ -66,6 +66,14 @@ rtl-smoke:
 	iverilog -g2012 -s train_tb -o build/rtl_smoke/train_tb.vvp $(addprefix rtl/,$(shell cat rtl/files.f)) tests/rtl/train_tb.sv
 	cd build/rtl_smoke && vvp -n train_tb.vvp | tee train_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl_smoke/train_tb.log
+
+# the logic bench: every case around the plant, and the reset test
+logic: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# the training trace from the logic bench's 50 uApp case
+plots-training: $(DEPS)
+	$(PYTHON) scripts/plot_training.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,116 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.plant import LOS_TAU, Plant, params_from_dict, params_to_dict, votes
+
+CASES = Path(__file__).parent / "cases"
+
+
+def typical(**changes):
+    values = json.loads((CASES / "lane_typ.json").read_text())
+    values.update(changes)
+    return params_from_dict(values)
+
+
+def bits(word):
+    return np.array([(word >> i) & 1 for i in range(32)], dtype=bool)
+
+
+def test_vote_signs():
+    # rising and falling transitions, edge sample on either side, no transition
+    data = [0, 0, 1, 1, 0]
+    edges = [1, 0, 0, 1, 1]
+    following = [1, 1, 0, 0, 0]
+    assert votes(data, edges, following).tolist() == [1, -1, 1, -1, 0]
+
+
+@pytest.mark.parametrize("phase, sign", [(0.75, 1), (0.25, -1)])
+def test_quarter_ui_phase_error_votes(phase, sign):
+    # band 5 at code 1023 is 2.50 GHz; a late clock (phase past the centre at 0.5) must vote up
+    plant = Plant(typical(noise_rms=0.0, random_jitter_rms=0.0), phase=phase)
+    data, edges, _, _ = plant.word(5, 1023, 49)
+    following = np.append(bits(data)[1:], bits(plant.word(5, 1023, 49)[0])[0])
+    net = votes(bits(data), bits(edges), following)
+    assert np.count_nonzero(net == sign) > 4
+    assert np.count_nonzero(net == -sign) == 0
+
+
+def test_threshold_outside_the_levels():
+    plant = Plant(typical(), ipp=50e-6)
+    # 50 uA top level; code 80 puts the threshold at 72 uA, code 10 at -33 uA
+    assert plant.word(5, 1000, 80)[:2] == (0, 0)
+    assert plant.word(5, 1000, 10)[:2] == (0xFFFFFFFF, 0xFFFFFFFF)
+
+
+def test_band_and_code_frequency():
+    plant = Plant(typical())
+    assert plant.ring_frequency(5, 1023) == pytest.approx(2.50e9)
+    assert plant.ring_frequency(0, 0) == pytest.approx(2.22e9)
+    assert plant.ring_frequency(3, 512) == pytest.approx(2.34e9 + 80e6 * 512 / 1023)
+    # far from 10 Gb/s the votes are left out, so the word is eight ring periods
+    assert plant.word(0, 0, 49)[2] == pytest.approx(8 / 2.22e9, rel=1e-12)
+
+
+def test_dark_trim_levels():
+    plant = Plant(typical(), ipp=0.0, dark_offset=8e-6)
+    below = plant.words(8, 5, 1000, 37)[0]
+    above = plant.words(8, 5, 1000, 38)[0]
+    # of 256 samples, a 7.5 uA threshold reads the 8 uA dark level as one, 9 uA as zero
+    assert sum(bin(word).count("1") for word in below) > 150
+    assert sum(bin(word).count("1") for word in above) < 100
+
+
+def test_los_hysteresis():
+    plant = Plant(typical(), ipp=50e-6)
+    assert not plant.los
+    plant.set_light(0.0)
+    words = 0
+    while not plant.word(0, 0, 32)[3]:
+        words += 1
+    # assert at 17 uApp: tau * ln(50 / 17)
+    assert plant.time == pytest.approx(LOS_TAU * math.log(50 / 17), abs=4e-9)
+
+    # 20 uApp is inside the hysteresis, so LOS holds; 30 uApp deasserts at 23
+    plant.set_light(20e-6)
+    assert all(plant.words(3000, 0, 0, 32)[3])
+    start = plant.time
+    plant.set_light(30e-6)
+    while plant.word(0, 0, 32)[3]:
+        pass
+    assert plant.time - start == pytest.approx(LOS_TAU * math.log(10 / 7), rel=0.02)
+
+
+def test_los_codes_move_the_thresholds():
+    plant = Plant(typical(), ipp=19e-6)
+    # default codes (17 uApp) see 19 uApp as light, code 40 (20 uApp) as none
+    assert not plant.word(0, 0, 32)[3]
+    assert plant.word(0, 0, 32, assert_code=40, deassert_code=46)[3]
+
+
+def test_kernel_matches_its_reference():
+    params = typical()
+    fast = Plant(params, seed=7, sj_uipp=0.3)
+    slow = Plant(params, seed=7, sj_uipp=0.3, reference=True)
+    for code in (1000, 1010, 1023):
+        data, edges, periods, _ = fast.words(16, 5, code, 49)
+        expected = slow.words(16, 5, code, 49)
+        assert (data, edges) == (expected[0], expected[1])
+        assert periods == pytest.approx(expected[2], rel=1e-12)
+    assert fast.held == slow.held
+
+
+def test_params_round_trip_and_missing_keys():
+    params = typical()
+    assert params_to_dict(params_from_dict(params_to_dict(params))) == params_to_dict(params)
+    values = params_to_dict(params)
+    del values["bands"]
+    with pytest.raises(KeyError):
+        params_from_dict(values)
+    values = params_to_dict(params)
+    values["bands"] = values["bands"][:15]
+    with pytest.raises(ValueError):
+        params_from_dict(values)
