@@ -33,8 +33,11 @@ module train_tb;
   azorx_logic dut (.*);
 
   // bands 40 MHz apart and 50 MHz wide, so 2.5 GHz sits in band 7 near code 409
+  real band_base = 2.20;
+  real band_step = 0.040;
+
   function automatic real ring_ghz(input logic [3:0] b, input logic [9:0] c);
-    return 2.20 + 0.040 * b + 0.050 * c / 1023.0;
+    return band_base + band_step * b + 0.050 * c / 1023.0;
   endfunction
 
   always #3.2 clk_ref = ~clk_ref;
@@ -185,6 +188,50 @@ module train_tb;
     expect_state(3'd5, 400.0);
     read_reg(6'h00, value);
     expect_near("fail code", value[6:3], 1, 0);
+    write_reg(6'h05, 16'd1024);
+
+    // BAND time-out
+    write_reg(6'h08, 16'd1);
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd5, 50.0);
+    read_reg(6'h00, value);
+    expect_near("fail code", value[6:3], 2, 0);
+    write_reg(6'h08, 16'd64);
+
+    // TRIM time-out, in the dark
+    offset = 8.0;
+    write_reg(6'h09, 16'd0);
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd5, 400.0);
+    read_reg(6'h00, value);
+    expect_near("fail code", value[6:3], 4, 0);
+    write_reg(6'h09, 16'd8);
+
+    // LOCK time-out, under light
+    offset = 0.0;
+    ipp = 50.0;
+    los = 1'b0;
+    write_reg(6'h0a, 16'd0);
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd5, 400.0);
+    read_reg(6'h00, value);
+    expect_near("fail code", value[6:3], 5, 0);
+    write_reg(6'h0a, 16'd32);
+
+    // band 4 starts above the target and band 3 ends 0.08% below it: the search moves down a band
+    band_base = 2.208;
+    band_step = 0.080;
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd3, 400.0);
+    expect_near("band", band, 3, 0);
+    expect_near("ring MHz", int'(ring_ghz(band, int_code) * 1000.0), 2500, 7);
+
+    // a gap between bands 3 and 4 around the target
+    band_base = 2.19;
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd5, 400.0);
+    read_reg(6'h00, value);
+    expect_near("fail code", value[6:3], 6, 0);
 
     $display("train_tb: %0d checks, %0d failures", checks, failures);
     $display("%0d passed, %0d failed", checks - failures, failures);

@@ -1,0 +1,171 @@
+Lane logic
+==========
+
+The logic in ``rtl/`` closes the lane's slow loops and trains it after reset. It sets the ring's band and integral code, trims and then tracks the DC-restore DAC, checks PRBS7 on the received words and turns two 32-bit words into one 64-bit word at 156.25 MHz. It is synthesisable SystemVerilog, one module a file, and ``rtl/files.f`` lists the files in compile order.
+
+=============== ================================================================
+module          function
+=============== ================================================================
+azorx_logic     top level: domain resets, synchronisers and the blocks below
+train_seq       training sequencer on clk_ref
+fa_counter      counts clk_out over 1024 clk_ref cycles
+cdr_integral    integral path of the clock recovery, the integral code
+dcr_loop        dark trim, balance and centring of the DAC code
+prbs_check      self-synchronising PRBS7 checker with error and word counts
+regs            register block on clk_ref
+gearbox         32 to 64 bits through an eight-entry FIFO into clk_out
+sync_level      two-flop synchroniser for levels
+cdc_bus         multi-bit value across domains by toggle handshake
+reset_sync      reset that asserts at once and releases on the domain's clock
+=============== ================================================================
+
+Ports
+-----
+
+=================== ===== ===== ========== ==================================================
+port                dir   width domain     meaning
+=================== ===== ===== ========== ==================================================
+clk_ref             in    1     pad        156.25 MHz reference
+rst_n               in    1     async      reset, low active
+clk_word            in    1     demux      ring/8, 312.5 MHz on target
+data_word           in    32    clk_word   data samples, bit 0 first in time
+edge_word           in    32    clk_word   edge samples, edge_word[i] between data bits i and i+1
+los                 in    1     async      loss of signal from los_comp
+band                out   4     clk_ref    ring band, quasi-static
+int_code            out   10    clk_word   integral code, quasi-static
+dac_code            out   9     clk_word   DC-restore DAC code, quasi-static
+los_assert_code     out   6     clk_ref    LOS assert threshold, from its register
+los_deassert_code   out   6     clk_ref    LOS deassert threshold, from its register
+clk_out             in    1     clk_div    ring/16, 156.25 MHz on target; an input, because clk_div makes it
+rx_word             out   64    clk_out    two data words, the earlier word in bits 31:0
+rx_valid            out   1     clk_out    a new rx_word this cycle, only in DATA
+reg_addr            in    6     clk_ref    register address
+reg_wdata           in    16    clk_ref    write data
+reg_we              in    1     clk_ref    write strobe, one cycle a write
+reg_rdata           out   16    clk_ref    read data, registered one cycle after reg_addr
+=================== ===== ===== ========== ==================================================
+
+Reset sets band 0, int_code 0 and dac_code 32 at once, without a clock, so the ring starts at its lowest frequency. Each domain then leaves reset two of its own clock edges after rst_n rises.
+
+Clock domains
+-------------
+
+clk_ref runs the registers, the sequencer and the counting window. clk_word runs everything that sees the words: the votes and integral accumulator, the DC-restore windows, the PRBS check and the gearbox input. clk_out only reads the gearbox FIFO and counts cycles for fa_counter. All inputs of the word path are registered once in azorx_logic before use.
+
+Levels cross through two-flop synchronisers. Values cross in one of three ways, and the flow must treat these paths as held, not timed:
+
+- ``cdc_bus`` resends a value continuously by toggle handshake (the readback of int_code, dac_code and the PRBS counts into clk_ref, and the settings INT_THRESHOLD and TRIM_SETTLE into clk_word).
+- The sender holds a value before it raises a synchronised flag and until the flag's echo returns (the integral code that the sequencer loads, the trim result, and the fa_counter count once its window's echo has fallen).
+- The gearbox FIFO's pointers cross in Gray code.
+
+Training
+--------
+
+The sequencer runs through BAND, TRIM, WAIT_LIGHT, LOCK and DATA. A new colleague can follow a start in the dark as an example. After reset the ring runs at band 0 and int_code 0, far below 2.5 GHz. BAND loads int_code 1023 and counts clk_out over 1024 clk_ref cycles, so a ring at 2.5 GHz gives 1024 counts. Band 0 gives fewer than FA_TARGET, so BAND steps to band 1 and counts again, until the first band that reaches FA_TARGET at code 1023. It then binary-searches int_code from the top bit down, counting at each trial, and stops as soon as a count falls within FA_TOLERANCE of FA_TARGET (2 counts, 0.2%). A search that ends at code 0 or 1023 without a count inside the tolerance means that the target lies in the next band down or up, so the sequencer moves there and searches again. Because the LOS input is asserted, TRIM follows. It trims the DAC in the dark, keeps the result as DARK_CODE, and then ignores LOS for 1024 clk_ref cycles while the rectifier settles after the last trial. WAIT_LIGHT puts DARK_CODE on the DAC and waits, with no time-out, until LOS has stayed deasserted for LIGHT_WAIT ticks. LOCK then runs the integral and balance loops, adds centring once the data is balanced, and moves to DATA when the DAC code has settled. DATA keeps the loops running and counts PRBS7 errors.
+
+Under light at reset, LOS is deasserted and the data samples show transitions, so TRIM is skipped, STATUS bit 7 is set and WAIT_LIGHT uses code 32. TRIM also runs under light when the samples show no transition, for example when a large offset holds every sample at one. LOS during LOCK or DATA returns to WAIT_LIGHT. The band and int_code are held there, while the DAC goes back to DARK_CODE (or 32), because a code that tracked strong light can hold the limiter switched, and LOS would then never deassert.
+
+A tick is 1024 clk_ref cycles (6.55 us). Every time-out counts ticks from the entry into its state.
+
+===== ============ ===================================================== ============================================
+code  state        what runs                                             leaves for
+===== ============ ===================================================== ============================================
+0     BAND         band scan and integral search with fa_counter          TRIM or WAIT_LIGHT when done, FAIL 1, 2 or 6
+1     TRIM         dark trim of the DAC code, then the LOS hold-off       WAIT_LIGHT, FAIL 3 or 4
+2     WAIT_LIGHT   DAC at DARK_CODE, loops held                           LOCK after LIGHT_WAIT ticks without LOS
+3     LOCK         integral, balance, then centring                       DATA when settled, WAIT_LIGHT on LOS, FAIL 5
+4     DATA         loops and PRBS check, rx_valid                         WAIT_LIGHT on LOS
+5     FAIL         codes held                                             RESET on a restart
+7     RESET        waits for the clk_word domain to leave reset           BAND
+===== ============ ===================================================== ============================================
+
+A write of 1 to CONTROL bit 0 restarts training from any state. It clears the fail code, STATUS bits 7 and 9 and DARK_CODE, and BAND starts again from band 0.
+
+==== ================================================================
+fail cause
+==== ================================================================
+1    no band reaches FA_TARGET at int_code 1023
+2    BAND took BAND_TIMEOUT ticks
+3    the trim ended at code 0 or 511
+4    TRIM took TRIM_TIMEOUT ticks
+5    LOCK took LOCK_TIMEOUT ticks
+6    the integral search ended at a limit with no band beyond it, or in the band that it had just left
+==== ================================================================
+
+Registers
+---------
+
+Registers are 16 bits on clk_ref. Writes to read-only or unused addresses are ignored, unused addresses and unused bits read 0, and read data appears one clk_ref cycle after the address.
+
+======= ================== ====== ======= =========================================================
+address name               access reset   meaning
+======= ================== ====== ======= =========================================================
+0x00    STATUS             ro     0x0007  [2:0] state, [6:3] fail code, [7] TRIM skipped, [8] LOS (synchronised), [9] band search done
+0x01    BAND               ro     0       band
+0x02    INT_CODE           ro     0       int_code, sampled from clk_word
+0x03    DAC_CODE           ro     32      dac_code, sampled from clk_word
+0x04    DARK_CODE          ro     32      stored trim result, 32 after a skipped TRIM
+0x05    FA_TARGET          rw     1024    clk_out counts in 1024 clk_ref cycles
+0x06    FA_TOLERANCE       rw     2       counts either side of FA_TARGET
+0x07    INT_THRESHOLD      rw     32      integral accumulator threshold, [9:0], 0 acts as 1
+0x08    BAND_TIMEOUT       rw     64      ticks
+0x09    TRIM_TIMEOUT       rw     8       ticks
+0x0A    LOCK_TIMEOUT       rw     32      ticks
+0x0B    LIGHT_WAIT         rw     2       ticks of LOS deasserted before LOCK, at least 1 is used
+0x0C    LOS_ASSERT_CODE    rw     34      [5:0] to los_assert_code
+0x0D    LOS_DEASSERT_CODE  rw     46      [5:0] to los_deassert_code
+0x0E    TRIM_SETTLE        rw     16      [7:0] word clocks between a trial code and its samples
+0x10    PRBS_ERRORS        ro     0       PRBS7 checker errors since DATA was entered, saturating
+0x11    PRBS_WORDS         ro     0       words checked since DATA was entered, saturating
+0x12    CONTROL            wo     0       bit 0 restarts training, reads 0
+======= ================== ====== ======= =========================================================
+
+The frequency count saturates at 4095, so an FA_TARGET above that is never reached.
+
+Loops
+-----
+
+Votes
+   Each clk_word brings data bits D[0..31] and edge bits E[0..31] in time order, E[i] between D[i] and D[i+1], and E[31] pairs with the next word's D[0]. Where D[i] differs from D[i+1], E[i] equal to D[i+1] is an up vote (the clock is late, so the ring must speed up) and E[i] equal to D[i] is a down vote.
+
+Integral
+   Each word adds its ups minus downs to a signed accumulator. When the accumulator reaches +INT_THRESHOLD it gives INT_THRESHOLD back and int_code rises by one, and the same downward. int_code saturates at 0 and 1023, and the accumulator at ±2047. A vote reaches int_code 5 clk_word cycles after the word that completes it arrives at the pins, and the demultiplexer adds its own latency.
+
+Dark trim
+   The code starts at 0. For each bit from 8 down to 0 the trial is the code with that bit set. After TRIM_SETTLE word clocks the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 511 is a failed trim.
+
+Balance
+   In LOCK and DATA the code moves one step in every 256-sample window whose ones and zeros differ by more than 16: up when ones exceed 136, down when they fall below 120.
+
+Centring
+   After four balanced windows in a row, centring joins the balance loop, which keeps priority. It counts the edge samples E[i] at data transitions. A window ends after 4096 of them, or early once ones outnumber zeros, or zeros ones, by 256. At the end, ones outnumbering zeros by more than 128 move the code up (the threshold is below the crossing level), zeros outnumbering ones by more than 128 move it down, and a smaller excess leaves it. A threshold far from the crossing thus moves a step every few words, and one near it only on a clear majority of 4096 samples.
+
+Settling
+   LOCK goes to DATA once the code has stayed within one step of where it was when counting began for 8 centring windows in a row. A code that dithers between two neighbours therefore counts as settled.
+
+PRBS check
+   Each data bit is compared with the XOR of the received bits six and seven places before it (x^7 + x^6 + 1), so the checker needs no seed and finds the sequence by itself. One wrong bit shows as up to three errors. Both counts clear when DATA is entered.
+
+The windows, dead band and settle count are parameters of dcr_loop, not registers.
+
+Gearbox
+-------
+
+Every second clk_word word completes an entry of the FIFO, with the earlier word in bits 31:0. clk_out reads an entry whenever the FIFO, as seen through its synchronised pointer, is not empty. Both clocks divide the same ring, so after the first few cycles there is one entry for every clk_out cycle. rx_word follows the data in every state, and rx_valid is set only in DATA.
+
+Checks
+------
+
+``make reset`` runs ``scripts/reset_test.py``, which compiles the RTL and ``tests/reset/reset_tb.sv`` with Icarus (``iverilog -g2012``). The testbench runs all three clocks, holds every input at a defined value, asserts rst_n between clock edges for 200 ns and releases it. It counts the output bits that are x or z at the end of reset, 600 ns after release, and on reg_rdata at every one of the 64 addresses, and prints ``reset_unknowns = N``. The script exits non-zero when N is not 0, and also when the test cannot be compiled or run, in which case it prints no count. Other Python code can call ``reset_unknowns(run_dir)`` from it. ``tests/reset/test_reset.py`` checks that a copy of the RTL with int_code's reset removed gives 10 unknown bits.
+
+``make synth`` runs ``scripts/synth_check.py``: Yosys reads the RTL with read_slang, runs a generic ``synth -top azorx_logic`` and fails on any error, on ``check -assert`` or on any latch. It prints the cell count. This is a lint, not the flow, whose timing and routing are separate.
+
+``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band) and a target in a gap between two bands. The self-checking bench that closes the loops around the model is separate.
+
+=============== ============================================ ===================================
+check           result                                       run
+=============== ============================================ ===================================
+reset test      reset_unknowns = 0                           ``make reset``, Icarus 13
+synthesis lint  6625 generic cells, no latch                 ``make synth``, Yosys 0.69
+smoke test      34 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 7 minutes
+=============== ============================================ ===================================
