@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots clean deps dac synth reset rtl-smoke logic plots-training
+.PHONY: all lane test pytest signoff sim pending plots clean deps dac synth reset rtl-unit rtl-smoke logic plots-training
 
 all: lane
 
@@ -54,12 +54,15 @@ plots: $(DEPS)
 dac:
 	$(PYTHON) scripts/gen_dcr_dac.py
 
-# the logic: generic synthesis as a lint, the reset test and a training smoke test
+# the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test
 synth:
 	$(PYTHON) scripts/synth_check.py build/synth
 
 reset:
 	$(PYTHON) scripts/reset_test.py build/reset
+
+rtl-unit:
+	$(PYTHON) -m pytest -q tests/rtl
 
 rtl-smoke:
 	mkdir -p build/rtl_smoke

@@ -112,8 +112,8 @@ address name               access reset   meaning
 0x09    TRIM_TIMEOUT       rw     8       ticks
 0x0A    LOCK_TIMEOUT       rw     32      ticks
 0x0B    LIGHT_WAIT         rw     2       ticks of LOS deasserted before LOCK, at least 1 is used
-0x0C    LOS_ASSERT_CODE    rw     34      [5:0] to los_assert_code
-0x0D    LOS_DEASSERT_CODE  rw     46      [5:0] to los_deassert_code
+0x0C    LOS_ASSERT_CODE    rw     26      [5:0] to los_assert_code
+0x0D    LOS_DEASSERT_CODE  rw     36      [5:0] to los_deassert_code
 0x0E    TRIM_SETTLE        rw     16      [7:0] word clocks between a trial code and its samples
 0x10    PRBS_ERRORS        ro     0       PRBS7 checker errors since DATA was entered, saturating
 0x11    PRBS_WORDS         ro     0       words checked since DATA was entered, saturating
@@ -160,6 +160,8 @@ Checks
 
 ``make synth`` runs ``scripts/synth_check.py``: Yosys reads the RTL with read_slang, runs a generic ``synth -top azorx_logic`` and fails on any error, on ``check -assert`` or on any latch. It prints the cell count. This is a lint, not the flow, whose timing and routing are separate.
 
+``make rtl-unit`` runs ``tests/rtl/unit_tb.sv`` through pytest. It checks the sign of the votes and the integral rule (32 up votes a word step int_code once a word at a threshold of 32, and every second word at 64), saturation at 1023, that one wrong bit in PRBS7 gives exactly three checker errors, and that the gearbox sets rx_valid every clk_out cycle in DATA with the earlier word in the low half.
+
 ``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band) and a target in a gap between two bands. The self-checking bench that closes the loops around the model is separate.
 
 =============== ============================================ ===================================
@@ -167,5 +169,6 @@ check           result                                       run
 =============== ============================================ ===================================
 reset test      reset_unknowns = 0                           ``make reset``, Icarus 13
 synthesis lint  6625 generic cells, no latch                 ``make synth``, Yosys 0.69
-smoke test      34 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 7 minutes
+unit tests      14 passed, 0 failed                          ``make rtl-unit``, Icarus 13
+smoke test      34 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 4 minutes
 =============== ============================================ ===================================

@@ -31,12 +31,6 @@ module cdr_integral (
   logic signed [ACC_BITS:0] limit;
   logic signed [ACC_BITS:0] remainder;
 
-  function automatic logic [5:0] ones32(input logic [31:0] bits);
-    ones32 = '0;
-    for (int i = 0; i < 32; i = i + 1)
-      ones32 = ones32 + bits[i];
-  endfunction
-
   // votes of the previous word, whose last edge sample pairs with this word's first bit
   assign data_next  = {data_word[0], data_last[31:1]};
   assign transition = data_last ^ data_next;
@@ -53,7 +47,7 @@ module cdr_integral (
       edge_last <= edge_word;
       up        <= transition & ~(edge_last ^ data_next);
       down      <= transition & ~(edge_last ^ data_last);
-      net       <= $signed({1'b0, ones32(up)}) - $signed({1'b0, ones32(down)});
+      net       <= $countones(up) - $countones(down);
     end
   end
 

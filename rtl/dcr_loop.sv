@@ -39,12 +39,6 @@ module dcr_loop #(
 
   typedef enum logic [2:0] {TRIM_IDLE, TRIM_SETTLE, TRIM_SKIP, TRIM_SAMPLE, TRIM_DONE} trim_step_t;
 
-  function automatic logic [5:0] ones32(input logic [31:0] bits);
-    ones32 = '0;
-    for (int i = 0; i < 32; i = i + 1)
-      ones32 = ones32 + bits[i];
-  endfunction
-
   // word statistics
   logic [31:0] data_last;
   logic [31:0] edge_last;
@@ -65,9 +59,9 @@ module dcr_loop #(
     end else begin
       data_last    <= data_word;
       edge_last    <= edge_word;
-      data_ones    <= ones32(data_last);
-      edge_samples <= ones32(transition);
-      edge_ones    <= ones32(transition & edge_last);
+      data_ones    <= $countones(data_last);
+      edge_samples <= $countones(transition);
+      edge_ones    <= $countones(transition & edge_last);
     end
   end
 

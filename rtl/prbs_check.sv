@@ -21,18 +21,10 @@ module prbs_check (
   logic        enable_last;
   logic [16:0] error_sum;
 
-  function automatic logic [5:0] ones32(input logic [31:0] bits);
-    ones32 = '0;
-    for (int i = 0; i < 32; i = i + 1)
-      ones32 = ones32 + bits[i];
-  endfunction
-
   // the last seven bits of the previous word, oldest first, then this word
   assign stream = {data_word, history};
 
-  always_comb
-    for (int i = 0; i < 32; i = i + 1)
-      mismatch[i] = stream[i + 7] ^ stream[i + 1] ^ stream[i];
+  assign mismatch = stream[38:7] ^ stream[32:1] ^ stream[31:0];
 
   assign error_sum = error_count + word_errors;
 
@@ -47,7 +39,7 @@ module prbs_check (
     end else begin
       history       <= data_word[31:25];
       mismatch_last <= mismatch;
-      word_errors   <= ones32(mismatch_last);
+      word_errors   <= $countones(mismatch_last);
       enable_last   <= enable;
 
       if (enable && !enable_last) begin

@@ -60,8 +60,8 @@ module regs (
       trim_timeout      <= 16'd8;
       lock_timeout      <= 16'd32;
       light_wait        <= 16'd2;
-      los_assert_code   <= 6'd34;
-      los_deassert_code <= 6'd46;
+      los_assert_code   <= 6'd26;
+      los_deassert_code <= 6'd36;
       trim_settle       <= 8'd16;
       restart           <= 1'b0;
     end else begin
