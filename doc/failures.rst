@@ -212,3 +212,14 @@ Seed run that stalls at fast_cold
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
 
+Logic bench
+-----------
+
+Word clock that stalled time
+   The bench top's first word clock waited for half a period that the cocotb side had not yet written, so at t = 0 it toggled with zero delay for ever and the simulation never advanced. A period under 100 ps now falls back to the nominal 1.6 ns.
+
+Plant too slow in Python
+   The first plant sampled each word ring period by ring period in numpy and took 0.4 to 1.5 ms a word, and a plain Python loop still took about 150 us. A case runs about 30,000 words, so twelve cases would have cost several CPU-minutes in the plant alone. The sample loop is now a small C kernel that does a batch of eight words per call, about 25 us a word with the noise drawn in numpy, and its Python twin is kept as the reference that the tests compare it with.
+
+LOS deassert level above the sensitivity
+   light_20uapp never left WAIT_LIGHT. With default LOS codes of 34 and 46 the plant deasserted LOS above 23 uApp, and the case's 20 uApp never got there, while the specification's sensitivity is 20 uApp. The defaults are now 26 and 36, which put assert and deassert at 13 and 18 uApp in the plant (2.8 dB apart).

@@ -29,8 +29,8 @@ DAC_ZERO = 32
 # LOS stand-in until the LOS block exists
 LOS_STEP = 0.5e-6
 LOS_TAU = 1e-6
-LOS_ASSERT_CODE = 34
-LOS_DEASSERT_CODE = 46
+LOS_ASSERT_CODE = 26
+LOS_DEASSERT_CODE = 36
 
 # data edge at the latch inputs, 0 to 100%
 RISE = 45e-12

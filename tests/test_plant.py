@@ -71,22 +71,22 @@ def test_los_hysteresis():
     words = 0
     while not plant.word(0, 0, 32)[3]:
         words += 1
-    # assert at 17 uApp: tau * ln(50 / 17)
-    assert plant.time == pytest.approx(LOS_TAU * math.log(50 / 17), abs=4e-9)
+    # assert at 13 uApp: tau * ln(50 / 13)
+    assert plant.time == pytest.approx(LOS_TAU * math.log(50 / 13), abs=4e-9)
 
-    # 20 uApp is inside the hysteresis, so LOS holds; 30 uApp deasserts at 23
-    plant.set_light(20e-6)
+    # 16 uApp is inside the hysteresis, so LOS holds; 26 uApp deasserts at 18
+    plant.set_light(16e-6)
     assert all(plant.words(3000, 0, 0, 32)[3])
     start = plant.time
-    plant.set_light(30e-6)
+    plant.set_light(26e-6)
     while plant.word(0, 0, 32)[3]:
         pass
-    assert plant.time - start == pytest.approx(LOS_TAU * math.log(10 / 7), rel=0.02)
+    assert plant.time - start == pytest.approx(LOS_TAU * math.log(10 / 8), rel=0.02)
 
 
 def test_los_codes_move_the_thresholds():
     plant = Plant(typical(), ipp=19e-6)
-    # default codes (17 uApp) see 19 uApp as light, code 40 (20 uApp) as none
+    # default codes (13 uApp) see 19 uApp as light, code 40 (20 uApp) as none
     assert not plant.word(0, 0, 32)[3]
     assert plant.word(0, 0, 32, assert_code=40, deassert_code=46)[3]
 

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 from cocotb.triggers import RisingEdge
 
-from model.plant import Plant, params_from_dict
+from model import plant as lane_plant
+from model.plant import params_from_dict
 
 WORDS = 8
 
@@ -88,7 +89,7 @@ class Lane:
 
     @staticmethod
     def _codes_at_reset():
-        return Status(0, 0, 32, 34, 46, 0)
+        return Status(0, 0, 32, lane_plant.LOS_ASSERT_CODE, lane_plant.LOS_DEASSERT_CODE, 0)
 
     def _feed(self, status):
         """Compute the next batch from the codes and hand it to the bench top."""
@@ -165,6 +166,3 @@ class Lane:
                 return True
         return False
 
-
-def new_plant(params, **options):
-    return Plant(params, **options)

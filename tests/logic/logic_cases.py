@@ -15,7 +15,7 @@ from harness import (  # noqa: E402
     DARK_CODE, DATA, FAIL, LIGHT_WAIT, LOCK, PRBS_ERRORS, PRBS_WORDS, STATE_NAMES, TRIM, WAIT_LIGHT,
     Lane, load_params,
 )
-from model.plant import Plant, params_from_dict  # noqa: E402
+from model.plant import Plant  # noqa: E402
 from model.ring import TuningTable  # noqa: E402
 
 TARGET_HZ = 2.5e9
