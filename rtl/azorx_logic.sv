@@ -1,8 +1,8 @@
-// Azorx lane logic: ring band and integral code, DC restore, training, PRBS
-// check, registers and the 64-bit output word. Three clock domains: clk_ref
-// (registers, sequencer, counting window), clk_word (words, loops, PRBS and
-// the gearbox input) and clk_out (64-bit word). Levels cross through two-flop
-// synchronisers and values through toggle handshakes.
+// Lane logic of Azorx. It sets the ring's band and integral code and the
+// DC-restore DAC code, trains the lane, checks PRBS7 and delivers the 64-bit
+// word. clk_ref runs the registers, the sequencer and the counting window,
+// clk_word the word path and its loops, and clk_out the output word. Levels
+// cross through two-flop synchronisers and values through handshakes.
 module azorx_logic (
   input  logic        clk_ref,
   input  logic        rst_n,

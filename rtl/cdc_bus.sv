@@ -1,8 +1,8 @@
 // Multi-bit value carried between clock domains by a toggle handshake.
-// The source copies its value into a holding register and toggles a request;
-// the destination takes the held copy when it sees the toggle and answers
-// with its own toggle, after which the source copies a fresh value. The value
-// is resent continuously, so the destination sees a recent, coherent sample.
+// The source copies its value into a holding register and toggles a request.
+// The destination takes the held copy when it sees the toggle and answers with
+// its own toggle, and the source then copies a fresh value, so the destination
+// always holds a recent and coherent sample.
 module cdc_bus #(
   parameter int WIDTH = 8,
   parameter logic [WIDTH-1:0] RESET_VALUE = '0
@@ -39,7 +39,8 @@ module cdc_bus #(
     .level_out (request_dst)
   );
 
-  // destination side: hold is stable whenever request_dst differs from acknowledge
+  // destination side
+  // hold is stable whenever request_dst differs from acknowledge
   always_ff @(posedge clk_dst or negedge rst_dst_n) begin
     if (!rst_dst_n) begin
       data_dst    <= RESET_VALUE;

@@ -1,4 +1,4 @@
-// DC restore: sets the DAC code, and with it the latches' threshold.
+// DC restore sets the DAC code and with it the latches' threshold.
 // In the dark, trim runs a successive approximation from the top bit and keeps
 // each trial bit while the majority of 256 data samples still reads one.
 // With light, tracking moves the code one step whenever a 256-sample window
@@ -65,7 +65,7 @@ module dcr_loop #(
     end
   end
 
-  // 256-sample windows of data: balance, trim majority and the quiet flag
+  // 256-sample data windows for balance, trim and the quiet flag
   logic [2:0] window_words;
   logic [8:0] window_ones;
   logic       window_transitions;

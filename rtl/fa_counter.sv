@@ -1,4 +1,4 @@
-// Frequency acquisition counter: counts clk_out cycles over a window of
+// The frequency acquisition counter counts clk_out cycles over a window of
 // WINDOW clk_ref cycles. The window is a level that crosses into clk_out
 // through a synchroniser, so both of its edges see the same delay and the
 // count is good to one clk_out cycle. The level's echo comes back to clk_ref,

@@ -1,4 +1,4 @@
-// Register block on clk_ref; read data is registered, one cycle after the address
+// Register block on clk_ref, with read data one cycle after the address
 module regs (
   input  logic        clk_ref,
   input  logic        rst_n,

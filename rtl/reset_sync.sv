@@ -1,4 +1,4 @@
-// Reset for one clock domain: asserts with rst_n, releases on the domain's clock
+// Reset for one clock domain, asserted with rst_n and released on the domain's clock
 module reset_sync (
   input  logic clk,
   input  logic rst_n,
