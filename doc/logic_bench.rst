@@ -6,7 +6,7 @@ The logic bench runs the RTL in Icarus through cocotb and closes every one of it
 The plant
 ---------
 
-The ring runs at ``table.frequency(band, int_code)``, and the proportional path multiplies that by ``1 + prop_step x v``, where v is the net vote that the latches held over the previous ring period. The step takes effect ``prop_latency`` after that period ends and lasts one ring period. Sampling times are kept in unit intervals of the 10 Gb/s data, so the phase error integrates the difference between four samples a ring period and the bit rate. Sinusoidal jitter moves the data against the ring when a case asks for it, and 1 ps rms of random jitter is added to every sample.
+The ring runs at ``table.frequency(band, int_code)``, and the proportional path multiplies that by ``1 + prop_step x v``, where v is the net vote that the latches held over the previous ring period. The step takes effect ``prop_latency`` after that period ends and lasts one ring period. More than 1% away from 2.5 GHz the proportional path cannot hold the phase, and the plant leaves the votes out there. Sampling times are kept in unit intervals of the 10 Gb/s data, so the phase error integrates the difference between four samples a ring period and the bit rate. Sinusoidal jitter moves the data against the ring when a case asks for it, and 1 ps rms of random jitter is added to every sample.
 
 Each latch compares the photocurrent at its sampling time with the threshold ``dark_threshold + (dac_code - 32) x dac_step``, after adding Gaussian noise of ``noise_rms``. The photocurrent is PRBS7 around the crossing level. At the centre of a bit it sits ``ipp/2`` from the crossing after a run, and ``eye_ua/2`` just after a transition, so the inner eye is ``eye_ua``. Between bits it moves linearly over a 45 ps rise time. The crossing level and the inner eye scale with the case's amplitude. Dark is a photocurrent of 0 plus the case's dark offset, and the expected centre code is ``32 + (crossing + offset - dark_threshold) / dac_step`` (48.67 at 50 uApp, 38.67 at 20 uApp and 365.33 at 1 mApp).
 
@@ -17,7 +17,7 @@ The inner loop over the samples of a word is in C (``model/plant_kernel.c``), co
 Harness
 -------
 
-``tests/logic/tb_logic.sv`` generates clk_ref at 156.25 MHz, clk_word from the periods that the plant returns and clk_out as clk_word divided by two. The plant hands over eight words at a time. It reads the codes at the start of one batch and the words it computes from them are presented during the next, so a code reaches the data 8 to 16 words after it changes. That is about the delay of the demultiplexer and the DAC's settling, and it is shorter than the balance loop's 8-word window plus its decision. Registers are written and read between batches, and STATUS is read at every batch.
+``tests/logic/tb_logic.sv`` generates clk_ref at 156.25 MHz, clk_word from the periods that the plant returns and clk_out as clk_word divided by two. The plant hands over eight words at a time. It reads the codes at the start of one batch and the words it computes from them are presented during the next, so a code reaches the data 8 to 16 words after it changes. That is longer than the lane's own delay from a code to the data, a few words, and every loop of the logic passes its cases with it. Batches of eight keep the bench near a minute of CPU time. Registers are written and read between batches, and STATUS is read at every batch.
 
 All cases run in one simulation and each one begins with a reset. Every case uses the typical parameters in ``tests/cases/lane_typ.json`` and a fixed seed of its own. The tuning table there is a placeholder until the ring's table at typ exists. It has 16 bands spaced 40 MHz apart, each 80 MHz wide, starting at 2.22 GHz. The register defaults are used throughout.
 
