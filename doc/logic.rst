@@ -15,6 +15,7 @@ prbs_check      self-synchronising PRBS7 checker with error and word counts
 regs            register block on clk_ref
 gearbox         32 to 64 bits through an eight-entry FIFO into clk_out
 sync_level      two-flop synchroniser for levels
+ones_count      count of ones in a word, in two register stages
 cdc_bus         multi-bit value across domains by toggle handshake
 reset_sync      reset that asserts at once and releases on the domain's clock
 =============== ================================================================
@@ -107,7 +108,7 @@ address name               access reset   meaning
 0x04    DARK_CODE          ro     32      stored trim result, 32 after a skipped TRIM
 0x05    FA_TARGET          rw     1024    clk_out counts in 1024 clk_ref cycles
 0x06    FA_TOLERANCE       rw     2       counts either side of FA_TARGET
-0x07    INT_THRESHOLD      rw     32      integral accumulator threshold, [9:0], 0 acts as 1
+0x07    INT_THRESHOLD      rw     32      integral accumulator threshold, [9:0], values below 32 act as 32
 0x08    BAND_TIMEOUT       rw     64      ticks
 0x09    TRIM_TIMEOUT       rw     8       ticks
 0x0A    LOCK_TIMEOUT       rw     32      ticks
@@ -115,7 +116,7 @@ address name               access reset   meaning
 0x0C    LOS_ASSERT_CODE    rw     26      [5:0] to los_assert_code
 0x0D    LOS_DEASSERT_CODE  rw     36      [5:0] to los_deassert_code
 0x0E    TRIM_SETTLE        rw     16      [7:0] word clocks between a trial code and its samples
-0x10    PRBS_ERRORS        ro     0       PRBS7 checker errors since DATA was entered, saturating
+0x10    PRBS_ERRORS        ro     0       PRBS7 checker errors since DATA was entered, saturating (from 0xFFC0 on it jumps to 0xFFFF)
 0x11    PRBS_WORDS         ro     0       words checked since DATA was entered, saturating
 0x12    CONTROL            wo     0       bit 0 restarts training, reads 0
 ======= ================== ====== ======= =========================================================
@@ -129,10 +130,10 @@ Votes
    Each clk_word brings data bits D[0..31] and edge bits E[0..31] in time order, E[i] between D[i] and D[i+1], and E[31] pairs with the next word's D[0]. Where D[i] differs from D[i+1], E[i] equal to D[i+1] is an up vote (the clock is late, so the ring must speed up) and E[i] equal to D[i] is a down vote.
 
 Integral
-   Each word adds its ups minus downs to a signed accumulator. When the accumulator reaches +INT_THRESHOLD it gives INT_THRESHOLD back and int_code rises by one, and the same downward. int_code saturates at 0 and 1023, and the accumulator at ±2047. A vote reaches int_code 5 clk_word cycles after the word that completes it arrives at the pins, and the demultiplexer adds its own latency.
+   Each word adds its ups minus downs to a signed accumulator. When the accumulator reaches +INT_THRESHOLD it gives INT_THRESHOLD back and int_code rises by one, and the same downward. int_code saturates at 0 and 1023. Because a word's net vote never exceeds 32 and the threshold is at least 32, the accumulator stays within plus or minus the threshold. A vote reaches int_code 8 clk_word cycles after the word that completes it arrives at the pins, and the demultiplexer adds its own latency.
 
 Dark trim
-   The code starts at 0. For each bit from 8 down to 0 the trial is the code with that bit set. After TRIM_SETTLE word clocks the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 511 is a failed trim.
+   The code starts at 0. For each bit from 8 down to 0 the trial is the code with that bit set. After TRIM_SETTLE word clocks, plus the 4 that a word takes from the pins to its count, the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 511 is a failed trim.
 
 Balance
    In LOCK and DATA the code moves one step in every 256-sample window whose ones and zeros differ by more than 16: up when ones exceed 136, down when they fall below 120.
@@ -168,7 +169,7 @@ Checks
 check           result                                       run
 =============== ============================================ ===================================
 reset test      reset_unknowns = 0                           ``make reset``, Icarus 13
-synthesis lint  6625 generic cells, no latch                 ``make synth``, Yosys 0.69
+synthesis lint  7057 generic cells, no latch                 ``make synth``, Yosys 0.69
 unit tests      14 passed, 0 failed                          ``make rtl-unit``, Icarus 13
-smoke test      34 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 4 minutes
+smoke test      34 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 3 minutes
 =============== ============================================ ===================================

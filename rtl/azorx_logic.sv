@@ -28,14 +28,21 @@ module azorx_logic (
   output logic [15:0] reg_rdata
 );
 
-  // domain resets
+  // Domain resets. clk_word's blocks get one each, so that no reset net
+  // reaches more flops than a short buffer tree can drive in a word clock.
   logic rst_ref_n;
   logic rst_word_n;
+  logic rst_integral_n;
+  logic rst_restore_n;
+  logic rst_prbs_n;
   logic rst_out_n;
 
-  reset_sync ref_reset  (.clk(clk_ref),  .rst_n(rst_n), .rst_sync_n(rst_ref_n));
-  reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
-  reset_sync out_reset  (.clk(clk_out),  .rst_n(rst_n), .rst_sync_n(rst_out_n));
+  reset_sync ref_reset      (.clk(clk_ref),  .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+  reset_sync word_reset     (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
+  reset_sync integral_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_integral_n));
+  reset_sync restore_reset  (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_restore_n));
+  reset_sync prbs_reset     (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_prbs_n));
+  reset_sync out_reset      (.clk(clk_out),  .rst_n(rst_n), .rst_sync_n(rst_out_n));
 
   // clk_ref signals
   logic [15:0] fa_target;
@@ -220,7 +227,7 @@ module azorx_logic (
   // int_value is held by the sequencer while int_load is set
   cdr_integral integral (
     .clk_word  (clk_word),
-    .rst_n     (rst_word_n),
+    .rst_n     (rst_integral_n),
     .data_word (data_word_q),
     .edge_word (edge_word_q),
     .enable    (int_enable_word),
@@ -233,7 +240,7 @@ module azorx_logic (
 
   dcr_loop dc_restore (
     .clk_word    (clk_word),
-    .rst_n       (rst_word_n),
+    .rst_n       (rst_restore_n),
     .data_word   (data_word_q),
     .edge_word   (edge_word_q),
     .clear       (dcr_clear_word),
@@ -251,7 +258,7 @@ module azorx_logic (
 
   prbs_check prbs (
     .clk_word    (clk_word),
-    .rst_n       (rst_word_n),
+    .rst_n       (rst_prbs_n),
     .data_word   (data_word_q),
     .enable      (prbs_enable_word),
     .error_count (prbs_errors),

@@ -37,33 +37,46 @@ module dcr_loop #(
   localparam logic [8:0] CODE_MAX  = 9'd511;
   localparam int SAMPLE_BITS = $clog2(CENTRE_WINDOW) + 1;
 
+  // word clocks from a word at the pins to its counts below
+  localparam logic [8:0] STATS_DELAY = 9'd4;
+
   typedef enum logic [2:0] {TRIM_IDLE, TRIM_SETTLE, TRIM_SKIP, TRIM_SAMPLE, TRIM_DONE} trim_step_t;
 
   // word statistics
   logic [31:0] data_last;
   logic [31:0] edge_last;
-  logic [31:0] transition;
+  logic [31:0] data_stage;
+  logic [31:0] transition_stage;
+  logic [31:0] edge_one_stage;
   logic [5:0]  data_ones;
   logic [5:0]  edge_samples;
   logic [5:0]  edge_ones;
-
-  assign transition = data_last ^ {data_word[0], data_last[31:1]};
+  logic [5:0]  edge_samples_last;
+  logic signed [6:0] edge_excess;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      data_last    <= '0;
-      edge_last    <= '0;
-      data_ones    <= '0;
-      edge_samples <= '0;
-      edge_ones    <= '0;
+      data_last         <= '0;
+      edge_last         <= '0;
+      data_stage        <= '0;
+      transition_stage  <= '0;
+      edge_one_stage    <= '0;
+      edge_samples_last <= '0;
+      edge_excess       <= '0;
     end else begin
-      data_last    <= data_word;
-      edge_last    <= edge_word;
-      data_ones    <= $countones(data_last);
-      edge_samples <= $countones(transition);
-      edge_ones    <= $countones(transition & edge_last);
+      data_last         <= data_word;
+      edge_last         <= edge_word;
+      data_stage        <= data_last;
+      transition_stage  <= data_last ^ {data_word[0], data_last[31:1]};
+      edge_one_stage    <= (data_last ^ {data_word[0], data_last[31:1]}) & edge_last;
+      edge_samples_last <= edge_samples;
+      edge_excess       <= $signed({edge_ones, 1'b0}) - $signed({1'b0, edge_samples});
     end
   end
+
+  ones_count data_count (.clk(clk_word), .rst_n(rst_n), .bits(data_stage), .count(data_ones));
+  ones_count sample_count (.clk(clk_word), .rst_n(rst_n), .bits(transition_stage), .count(edge_samples));
+  ones_count edge_one_count (.clk(clk_word), .rst_n(rst_n), .bits(edge_one_stage), .count(edge_ones));
 
   // 256-sample data windows for balance, trim and the quiet flag
   logic [2:0] window_words;
@@ -99,21 +112,19 @@ module dcr_loop #(
   // window closes early once the excess of ones or zeros reaches CENTRE_EARLY,
   // so a threshold far from the crossing moves one step every few words.
   logic [SAMPLE_BITS-1:0] centre_samples;
-  logic [SAMPLE_BITS-1:0] centre_ones;
-  logic signed [SAMPLE_BITS+1:0] centre_excess;
+  logic signed [SAMPLE_BITS:0] centre_excess;
   logic centre_close;
   logic centre_ready;
   logic centre_up;
   logic centre_down;
 
-  assign centre_excess = $signed({2'b00, centre_ones} << 1) - $signed({2'b00, centre_samples});
-  assign centre_close  = centre_samples >= CENTRE_WINDOW
-                      || centre_excess >= CENTRE_EARLY || centre_excess <= -CENTRE_EARLY;
+  assign centre_close = centre_samples >= CENTRE_WINDOW
+                     || centre_excess >= CENTRE_EARLY || centre_excess <= -CENTRE_EARLY;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       centre_samples <= '0;
-      centre_ones    <= '0;
+      centre_excess  <= '0;
       centre_ready   <= 1'b0;
       centre_up      <= 1'b0;
       centre_down    <= 1'b0;
@@ -123,40 +134,57 @@ module dcr_loop #(
       centre_down  <= 1'b0;
       if (!centring) begin
         centre_samples <= '0;
-        centre_ones    <= '0;
+        centre_excess  <= '0;
       end else if (centre_close) begin
         centre_ready   <= 1'b1;
         centre_up      <= centre_excess > CENTRE_DEADBAND;
         centre_down    <= centre_excess < -CENTRE_DEADBAND;
-        centre_samples <= edge_samples;
-        centre_ones    <= edge_ones;
+        centre_samples <= edge_samples_last;
+        centre_excess  <= edge_excess;
       end else begin
-        centre_samples <= centre_samples + edge_samples;
-        centre_ones    <= centre_ones + edge_ones;
+        centre_samples <= centre_samples + edge_samples_last;
+        centre_excess  <= centre_excess + edge_excess;
       end
     end
   end
 
-  // balance decisions
+  // balance decisions, one cycle after each window
   logic balance_up;
   logic balance_down;
+  logic balance_ready;
 
-  assign balance_up   = window_ready && window_total > 9'd128 + BALANCE_LIMIT / 2;
-  assign balance_down = window_ready && window_total < 9'd128 - BALANCE_LIMIT / 2;
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      balance_up    <= 1'b0;
+      balance_down  <= 1'b0;
+      balance_ready <= 1'b0;
+    end else begin
+      balance_up    <= window_ready && window_total > 9'd128 + BALANCE_LIMIT / 2;
+      balance_down  <= window_ready && window_total < 9'd128 - BALANCE_LIMIT / 2;
+      balance_ready <= window_ready;
+    end
+  end
 
   // code, trim and tracking
   trim_step_t trim_step;
   logic [3:0] trim_bit;
   logic [8:0] trim_kept;
-  logic [7:0] settle_words;
+  logic [8:0] settle_words;
   logic [$clog2(BALANCE_RUN+1)-1:0] balanced_windows;
   logic [8:0] settle_reference;
   logic [$clog2(SETTLE_WINDOWS+1)-1:0] settle_count;
   logic [8:0] trim_result;
   logic [9:0] code_distance;
+  logic       code_near;
 
   assign trim_result   = (window_total > 9'd128) ? dac_code : trim_kept;
   assign code_distance = {1'b0, dac_code} - {1'b0, settle_reference};
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n)
+      code_near <= 1'b1;
+    else
+      code_near <= code_distance == 10'd0 || code_distance == 10'd1 || code_distance == 10'h3ff;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
@@ -199,7 +227,7 @@ module dcr_loop #(
           end
           TRIM_SETTLE: begin
             settle_words <= settle_words + 1'b1;
-            if (settle_words >= trim_settle)
+            if (settle_words >= {1'b0, trim_settle} + STATS_DELAY)
               trim_step <= TRIM_SKIP;
           end
           // the window that is running now began before the settling ended
@@ -238,7 +266,7 @@ module dcr_loop #(
           dac_code <= dac_code - 1'b1;
 
         // centring starts after BALANCE_RUN balanced windows in a row
-        if (!centring && window_ready) begin
+        if (!centring && balance_ready) begin
           if (balance_up || balance_down)
             balanced_windows <= '0;
           else if (balanced_windows == BALANCE_RUN - 1) begin
@@ -251,7 +279,7 @@ module dcr_loop #(
 
         // settled once the code stays within one step for SETTLE_WINDOWS centring windows
         if (centring && centre_ready) begin
-          if (code_distance != 10'd0 && code_distance != 10'd1 && code_distance != 10'h3ff) begin
+          if (!code_near) begin
             settle_reference <= dac_code;
             settle_count     <= '0;
           end else if (settle_count != SETTLE_WINDOWS)

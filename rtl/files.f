@@ -1,4 +1,5 @@
 sync_level.sv
+ones_count.sv
 reset_sync.sv
 cdc_bus.sv
 fa_counter.sv

@@ -19,34 +19,32 @@ module prbs_check (
   logic [31:0] mismatch_last;
   logic [5:0]  word_errors;
   logic        enable_last;
-  logic [16:0] error_sum;
 
   // the last seven bits of the previous word, oldest first, then this word
   assign stream = {data_word, history};
 
   assign mismatch = stream[38:7] ^ stream[32:1] ^ stream[31:0];
 
-  assign error_sum = error_count + word_errors;
+  ones_count error_ones (.clk(clk_word), .rst_n(rst_n), .bits(mismatch_last), .count(word_errors));
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       history       <= '0;
       mismatch_last <= '0;
-      word_errors   <= '0;
       enable_last   <= 1'b0;
       error_count   <= '0;
       word_count    <= '0;
     end else begin
       history       <= data_word[31:25];
       mismatch_last <= mismatch;
-      word_errors   <= $countones(mismatch_last);
       enable_last   <= enable;
 
       if (enable && !enable_last) begin
         error_count <= '0;
         word_count  <= '0;
       end else if (enable) begin
-        error_count <= error_sum[16] ? COUNT_MAX : error_sum[15:0];
+        // within one word's errors of the top, the count goes straight to it
+        error_count <= (&error_count[15:6]) ? COUNT_MAX : error_count + word_errors;
         if (word_count != COUNT_MAX)
           word_count <= word_count + 1'b1;
       end
