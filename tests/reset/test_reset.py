@@ -28,7 +28,7 @@ def test_no_unknown_output_after_reset(tmp_path):
 
 def test_unreset_int_code_is_counted(tmp_path):
     copy = rtl_copy(tmp_path)
-    subprocess.run(["patch", "-p0", "-d", str(tmp_path), "-i", str(PLANTED)], check=True, capture_output=True)
+    subprocess.run(["git", "apply", "-p0", str(PLANTED)], cwd=tmp_path, check=True, capture_output=True)
     assert reset_unknowns(tmp_path / "run", copy) == 10
 
     run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "cli"), "--rtl", str(copy)],
