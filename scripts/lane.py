@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from azorx import measure, ngspice, prbs  # noqa: E402
 from azorx.receive import received_bits  # noqa: E402
