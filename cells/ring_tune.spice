@@ -22,25 +22,27 @@ xpbi NI NBS VDD VDD sg13_lv_pmos w=4u l=2u ; 1/25 of the band sum
 xmbd NBM NBM VSS VSS sg13_lv_nmos w=20u l=4u
 xmbo Y NBM VSS VSS sg13_lv_nmos w=20u l=4u
 
-* integral reference, a fixed 17 uA plus a twenty-fifth of the band current, over 2800 units
+* integral reference, a fixed 17 uA plus a twenty-fifth of the band current, over 2150 units
 * The integral step then grows with the band, so that it stays near 90 ppm of frequency
 * across the ring's tuning curve while the integral range still spans a band step.
+* The units are narrow and long because the diode's Vgs is also its Vds. At 1u/4u it fell
+* to 36 mV at fast_hot, and the DAC copied the reference 1.5 times over.
 xmi NP IB VSS VSS sg13_lv_nmos w=1u l=4u
 xpi1 NP NP VDD VDD sg13_lv_pmos w=2u l=4u
 xpi2 NI NP VDD VDD sg13_lv_pmos w=2u l=4u m=5
-xmid NI NI VSS VSS sg13_lv_nmos w=1u l=4u m=2800 ; integral unit near 9 nA at band 0
+xmid NI NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=2150 ; 160 mV at fast_hot
 
 * integral DAC
-xmi0 NI0 NI VSS VSS sg13_lv_nmos w=1u l=4u m=1
-xmi1 NI1 NI VSS VSS sg13_lv_nmos w=1u l=4u m=2
-xmi2 NI2 NI VSS VSS sg13_lv_nmos w=1u l=4u m=4
-xmi3 NI3 NI VSS VSS sg13_lv_nmos w=1u l=4u m=8
-xmi4 NI4 NI VSS VSS sg13_lv_nmos w=1u l=4u m=16
-xmi5 NI5 NI VSS VSS sg13_lv_nmos w=1u l=4u m=32
-xmi6 NI6 NI VSS VSS sg13_lv_nmos w=1u l=4u m=64
-xmi7 NI7 NI VSS VSS sg13_lv_nmos w=1u l=4u m=128
-xmi8 NI8 NI VSS VSS sg13_lv_nmos w=1u l=4u m=256
-xmi9 NI9 NI VSS VSS sg13_lv_nmos w=1u l=4u m=512
+xmi0 NI0 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=1
+xmi1 NI1 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=2
+xmi2 NI2 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=4
+xmi3 NI3 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=8
+xmi4 NI4 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=16
+xmi5 NI5 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=32
+xmi6 NI6 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=64
+xmi7 NI7 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=128
+xmi8 NI8 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=256
+xmi9 NI9 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=512
 xsi0 Y INT0 NI0 VSS sg13_lv_nmos w=0.5u l=0.13u
 xsi1 Y INT1 NI1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xsi2 Y INT2 NI2 VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -85,7 +85,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R3
      - The ring deck fed bias output IB9, sized for ten converters, into two, so each ran at five times its current.
      - high
-     - Every block deck of the lane bench loads every bias output as the lane does: the ring deck carries all ten converters on IB9, and unused outputs get the bias core run's diode-like loads.
+     - Every block deck of the lane bench loads every bias output as the lane does: the ring deck carries all ten converters on IB9, outputs whose blocks a deck leaves out get the bias core run's diode-like loads, and IB10 and IB11, which the lane leaves open, stay open.
      - The ring tuning table at all five corners comes with the model bench (release 0.2).
    * - R4
      - The proportional path stepped the ring 1.15% a vote through about 2 ns of mirrors, so the sampling phase wandered 50 to 110 ps pp against an 8 ps budget.

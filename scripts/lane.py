@@ -133,9 +133,14 @@ def bias_core(bench):
     return core
 
 
+# IB10 and IB11 feed the loss-of-signal blocks, which are not built, so they stay open as in the lane
+OPEN_OUTPUTS = (10, 11)
+
+
 def bias_loads(used):
-    """Diode-like loads on the bias outputs that a block deck leaves unused, as in the bias core run."""
-    return "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS) if k not in used)
+    """Diode-like loads on the bias outputs whose blocks a deck leaves out, as in the bias core run."""
+    return "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS)
+                   if k not in used and k not in OPEN_OUTPUTS)
 
 
 def hold(prefix, values):
@@ -283,31 +288,59 @@ def ring_ic(vcc, prefix=""):
     return ".ic " + " ".join(f"v({prefix}ph{k})={level:.4f}" for k, level in enumerate(levels)) + "\n"
 
 
-def ring_run(bench, core, band, integral, name):
-    """Ring with ring_tune, its eight clk_buf and static phase detectors.
+# The ring deck's cold seed converges by source stepping alone at four corners. At
+# slow_hot source stepping fails and dynamic gmin stepping converges, so it is tried
+# next. The set that converged last goes first, which saves a failed try a run there.
+RING_SEED_OPTIONS = ["noopiter gminsteps=0", ""]
 
-    Each clk_buf output carries 15 fF for its latch clock input and the
-    phase-1 and phase-5 buffers also a cml2cmos. The latches themselves are
-    left out, for the same operating-point reason as in the front end.
+
+def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
+    """Ring deck body: the ring with ring_tune, its eight clk_buf and static phase detectors.
+
+    Each clk_buf output carries 15 fF for its latch clock input and the lane's
+    10 fF of wire, and the phase-1 and phase-5 buffers also a cml2cmos. The
+    latches themselves are left out, for the same operating-point reason as
+    in the front end. `extra`, when given, replaces the four static detectors.
     """
     buffers = "".join(f"xcb{k} ph{k} ph{(k + 4) % 8} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
-                      f"ck{k}p k{k}p 0 15f\nck{k}n k{k}n 0 15f\n" for k in range(8))
+                      f"ck{k}p k{k}p 0 25f\nck{k}n k{k}n 0 25f\n" for k in range(8))
     buffers += "xcv1 k1p k1n c1 ib9 vcc vdd 0 cml2cmos\nxcv5 k5p k5n c5 ib9 vcc vdd 0 cml2cmos\n"
-    buffers += "cc1 c1 0 30f\ncc5 c5 0 30f\n"
+    buffers += "cc1 c1 0 30f\ncc5 c5 0 30f\ncwprop prop 0 30f\n"
     # IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
     buffers += "".join(f"xcvl{k} dh dl l{k} ib9 vcc vdd 0 cml2cmos\ncl{k} l{k} 0 30f\n" for k in range(8))
     buffers += converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
     detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
-    detectors += "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
+    detectors += extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
     loads = bias_loads(used=(5, 6, 7, 8, 9))
     codes = bench.codes("band", band, 4, "band") + bench.codes("int", integral, 10, "int")
-    body = RING_BODY.format(supplies=bench.supplies(), loads=loads, codes=codes, buffers=buffers,
+    return RING_BODY.format(supplies=bench.supplies(), loads=loads, codes=codes, buffers=buffers,
                             detectors=detectors, ring_ic=ring_ic(bench.vcc), hold=hold("xbias.", core),
-                            stop=RING_STOP, step=STEP, name=name)
-    # Without self-heating the ring deck fails plain Newton and both gmin
-    # methods and converges by source stepping, so its seed goes there first.
-    bench.run(name, bench.deck(f"ring at band {band}, integral {integral}", body, ["lane/ring.spice"]),
-              seed_options="noopiter gminsteps=0")
+                            stop=stop, step=STEP, name=name)
+
+
+def ring_start(bench, name, text):
+    """The ring deck with every net held at its cold seed, for the first of RING_SEED_OPTIONS that converges."""
+    folder = bench.dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.write_spiceinit(folder)
+    before = ngspice.cpu_seconds()
+    try:
+        for options in list(RING_SEED_OPTIONS):
+            seed = ngspice.seed_operating_point(text, folder, name, hold=True, options=options)
+            if seed:
+                RING_SEED_OPTIONS.remove(options)
+                RING_SEED_OPTIONS.insert(0, options)
+                return text.replace("\n.control\n", "\n" + seed + ".control\n", 1)
+        raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {folder}")
+    finally:
+        bench.cpu[f"{name}_seed"] = ngspice.cpu_seconds() - before
+
+
+def ring_run(bench, core, band, integral, name, stop=RING_STOP):
+    """Ring run at one code from its cold seed: the time, the phase-0 clock and the ring's phase 0 less phase 4."""
+    text = bench.deck(f"ring at band {band}, integral {integral}",
+                      ring_body(bench, core, band, integral, name, stop), ["lane/ring.spice"])
+    bench.run(name, ring_start(bench, name, text), seed=False)
     wave = read_wrdata(bench.dir / name / f"{name}.txt")
     return wave.scale, wave.vectors["ck0"], wave.vectors["ph"]
 
