@@ -112,14 +112,24 @@ TUNE sweep with whole stages
    The tuning table's DC sweep of the TUNE current first carried the four ring stages with their inputs held. Every operating point then went through every fallback (246 CPU-s for 32 points), and those that ended in the transient operating point came out up to 0.6% off. TUNE now feeds the stages' four TUNE diodes, which is all the stages draw from it at DC, and the sweep takes about 20 CPU-s.
 
 Tuning table from three ring runs
-   A quadratic in TUNE current through three ring runs missed direct ring runs by up to 0.66% at typ. The frequency bends near the top of the current range, where the cross-coupled pairs run out of current. Four runs, crowded towards the top, and a monotone cubic bring the error under 0.08%.
+   A quadratic in TUNE current through three ring runs missed direct ring runs by up to 0.66% at typ. The frequency bends near the top of the current range, where the cross-coupled pairs run out of current. Four runs, crowded towards the top, and a monotone cubic miss by at most 0.074% at typ and 0.158% at slow_hot, against lane ring runs (4 ns) at band 3 integral 511, band 8 integral 255 and band 12 integral 767. These checks ran before the integral reference changed (below), which does not enter the map from TUNE current to frequency.
 
 Integral step at fast_hot
    The first tuning table at every corner gave band 0 an integral step of 108.8 ppm at fast_hot, over the 100 ppm of the plan, while the other corners stayed under 88 ppm. Band 0's integral range was 1.65 band steps at fast_hot and 1.09 to 1.15 elsewhere. The integral reference diode, 2800 units of 1u/4u at a few tens of nA each, sat at 36 mV there (1.1 kT/q). Its Vgs is also its Vds, so in weak inversion it carried only 0.67 of what a saturated unit carries at the same gate voltage, and the DAC legs copied the reference 1.5 times over.
 
    Attempt 1: units of 0.5u/8u. The diode rose to 64 mV at fast_hot and the ratio fell to 1.14 there, but it fell to 0.99 at typ and 0.95 at slow_hot, which leaves no band overlap. Reverted.
 
-   Attempt 2: units of 0.5u/24u (1/48 square), diode at 158 mV at slow_hot. The ratios came out 0.87 (slow_hot) to 0.99 (slow_cold), so the integral current fell by 12 to 21% against the old units at every corner, more than the weak-inversion error accounts for, and the cause of the rest was not found. The diode was then cut from 2800 to 2150 units, which raises the integral step by 1.30 at every corner. The tables with this circuit are given in the ring section of the design notes, and the margins are thin at both ends (band 0 overlap at slow_hot, integral step at fast_cold).
+   Attempt 2: units of 0.5u/24u (1/48 square), diode at 158 mV at slow_hot. The ratios came out 0.87 (slow_hot) to 0.99 (slow_cold), so the integral current fell by 12 to 21% against the old units at every corner, more than the weak-inversion error accounts for, and the cause of the rest was not found. The diode was then cut from 2800 to 2150 units, which raises the integral step by 1.30 at every corner. With this circuit every corner meets the ring rows and the 100 ppm step, with thin margins at both ends, in ring_table runs made outside signoff on the schematic:
+
+   ========= ========= ========== ============= ==============
+   corner    low GHz   high GHz   overlap MHz   step ppm
+   ========= ========= ========== ============= ==============
+   typ       1.788     3.553      22.8          82.0
+   slow_hot  1.495     2.818      11.7          71.6
+   slow_cold 1.443     2.969      30.5          96.0
+   fast_cold 2.147     4.478      43.7          96.2
+   fast_hot  2.232     4.303      26.9          77.8
+   ========= ========= ========== ============= ==============
 
 CMOS demultiplexer and divider
 ------------------------------
