@@ -1,4 +1,8 @@
-DC-restore DAC: step, nonlinearity, output capacitance and noise
+DC-restore DAC: step, nonlinearity, full scale, supply current, output capacitance and noise
+.option warn=1
+* The bias block's loop is stiff at slow_cold, so each code's point needs tighter
+* tolerances and more iterations to converge from its neighbour
+.option reltol=1e-5 itl1=500 itl2=200
 .param vin=0.9
 
 * TIA input nodes held at their DC level, sensed by 0 V sources
@@ -7,19 +11,41 @@ vsp inp_s inp dc 0
 vinn inn_s 0 dc {vin} ac 1
 vsn inn_s inn dc 0
 
+* supplies and bias, IB1 feeds the DAC as in the lane
+vcc vcc 0 {vcc}
 vvdd vdd 0 dc {vdd}
-ib vdd ib_dac dc 100u
+xbias ib0 ib_dac ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
+* unused bias outputs into their blocks' mirror-input level
+rib0 ib0 0 9k
+rib2 ib2 0 9k
+rib3 ib3 0 4.5k
+rib4 ib4 0 1.1k
+rib5 ib5 0 2.2k
+rib6 ib6 0 9k
+rib7 ib7 0 1.1k
+rib8 ib8 0 2.2k
+rib9 ib9 0 900
+rib10 ib10 0 9k
+rib11 ib11 0 9k
+* the bias core starts from near its solution, or the operating point fails
+.nodeset v(xbias.base)=0.8 v(xbias.c1)=0.6 v(xbias.c2)=0.62 v(xbias.kick)=1.15 v(xbias.n1)=0.42
+.nodeset v(xbias.s2)=0.35 v(xbias.s3)=0.35 v(xbias.g1)={vcc-0.93} v(xbias.g2)={vcc-1.29} v(xbias.h0)={vcc-0.25}
 
-* code inputs, CMOS levels through the logic's output resistance
-vd8 d8s 0 dc 0
-vd7 d7s 0 dc 0
-vd6 d6s 0 dc 0
-vd5 d5s 0 dc 1.2
-vd4 d4s 0 dc 0
-vd3 d3s 0 dc 0
-vd2 d2s 0 dc 0
-vd1 d1s 0 dc 0
-vd0 d0s 0 dc 0
+* code inputs: a swept index mapped to the codes below, split into CMOS bit levels
+* behind the logic's output resistance, so each point starts from its neighbour's solution
+vindex index 0 dc 0
+bcode code 0 v = pwl(v(index), 0,0, 1,1, 2,29, 3,30, 4,31, 5,32, 6,33, 7,34, 8,35, 9,48, 10,49,
++ 11,50, 12,63, 13,64, 14,127, 15,128, 16,255, 17,256, 18,362, 19,363, 20,364, 21,365, 22,366,
++ 23,367, 24,368, 25,383, 26,384, 27,447, 28,448, 29,511)
+bd8 d8s 0 v = {vdd}*(floor((v(code) + 0.5)/256) - 2*floor((v(code) + 0.5)/512))
+bd7 d7s 0 v = {vdd}*(floor((v(code) + 0.5)/128) - 2*floor((v(code) + 0.5)/256))
+bd6 d6s 0 v = {vdd}*(floor((v(code) + 0.5)/64) - 2*floor((v(code) + 0.5)/128))
+bd5 d5s 0 v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+bd4 d4s 0 v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+bd3 d3s 0 v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+bd2 d2s 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+bd1 d1s 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+bd0 d0s 0 v = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
 rd8 d8s d8 1k
 rd7 d7s d7 1k
 rd6 d6s d6 1k
@@ -30,112 +56,77 @@ rd2 d2s d2 1k
 rd1 d1s d1 1k
 rd0 d0s d0 1k
 
-xdac inp inn d8 d7 d6 d5 d4 d3 d2 d1 d0 ib_dac vdd 0 dcr_dac
+* the DAC's own supply current is sensed apart from the bias block's
+vsdd vdd vdd_dac dc 0
+xdac inp inn d8 d7 d6 d5 d4 d3 d2 d1 d0 ib_dac vdd_dac 0 dcr_dac
 
 * sensed sink currents as voltages for .noise, 1 V per A
 hp np 0 vsp 1
 hn nn 0 vsn 1
 
 .control
-op
-set vsup = $&v(vdd)
-set ilist = ( )
-foreach c 0 1 30 31 32 33 34 35 47 48 49 50 51 63 64 65 511
-  let vsup = $vsup
-  let rest = $c
-  let b8 = floor(rest/256)
-  let rest = rest - 256*b8
-  let v8 = b8*vsup
-  alter vd8 dc = $&v8
-  let b7 = floor(rest/128)
-  let rest = rest - 128*b7
-  let v7 = b7*vsup
-  alter vd7 dc = $&v7
-  let b6 = floor(rest/64)
-  let rest = rest - 64*b6
-  let v6 = b6*vsup
-  alter vd6 dc = $&v6
-  let b5 = floor(rest/32)
-  let rest = rest - 32*b5
-  let v5 = b5*vsup
-  alter vd5 dc = $&v5
-  let b4 = floor(rest/16)
-  let rest = rest - 16*b4
-  let v4 = b4*vsup
-  alter vd4 dc = $&v4
-  let b3 = floor(rest/8)
-  let rest = rest - 8*b3
-  let v3 = b3*vsup
-  alter vd3 dc = $&v3
-  let b2 = floor(rest/4)
-  let rest = rest - 4*b2
-  let v2 = b2*vsup
-  alter vd2 dc = $&v2
-  let b1 = floor(rest/2)
-  let rest = rest - 2*b1
-  let v1 = b1*vsup
-  alter vd1 dc = $&v1
-  let b0 = floor(rest/1)
-  let rest = rest - 1*b0
-  let v0 = b0*vsup
-  alter vd0 dc = $&v0
-  op
-  let isink = i(vsp)*1e6
-  let iped = i(vsn)*1e6
-  set cur = $&isink
-  set ped = $&iped
-  set ilist = ( $ilist $cur )
-end
+dc vindex 0 29 1
+let codes = v(code)
+let inet = i(vsp)*1e6
+let iped = i(vsn)*1e6
+let isupply = i(vsdd)*1e6
 
-* nonlinearity against the end-point line
-compose codes values 0 1 30 31 32 33 34 35 47 48 49 50 51 63 64 65 511
-let inet = vector(17)
-let k = 0
-foreach v $ilist
-  let inet[k] = $v
-  let k = k + 1
-end
-let iped_ua = $ped
-let step = (inet[16]-inet[0])/511
-let inl = (inet-inet[0])/step - codes
-let dstep = vector(17)*0
+* step and nonlinearity against the end-point line, at the listed codes
+let last = length(codes) - 1
+let step = (inet[last] - inet[0])/(codes[last] - codes[0])
+let inl = (inet - inet[0])/step - (codes - codes[0])
+let dnl = codes*0
+let step_min = step
+let min_code = 0
 let k = 1
-while k < 17
-  let dstep[k] = (inet[k]-inet[k-1])/step - 1
+while k <= last
+  if abs(codes[k] - codes[k - 1] - 1) < 0.01
+    let dnl[k] = (inet[k] - inet[k - 1])/step - 1
+    if inet[k] - inet[k - 1] < step_min
+      let step_min = inet[k] - inet[k - 1]
+      let min_code = codes[k]
+    end
+  end
   let k = k + 1
 end
-let dnl32 = vecmax(abs(dstep[3,7]))
-let inl32 = vecmax(abs(inl[2,7]))
-let dnl49 = vecmax(abs(dstep[9,12]))
-let inl49 = vecmax(abs(inl[8,12]))
-let dnl64 = vecmax(abs(dstep[14,15]))
-let i0 = inet[0]
-let i511 = inet[16]
-let zero_ua = inet[4] - iped_ua
-print codes inet dstep inl
-let step_local = (inet[12]-inet[2])/21
+let dnl_worst = vecmax(abs(dnl))
+let inl_worst = vecmax(abs(inl))
+let dnl_code = 0
+let k = 0
+while k <= last
+  if abs(dnl[k]) = dnl_worst
+    let dnl_code = codes[k]
+  end
+  let k = k + 1
+end
+print codes inet dnl inl
+
+* local steps over six codes, indices into the code list
+let step_32 = (inet[8] - inet[2])/6
+let step_365 = (inet[24] - inet[18])/6
+let fullscale = inet[last] - iped[last]
+let iped_ua = iped[5]
+let zero_ua = inet[5] - iped[5]
+let supply_32 = isupply[5]
+let supply_max = vecmax(isupply)
+let ib_v = v(ib_dac)[5]
 echo "step_ua = $&step"
-echo "step_30_51_ua = $&step_local"
-echo "code0_ua = $&i0"
-echo "code511_ua = $&i511"
+echo "step_32_ua = $&step_32"
+echo "step_365_ua = $&step_365"
+echo "step_min_ua = $&step_min"
+echo "step_min_code = $&min_code"
+echo "fullscale_ua = $&fullscale"
 echo "pedestal_ua = $&iped_ua"
 echo "zero_point_ua = $&zero_ua"
-echo "dnl_32_lsb = $&dnl32"
-echo "inl_32_lsb = $&inl32"
-echo "dnl_49_lsb = $&dnl49"
-echo "inl_49_lsb = $&inl49"
-echo "dnl_64_lsb = $&dnl64"
+echo "dnl_worst_lsb = $&dnl_worst"
+echo "dnl_worst_code = $&dnl_code"
+echo "inl_worst_lsb = $&inl_worst"
+echo "supply_ua = $&supply_32"
+echo "supply_max_ua = $&supply_max"
+echo "ib_v = $&ib_v"
 
 * capacitance and noise at the settled code 49
-alter vd8 dc = 0
-alter vd7 dc = 0
-alter vd6 dc = 0
-alter vd5 dc = $vsup
-alter vd4 dc = $vsup
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = $vsup
+alter vindex dc = 10
 ac lin 1 1g 1g
 let cinp_ff = abs(imag(i(vinp)))/(2*pi*1e9)*1e15
 echo "cout_inp_ff = $&cinp_ff"
