@@ -4,6 +4,7 @@ import numpy as np
 
 DAC_STEP = 1.5e-6
 DAC_CODES = 512
+ZERO_CODE = 32
 
 
 def zero_crossing(x, y):
@@ -92,4 +93,16 @@ def eye_height(pulse_time, pulse, ui, level_zero, transfer_in, transfer_out, pha
         height = high - low
         if best is None or height > best:
             best = height
+    return best
+
+
+def inner_eye(pulse_time, pulse, ui, phases=50):
+    """Worst '1' less worst '0' by peak distortion, in the pulse's units, at the best phase over one UI."""
+    peak = pulse_time[np.argmax(pulse)]
+    best = None
+    for offset in np.linspace(-ui / 2, ui / 2, phases):
+        taps, main = cursors(pulse_time, pulse, peak + offset, ui)
+        one, zero = peak_distortion_levels(taps, main)
+        if best is None or one - zero > best:
+            best = one - zero
     return best

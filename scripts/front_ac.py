@@ -18,8 +18,8 @@ from azorx import ngspice  # noqa: E402
 FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua",)}
 
 
-def main(name):
-    bench = lane.Bench()
+def deck_figures(bench, name):
+    """Run benches/NAME.sp in the bench's folder and return its figures."""
     deck = (lane.ROOT / "benches" / f"{name}.sp").read_text()
     title, rest = deck.split("\n", 1)
     rest = rest.replace(".include benches/", f".include {lane.ROOT}/benches/")
@@ -28,6 +28,12 @@ def main(name):
     for key in FIGURES[name]:
         if key not in found:
             raise ngspice.SimulationError(f"{name} printed no {key}")
+    return found
+
+
+def main(name):
+    found = deck_figures(lane.Bench(), name)
+    for key in FIGURES[name]:
         lane.figure(key, found[key])
     return 0
 

@@ -195,8 +195,11 @@ def latch_load():
     return f"clatp lp 0 {farads:.4e}\nclatn ln 0 {farads:.4e}\n"
 
 
-def front_end(bench, core):
-    """Transfer and pattern runs of rx_front at START_CODE: the centred code, the delay and the pulse."""
+def front_end(bench, core, step):
+    """Transfer and pattern runs of rx_front at START_CODE: the centred code, the delay and the pulse.
+
+    step is the DAC step measured at this corner, in A a code.
+    """
     ramp = [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, IPP)]
     times, values = prbs.pwl_points(FRONT_PATTERN, IPP, delay=PATTERN_START)
 
@@ -227,14 +230,14 @@ def front_end(bench, core):
     fall = PATTERN_START + FALL_BIT * UI
     cross_level = front.edge_crossing_level(time0, s_tia0, rise, fall, UI)
     crossing = front.level_to_current(cross_level, current, tia0)
-    code = front.centred_code(START_CODE, threshold0, crossing)
+    code = front.centred_code(START_CODE, threshold0, crossing, step)
     log(f"lane: threshold {threshold0 * 1e6:.2f} uA at code {START_CODE}, "
         f"crossing {crossing * 1e6:.2f} uA, centred code {code}")
 
     # The DAC moves the transfer by one step a code. At START_CODE the
     # threshold is off the crossing level, which moves the rising and falling
     # crossings by equal and opposite amounts, so their mean is the delay.
-    shift = (code - START_CODE) * front.DAC_STEP
+    shift = (code - START_CODE) * step
     threshold = threshold0 + shift
     rises = measure.crossing_times(time0, s_lat0, 0.0, "rise")
     falls = measure.crossing_times(time0, s_lat0, 0.0, "fall")
@@ -252,9 +255,12 @@ def front_end(bench, core):
     level_zero = offset - slope * shift
 
     return dict(
-        code=code, threshold=threshold, crossing=crossing,
+        code=code, threshold=threshold, crossing=crossing, dac_step=step,
+        dark_threshold=threshold0 + (front.ZERO_CODE - START_CODE) * step,
         delay=(delay_rise + delay_fall) / 2, delay_rise=delay_rise, delay_fall=delay_fall,
         eye_model=front.eye_height(pulse_time, pulse, UI, level_zero, tia0, lat0),
+        eye_ua=front.inner_eye(pulse_time, pulse, UI) / slope,
+        pulse_time=pulse_time, pulse=pulse,
     )
 
 
