@@ -1,4 +1,4 @@
-* lim_input: cascoded first limiter stage for the TIA output window, worst Vce 1.30 V typ, 1.35 V fast_hot (op bench), 1.32 V and 1.20 V with signal (lim_ac)
+* lim_input: cascoded first limiter stage for the TIA output window, worst Vce 1.29 V fast_hot (op bench)
 .subckt lim_input INP INN OUTP OUTN IB VCC VSS
 
 * input pair, degenerated so gain follows a resistor ratio
@@ -10,8 +10,10 @@ xre1 e1 tail VSS rsil w=2u l=0.5u
 xre2 e2 tail VSS rsil w=2u l=0.5u
 
 * cascodes keep the pair under 1.6 V Vce
-xq3 OUTN cas c1 VSS npn13G2 Nx=1
-xq4 OUTP cas c2 VSS npn13G2 Nx=1
+xq3 OUTN cas c1 VSS npn13G2 Nx=2
+* Nx=2 because one cascode can carry the whole 5 mA tail at fast_hot, which
+* heated an Nx=1 device 72 K above ambient
+xq4 OUTP cas c2 VSS npn13G2 Nx=2
 
 * loads
 xrl1 VCC OUTN VSS rppd w=2u l=0.65u

@@ -105,7 +105,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R7
      - tia_ac and noise do not converge at slow_hot and fast_hot with the bias block in the deck.
      - high
-     - Not mended yet (release 0.2). The seeded start now honours a deck's .ic lines, which the AC decks do not use yet.
+     - Not mended yet (release 0.2). lim_input's cascodes, which ran hot in high injection, are now Nx=2, and the decks converge at typ, fast_cold and fast_hot, but not at slow_hot and slow_cold from any start tried (see the design failures).
      - Listed in signoff/pending under the TIA rows.
    * - R8
      - The behavioural lane had never been run, so the bit path had never seen a lane's waveform.

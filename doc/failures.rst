@@ -36,6 +36,9 @@ Limiter gain
 Limiter bandwidth under the latch load
    With the eight real latches on it, the last stage reached 7.7 GHz at 4 mA. It now runs 5 mA into 80 ohm loads with emitter peaking.
 
+lim_input cascodes in high injection
+   At the start code 49 the first stage is switched, and one Nx=1 cascode carried about 3 mA of the 5 mA fast_hot tail at 1.3 V. Its thermal node sat 72 K above the 105 C ambient, and the front end's transfer run lost its time step within 60 ps of t = 0 (the same run without self-heating went through). At fast_cold the same cascodes ran at a Vbe near 0.96 V, and the transfer run's seed stalled in its first time steps. The cascodes are now Nx=2, like the pair. The hottest rises 33 K at fast_hot, and the front end runs at all five corners in 51 to 74 CPU-s. With Nx=1 the fast_cold seed was stopped after 123 CPU-s without leaving its first steps; with Nx=2 the whole transfer run took 18 CPU-s.
+
 DAC cascode in triode
    The unit cascode gate sat at 0.57 V, so the units ran in triode. The gate bias diode was resized to put it at 0.86 V.
 
@@ -207,7 +210,13 @@ Pad held at 0 V at the start
    The first full lane runs counted several hundred HBT overstress warnings, every one in the TIA within 0.7 ns of t = 0, and the latch inputs swung full scale before the data began. The demultiplexer piece of the start ties the pad to ground, and its voltages overwrote the core's for the pad and the diode's anode, so the real run held the TIA input at 0 V and let it jump to 0.86 V at t = 0. The demultiplexer piece now hands on only its own nets.
 
 Seed run that stalls at fast_cold
-   In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then spent most of 2798 CPU-s on its first time steps, so the bench reached its 60-minute limit in the next run. The seed needs only the operating point, but ngspice goes on to integrate. Not mended yet.
+   In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then spent most of 2798 CPU-s on its first time steps, so the bench reached its 60-minute limit in the next run. The seed needs only the operating point, but ngspice goes on to integrate. The stall came with lim_input's Nx=1 cascodes in high injection (see the limiter's notes) and has not recurred since they became Nx=2.
+
+Operating-point bench without bias loads
+   The op bench built its deck from the front end's body without the diode-like loads on the unused bias outputs, which the body gained with the loading fix, and stopped on the missing field. It now loads them as the lane bench does.
+
+AC decks at the slow and hot corners
+   ngspice's operating point of the tia_ac and noise decks fails at some corners from every start tried, while a DC sweep of temperature from 27 C reaches the same corners point by point without trouble. At slow_hot Newton stalls in its nodeset phase with every node at its nodeset value, also from the sweep's exact solution, and gmin stepping, source stepping and the transient operating point fail after it. Nodesets on fewer nets, on nets only, on the bias core only, or none at all change which corners converge but fix none for good: with lim_input's Nx=1 cascodes the deck's own bias nodesets converged at slow_hot, and after the change to Nx=2 they did not, while slow_cold stopped converging from the seed. A nodeset on both ends of a base-emitter junction makes the bias block alone fail at 105 C from its exact solution, but leaving those out does not rescue the whole deck. Not mended. The decks converge at typ, fast_cold and fast_hot.
 
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.

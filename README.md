@@ -40,13 +40,13 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | ring band and integral code for 2.5 GHz | band 5, integral 727, 2.50008 GHz | lane block simulations, typ, schematic | |
 | front-end delay, photocurrent to latch inputs | 59.7 ps | lane block simulations, typ, schematic | |
 | latch-input eye, model | 804 mVppd, 0.2% from the transistor lane | lane model, typ (peak distortion at the TIA output through the limiter's DC transfer) | met at typ; other corners pending |
-| TIA transimpedance at 100 MHz | 61.4 dBohm (slow_cold), 60.6 (typ); slow_hot does not converge | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
-| TIA bandwidth | 7.07 GHz (slow_cold), 7.77 (typ); slow_hot does not converge | tia_ac, schematic, real bias block | as above |
+| TIA transimpedance at 100 MHz | 60.6 dBohm (typ), 60.0 (fast_cold), 59.8 (fast_hot); slow_hot and slow_cold do not converge | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
+| TIA bandwidth | 7.75 GHz (typ), 12.6 (fast_cold), 8.47 (fast_hot); slow_hot and slow_cold do not converge | tia_ac, schematic, real bias block | as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
-| input-referred noise to 7.5 GHz | 1.16 uA (typ), 1.11 (slow_cold), 0.92 (fast_cold); slow_hot and fast_hot do not converge | noise, schematic, real bias block | pending until every corner runs |
+| input-referred noise to 7.5 GHz | 1.16 uA (typ), 0.92 (fast_cold), 1.24 (fast_hot); slow_hot and slow_cold do not converge | noise, schematic, real bias block | pending until every corner runs |
 | input-referred noise during design | 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | not a sign-off figure |
-| worst HBT Vce at the operating point | TIA 1.30 V, lim_input 1.30 V, lim_stage 1.10 V (typ); 1.36, 1.35, 1.07 V (fast_hot); no warnings | op, schematic | |
-| limiter chain gain and bandwidth | 28.1 dB, 12.9 GHz (typ), 30.9 dB, 9.4 GHz (slow_cold) | lim_ac, schematic | |
+| worst HBT Vce at the operating point | TIA 1.36 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot), no warnings; the typical deck's operating point does not converge | op, schematic | |
+| limiter chain gain and bandwidth | 28.1 dB, 12.7 GHz (typ), 30.9 dB, 9.3 GHz (slow_cold) | lim_ac, schematic | |
 | DAC step near codes 30 to 51 | 1.488 uA (typ), 1.518 uA (fast_hot) | dac_dc, schematic | |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
