@@ -37,7 +37,7 @@ Limiter bandwidth under the latch load
    With the eight real latches on it, the last stage reached 7.7 GHz at 4 mA. It now runs 5 mA into 80 ohm loads with emitter peaking.
 
 lim_input cascodes in high injection
-   At the start code 49 the first stage is switched, and one Nx=1 cascode carried about 3 mA of the 5 mA fast_hot tail at 1.3 V. Its thermal node sat 72 K above the 105 C ambient, and the front end's transfer run lost its time step within 60 ps of t = 0 (the same run without self-heating went through). At fast_cold the same cascodes ran at a Vbe near 0.96 V, and the transfer run's seed stalled in its first time steps. The cascodes are now Nx=2, like the pair. The hottest rises 33 K at fast_hot, and the front end runs at all five corners in 51 to 74 CPU-s. With Nx=1 the fast_cold seed was stopped after 123 CPU-s without leaving its first steps; with Nx=2 the whole transfer run took 18 CPU-s.
+   At the start code 49 the first stage is switched, and one Nx=1 cascode carried about 3 mA of the 5 mA fast_hot tail at 1.3 V. Its thermal node sat 72 K above the 105 C ambient, and the front end's transfer run lost its time step within 60 ps of t = 0 (the same run without self-heating went through). At fast_cold the same cascodes ran at a Vbe near 0.96 V, and the transfer run's seed stalled in its first time steps. The cascodes are now Nx=2, like the pair. The hotter one rises 33 K at fast_hot (the lim_stage tails, at up to 38 K, are now the hottest HBTs), and the front end runs at all five corners in 51 to 74 CPU-s. With Nx=1 the fast_cold seed was stopped after 123 CPU-s without leaving its first steps; with Nx=2 the whole transfer run took 18 CPU-s.
 
 DAC cascode in triode
    The unit cascode gate sat at 0.57 V, so the units ran in triode. The gate bias diode was resized to put it at 0.86 V.
