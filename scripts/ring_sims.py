@@ -9,6 +9,7 @@ from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from azorx import measure, ngspice  # noqa: E402
 from model import ring  # noqa: E402
