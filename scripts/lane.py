@@ -27,9 +27,7 @@ from model.params import LaneParams  # noqa: E402
 
 UI = prbs.UI
 IPP = 50e-6
-TARGET_GHZ = 2.5
 START_CODE = 49
-START_BAND = 5
 PULSE_DELAY = 200e-12
 FRONT_PATTERN = [0] * 8 + [1] + [0] * 12 + [1] * 8 + [0] * 8 + [1, 0, 1, 1, 0, 0]
 RISE_BIT = 21
@@ -355,40 +353,6 @@ def ring_run(bench, core, band, integral, name, stop=RING_STOP):
     return wave.scale, wave.vectors["ck0"], wave.vectors["ph"]
 
 
-def ring_tuning(bench, core):
-    """Band and integral code for TARGET_GHZ from a handful of ring runs."""
-    target = TARGET_GHZ * 1e9
-    runs = {}
-
-    def freq(band, integral):
-        if (band, integral) not in runs:
-            time, ck0, ph = ring_run(bench, core, band, integral, f"ring_b{band}_i{integral}")
-            runs[band, integral] = (ring.frequency(time, ph, RING_SETTLE), time, ck0)
-            log(f"lane: ring band {band} integral {integral}: {runs[band, integral][0] / 1e9:.4f} GHz")
-        return runs[band, integral][0]
-
-    band = START_BAND
-    for _ in range(ring.BANDS):
-        low, high = freq(band, 0), freq(band, ring.INT_CODES - 1)
-        if low > target and band > 0:
-            band -= 1
-        elif high < target and band < ring.BANDS - 1:
-            band += 1
-        else:
-            break
-    integral = ring.integral_code(target, low, high)
-    if integral is None:
-        raise ValueError(f"no band holds {TARGET_GHZ} GHz; band {band} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
-    first = freq(band, integral)
-    guess = ring.secant(0 if first > target else ring.INT_CODES - 1,
-                        low if first > target else high, integral, first, target)
-    if guess != integral:
-        second = freq(band, guess)
-        if abs(second - target) < abs(first - target):
-            integral = guess
-    return band, integral, runs[band, integral]
-
-
 # The transistor lane
 
 LANE_BODY = """
@@ -580,7 +544,8 @@ def lane_params(bench, core, fe):
     """The lane's parameters at this corner, each from a block simulation of this run."""
     from front_ac import deck_figures
     table = ring_sims.ring_table(bench, core)
-    prop_step, prop_latency = ring_sims.proportional_step(bench, core)
+    band, integral = lane_model.trained_codes(table)
+    prop_step, prop_latency = ring_sims.proportional_step(bench, core, band, integral)
     noise = deck_figures(bench, "noise")["irn_ua"] * 1e-6
     return LaneParams(corner=bench.corner, table=table, dac_step=fe["dac_step"], dark_threshold=fe["dark_threshold"],
                       ipp=IPP, crossing=fe["crossing"], eye_ua=fe["eye_ua"], prop_step=prop_step,
