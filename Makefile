@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots clean deps dac
+.PHONY: all lane test pytest signoff sim pending plots clean deps dac offset
 
 all: lane
 
@@ -21,6 +21,10 @@ $(DEPS): requirements.txt
 # the transistor lane at the typical corner
 lane: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) lane --corner typ
+
+# dark trim and offset over the mismatch run
+offset: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 20
 
 # one bench at one corner, while designing
 sim: $(DEPS)

@@ -212,3 +212,15 @@ Seed run that stalls at fast_cold
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
 
+
+Offset bench
+------------
+
+Offset bench operating point
+   With HBT self-heating on, the front end's operating point ended in NaN in the bias core, as in the other front-end decks. ngspice's transient start converged, but after 400 ns the latch input difference at code 32 was 54 mV against 28 mV settled, about 0.8 uA of threshold. The bench now turns self-heating off, starts from a 400 ns transient and lets the front end settle for another microsecond before the first trial.
+
+Offset bench code steps
+   The first trials step the DAC by hundreds of microamps. With sharp code edges, and later in some mismatch samples, the transient stopped a few nanoseconds after such a step with a collapsed time step, in the bias core, the DAC's IB node or a limiter pair. The code edges are now 1 ns, with Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns. The root cause was not found.
+
+Offset thresholds from ramps
+   The first threshold measurement ramped the photocurrent through the threshold and back, and took the mean of the rising and falling crossings. At 0.25 uA/ns the two crossings differed by 0.58 uA, and the threshold at code 32 came out 0.39 uA from a 1 uA/ns ramp and 0.75 uA from the slower one, so the mean was not the static threshold. Each threshold now comes from settled DC points and a secant.

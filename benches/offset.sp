@@ -1,0 +1,224 @@
+* offset: dark trim search and input-referred offset of the front end
+* Gear integration and 1 Gohm from every node to ground, because without them
+* the transient stopped after a code step in some mismatch samples. The shunts
+* move the typical residual by 0.02 uA.
+.option warn=1 method=gear rshunt=1e9
+
+.include benches/fixtures/channel.spice
+.include lane/rx_front.spice
+
+* supplies and bias
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vpd cath 0 {vcc}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
+* unused bias outputs into their blocks' mirror-input level
+rload4 ib4 0 1125
+rload5 ib5 0 2250
+rload6 ib6 0 9000
+rload7 ib7 0 1125
+rload8 ib8 0 2250
+rload9 ib9 0 900
+rload10 ib10 0 9000
+rload11 ib11 0 9000
+.nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
+.nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={vcc-0.95} v(xbias.g2)={vcc-1.3} v(xbias.h0)={vcc-0.27}
+
+* diode in the dark, bond wire and pad
+* The measurement current is a DC level that the search below sets between
+* pauses of the transient. Both signs are a stimulus only.
+xpd cath anode iph pin_diode
+xbond anode pad bond_wire
+iph 0 iph dc 0
+
+* CMOS code drivers behind 1 kohm, at the reset code 32
+* The code edges are slowed to 1 ns by 1 pF, because a sharp step of several
+* hundred microamps at the TIA input stops the transient.
+vd8 d8s 0 0
+rd8 d8s d8 1k
+cd8 d8 0 1p
+vd7 d7s 0 0
+rd7 d7s d7 1k
+cd7 d7 0 1p
+vd6 d6s 0 0
+rd6 d6s d6 1k
+cd6 d6 0 1p
+vd5 d5s 0 {vdd}
+rd5 d5s d5 1k
+cd5 d5 0 1p
+vd4 d4s 0 0
+rd4 d4s d4 1k
+cd4 d4 0 1p
+vd3 d3s 0 0
+rd3 d3s d3 1k
+cd3 d3 0 1p
+vd2 d2s 0 0
+rd2 d2s d2 1k
+cd2 d2 0 1p
+vd1 d1s 0 0
+rd1 d1s d1 1k
+cd1 d1 0 1p
+vd0 d0s 0 0
+rd0 d0s d0 1k
+cd0 d0 0 1p
+
+* pause marks
+* Each pause is a breakpoint, so the transient lands on it and takes small
+* steps after it, where the codes and the measurement current change.
+vmark mark 0 pwl(0 0 1u 1 1.2u 0 1.4u 1 1.6u 0 1.8u 1 2u 0 2.2u 1 2.4u 0 2.6u 1 2.8u 0
++ 3u 1 3.1u 0 3.2u 1 3.4u 0 3.5u 1 3.6u 0 3.8u 1 3.9u 0 4u 1)
+rmark mark 0 1k
+
+xfe pad d8 d7 d6 d5 d4 d3 d2 d1 d0 lp ln ib0 ib1 ib2 ib3 vcc vdd 0 rx_front
+
+* the eight latches' data inputs, 7.1 fF a side each
+clatp lp 0 56.8f
+clatn ln 0 56.8f
+
+.control
+* HBT self-heating is off in this bench. With it on, the operating point ends
+* in NaN in the bias core, and so do large code steps in the transient.
+alterparam npn13g2 selft=0
+reset
+
+* The operating point comes from a 400 ns transient start, because gmin and
+* source stepping fail in some mismatch samples. The bias block and the DAC
+* reference then settle for another microsecond before the first trial.
+optran 0 0 0 1n 400n 0
+
+* one transient, paused after each settling time to read the latch inputs
+* The largest step is 0.5 ns, because with 1 ns the transient stopped after a
+* code step in one mismatch sample.
+stop when time > 1u
+tran 0.1n 4.2u 0 0.5n
+let vhigh = v(vdd)[0]
+let next_stop = 1u
+
+* events 0 to 8 are the trim's trials, bits 8 down to 0. Events 9 to 17 find
+* three thresholds, three settled points each: at the trimmed code, one code
+* above it and the reset code 32.
+let code = 0
+let weight = 256
+let event = 0
+while event < 18
+  if event < 9
+    let apply = code + weight
+    let level = 0
+    let settle = 200n
+  else
+    let which = floor((event - 9) / 3)
+    let point = event - 9 - 3 * which
+    let settle = 100n
+    if point = 0
+      let settle = 200n
+      if which = 0
+        let apply = code
+        let level = -0.75u
+      end
+      if which = 1
+        let apply = code + 1
+        let level = trimmed + 1.5u
+      end
+      if which = 2
+        let apply = 32
+        let level = trimmed + (32 - code) * step
+      end
+    end
+    if point = 1
+      let level = x0 + 0.5u
+      if y0 > 0
+        let level = x0 - 0.5u
+      end
+    end
+    if point = 2
+      let level = x1 - y1 * (x1 - x0) / (y1 - y0)
+    end
+  end
+
+  * code drivers and measurement current
+  let rest = apply
+  let bit_weight = 256
+  foreach bit 8 7 6 5 4 3 2 1 0
+    if rest >= bit_weight
+      alter vd$bit dc = $&vhigh
+      let rest = rest - bit_weight
+    else
+      alter vd$bit dc = 0
+    end
+    let bit_weight = bit_weight / 2
+  end
+  alter iph dc = $&level
+
+  * settle, then read the latch input difference
+  let next_stop = next_stop + settle
+  delete all
+  stop when time > $&next_stop
+  resume
+  let last = length(time) - 1
+  let now = time[last]
+  if now < next_stop
+    echo "Error: the transient stopped at $&now s"
+    quit
+  end
+  let decision = v(lp)[last] - v(ln)[last]
+  echo "event $&event: code $&apply, $&level A, $&decision V at $&now s"
+
+  * keep the bit while the dark input still reads as one
+  if event < 9
+    if decision > 0
+      let code = apply
+    end
+    let weight = floor(weight / 2)
+    if event = 8
+      if code = 0
+        echo "Error: the dark trim ended at code 0"
+        quit
+      end
+      if code = 511
+        echo "Error: the dark trim ended at code 511"
+        quit
+      end
+    end
+  else
+    if point = 0
+      let x0 = level
+      let y0 = decision
+    end
+    if point = 1
+      let x1 = level
+      let y1 = decision
+      if abs(y1 - y0) < 1m
+        echo "Error: the threshold at code $&apply is out of the measurement's reach"
+        quit
+      end
+    end
+    * the last secant step, between the two points nearest the threshold
+    if point = 2
+      if abs(decision) > 0.1
+        echo "Error: the threshold at code $&apply did not converge"
+        quit
+      end
+      let found = level - decision * (level - x1) / (decision - y1)
+      if which = 0
+        let trimmed = found
+      end
+      if which = 1
+        let step = found - trimmed
+      end
+      if which = 2
+        let reset = found
+      end
+    end
+  end
+  let event = event + 1
+end
+
+let residual = abs(trimmed) * 1e6
+let untrimmed = abs(reset) * 1e6
+let step = step * 1e6
+echo "untrimmed_ua = $&untrimmed"
+echo "residual_ua = $&residual"
+echo "trim_code = $&code"
+echo "step_ua = $&step"
+.endc
+.end
