@@ -198,7 +198,11 @@ while event < 18
         echo "Error: the threshold at code $&apply did not converge"
         quit
       end
-      let found = level - decision * (level - x1) / (decision - y1)
+      * a point that lands on the threshold leaves no secant to take
+      let found = level
+      if abs(decision - y1) > 1u
+        let found = level - decision * (level - x1) / (decision - y1)
+      end
       if which = 0
         let trimmed = found
       end

@@ -47,6 +47,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | input-referred noise during design | 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | not a sign-off figure |
 | worst HBT Vce at the operating point | TIA 1.30 V, lim_input 1.30 V, lim_stage 1.10 V (typ); 1.36, 1.35, 1.07 V (fast_hot); no warnings | op, schematic | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.9 GHz (typ), 30.9 dB, 9.4 GHz (slow_cold) | lim_ac, schematic | |
+| dark-trim residual offset, worst of the mismatch run | 1.31 uA over 18 of 20 samples (codes 21 to 43, steps 1.32 to 1.66 uA); untrimmed up to 18.2 uA, 8.5 uA rms | offset, typ, schematic, HBT self-heating off | two samples stop in the transient: pending |
 | DAC step near codes 30 to 51 | 1.488 uA (typ), 1.518 uA (fast_hot) | dac_dc, schematic | |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
