@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth reset rtl-unit rtl-smoke logic plots-training
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth reset rtl-unit rtl-smoke logic plots-training offset
 
 all: lane
 
@@ -21,6 +21,10 @@ $(DEPS): requirements.txt
 # the transistor lane at the typical corner
 lane: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) lane --corner typ
+
+# dark trim and offset over the mismatch run
+offset: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 20
 
 # one bench at one corner, while designing
 sim: $(DEPS)
