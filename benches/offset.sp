@@ -19,8 +19,6 @@ rload6 ib6 0 9000
 rload7 ib7 0 1125
 rload8 ib8 0 2250
 rload9 ib9 0 900
-rload10 ib10 0 9000
-rload11 ib11 0 9000
 .nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
 .nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={vcc-0.95} v(xbias.g2)={vcc-1.3} v(xbias.h0)={vcc-0.27}
 
@@ -94,20 +92,20 @@ tran 0.1n 4.2u 0 0.5n
 let vhigh = v(vdd)[0]
 let next_stop = 1u
 
-* events 0 to 8 are the trim's trials, bits 8 down to 0. Events 9 to 17 find
+* events 0 to 5 are the trim's trials, bits 5 down to 0. Events 6 to 14 find
 * three thresholds, three settled points each: at the trimmed code, one code
 * above it and the reset code 32.
 let code = 0
-let weight = 256
+let weight = 32
 let event = 0
-while event < 18
-  if event < 9
+while event < 15
+  if event < 6
     let apply = code + weight
     let level = 0
     let settle = 200n
   else
-    let which = floor((event - 9) / 3)
-    let point = event - 9 - 3 * which
+    let which = floor((event - 6) / 3)
+    let point = event - 6 - 3 * which
     let settle = 100n
     if point = 0
       let settle = 200n
@@ -164,18 +162,18 @@ while event < 18
   echo "event $&event: code $&apply, $&level A, $&decision V at $&now s"
 
   * keep the bit while the dark input still reads as one
-  if event < 9
+  if event < 6
     if decision > 0
       let code = apply
     end
     let weight = floor(weight / 2)
-    if event = 8
+    if event = 5
       if code = 0
         echo "Error: the dark trim ended at code 0"
         quit
       end
-      if code = 511
-        echo "Error: the dark trim ended at code 511"
+      if code = 63
+        echo "Error: the dark trim ended at code 63"
         quit
       end
     end

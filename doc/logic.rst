@@ -87,7 +87,7 @@ fail cause
 ==== ================================================================
 1    no band reaches FA_TARGET at int_code 1023
 2    BAND took BAND_TIMEOUT ticks
-3    the trim ended at code 0 or 511
+3    the trim ended at code 0 or 63
 4    TRIM took TRIM_TIMEOUT ticks
 5    LOCK took LOCK_TIMEOUT ticks
 6    the integral search ended at a limit with no band beyond it, or in the band that it had just left
@@ -133,7 +133,7 @@ Integral
    Each word adds its ups minus downs to a signed accumulator. When the accumulator reaches +INT_THRESHOLD it gives INT_THRESHOLD back and int_code rises by one, and the same downward. int_code saturates at 0 and 1023. Because a word's net vote never exceeds 32 and the threshold is at least 32, the accumulator stays within plus or minus the threshold. A vote reaches int_code 8 clk_word cycles after the word that completes it arrives at the pins, and the demultiplexer adds its own latency.
 
 Dark trim
-   The code starts at 0. For each bit from 8 down to 0 the trial is the code with that bit set. After TRIM_SETTLE word clocks, plus the 4 that a word takes from the pins to its count, the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 511 is a failed trim.
+   The code starts at 0. For each bit from 5 down to 0 the trial is the code with that bit set, so the search covers codes 0 to 63, 48 uA either way of code 32. Higher codes are left out because a dark trial above them sinks hundreds of microamps from the TIA input and takes its input HBT past its Vce limit. After TRIM_SETTLE word clocks, plus the 4 that a word takes from the pins to its count, the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 63 is a failed trim.
 
 Balance
    In LOCK and DATA the code moves one step in every 256-sample window whose ones and zeros differ by more than 16: up when ones exceed 136, down when they fall below 120.

@@ -6,7 +6,7 @@ The offset bench (``benches/offset.sp``, ``make offset``) runs the dark trim on 
 How the bench works
 -------------------
 
-The search is the logic's own rule. The code starts at 0, and for each bit from 8 down to 0 the bench sets the bit, lets the front end settle for 200 ns and reads the sign of the latch input difference. A positive difference means that the dark input still reads as one, so the threshold is still below the dark level and the bit is kept. The majority of 256 data samples in the logic is this sign, because the bench has no noise. A final code of 0 or 511 is a failed trim and voids the run.
+The search is the logic's own rule. The code starts at 0, and for each bit from 5 down to 0 the bench sets the bit, lets the front end settle for 200 ns and reads the sign of the latch input difference. A positive difference means that the dark input still reads as one, so the threshold is still below the dark level and the bit is kept. The majority of 256 data samples in the logic is this sign, because the bench has no noise. A final code of 0 or 63 is a failed trim and voids the run.
 
 The threshold at a code is the photocurrent at which the latch input difference crosses zero. The bench finds it from three settled points with a DC measurement current on the diode's photocurrent node, the last two joined by a secant. It does this at the trimmed code, one code above it and the reset code 32, and prints:
 

@@ -1,5 +1,5 @@
 // DC restore sets the DAC code and with it the latches' threshold.
-// In the dark, trim runs a successive approximation from the top bit and keeps
+// In the dark, trim runs a successive approximation over the low six bits and keeps
 // each trial bit while the majority of 256 data samples still reads one.
 // With light, tracking moves the code one step whenever a 256-sample window
 // holds more than BALANCE_LIMIT extra ones (up) or zeros (down), and once the
@@ -35,6 +35,11 @@ module dcr_loop #(
 
   localparam logic [8:0] ZERO_CODE = 9'd32;
   localparam logic [8:0] CODE_MAX  = 9'd511;
+
+  // The dark trim searches codes 0 to 63, 48 uA either way of code 32. A
+  // higher trial would sink hundreds of microamps from the dark TIA input and
+  // push its input HBT past its Vce limit.
+  localparam logic [3:0] TRIM_TOP_BIT = 4'd5;
   localparam int SAMPLE_BITS = $clog2(CENTRE_WINDOW) + 1;
 
   // word clocks from a word at the pins to its counts below
@@ -219,9 +224,9 @@ module dcr_loop #(
       end else if (trim) begin
         case (trim_step)
           TRIM_IDLE: begin
-            trim_bit     <= 4'd8;
+            trim_bit     <= TRIM_TOP_BIT;
             trim_kept    <= '0;
-            dac_code     <= 9'd256;
+            dac_code     <= 9'd1 << TRIM_TOP_BIT;
             settle_words <= '0;
             trim_step    <= TRIM_SETTLE;
           end

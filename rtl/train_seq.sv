@@ -275,7 +275,7 @@ module train_seq #(
               state <= WAIT_LIGHT;
           end else if (trim_done) begin
             dark_code <= trim_code;
-            if (trim_code == 9'd0 || trim_code == 9'd511) begin
+            if (trim_code == 9'd0 || trim_code == 9'd63) begin
               state     <= FAIL;
               fail_code <= FAIL_TRIM_LIMIT;
             end else begin

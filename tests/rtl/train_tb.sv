@@ -172,7 +172,7 @@ module train_tb;
     expect_near("dark_code after skip", value, 32, 0);
     expect_state(3'd4, 200.0);
 
-    // dark offset beyond the DAC's reach: trim ends at code 511
+    // dark offset beyond the trim's reach: trim ends at code 63
     ipp = 0.0;
     offset = 900.0;
     los = 1'b1;
@@ -180,7 +180,7 @@ module train_tb;
     expect_state(3'd5, 400.0);
     read_reg(6'h00, value);
     expect_near("fail code", value[6:3], 3, 0);
-    expect_near("dac_code", dac_code, 511, 0);
+    expect_near("dac_code", dac_code, 63, 0);
 
     // unreachable target: no band
     write_reg(6'h05, 16'd1400);
