@@ -98,10 +98,10 @@ The netlists of the first landing were read by a designer and its lane deck was 
      - Not mended yet (release 0.2): a retiming with a whole period.
      - Listed in signoff/pending with the corners' lane.
    * - R6
-     - The DAC's reference is the PTAT bias output, so its step runs from 0.97 to 2.22 uA over the corners.
+     - The DAC's reference was the PTAT bias output, so its step ran from 0.97 to 2.22 uA over the corners.
      - medium
-     - Not mended yet (release 0.2): a temperature-stable DAC reference, and the model and lane taking the step measured at their corner.
-     - Listed in signoff/pending.
+     - dcr_dac makes its own bandgap current (Vbe/R1 plus ln 8 VT/R0, all rppd) held by an error amplifier, and IB1 only helps bias that amplifier. The step follows the rppd sheet alone, which the kit moves by -9% and +11% at the slow and fast corners, and it moves by less than 0.5% from -40 to 105 C at each process corner (temperature sweep of the DAC alone on a fixed IB). A DC run of the DAC on the bias block (dac_step) gives the lane and model bench the step at their corner.
+     - The dac_dc bench prints the step at code 32 and near 365, the full scale above the pedestal and the DAC's supply current at every corner. On the schematic with the bias block in the deck the step at code 32 is 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold) and 1.70 (fast_hot), and dac_step gives 1.50 uA at typ. At slow_hot the sweep lands on wrong solutions above code 127, so its higher codes are void there (not mended yet). tests/test_dac_sims.py checks the step's arithmetic and that a missing or garbled current fails.
    * - R7
      - tia_ac and noise do not converge at slow_hot and fast_hot with the bias block in the deck.
      - high

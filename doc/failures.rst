@@ -42,6 +42,12 @@ DAC cascode in triode
 DAC full scale
    Code 511 reached only 613 uA because the shared cascode starved. The binary bits got a cascode of their own with a 1.03 V gate.
 
+DAC step followed the bias current
+   The DAC mirrored its units from bias output IB1, which is PTAT (64.5 uA at slow_cold, 148 uA at fast_hot), so its step ran from 0.97 to 2.22 uA instead of 1.5 uA. The lane converted threshold shifts to codes with a constant 1.5 uA and picked code 37 at fast_hot where 41 centres, 9 uA off, and at slow_cold code 511 reached only 463 uA above the pedestal, short of the 500 uA that 1 mApp needs. The DAC now makes its own reference, a bandgap current (Vbe/R1 plus ln 8 VT/R0, both rppd) held by an error amplifier whose tail IB1 feeds. Its step then follows only the rppd sheet, which the kit moves by -9 % and +11 % at the slow and fast corners, and a DC run of the DAC (dac_step) gives the lane and model bench the step at their corner.
+
+DAC reference resting with both HBTs off
+   In the first DAC deck with the bandgap reference, the operating point at code 362 at typ settled with the core at a tenth of its current and the amplifier's inputs at 0.12 V. Its start-up compared a copy of the core current with a fixed sink, and both were subthreshold there. With a follower that lifts node a until an NMOS on node a pulls its gate down, the slow_cold sweep still stopped at 0.57 V on both inputs. There both HBTs are off, each branch is only its R1, and the two inputs are equal for any current. Making the second R1 6 % shorter puts node a above node b in that region, so the amplifier always drives up to the one operating point.
+
 Samplers and converters
 -----------------------
 

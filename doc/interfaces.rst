@@ -34,6 +34,8 @@ IB10   los_rect (not built yet)     100 uA
 IB11   los_comp (not built yet)     100 uA
 ====== ============================ =========
 
+The bias outputs are PTAT. dcr_dac takes IB1 only as the tail current of its reference amplifier and sets its step from a bandgap current of its own, so the step does not follow IB1 over temperature.
+
 Signal levels
 -------------
 

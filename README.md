@@ -47,7 +47,8 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | input-referred noise during design | 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | not a sign-off figure |
 | worst HBT Vce at the operating point | TIA 1.30 V, lim_input 1.30 V, lim_stage 1.10 V (typ); 1.36, 1.35, 1.07 V (fast_hot); no warnings | op, schematic | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.9 GHz (typ), 30.9 dB, 9.4 GHz (slow_cold) | lim_ac, schematic | |
-| DAC step near codes 30 to 51 | 1.488 uA (typ), 1.518 uA (fast_hot) | dac_dc, schematic | |
+| DAC step at code 32, from its own bandgap reference | 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold), 1.70 (fast_hot) | dac_dc, schematic, bias block in the deck | follows the rppd sheet (-9%, +11%) |
+| DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
