@@ -1,20 +1,23 @@
-clk_div output frequencies and highest dividing input frequency
-.include benches/behavioural/dmx_conv.spice
+clk_div output frequencies, word clock alignment and highest dividing ring frequency
+.option warn=1
 .include lane/clk_div.spice
 
 .param fring = 2.5e9
 
 vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}  $ the divider's own supply
 
-* phases 5 and 1 of the ring through converter stand-ins (sources inverted)
-vck6 s6 0 pulse({vdd} 0 {0.5/fring} {min(30p, 0.25/fring)} {min(30p, 0.25/fring)} {0.5/fring - min(30p, 0.25/fring)} {1/fring})
-vck2 s2 0 pulse(0 {vdd} {0.5/fring} {min(30p, 0.25/fring)} {min(30p, 0.25/fring)} {0.5/fring - min(30p, 0.25/fring)} {1/fring})
-xc6 s6 ck6 vdd 0 dmx_conv
-xc2 s2 ck2 vdd 0 dmx_conv
-cck6 ck6 0 25f  $ four demux8 clock inputs and wire
-cck2 ck2 0 25f  $ four demux8 clock inputs and wire
+* Phases 5 and 1 from clock drivers with real edges. The lane's converters
+* are too slow for the lane's 40 fF at the slow corners, so this deck times
+* the divider alone and div_conv puts the lane's clock path in front.
+vck5 s5 0 pulse(0 {vdd} {0.5/fring} {min(30p, 0.25/fring)} {min(30p, 0.25/fring)} {0.5/fring - min(30p, 0.25/fring)} {1/fring})
+vck1 s1 0 pulse({vdd} 0 {0.5/fring} {min(30p, 0.25/fring)} {min(30p, 0.25/fring)} {0.5/fring - min(30p, 0.25/fring)} {1/fring})
+xc5 s5 ckc5 vdd 0 cmos_buf
+xc1 s1 ckc1 vdd 0 cmos_buf
+cckc5 ckc5 0 40f  $ four demux8 clock inputs and the lane's 20 fF trunk
+cckc1 ckc1 0 40f  $ four demux8 clock inputs and the lane's 20 fF trunk
 
-xdiv ck6 ck2 ckw ckw2 cko vdd 0 clk_div
+xdiv ckc5 ckc1 ckw ckw2 cko vddd 0 clk_div
 cckw ckw 0 40f    $ logic clock tree and four demux8 (phase-5 group)
 cckw2 ckw2 0 20f  $ four demux8
 ccko cko 0 20f    $ logic clock tree
@@ -23,27 +26,52 @@ ccko cko 0 20f    $ logic clock tree
 .ic v(xdiv.xj0.qb)=1.2 v(xdiv.xj1.qb)=0 v(xdiv.xj2.qb)=1.2 v(xdiv.xj3.qb)=0
 
 .control
-* ratio check: rising edges of each output against input edges over 64 input periods
+* Each frequency runs 88 ring periods and checks the last 64. The output
+* counts are checked against the input's, and the phase-1 word clock must
+* lead clk_word by 1.5 ring periods on every word, because a retiming that
+* slips a period keeps the count but moves the phase-1 word banks.
 let fmax = 0
-let f = 2.5e9
 let first = 1
-while f < 10.1e9
-  alterparam fring = $&f
+foreach fset 2.5e9 2.7e9 3.0e9 3.4e9 3.8e9 4.2e9 4.6e9 5.0e9
+  let f = $fset
+  alterparam fring = $fset
   reset
   let tstop = 88/f
   tran 1p $&tstop 0 1p
   let t0 = 24/f
   let n = length(time)
-  let ckhi = v(ck6) gt 0.6
-  let whi = v(ckw) gt 0.6
-  let w2hi = v(ckw2) gt 0.6
-  let ohi = v(cko) gt 0.6
+  let half = v(vdd)[0]/2
+  let ckhi = v(ckc5) gt half
+  let whi = v(ckw) gt half
+  let w2hi = v(ckw2) gt half
+  let ohi = v(cko) gt half
   let late = time[1,n-1] gt t0
   let ck_rises = (n-1)*mean(((ckhi[1,n-1] - ckhi[0,n-2]) gt 0.5)*late)
   let w_rises = (n-1)*mean(((whi[1,n-1] - whi[0,n-2]) gt 0.5)*late)
   let w2_rises = (n-1)*mean(((w2hi[1,n-1] - w2hi[0,n-2]) gt 0.5)*late)
   let o_rises = (n-1)*mean(((ohi[1,n-1] - ohi[0,n-2]) gt 0.5)*late)
+
+  * lead of the phase-1 word clock on each of the first seven words in the window
+  let lead_min = 100
+  let lead_max = -100
+  let word = 1
+  while word < 8
+    let tw = 0
+    let tw2 = 0
+    meas tran tw when v(ckw)=$&half rise=$&word td=$&t0 > /dev/null
+    let tfrom = tw - 8/f
+    meas tran tw2 when v(ckw2)=$&half rise=1 td=$&tfrom > /dev/null
+    let lead = (tw - tw2)*f
+    if lead < lead_min
+      let lead_min = lead
+    end
+    if lead > lead_max
+      let lead_max = lead
+    end
+    let word = word + 1
+  end
   let good = (abs(8*w_rises - ck_rises) lt 6)*(abs(8*w2_rises - ck_rises) lt 6)*(abs(16*o_rises - ck_rises) lt 12)
+  let good = good*(abs(lead_min - 1.5) lt 0.4)*(abs(lead_max - 1.5) lt 0.4)
   if first > 0.5
     * output frequencies from the first and last rising edges in the window
     let wedge = time[1,n-1]*((whi[1,n-1] - whi[0,n-2]) gt 0.5)*late
@@ -51,13 +79,17 @@ while f < 10.1e9
     let word_mhz = 1e-6*(w_rises - 1)/(vecmax(wedge) - vecmin(wedge + 1*(wedge lt 1e-15)))
     let out_mhz = 1e-6*(o_rises - 1)/(vecmax(oedge) - vecmin(oedge + 1*(oedge lt 1e-15)))
     let dt = (time[1,n-1] - time[0,n-2])*late
-    let idd_ua = -1e6*mean(i(vdd)[1,n-1]*dt)/mean(dt)
+    let idd_ua = -1e6*mean(i(vddd)[1,n-1]*dt)/mean(dt)
     set m_word = "$&word_mhz"
     set m_out = "$&out_mhz"
     set m_idd = "$&idd_ua"
     set m_good0 = "$&good"
+    set m_lead0 = "$&lead_min"
   end
   set m_good = "$&good"
+  set m_lead_min = "$&lead_min"
+  set m_lead_max = "$&lead_max"
+  echo "f $fset: good $m_good, word clock lead $m_lead_min to $m_lead_max ring periods"
   setplot const
   destroy all
   let first = 0
@@ -66,13 +98,13 @@ while f < 10.1e9
   else
     break
   end
-  let f = f + 0.5e9
 end
 let fmax_ghz = fmax/1e9
 echo "word_mhz = $m_word"
 echo "out_mhz = $m_out"
 echo "idd_ua = $m_idd"
 echo "divides_at_2g5 = $m_good0"
+echo "w2_lead_periods = $m_lead0"
 echo "fmax_ghz = $&fmax_ghz"
 .endc
 .end

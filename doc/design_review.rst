@@ -95,8 +95,8 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R5
      - clk_div's CKW2 retiming flop samples q1 200 ps after the edge that moved it, which misses setup at a slow corner.
      - high
-     - Not mended yet (release 0.2): a retiming with a whole period.
-     - Listed in signoff/pending with the corners' lane.
+     - A lock-up latch passes q0 while phase 1 is high, and xrt2 takes it on the next phase-1 edge, so its setup is a ring period less the latch delay and CKW2 keeps its edge. At 2.5 GHz the retiming has 98 ps of setup and 128 ps of hold slack at slow_cold, and 74 and 140 ps at slow_hot, where the old sampling gives -66 and -77 ps of setup.
+     - benches/div_freq.sp fails a frequency where CKW2's lead on clk_word moves from 1.5 ring periods (it held from 2.5 to 5.0 GHz at fast_cold). The lane prints setup_slack_ps_retime and hold_slack_ps_retime beside the first rank's slack.
    * - R6
      - The DAC's reference is the PTAT bias output, so its step runs from 0.97 to 2.22 uA over the corners.
      - medium

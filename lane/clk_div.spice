@@ -17,9 +17,12 @@ xinv0 q3 d0 VDD VSS cmos_inv
 xfix q0 q2 q1 d2n VDD VSS cmos_oai21
 xinv2 d2n d2 VDD VSS cmos_inv
 
-* Word clock moved onto phase 1. q1 is sampled because it settled a whole
-* ring period before the phase-1 edge, where q2 and q3 settle only just before.
-xrt2 q1 ckl1 w2 VDD VSS tspc_dff
+* Word clock moved onto phase 1. A phase-1 flop on a counter bit has only half
+* a ring period less clock-to-Q, short of setup at the slow corners, so a
+* lock-up latch passes q0 while phase 1 is high and xrt2 takes it a ring
+* period later, on the edge where it would have taken q1.
+xlk q0 ckl1 l0 VDD VSS tspc_latch
+xrt2 l0 ckl1 w2 VDD VSS tspc_dff
 
 * clk_out, ring/16
 xt16 d16 CKW q16 VDD VSS tspc_dff
@@ -32,10 +35,12 @@ xbufo q16 CKO VDD VSS cmos_buf
 
 * wire loads
 cck5 ckl5 VSS 8f  $ counter clock, four flops
-cck1 ckl1 VSS 3f  $ one flop
+cck1 ckl1 VSS 4f  $ a latch and a flop
+cq0 q0 VSS 3f    $ three loads
 cq3 q3 VSS 3f    $ counter output to two loads
 cd0 d0 VSS 2f    $ feedback
 cd2 d2 VSS 2f    $ feedback
+cl0 l0 VSS 2f    $ local
 cw2 w2 VSS 2f    $ local
 cq16 q16 VSS 2f  $ local
 .ends clk_div

@@ -383,6 +383,10 @@ def latch_seed(vcc):
     return "\n".join(lines) + "\n"
 
 
+# data and clock pins of clk_div's phase-1 retiming flop
+RETIME_PINS = ("xlane.xdiv.l0", "xlane.xdiv.ckl1")
+
+
 def lane_body(vcc, vdd, dac, band, integral, delay, bits, start=""):
     """The lane deck's body: supplies, codes, photocurrent, the lane and its outputs.
 
@@ -397,7 +401,7 @@ def lane_body(vcc, vdd, dac, band, integral, delay, bits, start=""):
     for k in range(8):
         lets.append(f"let ck{k} = v(xlane.ck{k}p) - v(xlane.ck{k}n)")
         vectors += [f"ck{k}", f"xlane.xdmx{k}.dl", f"xlane.xdmx{k}.ckl", f"xlane.xdmx{k}.ckwl"]
-    vectors += WORDS
+    vectors += list(RETIME_PINS) + WORDS
     stop = delay + len(bits) * UI + LANE_TAIL
     return LANE_BODY.format(supplies=supplies(vcc, vdd), codes=codes, words=" ".join(WORDS),
                             word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(vcc, "xlane."),
@@ -582,13 +586,15 @@ def main(mode):
     figure("energy_pj_per_bit", energy)
     figure("overstress_count", measure.overstress_count(log_path))
 
-    for line in range(8):
-        data = measure.crossing_times(time, wave.vectors[f"xlane.xdmx{line}.dl"], bench.vdd / 2)
-        clock = measure.crossing_times(time, wave.vectors[f"xlane.xdmx{line}.ckl"], bench.vdd / 2, "rise")
+    flops = [(f"line{line}", f"xlane.xdmx{line}.dl", f"xlane.xdmx{line}.ckl") for line in range(8)]
+    flops.append(("retime",) + RETIME_PINS)
+    for name, data_pin, clock_pin in flops:
+        data = measure.crossing_times(time, wave.vectors[data_pin], bench.vdd / 2)
+        clock = measure.crossing_times(time, wave.vectors[clock_pin], bench.vdd / 2, "rise")
         clock = clock[clock > payload]
         slack = measure.setup_hold_slack(data, clock, setup, hold)
-        figure(f"setup_slack_ps_line{line}", slack.setup * 1e12)
-        figure(f"hold_slack_ps_line{line}", slack.hold * 1e12)
+        figure(f"setup_slack_ps_{name}", slack.setup * 1e12)
+        figure(f"hold_slack_ps_{name}", slack.hold * 1e12)
     log("lane: CPU seconds " + ", ".join(f"{name} {spent:.0f}" for name, spent in bench.cpu.items()))
     figure("cpu_s", sum(bench.cpu.values()))
     return 0

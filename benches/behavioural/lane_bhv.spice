@@ -13,6 +13,7 @@
 .model or_delay d_or(rise_delay=8p fall_delay=8p)
 .model nand_delay d_nand(rise_delay=8p fall_delay=8p)
 .model tspc_flop d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0)
+.model tspc_transparent d_dlatch(data_delay=30p enable_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0)
 
 .subckt pad_esd PAD CORE VCC VSS
 Cpad PAD VSS 150f
@@ -208,6 +209,13 @@ Ain [D CK] [data clock] cmos_in
 Aflop data clock NULL NULL stored NULL tspc_flop
 Aout [stored] [Q] cmos_out
 .ends tspc_dff
+
+* latch, transparent while CK is high
+.subckt tspc_latch D CK Q VDD VSS
+Ain [D CK] [data enable] cmos_in
+Alatch data enable NULL NULL stored NULL tspc_transparent
+Aout [stored] [Q] cmos_out
+.ends tspc_latch
 
 .subckt cmos_inv A Y VDD VSS
 Ain [A] [input] cmos_in

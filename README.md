@@ -22,7 +22,7 @@ This release is the whole lane in SPICE, every block of its data path as first-c
  bias (PTAT, IB0..IB11) feeds every IB input
 ```
 
-The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase; and the demultiplexer and divider use three small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`).
+The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`, `tspc_latch`).
 
 ## Results
 
