@@ -7,7 +7,7 @@ xmp2 x CK n1 VDD sg13_lv_pmos w=1.0u l=0.13u   $ same as xmp1
 xmn1 x D VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ single pull-down, keeps the D input load small
 
 * precharged stage, evaluates while CK is high
-xmp3 y CK VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ precharge has the whole low phase, small to keep y light
+xmp3 y CK VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ must restore y within the low phase of a 2.7 GHz clock at slow_hot
 xmn2 y x n2 VSS sg13_lv_nmos w=1.5u l=0.13u    $ the y discharge sets the falling clock-to-q delay
 xmn3 n2 CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ same as xmn2
 

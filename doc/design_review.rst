@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A band that reaches 2.70 GHz at slow_hot runs at 3.4 to 3.8 GHz at fast_cold, so clk_word runs at up to 475 MHz against a 400 MHz timing target.
      - high
      - The model prints the top ring frequency at every corner and the logic is timed at it. The band search runs upward from band 0 with the integral at minimum, and the first divider stage must toggle at the top frequency.
-     - The divider bench checks the first stage's highest toggle rate. The model's tuning table at every corner comes in release 0.2.
+     - benches/div_freq.sp divides from 2.5 GHz 5.0 GHz (the top of its sweep) at fast_cold and to 2.7 GHz at slow_hot (not at 3.0), with the TSPC counter on a clock from cmos_buf drivers, schematic. The model's tuning table at every corner comes in release 0.2.
    * - 6
      - At slow_hot kT rises by 1.26 and base resistance by 1.38, so the noise items sum to 1.73 uA and a fuller estimate to 1.81 to 1.85 uA against 1.8 uA. The dummy side is as noisy as the signal side.
      - medium
@@ -95,7 +95,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R5
      - clk_div's CKW2 retiming flop samples q1 200 ps after the edge that moved it, which misses setup at a slow corner.
      - high
-     - A lock-up latch passes q0 while phase 1 is high, and xrt2 takes it on the next phase-1 edge, so its setup is a ring period less the latch delay and CKW2 keeps its edge. At 2.5 GHz the retiming has 98 ps of setup and 128 ps of hold slack at slow_cold, and 74 and 140 ps at slow_hot, where the old sampling gives -66 and -77 ps of setup.
+     - A lock-up latch passes q0 while phase 1 is high, and xrt2 takes it on the next phase-1 edge, so its setup is a ring period less the latch delay and CKW2 keeps its edge. At 2.5 GHz the retiming has 207 ps of setup and 58 ps of hold slack at typ, 123 and 118 ps at slow_cold and 112 and 130 ps at slow_hot, where the old sampling gave 27, -66 and -77 ps of setup.
      - benches/div_freq.sp fails a frequency where CKW2's lead on clk_word moves from 1.5 ring periods (it held from 2.5 to 5.0 GHz at fast_cold). The lane prints setup_slack_ps_retime and hold_slack_ps_retime beside the first rank's slack.
    * - R6
      - The DAC's reference is the PTAT bias output, so its step runs from 0.97 to 2.22 uA over the corners.

@@ -124,7 +124,10 @@ CKW2 duty cycle
    A heavily loaded q3 retimed on phase 2 gave CKW2 an irregular duty cycle. CKW2 now samples q1, and clk_out is clocked from the CKW buffer.
 
 CKW2 retiming with half a ring period
-   The retiming flop xrt2 took q1 on the phase-1 clock about 190 ps after the phase-5 edge that moved it, so its setup slack was half a ring period less a clock-to-Q and a setup. At typ that left 27 ps. At slow_cold and slow_hot the flop's clock-to-Q (125 and 127 ps) and setup (128 and 138 ps, tspc_char) exceed half a period, and the same sampling gives -66 and -77 ps, so CKW2 would slip a ring period and the phase-1 word banks would move against clk_word. A lock-up latch (tspc_latch) now passes q0, one ring period ahead of q1, while phase 1 is high, and xrt2 takes it on the next phase-1 edge. CKW2 keeps its edge, and xrt2's setup becomes a ring period less the latch delay. Its hold is the latch delay less the flop's hold, because both are clocked from the same net. At 2.5 GHz xrt2 now has 98 ps of setup and 128 ps of hold slack at slow_cold, and 74 and 140 ps at slow_hot (a copy of div_freq that saved the divider's waveforms, schematic, with each corner's tspc_char setup and hold).
+   The retiming flop xrt2 took q1 on the phase-1 clock about 190 ps after the phase-5 edge that moved it, so its setup slack was half a ring period less a clock-to-Q and a setup. At typ that left 27 ps (24 ps with the flop of the next note). At slow_cold and slow_hot the flop's clock-to-Q (125 and 127 ps) and setup (128 and 138 ps, tspc_char, with the precharge of that time) add up to more than half a period, and the same sampling gives -66 and -77 ps, so CKW2 would slip a ring period and the phase-1 word banks would move against clk_word. A lock-up latch (tspc_latch) now passes q0, one ring period ahead of q1, while phase 1 is high, and xrt2 takes it on the next phase-1 edge. CKW2 keeps its edge, and xrt2's setup becomes a ring period less the latch delay. Its hold is the latch delay less the flop's hold, because both are clocked from the same net. With the latch and the wider precharge of the next note, xrt2 has 207 ps of setup and 58 ps of hold slack at typ, 123 and 118 ps at slow_cold, and 112 and 130 ps at slow_hot, all at 2.5 GHz (a copy of div_freq that saved the divider's waveforms, schematic, with each corner's tspc_char setup and hold).
+
+Johnson counter at the ring's top frequency
+   At slow_hot and 2.7 GHz the counter ran a nine-state cycle (7 clk_word edges in 64 ring periods, div_freq, schematic). The TSPC flops' 0.4u precharge pMOS restored the dynamic node y to only about 0.75 V in the clock's 185 ps low phase, so a flop whose y had to stay high pulled qb down slowly, and q0 rose 235 ps after its edge, too late for q1's setup. The precharge pMOS is now 1.0u. tspc_char at slow_hot (seven search steps, as the lane runs it) then gives a 4.0 GHz toggle rate instead of 3.0, 95 ps setup instead of 138, and 135 ps clock-to-Q instead of 127. The divider now counts at 2.7 GHz at slow_hot and fails at 3.0 GHz, the next step of its sweep.
 
 Converter clock edges at the slow corners
    Run with the lane's clock path in front (div_conv: a ring-level source through clk_buf and cml2cmos, with the lane's 40 fF on each converter output) at slow_cold and 2.5 GHz, the converter's output edges take about 200 ps. The cmos_buf at clk_div's phase-5 input then swings only to 0.41 V and the divider does not count. A converter stand-in (2u/1u inverter) behind the same 40 fF gives a 0.64 V runt at clk_div's phase-5 clock driver, while the same cmos_buf from a sharp edge swings fully with 127 ps of delay. The demux8 clock drivers sit on the same nets, so the lane cannot capture at slow_cold until the converter drives its load faster. At slow_hot div_conv's operating point failed in gmin and source stepping before the converter nodesets were added, and it has not been run again. Not mended yet. div_freq drives clk_div from cmos_buf clock drivers to time the divider alone.

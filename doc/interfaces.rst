@@ -59,4 +59,4 @@ Phases and sampling
 
 The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 1 and 5 give two CMOS clocks. The demux lines from phases 0 to 3 are captured on the phase-5 clock and those from phases 4 to 7 on the phase-1 clock. The plan put them on phases 6 and 2, but the clock path through its converter and buffer lags the data path by about 75 ps, which left lines 0 and 4 short of hold, so the capture moved one phase earlier.
 
-clk_div counts on the phase-5 clock and gives clk_word (CKW, ring/8) and clk_out (CKO, ring/16). The word banks of lines 4 to 7 take CKW2, a copy of clk_word on the phase-1 clock, which rises 1.5 ring periods before clk_word (1.58 to 1.64 in div_freq, because the two drivers carry different loads). A lock-up latch ahead of CKW2's retiming flop settles that flop's data a ring period, less the latch delay, before the flop's edge.
+clk_div counts on the phase-5 clock and gives clk_word (CKW, ring/8) and clk_out (CKO, ring/16). The word banks of lines 4 to 7 take CKW2, a copy of clk_word on the phase-1 clock, which rises 1.5 ring periods before clk_word (1.58 to 1.66 in div_freq, because the two drivers carry different loads). A lock-up latch ahead of CKW2's retiming flop settles that flop's data a ring period, less the latch delay, before the flop's edge.
