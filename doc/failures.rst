@@ -130,7 +130,7 @@ Johnson counter at the ring's top frequency
    At slow_hot and 2.7 GHz the counter ran a nine-state cycle (7 clk_word edges in 64 ring periods, div_freq, schematic). The TSPC flops' 0.4u precharge pMOS restored the dynamic node y to only about 0.75 V in the clock's 185 ps low phase, so a flop whose y had to stay high pulled qb down slowly, and q0 rose 235 ps after its edge, too late for q1's setup. The precharge pMOS is now 1.0u. tspc_char at slow_hot (seven search steps, as the lane runs it) then gives a 4.0 GHz toggle rate instead of 3.0, 95 ps setup instead of 138, and 135 ps clock-to-Q instead of 127. The divider now counts at 2.7 GHz at slow_hot and fails at 3.0 GHz, the next step of its sweep.
 
 Converter clock edges at the slow corners
-   Run with the lane's clock path in front (div_conv: a ring-level source through clk_buf and cml2cmos, with the lane's 40 fF on each converter output) at slow_cold and 2.5 GHz, the converter's output edges take about 200 ps. The cmos_buf at clk_div's phase-5 input then swings only to 0.41 V and the divider does not count. A converter stand-in (2u/1u inverter) behind the same 40 fF gives a 0.64 V runt at clk_div's phase-5 clock driver, while the same cmos_buf from a sharp edge swings fully with 127 ps of delay. The demux8 clock drivers sit on the same nets, so the lane cannot capture at slow_cold until the converter drives its load faster. At slow_hot div_conv's operating point failed in gmin and source stepping before the converter nodesets were added, and it has not been run again. Not mended yet. div_freq drives clk_div from cmos_buf clock drivers to time the divider alone.
+   Run with the lane's clock path in front (div_conv: a ring-level source through clk_buf and cml2cmos, with the lane's 40 fF on each converter output) at slow_cold and 2.5 GHz, the converter's output edges take about 200 ps. The cmos_buf at clk_div's phase-5 input then swings only to 0.41 V and the divider does not count. A converter stand-in (2u/1u inverter) behind the same 40 fF gives a 0.64 V runt at clk_div's phase-5 clock driver, while the same cmos_buf from a sharp edge swings fully with 127 ps of delay. The demux8 clock drivers sit on the same nets, so the lane cannot capture at the slow corners until the converter drives its load faster. At slow_hot div_conv's operating point failed in gmin and source stepping until nodesets put the converter input collectors near VCC. With them it converges, and clk_word gives no edge at all at slow_hot either. Not mended yet. div_freq drives clk_div from cmos_buf clock drivers to time the divider alone.
 
 Bias
 ----
