@@ -22,7 +22,7 @@ This release is the whole lane in SPICE, every block of its data path as first-c
  bias (PTAT, IB0..IB11) feeds every IB input
 ```
 
-The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase; and the demultiplexer and divider use three small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`).
+The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`, `tspc_latch`).
 
 ## Results
 
@@ -33,7 +33,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7) | lane, typ, schematic, 2 ps step | met at typ; other corners pending |
 | latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 406 mV one-side and 398 mV zero-side margin | lane, typ, schematic | the eye row is held at the slow corners with the extracted TIA: pending |
 | sampling phase wander, peak to peak | 5.1 ps over the payload | lane, typ, schematic | |
-| first-rank demultiplexer slack, worst line | 106 ps setup (line 7), 29 ps hold (line 0) | lane, typ, schematic | |
+| first-rank demultiplexer slack, worst line | 106 ps setup (line 7), 29 ps hold (line 0) | lane, typ, schematic, before the flop's wider precharge | the flop's hold grew by about 6 ps since |
 | analog lane energy with ring, logic excluded | 19.8 pJ/bit | lane, typ, schematic | met |
 | HBT safe-operating-area warnings | 0 | lane, typ, schematic | met at typ; other corners pending |
 | centred DC-restore code | 46 (threshold 25.01 uA against a crossing level of 25.60 uA) | lane block simulations, typ, schematic | |
@@ -51,7 +51,9 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | DAC step at code 32, from its own bandgap reference | 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold), 1.70 (fast_hot) | dac_dc, schematic, bias block in the deck | follows the rppd sheet (-9%, +11%) |
 | DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
-| tspc_dff setup, hold, clock to Q | 64 ps, 33 ps, 94 ps | tspc_char, typ, schematic | |
+| tspc_dff setup, hold, clock to Q | 66 ps, 40 ps, 99 ps (typ), 95, 53, 132 ps (slow_cold), 95, 50, 135 ps (slow_hot) | tspc_char with seven search steps as the lane runs it, schematic | |
+| clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is about 3.8 GHz at fast_cold and 2.7 GHz at slow_hot |
+| clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
 The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate, which the model will estimate with the noise and jitter it states (release 0.2).
