@@ -258,8 +258,29 @@ def front_end(bench, core, step):
         delay=(delay_rise + delay_fall) / 2, delay_rise=delay_rise, delay_fall=delay_fall,
         eye_model=front.eye_height(pulse_time, pulse, UI, level_zero, tia0, lat0),
         eye_ua=front.inner_eye(pulse_time, pulse, UI) / slope,
-        pulse_time=pulse_time, pulse=pulse,
+        pulse_time=pulse_time, pulse=pulse, seed=front_seed(bench.dir / "front_transfer" / "front_transfer.log"),
     )
+
+
+def front_seed(log_path):
+    """The front end's dark operating point from a front-end run's log, with its nets named as in the lane.
+
+    The lane's first start piece does not converge from scratch at every
+    corner (it stopped doing so at typ when lim_input's cascodes doubled), and
+    converges from these nodesets.
+    """
+    solution = ngspice.initial_solution(Path(log_path).read_text(errors="replace"))
+    if not solution:
+        raise ngspice.SimulationError(f"no initial solution in {log_path}")
+    seed = {}
+    for node, value in solution.items():
+        if node.startswith("xfe."):
+            seed["xlane.xfront." + node[len("xfe."):]] = value
+        elif node in ("lp", "ln") or re.fullmatch(r"ib[0-3]", node):
+            seed["xlane." + node] = value
+        elif node == "pad":
+            seed[node] = value
+    return seed
 
 
 # Ring: tuning table around the target, then the start phase
@@ -468,8 +489,12 @@ def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)
                    for name in names)
 
 
-def lane_start(bench, body):
-    """Node voltages for the lane's start, from its pieces' operating points."""
+def lane_start(bench, body, front_seed):
+    """Node voltages for the lane's start, from its pieces' operating points.
+
+    front_seed holds the front end's nets in the dark, named as in the lane,
+    for the first piece's nodesets.
+    """
     found = {}
     for name, keep, tied, extra in START_PIECES:
         folder = bench.dir / name
@@ -478,7 +503,7 @@ def lane_start(bench, body):
         (folder / "lane_piece.spice").write_text(lane_piece(keep, tied, extra))
         levels = list(LANE_LEVELS[:-1]) + [folder / "lane_piece.spice"]
         if name == "start_core":
-            seed = ""
+            seed = ngspice.nodesets(front_seed)
         elif name == "start_sampled":
             seed = ngspice.held({node: value for node, value in found.items() if not CORE_LOADED.fullmatch(node)})
             seed += converter_seed(bench.vcc)
@@ -503,10 +528,10 @@ def lane_start(bench, body):
     return found
 
 
-def lane_run(bench, core, dac, band, integral, delay, bits):
+def lane_run(bench, core, dac, band, integral, delay, bits, front_seed):
     start = hold("xlane.xbias.", core) + latch_seed(bench.vcc)
     body = lane_body(bench.vcc, bench.vdd, dac, band, integral, delay, bits, start)
-    found = lane_start(bench, body)
+    found = lane_start(bench, body, front_seed)
     body = body.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
     text = bench.run("lane", bench.deck("transistor lane", body, LANE_LEVELS), seed=False)
     return read_wrdata(bench.dir / "lane" / "lane_wave.txt"), bench.dir / "lane" / "lane.log", text
@@ -592,7 +617,7 @@ def main(mode):
 
     setup, hold = flop_timing(bench)
     bits = prbs.lane_bits()
-    wave, log_path, _ = lane_run(bench, core, dac, band, integral, delay, bits)
+    wave, log_path, _ = lane_run(bench, core, dac, band, integral, delay, bits, fe["seed"])
     received = received_bits(wave, bench.vdd)
     check = measure.compare_bits(bits, received)
     figure("bit_errors", check.bit_errors)
