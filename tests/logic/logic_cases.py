@@ -235,9 +235,9 @@ async def offset_beyond_reach(dut):
 
 @cocotb.test()
 async def no_band(dut):
-    """Every band below 2.5 GHz (the typical table at 0.8): FAIL with code 1."""
+    """Every band below 2.5 GHz (the typical table at 0.65): FAIL with code 1."""
     params = load_params()
-    params.table = TuningTable([(low * 0.8, high * 0.8) for low, high in params.table.bands])
+    params.table = TuningTable([(low * 0.65, high * 0.65) for low, high in params.table.bands])
     lane, case = await start(dut, Plant(params, seed=10, ipp=0.0), "no_band")
     await lane.until(in_state(TRIM, WAIT_LIGHT, FAIL), TRAIN_WORDS)
     case.figures.update({"fail_code": lane.fail_code, "band": lane.status.band})
