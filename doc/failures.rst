@@ -212,3 +212,12 @@ Seed run that stalls at fast_cold
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
 
+
+Crossed corners
+---------------
+
+Clock buffer overstress in the cold with the bias block's current
+   The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gives 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, five warnings each, on every clock edge. The buffer's output high sits IB times its common resistor below VCC, a PTAT drop of about 0.43 V at -40 C, while the follower's and the pair's Vbe grow in the cold. The clock converter behind it runs at 67% and 77% duty cycle there. Not mended yet. A constant part in the drop (a resistor from the common node to ground) would hold the level, at about 1.1 mA a buffer.
+
+TSPC setup at slow MOS in the cold
+   tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. Not mended yet.

@@ -1,0 +1,96 @@
+Crossed corners
+===============
+
+The five locked corners move process, supply and temperature together. The specification's ranges also allow them to cross, so before the corners count as closed we ran the shortest bench of every leaf block once at four crossings. These runs are outside CI and gate nothing. Every figure below comes from the schematic of this release, with one ngspice thread a run.
+
+The crossings
+-------------
+
+==================== ====== ====== ============ ====== ======= ======= =======
+crossing             MOS    HBT    res and cap  diode  temp    VDD     VCC
+==================== ====== ====== ============ ====== ======= ======= =======
+x_slow_cold_high     ss     wcs    wcs          ss     -40 C   1.26 V  2.625 V
+x_fast_hot_low       ff     bcs    bcs          ff     105 C   1.14 V  2.375 V
+x_fastdev_slowpass   ff     bcs    wcs          ff     105 C   1.14 V  2.375 V
+x_slowdev_fastpass   ss     wcs    bcs          ss     -40 C   1.14 V  2.375 V
+==================== ====== ====== ============ ====== ======= ======= =======
+
+Each bench deck ran as it stands in ``benches/``, with the crossing's model sections, temperature and supplies placed in front of it. Every deck takes its supplies from the ``vdd`` and ``vcc`` parameters, so no deck needed a change. The TIA decks (tia_ac, noise) ran through their own seeded start in ``scripts/front_ac.py``. HBT overstress was counted as the ``exceeded`` lines that ``.option warn=1`` prints. dac_dc does not set that option, but the DAC has no HBT.
+
+Bias stand-ins
+--------------
+
+The block decks feed every IB port from an ideal 100 uA unit, while in the lane the bias block gives a PTAT current. bias_op gives IB0 from 68.7 to 143.0 uA at the crossings (table below), so a block that depends on IB times a resistor sees levels in the lane that its deck never shows. Where this matters, the deck was run a second time with every stand-in scaled to the bias block's IB0 at that corner. These runs are marked PTAT in the tables. They are a closer picture of the lane than the decks as they stand.
+
+Results
+-------
+
+A figure is a pass when it meets the specification's row or, where no row applies, the block's budget in the plan. The need is given in parentheses, a miss is set in bold, and every other figure is a pass. The limiter's swing is judged against the latch, which resolves 5 mV, and the 200 mVppd eye row. The plan's 800 mVppd is a typical budget, and the lowest swing (552 mVppd with PTAT stand-ins at x_slowdev_fastpass) is below it. IB0 stays inside the range that bias_op gives at the locked corners (64.5 uA at slow_cold to 148.2 uA at fast_hot).
+
+===================== ========== ================================== ================ ============== ================== ==================
+block                 bench      figure (need)                      x_slow_cold_high x_fast_hot_low x_fastdev_slowpass x_slowdev_fastpass
+===================== ========== ================================== ================ ============== ================== ==================
+bias                  bias_op    IB0, uA (PTAT by design)           68.7             143.0          119.2              78.0
+bias                  bias_op    IB0 change from 0.4 to 1.5 V       < 0.1%           < 0.1%         < 0.1%             < 0.1%
+tia, pad_esd          tia_ac     transimpedance, dBohm (>= 58)      61.4             no op          61.4               no op
+tia, pad_esd          tia_ac     bandwidth, GHz (>= 6)              7.93             no op          6.03               no op
+tia, pad_esd          noise      input noise, uA (<= 1.8)           1.09             no op          1.27               no op
+tia, pad_esd          tia_ac     ideal IB0: dBohm; GHz                               59.8; 7.87                        59.8; 8.61
+tia, pad_esd          noise      ideal IB0: uA                                       1.31                              1.15
+lim_input, lim_stage  lim_ac     gain, dB; bandwidth, GHz           30.9; 9.4        24.1; 17.7     27.8; 15.8         27.4; 10.7
+lim_input, lim_stage  lim_ac     swing at 50 mVppd, mVppd           919              663            895                733
+lim_input, lim_stage  lim_ac     PTAT: gain, dB; swing, mVppd       27.3; 610        28.3; 1047     29.8; 1099         24.9; 552
+latch, clk_buf        latch_tran least input at 10 Gb/s, mV         5                5              5                  5
+latch, clk_buf        latch_tran clock to Q, ps; swing, mV          15.2; 419        12.5; 355      14.5; 417          13.1; 349
+cml2cmos, clk_buf     conv_tran  clock delay, ps; duty, %           139; 49.4        126; 50.5      127; 48.0          163; 58.8
+cml2cmos, clk_buf     conv_tran  PTAT: clock delay, ps; duty, %     154; 52.7        116; 49.2      123; 48.0          162; **76.7**
+cml2cmos, clk_buf     conv_tran  data rise-fall spread, ps          -0.8             -1.8           5.4                -24.7
+cml2cmos, clk_buf     conv_tran  PTAT: data spread, ps              -7.9             1.1            4.8                **-43.5**
+cml2cmos, clk_buf     conv_tran  clk_buf worst Vce, V (< 1.6)       1.43             1.22           1.10               1.56
+cml2cmos, clk_buf     conv_tran  PTAT: clk_buf worst Vce, V         1.58             1.11           1.11               **1.63**
+alex_pd               pd_vote    PROP none, early, late, uA         52, 104, 5       52, 104, 5     52, 104, 5         51, 101, 5
+alex_pd               pd_vote    PTAT: none, early, late, uA        36, 72, 5        74, 147, 5     62, 123, 5         40, 79, 5
+ring_stage, ring_tune ring_freq  band 8, integral 512, GHz          2.395            3.314          2.397              3.270
+ring_stage, ring_tune ring_freq  PTAT: lowest code, GHz (<= 2.30)   < 1.5 (a)        2.252          1.539              2.077
+ring_stage, ring_tune ring_freq  PTAT: highest code, GHz (>= 2.70)  3.00             4.27           3.09               4.00
+tspc_dff, cmos_inv    tspc_char  setup; hold, ps (<= 100 each)      68; 34           55; 30         55; 30             **127**; 45
+tspc_dff, cmos_inv    tspc_char  toggle, GHz; clock to Q, ps        4.00; 101        5.00; 85       5.00; 85           3.25; 125
+dcr_dac               dac_dc     step over codes 30 to 51, uA (1.5) 1.483            1.511          1.509              1.477
+dcr_dac               dac_dc     step over codes 0 to 511, uA       1.497            1.474          1.433              1.453
+every HBT             all        overstress warnings (0)            0                0              0                  0
+every HBT             PTAT runs  overstress warnings (0)            0                0              0                  **5** (b)
+===================== ========== ================================== ================ ============== ================== ==================
+
+
+(a) Band 0 with integral code 0 crossed three times but not six in the 4 ns run, so the deck's measure failed. The frequency is below about 1.5 GHz, and whether the ring keeps running there was not checked.
+
+(b) Five warnings each in conv_tran (clk_buf pair transistor xq1, on every clock edge) and in ring_freq at the highest code (clk_buf pair transistors, from 30 ps after the start). ngspice prints at most five a run by default, so the true count is higher.
+
+tspc_char has no resistor, capacitor or HBT of the kit, so x_slowdev_fastpass gives it the MOS model, temperature and VDD of slow_cold. We ran it at slow_cold as well and got the same figures (setup 127 ps, hold 45 ps, toggle 3.25 GHz).
+
+The CPU time of one run was about 5 to 35 s for bias_op, dac_dc, lim_ac, pd_vote, conv_tran and the seeded TIA decks that converged, 120 to 150 s for a TIA deck whose start failed, 45 to 80 s for ring_freq, 160 to 235 s for latch_tran and 230 to 360 s for tspc_char.
+
+What failed
+-----------
+
+TIA decks without an operating point
+   At x_fast_hot_low and x_slowdev_fastpass the seeded start of tia_ac and noise failed in both steps. The seed run without self-heating failed dynamic and true gmin stepping and source stepping, and its transient start stopped on the TIA's reference HBT (xqref). The real run, left without nodesets, then stopped at its operating point on the bias core's HBT (xq1). ``signoff/pending`` lists the same failure at slow_hot (and for noise at fast_hot), which were not rerun here. With the bias block replaced by ideal currents equal to its IB0 at that crossing, both decks converge at once and meet the rows (59.8 dBohm and 7.87 GHz, 1.31 uA at x_fast_hot_low). So the block works there, and the fault is the deck's start with the bias block in it, which stays listed with the TIA rows in ``signoff/pending``. The lowest bandwidth of any run is 6.03 GHz at x_fastdev_slowpass, where fast HBTs run hot into slow resistors and capacitors. It meets the 6 GHz row by 0.5%.
+
+clk_buf overstress with the PTAT bias at -40 C
+   The clock buffer's output high sits IB times its common resistor below VCC, and that drop is PTAT (about 0.43 V at -40 C instead of 0.55 V). At the same time the input follower's and the pair's Vbe grow in the cold, so the off-side pair transistor's Vce is two Vbe plus 0.02 V minus the drop. With the stand-ins scaled to the bias block's output, conv_tran gives 1.63 V and five warnings at x_slowdev_fastpass, and 1.61 V and five warnings at the locked slow_cold (stand-ins at its 64.5 uA). The decks as they stand give 1.56 V and 1.46 V there, so the overstress is only seen with the lane's own bias. This is not mended. A constant part in the drop would hold it, for example a resistor from the buffer's common node to ground that carries about 1.1 mA, with the common resistor cut to about 290 ohm, but it costs about 9 mA over the eight buffers and moves the clock levels at every corner, so it needs the latch, converter and ring benches rerun at all five locked corners.
+
+Clock converter duty cycle at slow MOS and -40 C
+   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The lower clock-buffer drop above puts the converter's input pair closer to saturation. This is not mended and is listed with the clk_buf item.
+
+TSPC setup at slow MOS and -40 C
+   tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. The flop's cell was being changed in parallel for the divider, so it was not mended here and is listed.
+
+Divider and DAC
+---------------
+
+The divider and the DAC's reference were being changed in parallel, so their crossed runs used the changed versions where these had been committed. div_freq ran from the divider's committed change (its own clk_div, tspc_latch and div_freq deck, with the other cells as they were in that commit). DIVRESULT The DAC's new reference had no commit by the end of these runs, so dac_dc above is the DAC of this release.
+
+What was not run
+----------------
+
+div_freq of this release was started at x_slow_cold_high and stopped before its end, because the divider is being replaced. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended, so no locked corner was rerun for a mend. The two misses are listed in ``signoff/pending`` under the rows that they threaten (hbt_overstress and prbs_errors).
