@@ -80,7 +80,7 @@ clk_buf overstress with the PTAT bias at -40 C
    The clock buffer's output high sits IB times its common resistor below VCC, and that drop is PTAT (about 0.43 V at -40 C instead of 0.55 V). At the same time the input follower's and the pair's Vbe grow in the cold, so the off-side pair transistor's Vce is two Vbe plus 0.02 V minus the drop. With the stand-ins scaled to the bias block's output, conv_tran gives 1.63 V and five warnings at x_slowdev_fastpass, and 1.61 V and five warnings at the locked slow_cold (stand-ins at its 64.5 uA). The decks as they stand give 1.56 V and 1.46 V there, so the overstress is only seen with the lane's own bias. This is not mended. A constant part in the drop would hold it, for example a resistor from the buffer's common node to ground that carries about 1.1 mA, with the common resistor cut to about 290 ohm, but it costs about 9 mA over the eight buffers and moves the clock levels at every corner, so it needs the latch, converter and ring benches rerun at all five locked corners.
 
 Clock converter duty cycle at slow MOS and -40 C
-   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The lower clock-buffer drop above puts the converter's input pair closer to saturation. This is not mended and is listed with the clk_buf item.
+   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold, so the clock buffer's lower drop in the cold is the first suspect, but the cause was not traced. This is not mended.
 
 TSPC setup at slow MOS and -40 C
    tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. The flop's cell was being changed in parallel for the divider, so it was not mended here and is listed.
@@ -88,9 +88,9 @@ TSPC setup at slow MOS and -40 C
 Divider and DAC
 ---------------
 
-The divider and the DAC's reference were being changed in parallel, so their crossed runs used the changed versions where these had been committed. div_freq ran from the divider's committed change (its own clk_div, tspc_latch and div_freq deck, with the other cells as they were in that commit). DIVRESULT The DAC's new reference had no commit by the end of these runs, so dac_dc above is the DAC of this release.
+The divider and the DAC's reference were being changed in parallel, so their crossed runs used the changed versions where these had been committed. div_freq ran from the divider's first committed change (commit e3e4c16, with its clk_div, tspc_latch and div_freq deck and the other cells of that commit). At x_slowdev_fastpass it divides a 2.5 GHz ring to 312.5 and 156.25 MHz with the phase-1 word clock 1.64 ring periods ahead of clk_word, which its deck accepts. At 2.7 GHz the lead jumps to 2.52 periods, so the retiming slips a ring period and the deck stops there (fmax 2.5 GHz, 266 CPU-s). That is a miss against the plan, which times the divider at the ring's highest frequency. The divider's next commit widens the flop's precharge for 2.7 GHz at slow_hot. DIVNEXT The DAC's new reference had no commit by the end of these runs, so dac_dc above is the DAC of this release.
 
 What was not run
 ----------------
 
-div_freq of this release was started at x_slow_cold_high and stopped before its end, because the divider is being replaced. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended, so no locked corner was rerun for a mend. The two misses are listed in ``signoff/pending`` under the rows that they threaten (hbt_overstress and prbs_errors).
+div_freq of this release was started at x_slow_cold_high and stopped before its end, because the divider is being replaced. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended, so no locked corner was rerun for a mend. The clk_buf overstress is listed in ``signoff/pending`` under hbt_overstress, and the TSPC setup and the converter's duty cycle under prbs_errors. The divider's 2.7 GHz miss is left to its own change.
