@@ -88,9 +88,11 @@ TSPC setup at slow MOS and -40 C
 Divider and DAC
 ---------------
 
-The divider and the DAC's reference were being changed in parallel, so their crossed runs used the changed versions where these had been committed. div_freq ran from the divider's first committed change (commit e3e4c16, with its clk_div, tspc_latch and div_freq deck and the other cells of that commit). At x_slowdev_fastpass it divides a 2.5 GHz ring to 312.5 and 156.25 MHz with the phase-1 word clock 1.64 ring periods ahead of clk_word, which its deck accepts. At 2.7 GHz the lead jumps to 2.52 periods, so the retiming slips a ring period and the deck stops there (fmax 2.5 GHz, 266 CPU-s). That is a miss against the plan, which times the divider at the ring's highest frequency. The divider's next commit widens the flop's precharge for 2.7 GHz at slow_hot. DIVNEXT The DAC's new reference had no commit by the end of these runs, so dac_dc above is the DAC of this release.
+The divider and the DAC's reference were being changed in parallel, so their crossed runs used the changed versions where these had been committed. div_freq ran from the divider's first committed change (commit e3e4c16, with its clk_div, tspc_latch and div_freq deck and the other cells of that commit). At x_slowdev_fastpass it divides a 2.5 GHz ring to 312.5 and 156.25 MHz with the phase-1 word clock 1.64 ring periods ahead of clk_word, which its deck accepts. At 2.7 GHz the lead jumps to 2.52 periods, so the retiming slips a ring period and the deck stops there (fmax 2.5 GHz, 266 CPU-s). That is a miss against the plan, which times the divider at the ring's highest frequency. The divider's next commit widens the flop's precharge for 2.7 GHz at slow_hot. That commit was not run here for lack of time.
+
+dac_dc above is the DAC of this release. The DAC's committed change (commit 87bfd6a, a bandgap reference and a dac_dc deck with the real bias block) was run at x_slow_cold_high only, in 594 CPU-s. It gives a step of 1.384 uA over the whole range (1.388 uA near code 32), 7.7% under 1.5 uA, and 662 uA at full scale. Its worst step is -449.5 uA at code 363, a DNL of 326 LSB at code 364. Whether that point is a real fault of the new cell or a wrong solution of the deck's DC sweep was not checked. The other three crossings were not run for lack of time.
 
 What was not run
 ----------------
 
-div_freq of this release was started at x_slow_cold_high and stopped before its end, because the divider is being replaced. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended, so no locked corner was rerun for a mend. The clk_buf overstress is listed in ``signoff/pending`` under hbt_overstress, and the TSPC setup and the converter's duty cycle under prbs_errors. The divider's 2.7 GHz miss is left to its own change.
+div_freq of this release, and of the divider's first change, was started at x_slow_cold_high and stopped before its end, because the divider is being replaced and the time ran out. The divider's change ran at x_slowdev_fastpass only. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended, so no locked corner was rerun for a mend. The clk_buf overstress is listed in ``signoff/pending`` under hbt_overstress, and the TSPC setup and the converter's duty cycle under prbs_errors. The divider's 2.7 GHz miss is left to its own change.
