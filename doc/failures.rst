@@ -285,3 +285,12 @@ Offset bench code steps
 
 Offset thresholds from ramps
    The first threshold measurement ramped the photocurrent through the threshold and back, and took the mean of the rising and falling crossings. At 0.25 uA/ns the two crossings differed by 0.58 uA, and the threshold at code 32 came out 0.39 uA from a 1 uA/ns ramp and 0.75 uA from the slower one, so the mean was not the static threshold. Each threshold now comes from settled DC points and a secant.
+
+Crossed corners
+---------------
+
+Clock buffer overstress in the cold with the bias block's current
+   The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gives 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, five warnings each, on every clock edge. The buffer's output high sits IB times its common resistor below VCC, a PTAT drop of about 0.43 V at -40 C, while the follower's and the pair's Vbe grow in the cold. The clock converter behind it runs at 67% and 77% duty cycle there. Not mended yet. A constant part in the drop (a resistor from the common node to ground) would hold the level, at about 1.1 mA a buffer.
+
+TSPC setup at slow MOS in the cold
+   tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. Not mended yet.
