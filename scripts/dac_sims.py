@@ -26,12 +26,28 @@ xdac inp inn d8 d7 d6 d5 d4 d3 d2 d1 d0 ib1 vdd 0 dcr_dac
 op
 let sink = i(vsp)*1e6
 echo "dac_low_ua = $&sink"
+{core_prints}
 {alters}
 op
 let sink = i(vsp)*1e6
 echo "dac_high_ua = $&sink"
 .endc
 """
+
+
+# The reference's own nets. A front-end deck started without them can stall
+# for thousands of CPU seconds in its first time steps (fast_cold), while the
+# DAC's own operating point converges at once.
+CORE_NODES = ("a", "b", "bias", "dl", "gref", "iref", "kick", "nref", "tail", "vcas", "vcash", "vcasm")
+
+
+def read_core(log_text):
+    """The reference's node voltages from the DAC deck's log."""
+    found = ngspice.values(log_text)
+    missing = [node for node in CORE_NODES if f"dac_{node}" not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the DAC step run printed no {', '.join(missing)}")
+    return {node: found[f"dac_{node}"] for node in CORE_NODES}
 
 
 def code_alters(low, high, vdd):
@@ -67,7 +83,12 @@ def read_step(log_text, low_code, high_code):
 
 
 def dac_step(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
-    """DAC step in A per code at the bench's corner, from the sink currents at two codes.
+    """DAC step in A per code at the bench's corner, from the sink currents at two codes."""
+    return dac_run(bench, core, codes, level)[0]
+
+
+def dac_run(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
+    """DAC step in A per code at the bench's corner, and its reference's node voltages.
 
     The DAC hangs on bias output IB1 as in rx_front, with the bias core
     started from its operating point and the other outputs in their
@@ -78,6 +99,7 @@ def dac_step(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
         supplies=bench.supplies(),
         core=ngspice.nodesets({f"xbias.{node}": value for node, value in core.items()}),
         loads=lane.bias_loads(used=(1,)), level=level,
-        codes=bench.codes("dac", low, 9, "d"), alters=code_alters(low, high, bench.vdd))
+        codes=bench.codes("dac", low, 9, "d"), alters=code_alters(low, high, bench.vdd),
+        core_prints="\n".join(f'echo "dac_{node} = $&v(xdac.{node})"' for node in CORE_NODES))
     text = bench.run("dac_step", bench.deck(f"DAC step between codes {low} and {high}", body), seed=False)
-    return read_step(text, low, high)
+    return read_step(text, low, high), read_core(text)

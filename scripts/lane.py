@@ -193,10 +193,11 @@ def latch_load():
     return f"clatp lp 0 {farads:.4e}\nclatn ln 0 {farads:.4e}\n"
 
 
-def front_end(bench, core, step):
+def front_end(bench, core, step, dac_core):
     """Transfer and pattern runs of rx_front at START_CODE: the centred code, the delay and the pulse.
 
-    step is the DAC step measured at this corner, in A a code.
+    step is the DAC step measured at this corner, in A a code, and dac_core
+    the DAC reference's node voltages from the same run, given as nodesets.
     """
     ramp = [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, IPP)]
     times, values = prbs.pwl_points(FRONT_PATTERN, IPP, delay=PATTERN_START)
@@ -204,7 +205,8 @@ def front_end(bench, core, step):
     def run(code, name, points, stop, tmax):
         pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
         body = FRONT_BODY.format(
-            supplies=bench.supplies(), hold=hold("xbias.", core),
+            supplies=bench.supplies(), hold=hold("xbias.", core) + ngspice.nodesets(
+                {f"xfe.xdac.{node}": value for node, value in dac_core.items()}),
             codes=bench.codes("dac", code, 9, "d"), latch_load=latch_load(), loads=bias_loads(used=(0, 1, 2, 3)),
             pwl=pwl, stop=stop, tmax=tmax, name=name)
         bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
@@ -584,7 +586,7 @@ def lane_params(bench, core, fe):
 def main(mode):
     bench = Bench()
     core = bias_core(bench)
-    fe = front_end(bench, core, dac_sims.dac_step(bench, core))
+    fe = front_end(bench, core, *dac_sims.dac_run(bench, core))
     figure("dac_code", fe["code"])
     figure("threshold_ua", fe["threshold"] * 1e6)
     figure("crossing_ua", fe["crossing"] * 1e6)
