@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""TIA small-signal benches (tia_ac, noise) with a seeded operating point.
-
-The decks are benches/tia_ac.sp and benches/noise.sp, run as they are. With
-the bias block in them, ngspice's own operating point fails, so they run
-through the same two-step start as the lane: first without HBT
-self-heating, then from that solution.
-"""
+"""TIA small-signal benches (tia_ac, noise) on the decks in benches/."""
 
 import sys
 from pathlib import Path
@@ -18,17 +12,56 @@ from azorx import ngspice  # noqa: E402
 FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua",)}
 
 
-def deck_figures(bench, name):
-    """Run benches/NAME.sp in the bench's folder and return its figures."""
+def deck_figures(bench, name, core=None):
+    """Run benches/NAME.sp in the bench's folder and return its figures.
+
+    core is the bias core's operating point from lane.bias_core, which is
+    run here when it is not given.
+    """
     deck = (lane.ROOT / "benches" / f"{name}.sp").read_text()
     title, rest = deck.split("\n", 1)
     rest = rest.replace(".include benches/", f".include {lane.ROOT}/benches/")
-    # an AC deck's operating point ignores .ic, so the seed goes in as nodesets
-    found = ngspice.values(bench.run(name, f"{title}\n{bench.head}{rest}", hold=False))
-    for key in FIGURES[name]:
-        if key not in found:
-            raise ngspice.SimulationError(f"{name} printed no {key}")
-    return found
+    text = f"{title}\n{bench.head}{rest}"
+    if "\n.control\n" not in text:
+        raise ngspice.SimulationError(f"{name} has no .control block")
+    if core is None:
+        core = lane.bias_core(bench)
+
+    # start: the transient's first point holds the core and solves the rest with self-heating on
+    folder = bench.dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.write_spiceinit(folder)
+    held = text.replace("\n.control\n", "\n" + lane.hold("xbias.", core) + ".control\n", 1)
+    start = ngspice.operating_point(held, folder, f"{name}_start", cold=False)
+    if not start:
+        raise ngspice.SimulationError(f"{name}: the held start gave no operating point; see {folder}")
+
+    # An AC operating point ignores .ic, so the start goes in as nodesets.
+    # Node damping shrinks any Newton step that moves a node by more than
+    # 10 V (a thermal node counts in kelvin). Without it the slow corners fail.
+    nodesets = folder / f"{name}_start.ns"
+    nodesets.write_text(ngspice.nodesets(start))
+
+    # Neither start converges everywhere: the held one fails at slow_hot, the deck's own at slow_cold.
+    starts = (("held", f".include {nodesets}\n"), ("deck", ""))
+    for label, lines in starts:
+        attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n", 1)
+        try:
+            log_text = bench.run(f"{name}_{label}", attempt, seed=False)
+        except ngspice.SimulationError as error:
+            lane.log(f"front_ac: {name} from the {label} start failed: {error}")
+            continue
+        # ngspice's last fallback, a transient from the failed state, is refused
+        if "Transient op started" in log_text:
+            lane.log(f"front_ac: {name} from the {label} start needed the transient operating point")
+            continue
+        found = ngspice.values(log_text)
+        for key in FIGURES[name]:
+            if key not in found:
+                raise ngspice.SimulationError(f"{name} printed no {key}")
+        lane.log(f"front_ac: {name} converged from the {label} start")
+        return found
+    raise ngspice.SimulationError(f"{name}: the operating point failed from every start")
 
 
 def main(name):

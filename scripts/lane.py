@@ -546,7 +546,7 @@ def lane_params(bench, core, fe):
     table = ring_sims.ring_table(bench, core)
     band, integral = lane_model.trained_codes(table)
     prop_step, prop_latency = ring_sims.proportional_step(bench, core, band, integral)
-    noise = deck_figures(bench, "noise")["irn_ua"] * 1e-6
+    noise = deck_figures(bench, "noise", core)["irn_ua"] * 1e-6
     return LaneParams(corner=bench.corner, table=table, dac_step=fe["dac_step"], dark_threshold=fe["dark_threshold"],
                       ipp=IPP, crossing=fe["crossing"], eye_ua=fe["eye_ua"], prop_step=prop_step,
                       prop_latency=prop_latency, noise_rms=noise)

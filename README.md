@@ -40,10 +40,10 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | ring band and integral code for 2.5 GHz | band 5, integral 727, 2.50008 GHz | lane block simulations, typ, schematic | |
 | front-end delay, photocurrent to latch inputs | 59.7 ps | lane block simulations, typ, schematic | |
 | latch-input eye, model | 804 mVppd, 0.2% from the transistor lane | lane model, typ (peak distortion at the TIA output through the limiter's DC transfer) | met at typ; other corners pending |
-| TIA transimpedance at 100 MHz | 60.6 dBohm (typ), 60.0 (fast_cold), 59.8 (fast_hot); slow_hot and slow_cold do not converge | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
-| TIA bandwidth | 7.75 GHz (typ), 12.6 (fast_cold), 8.47 (fast_hot); slow_hot and slow_cold do not converge | tia_ac, schematic, real bias block | as above |
+| TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
+| TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
-| input-referred noise to 7.5 GHz | 1.16 uA (typ), 0.92 (fast_cold), 1.24 (fast_hot); slow_hot and slow_cold do not converge | noise, schematic, real bias block | pending until every corner runs |
+| input-referred noise to 7.5 GHz | 1.46 uA (slow_hot), 1.11 (slow_cold), 1.16 (typ), 0.93 (fast_cold), 1.24 (fast_hot) | noise, schematic, real bias block | met |
 | input-referred noise during design | 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | not a sign-off figure |
 | worst HBT Vce at the operating point | TIA 1.36 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot), no warnings; the typical deck's operating point does not converge | op, schematic | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.7 GHz (typ), 30.9 dB, 9.3 GHz (slow_cold) | lim_ac, schematic | |
