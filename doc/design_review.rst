@@ -105,7 +105,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R7
      - tia_ac and noise do not converge at slow_hot and fast_hot with the bias block in the deck.
      - high
-     - Mended. The decks run with Newton's node damping on, from the first point of a transient with the bias core held (every net, thermal nodes too, as nodesets) and, where that fails, from the deck's own bias nodesets. A result that only ngspice's transient operating point reached is refused. Both decks now converge at all five corners, slow_hot from the second start (170 CPU-s, of which the failed first start takes 155). Why the operating point fails without damping is not known (see the design failures).
+     - Mended. The decks run with Newton's node damping on, from the first point of a transient with the bias core held (every net, thermal nodes too, as nodesets) and, where that fails, from the deck's own bias nodesets. A result that only ngspice's transient operating point reached is refused. Both decks now converge at all five corners, slow_hot from the second start (170 CPU-s, of which the failed first start takes 155). Why the operating point fails from a single start is not known (see the design failures).
      - tia_ac and noise through signoff at each corner. The TIA rows stay in signoff/pending for the extracted TIA, and the schematic misses the bandwidth row at slow_hot (5.87 GHz).
    * - R8
      - The behavioural lane had never been run, so the bit path had never seen a lane's waveform.

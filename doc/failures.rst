@@ -244,12 +244,12 @@ Operating-point bench without bias loads
 AC decks at the slow corners
    ngspice's operating point of the tia_ac and noise decks failed at slow_hot and slow_cold from every start tried, while a DC sweep of temperature from 27 C reaches the same corners point by point without trouble. At slow_hot Newton stalled in its nodeset phase with every node at its nodeset value, also from the sweep's exact solution, and gmin stepping, source stepping and the transient operating point failed after it. Nodesets on fewer nets, on nets only, on the bias core only, or none at all changed which corners converged but fixed none for good. A nodeset on both ends of a base-emitter junction makes the bias block alone fail at 105 C from its exact solution, but leaving those out did not rescue the whole deck. Four more starts were then run on tia_ac:
 
-   * Nodesets on every net, the HBTs' thermal nodes included, from the first point of a transient with the bias core held by .ic and self-heating on, as the lane starts. At slow_hot plain Newton, both gmin steppings and source stepping failed, and the transient operating point was stopped after 160 CPU-s.
+   * Nodesets on every net, the HBTs' thermal nodes included, from the first point of a transient with the bias core held by .ic and self-heating on, as the lane starts. At slow_hot plain Newton, both gmin steppings and source stepping failed, and the transient operating point was stopped after 160 CPU-s. At slow_cold plain Newton converged at once (1.4 CPU-s).
    * The held transient and then ``ac`` in one control block, with ``optran`` set to skip Newton, gmin and source stepping so that the transient operating point would go on from the last solution. It failed at its first step with NaN in the bias core, at slow_hot and at typ alike.
    * A transient operating point that ramps the supplies over 50 ns (``optran 1 0 0 10p 200n 50n``). It failed at slow_hot after 136 CPU-s and had not finished at typ after 229 CPU-s.
-   * Newton's node damping (``.option nodedamping=1``), which shrinks any Newton step that moves a node by more than 10 V. With the deck's own bias nodesets it converged at slow_hot through dynamic gmin stepping in 5 CPU-s but failed at slow_cold. With the held start's nodesets it converged at slow_cold at once (1.5 CPU-s) but failed at slow_hot.
+   * Newton's node damping (``.option nodedamping=1``), which shrinks any Newton step that moves a node by more than 10 V. With the deck's own bias nodesets it converged at slow_hot through dynamic gmin stepping in 5 CPU-s but failed at slow_cold. With the held start's nodesets it still failed at slow_hot.
 
-   The decks now run with node damping, from the held start first and from the deck's own nodesets second, and a run that only the transient operating point brought through is refused. All five corners converge this way, with the same figures at fast_cold as the old start. The old start no longer converged at fast_hot with the present cells either (its seed failed, and the real run was stopped in the transient operating point after 71 CPU-s). The cause is still not known. A thermal node counts in kelvin, so it is the node most likely to move by more than 10 V in one step, which fits the NaN that ngspice reports from its temperature limiting function. The outcome still depends on small changes, though. With an ``optran 0 1 1 10p 1n 0`` line in the control block, which keeps the default fallbacks and only shortens the transient operating point, the held start at slow_cold failed where it converges without that line. A temperature continuation in one control block was not tried.
+   The decks now run with node damping, from the held start first and from the deck's own nodesets second, and a run that only the transient operating point brought through is refused. All five corners converge this way, with the same figures at fast_cold as the old start. The old start no longer converged at fast_hot with the present cells either (its seed failed, and the real run was stopped in the transient operating point after 71 CPU-s). The cause is still not known. One reading is that a thermal node, which counts in kelvin, is the node most likely to move by more than 10 V in one step, and that would fit the NaN that ngspice reports from its temperature limiting function. The outcome still depends on small changes, though. With an ``optran 0 1 1 10p 1n 0`` line in the control block, which keeps the default fallbacks and only shortens the transient operating point, the held start at slow_cold failed where it converges without that line, with node damping or without. A temperature continuation in one control block was not tried.
 
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.

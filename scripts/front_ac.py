@@ -38,7 +38,7 @@ def deck_figures(bench, name, core=None):
 
     # An AC operating point ignores .ic, so the start goes in as nodesets.
     # Node damping shrinks any Newton step that moves a node by more than
-    # 10 V (a thermal node counts in kelvin). Without it the slow corners fail.
+    # 10 V (a thermal node counts in kelvin). The deck's own start needs it at slow_hot.
     nodesets = folder / f"{name}_start.ns"
     nodesets.write_text(ngspice.nodesets(start))
 
