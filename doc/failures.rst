@@ -247,7 +247,7 @@ AC decks at the slow corners
    * Nodesets on every net, the HBTs' thermal nodes included, from the first point of a transient with the bias core held by .ic and self-heating on, as the lane starts. At slow_hot plain Newton, both gmin steppings and source stepping failed, and the transient operating point was stopped after 160 CPU-s. At slow_cold plain Newton converged at once (1.4 CPU-s).
    * The held transient and then ``ac`` in one control block, with ``optran`` set to skip Newton, gmin and source stepping so that the transient operating point would go on from the last solution. It failed at its first step with NaN in the bias core, at slow_hot and at typ alike.
    * A transient operating point that ramps the supplies over 50 ns (``optran 1 0 0 10p 200n 50n``). It failed at slow_hot after 136 CPU-s and had not finished at typ after 229 CPU-s.
-   * Newton's node damping (``.option nodedamping=1``), which shrinks any Newton step that moves a node by more than 10 V. With the deck's own bias nodesets it converged at slow_hot through dynamic gmin stepping in 5 CPU-s but failed at slow_cold. With the held start's nodesets it still failed at slow_hot.
+   * Newton's node damping (``.option nodedamping=1``), which shrinks any Newton step that moves a node by more than 10 V. With the deck's own bias nodesets it converged at slow_hot through dynamic gmin stepping in 5 CPU-s but failed at slow_cold. With the held start's nodesets it still failed at slow_hot, and with the deck's bias nodesets and the held start's on every other net it failed at both slow corners.
 
    The decks now run with node damping, from the held start first and from the deck's own nodesets second, and a run that only the transient operating point brought through is refused. All five corners converge this way, with the same figures at fast_cold as the old start. The old start no longer converged at fast_hot with the present cells either (its seed failed, and the real run was stopped in the transient operating point after 71 CPU-s). The cause is still not known. One reading is that a thermal node, which counts in kelvin, is the node most likely to move by more than 10 V in one step, and that would fit the NaN that ngspice reports from its temperature limiting function. The outcome still depends on small changes, though. With an ``optran 0 1 1 10p 1n 0`` line in the control block, which keeps the default fallbacks and only shortens the transient operating point, the held start at slow_cold failed where it converges without that line, with node damping or without. A temperature continuation in one control block was not tried.
 
