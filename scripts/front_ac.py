@@ -6,17 +6,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import dac_sims  # noqa: E402
 import lane  # noqa: E402
 from azorx import ngspice  # noqa: E402
 
 FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua",)}
 
 
-def deck_figures(bench, name, core=None):
+def deck_figures(bench, name, core=None, dac_core=None):
     """Run benches/NAME.sp in the bench's folder and return its figures.
 
-    core is the bias core's operating point from lane.bias_core, which is
-    run here when it is not given.
+    core is the bias core's operating point from lane.bias_core, and
+    dac_core the DAC reference's from dac_sims.dac_run; each is run here
+    when it is not given.
     """
     deck = (lane.ROOT / "benches" / f"{name}.sp").read_text()
     title, rest = deck.split("\n", 1)
@@ -26,12 +28,15 @@ def deck_figures(bench, name, core=None):
         raise ngspice.SimulationError(f"{name} has no .control block")
     if core is None:
         core = lane.bias_core(bench)
+    if dac_core is None:
+        dac_core = dac_sims.dac_run(bench, core)[1]
+    reference = ngspice.nodesets({f"xdac.{node}": value for node, value in dac_core.items()})
 
     # start: the transient's first point holds the core and solves the rest with self-heating on
     folder = bench.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_spiceinit(folder)
-    held = text.replace("\n.control\n", "\n" + lane.hold("xbias.", core) + ".control\n", 1)
+    held = text.replace("\n.control\n", "\n" + lane.hold("xbias.", core) + reference + ".control\n", 1)
     start = ngspice.operating_point(held, folder, f"{name}_start", cold=False)
     if not start:
         raise ngspice.SimulationError(f"{name}: the held start gave no operating point; see {folder}")
@@ -43,7 +48,7 @@ def deck_figures(bench, name, core=None):
     nodesets.write_text(ngspice.nodesets(start))
 
     # Neither start converges everywhere: the held one fails at slow_hot, the deck's own at slow_cold.
-    starts = (("held", f".include {nodesets}\n"), ("deck", ""))
+    starts = (("held", f".include {nodesets}\n"), ("deck", reference))
     for label, lines in starts:
         attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n", 1)
         try:

@@ -255,7 +255,7 @@ def front_end(bench, core, step, dac_core):
     level_zero = offset - slope * shift
 
     return dict(
-        code=code, threshold=threshold, crossing=crossing, dac_step=step,
+        code=code, threshold=threshold, crossing=crossing, dac_step=step, dac_core=dac_core,
         dark_threshold=threshold0 + (front.ZERO_CODE - START_CODE) * step,
         delay=(delay_rise + delay_fall) / 2, delay_rise=delay_rise, delay_fall=delay_fall,
         eye_model=front.eye_height(pulse_time, pulse, UI, level_zero, tia0, lat0),
@@ -577,7 +577,7 @@ def lane_params(bench, core, fe):
     table = ring_sims.ring_table(bench, core)
     band, integral = lane_model.trained_codes(table)
     prop_step, prop_latency = ring_sims.proportional_step(bench, core, band, integral)
-    noise = deck_figures(bench, "noise", core)["irn_ua"] * 1e-6
+    noise = deck_figures(bench, "noise", core, fe["dac_core"])["irn_ua"] * 1e-6
     return LaneParams(corner=bench.corner, table=table, dac_step=fe["dac_step"], dark_threshold=fe["dark_threshold"],
                       ipp=IPP, crossing=fe["crossing"], eye_ua=fe["eye_ua"], prop_step=prop_step,
                       prop_latency=prop_latency, noise_rms=noise)
