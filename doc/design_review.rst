@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - After the dark trim the code sits at 32 and the threshold at the zero level. A loop that only balances ones and zeros stops anywhere from code 34 to 49 at 50 uApp, leaving 0.6 uA of zero-side margin against 1.4 uA rms of noise, and near 34 instead of 365 at 1 mApp.
      - high
      - The loop balances ones and zeros to pull the threshold into the eye, then centres it with the edge samples taken where D(k) and D(k+1) differ, which read one and zero equally only at the crossing level. The lane starts from the centred code that the model computes, not from a balanced one.
-     - The lane prints one-side and zero-side margins at the latch inputs. The logic bench cases at 20 uApp, 50 uApp, 1 mApp and a step down from 1 mApp come with the logic (release 0.2).
+     - The lane prints one-side and zero-side margins at the latch inputs. The logic bench's cases light_20uapp, light_50uapp, light_1000uapp and step_down end within 2 codes of the expected centre (logic bench, model plant, typical parameters).
    * - 2
      - All eight demultiplexers clocked from one converter on phase 0: some line always changes within 25 ps of that edge, and converter delay drifts by tens of picoseconds over corners.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - TRIM needed LOS asserted, but a DC-coupled rectifier reads offset, the DAC pedestal and each trial as signal, so reset under light, late light and a pulled fiber all ended in FAIL.
      - high
      - AC-coupled rectifier, codes reset to band 0, integral minimum and DAC 32, TRIM entered on LOS or on no data transitions and skipped under light, WAIT_LIGHT with no time-out, LOS in LOCK or DATA returns to WAIT_LIGHT.
-     - Not built yet: logic bench cases for reset under light, late light, LOS during LOCK, an 8 uA dark offset, no band found and an offset beyond the DAC's reach (release 0.2), and the LOS blocks (release 1.0).
+     - The logic bench's cases reset_under_light, late_light, los_during_lock, dark_offset_8ua, no_band and offset_beyond_reach, on the model plant with a stand-in LOS. The LOS blocks themselves come in release 1.0.
    * - 5
      - A band that reaches 2.70 GHz at slow_hot runs at 3.4 to 3.8 GHz at fast_cold, so clk_word runs at up to 475 MHz against a 400 MHz timing target.
      - high
      - The model prints the top ring frequency at every corner and the logic is timed at it. The band search runs upward from band 0 with the integral at minimum, and the first divider stage must toggle at the top frequency.
-     - benches/div_freq.sp divides from 2.5 GHz 5.0 GHz (the top of its sweep) at fast_cold and to 2.7 GHz at slow_hot (not at 3.0), with the TSPC counter on a clock from cmos_buf drivers, schematic. The model's tuning table at every corner comes in release 0.2.
+     - benches/div_freq.sp divides from 2.5 GHz to 5.0 GHz (the top of its sweep) at fast_cold and to 2.7 GHz at slow_hot (not at 3.0), with the TSPC counter on a clock from cmos_buf drivers, schematic. The model bench prints ring_top_ghz at every corner (4.48 GHz at fast_cold from ring_table, schematic), above the 3.8 GHz the plan assumed, so the logic's flow must be timed at it (release 1.0).
    * - 6
      - At slow_hot kT rises by 1.26 and base resistance by 1.38, so the noise items sum to 1.73 uA and a fuller estimate to 1.81 to 1.85 uA against 1.8 uA. The dummy side is as noisy as the signal side.
      - medium
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - After DATA at 800 uApp the code settles near 299. Power drops to 50 uApp, lim_input sees about -400 mV of offset and stays switched, LOS asserts, and WAIT_LIGHT holds a code near 260 with no time-out, so LOS never deasserts under good light.
      - high
      - On entry to WAIT_LIGHT the logic reloads the stored dark-trim code, or 32 if TRIM was skipped. The model's LOS includes lim_input saturation.
-     - Not built yet: a logic bench case with a large power drop (release 0.2), listed as pending with the logic.
+     - The logic bench's los_during_lock case checks that the DAC returns to the stored dark code in WAIT_LIGHT, and step_down that it re-centres after a drop from 1 mApp to 50 uApp. The model's LOS does not yet include lim_input saturation (listed in signoff/pending).
    * - 9
      - Reset sets the lowest integral code and only LOCK enables the integral loop, so BAND can stop at 2.56 GHz at fast_cold with the integral already at its lower limit. The proportional path removes only 25 MHz, votes nearly cancel and LOCK times out.
      - high
      - Before LOCK the logic binary-searches the integral code with fa_counter until the ring is within 0.2% of 2.5 GHz, and moves to the neighbouring band if the search ends at a limit. The lane's first-cut model already picks band and integral code from the ring's tuning table rather than from the first band above the target.
-     - Not built yet: a logic bench case at fast_cold's band spacing (release 0.2), listed as pending with the logic.
+     - The logic bench's fast_cold_bands case, on the tuning table that ring_table measured at fast_cold, and the RTL smoke test's band move at a limit.
 
 Review of the first landing
 ---------------------------
@@ -86,7 +86,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
      - The ring deck fed bias output IB9, sized for ten converters, into two, so each ran at five times its current.
      - high
      - Every block deck of the lane bench loads every bias output as the lane does: the ring deck carries all ten converters on IB9, outputs whose blocks a deck leaves out get the bias core run's diode-like loads, and IB10 and IB11, which the lane leaves open, stay open.
-     - The ring tuning table at all five corners comes with the model bench (release 0.2).
+     - The model bench builds the ring tuning table at all five corners from decks loaded as the lane is (ring_table in scripts/ring_sims.py).
    * - R4
      - The proportional path stepped the ring 1.15% a vote through about 2 ns of mirrors, so the sampling phase wandered 50 to 110 ps pp against an 8 ps budget.
      - high

@@ -2,7 +2,7 @@
 
 Azorx is receiver IP for the electrical side of a short-reach 850 nm optical module. It takes the photocurrent of an external PIN diode at 10 Gb/s NRZ and delivers a 64-bit word at 156.25 MHz, on IHP SG13G2, with npn13G2 HBTs on a 2.5 V supply and 1.2 V CMOS for bias, trim and demultiplexing. The front end is a nested-feedback TIA: an active inner loop around a cascoded HBT gain stage, inside a passive resistive outer loop, so the lane keeps its bandwidth without shunt-peaking inductors.
 
-This release is the whole lane in SPICE, every block of its data path as first-cut transistors, carrying PRBS7 at the typical corner. Nothing is drawn yet.
+The lane is in SPICE, every block of its data path as transistors, and is simulated at the five locked corners. The logic that trains it is synthesisable SystemVerilog in `rtl/`, and a Python model in `model/` turns the blocks' own simulations at each corner into the tuning table, jitter tolerance, lock time and sensitivity estimate. At each corner the lane bench trains the logic in Icarus on that corner's model and runs the transistor lane on the codes it found. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ This release is the whole lane in SPICE, every block of its data path as first-c
      ^  ring_tune (band, integral) <-- alex_pd x4 (proportional) <---------------+
      |                                        8 x cml2cmos -- 8 x demux8 (TSPC) -- 32 data + 32 edge bits
      |         2 x cml2cmos (phases 1, 5) -- clk_div (Johnson /8, /2) --^           @ clk_word
-     +--- band, integral, DAC codes (from the model; the logic is not built yet)
+     +--- band, integral, DAC codes <-- logic (rtl/, trained on the model) <----- 32 data + 32 edge bits
  bias (PTAT, IB0..IB11) feeds every IB input
 ```
 
@@ -86,6 +86,17 @@ make lane     # the transistor lane at the typical corner: bit errors and bits c
 make test     # the project's tests, then signoff on each configuration in signoff/
 ```
 
-Other targets: `make sim BENCH=tia_ac CORNER=slow_hot` runs one bench at one corner, `make pytest` the measurement tests, `make plots` the plots in `doc/img/` (after `make lane`, whose run gives the eye), `make dac` rewrites the DAC's netlist from its generator.
+Other targets:
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pillow and pytest, and `signoff`, the sign-off tool installed on the machine. `signoff run signoff/azorx.toml` runs every bench at the locked corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, CI ends with SIGNOFF OPEN.
+| target | runs |
+|---|---|
+| `make sim BENCH=tia_ac CORNER=slow_hot` | one bench at one corner through signoff |
+| `make logic` | the logic bench (cocotb on Icarus, closed around the model's plant) and the reset test |
+| `make offset` | the offset bench at typ with its 20 mismatch samples |
+| `make synth`, `make reset`, `make rtl-unit`, `make rtl-smoke` | generic Yosys synthesis as a lint, the reset test, the RTL unit tests and a training smoke test |
+| `make pytest` | the project's Python tests |
+| `make plots`, `make plots-model`, `make plots-training` | the channel and eye plots (after `make lane`), the model's jitter tolerance and bathtub, and the training trace |
+| `make dac` | rewrites the DAC's netlist from its generator |
+
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, a C compiler (the logic bench's plant kernel), Python 3 with numpy, scipy, matplotlib, pillow, pytest and cocotb 2.1, and `signoff`, the sign-off tool installed on the machine. Yosys with read_slang serves `make synth`. `signoff run signoff/azorx.toml` runs every bench at the locked corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, CI ends with SIGNOFF OPEN.
