@@ -60,6 +60,16 @@ The 127 bits show that the transistor lane carries data; so short a run says not
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
+## The logic
+
+The RTL in `rtl/` trains the lane and carries its data: fa_counter picks the ring's band and binary-searches the integral code against the 156.25 MHz reference, dcr_loop runs the dark trim and then holds the data samples' ones and zeros in balance and centres the threshold with the edge samples, cdr_integral is the clock recovery's integral path, train_seq sequences BAND, TRIM, WAIT_LIGHT, LOCK and DATA with time-outs and fail codes, and prbs_check, regs and gearbox finish the data path. Ports, registers, states and fail codes are tabled in [doc/logic.rst](doc/logic.rst). The dark trim searches codes 0 to 63 (48 uA either way of the zero point at code 32), because a dark trial at a higher code sinks hundreds of microamps from the TIA input and took its input HBT to 2.14 V in the offset bench.
+
+The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Icarus through cocotb and closes every loop around a word-level plant built from the model's parameters: twelve cases, from 20 uApp to 1 mApp, a drop in power, reset under light, late light, LOS during LOCK, dark offsets in and beyond the trim's reach, no band at the target, the fast_cold tuning table and 0.3 UIpp of jitter at 4 MHz. The training trace of its 50 uApp case is in `doc/img/training.png`. Generic synthesis with Yosys (`make synth`) gives about 7,100 cells and no latch. A first look at timing outside the project's flow (Yosys, ABC and OpenROAD on the kit's slow library, no clock tree) put the clk_word logic about 2.8 ns short of a 2.1 ns period, so the flow of release 1.0 must first move the loops onto wider words or slower clocks.
+
+## The model
+
+The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
+
 ## The lane bench
 
 `make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread and a 2 ps largest step, which gave the same decisions and eye as 1 ps.
