@@ -114,6 +114,7 @@ let iddu = -idd*1e6
 let iddxu = -iddx*1e6
 * worst Vce of the clock and data converters
 let vcemax = 0
+let vce = v(xclk.an)-v(xclk.taila)
 meas tran vcek max vce from=0.5n to=5n > /dev/null
 if vcek > vcemax
   let vcemax = vcek

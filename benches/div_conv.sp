@@ -9,7 +9,7 @@ clk_div behind the lane's clock path, clk_buf and cml2cmos on phases 5 and 1
 .nodeset v(ib5)=0.9 v(ib1)=0.9 v(ibc5)=0.9 v(ibc1)=0.9 v(ibl)=0.9
 .nodeset v(xcb5.tail)={vcc-1.7} v(xcb5.top)={vcc-0.55} v(xcb1.tail)={vcc-1.7} v(xcb1.top)={vcc-0.55}
 * Converter input collectors near VCC, so that Newton does not start the pair saturated
-.nodeset v(xcv5.an)={vcc-0.125} v(xcv5.ap)={vcc-0.125} v(xcv1.an)={vcc-0.125} v(xcv1.ap)={vcc-0.125}
+.nodeset v(xcv5.an)={vcc-0.17} v(xcv5.ap)={vcc-0.17} v(xcv1.an)={vcc-0.17} v(xcv1.ap)={vcc-0.17}
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* cml2cmos: CML to 1.2 V CMOS through a self-biased level shift, worst Vce 1.38 V typ, 1.28 V fast_hot
+* cml2cmos: CML to 1.2 V CMOS through a self-biased level shift, worst Vce 1.46 V (slow_cold), 1.26 V (fast_hot)
 .subckt cml2cmos INP INN OUT IB VCC VDD VSS
 
 * bias mirror, 50 uA a unit

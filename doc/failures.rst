@@ -165,7 +165,11 @@ Johnson counter at the ring's top frequency
    At slow_hot and 2.7 GHz the counter ran a nine-state cycle (7 clk_word edges in 64 ring periods, div_freq, schematic). The TSPC flops' 0.4u precharge pMOS restored the dynamic node y to only about 0.75 V in the clock's 185 ps low phase, so a flop whose y had to stay high pulled qb down slowly, and q0 rose 235 ps after its edge, too late for q1's setup. The precharge pMOS is now 1.0u. tspc_char at slow_hot (seven search steps, as the lane runs it) then gives a 4.0 GHz toggle rate instead of 3.0, 95 ps setup instead of 138, and 135 ps clock-to-Q instead of 127. The divider now counts at 2.7 GHz at slow_hot and fails at 3.0 GHz, the next step of its sweep.
 
 Converter clock edges at the slow corners
-   Run with the lane's clock path in front (div_conv: a ring-level source through clk_buf and cml2cmos, with the lane's 40 fF on each converter output) at slow_cold and 2.5 GHz, the converter's output edges take about 200 ps. The cmos_buf at clk_div's phase-5 input then swings only to 0.41 V and the divider does not count. A converter stand-in (2u/1u inverter) behind the same 40 fF gives a 0.64 V runt at clk_div's phase-5 clock driver, while the same cmos_buf from a sharp edge swings fully with 127 ps of delay. The demux8 clock drivers sit on the same nets, so the lane cannot capture at the slow corners until the converter drives its load faster. At slow_hot div_conv's operating point failed in gmin and source stepping until nodesets put the converter input collectors near VCC. With them it converges, and clk_word gives no edge at all at slow_hot either. Not mended yet. div_freq drives clk_div from cmos_buf clock drivers to time the divider alone.
+   Run with the lane's clock path in front (div_conv: a ring-level source through clk_buf and cml2cmos, with the lane's 40 fF on each converter output) at slow_cold and 2.5 GHz, the converter's output edges take about 200 ps. The cmos_buf at clk_div's phase-5 input then swings only to 0.41 V and the divider does not count. A converter stand-in (2u/1u inverter) behind the same 40 fF gives a 0.64 V runt at clk_div's phase-5 clock driver, while the same cmos_buf from a sharp edge swings fully with 127 ps of delay. The demux8 clock drivers sit on the same nets, so the lane cannot capture at the slow corners until the converter drives its load faster. At slow_hot div_conv's operating point failed in gmin and source stepping until nodesets put the converter input collectors near VCC. With them it converges, and clk_word gives no edge at all at slow_hot either. div_freq drives clk_div from cmos_buf clock drivers to time the divider alone.
+
+   The cause was the converter's output. One 3u/3.5u inverter hung on the comparator's mirror-load node, whose current cannot slew the inverter's gate and its own drains in time, and the 0.25 V level shift left the comparator's pair partly on at the slow corners, so that node stopped short of the rails. The converter now has two inverters (2u/2.5u, then 7u/9u), a 0.33 V input swing (4u load resistors, with the common-mode replica resistor at 6.1u to match) and a comparator at half its former width and current, which keeps the clock converter's VDD current at 460 uA at typ. conv_tran, now loaded as in the lane (20 fF of trunk and five cmos_buf clock drivers on the clock converter), gives 20 to 80% edges of 43 and 51 ps at slow_cold and slow_hot instead of 110 and 131 ps, and the clock drivers behind it swing 1.23 and 1.19 V instead of 0.47 and 0.76 V. div_conv then counts at 2.5 GHz at both corners (312.5 MHz clk_word, CKW2 1.64 and 1.65 ring periods ahead). The extra inverter adds delay, 184 ps instead of 139 ps for the clock converter at typ, but the data converters carry the same cell, and the clock converter now lags the data converter by 15 ps instead of 27 ps.
+
+   The new cell moved the benches' operating points. conv_tran failed at typ or at fast_hot with every set of nodesets tried, always with NaN on an HBT thermal node. A 1 Tohm shunt on every node (``rshunt``) converges at all five corners. div_conv's converter nodesets now sit at the new common mode, VCC - 0.17 V, and converge at slow_hot. The first slow_cold run of div_conv stopped after printing its operating point, with exit status 1 and no message, and the same deck run again completed.
 
 Bias
 ----

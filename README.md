@@ -33,8 +33,8 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7) | lane, typ, schematic, 2 ps step | met at typ; other corners pending |
 | latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 406 mV one-side and 398 mV zero-side margin | lane, typ, schematic | the eye row is held at the slow corners with the extracted TIA: pending |
 | sampling phase wander, peak to peak | 5.1 ps over the payload | lane, typ, schematic | |
-| first-rank demultiplexer slack, worst line | 106 ps setup (line 7), 29 ps hold (line 0) | lane, typ, schematic, before the flop's wider precharge | the flop's hold grew by about 6 ps since |
-| analog lane energy with ring, logic excluded | 19.8 pJ/bit | lane, typ, schematic | met |
+| first-rank demultiplexer slack, worst line | 106 ps setup (line 7), 29 ps hold (line 0) | lane, typ, schematic, before the flop's wider precharge and the converter's two-inverter output | the flop's hold grew by about 6 ps since, and the clock converter's lag behind a data converter fell from 27 to 15 ps (conv_tran, typ) |
+| analog lane energy with ring, logic excluded | 19.8 pJ/bit | lane, typ, schematic, before the converter's two-inverter output | met |
 | HBT safe-operating-area warnings | 0 | lane, typ, schematic | met at typ; other corners pending |
 | centred DC-restore code | 46 (threshold 25.01 uA against a crossing level of 25.60 uA) | lane block simulations, typ, schematic | |
 | ring band and integral code for 2.5 GHz | band 5, integral 727, 2.50008 GHz | lane block simulations, typ, schematic | |
@@ -52,6 +52,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 66 ps, 40 ps, 99 ps (typ), 95, 53, 132 ps (slow_cold), 95, 50, 135 ps (slow_hot) | tspc_char with seven search steps as the lane runs it, schematic | |
+| cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 184 ps, edges 37 and 36 ps, duty 50.8%, 476 uA VCC and 460 uA VDD (typ); 224 ps, 43 and 43 ps, 48.4%, 381 and 371 uA (slow_cold); 223 ps, 51 and 50 ps, 46.4%, 425 and 378 uA (slow_hot); 152 ps, 28 and 27 ps, 51.0%, 542 and 537 uA (fast_cold); 155 ps, 33 and 32 ps, 50.9%, 592 and 573 uA (fast_hot) | conv_tran, schematic, 20 to 80% edges | VCC and VDD over the 0.5 mA budget at fast_cold and fast_hot |
 | clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is about 3.8 GHz at fast_cold and 2.7 GHz at slow_hot |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
