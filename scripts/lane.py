@@ -487,7 +487,7 @@ def lane_piece(keep, tied, extra=""):
 
 def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc1", "xcvc5")):
     """Input-stage collectors of every cml2cmos near VCC, where Newton does not saturate the pair."""
-    return "".join(f".nodeset v({prefix}{name}.an)={vcc - 0.125:.4f} v({prefix}{name}.ap)={vcc - 0.125:.4f}\n"
+    return "".join(f".nodeset v({prefix}{name}.an)={vcc - 0.17:.4f} v({prefix}{name}.ap)={vcc - 0.17:.4f}\n"
                    for name in names)
 
 
