@@ -294,6 +294,9 @@ Offset bench operating point
 Offset bench code steps
    The first trials step the DAC by hundreds of microamps. With sharp code edges, and later in some mismatch samples, the transient stopped a few nanoseconds after such a step with a collapsed time step, in the bias core, the DAC's IB node or a limiter pair. The code edges are now 1 ns, with Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns. The root cause was not found.
 
+Dark trim overstressing the TIA input
+   The dark trim first searched all nine bits, so its first trial, code 256, sank 384 uA from the TIA input with no light to balance it. The input HBT (xq1p) reached a Vce of 2.14 V in every mismatch sample of the offset bench, over the model's 1.6 V. The trim now searches the low six bits only, codes 0 to 63, which reach 48 uA either way of code 32 as the plan's trim range asks, and a result of 0 or 63 is a failed trim. In the next 20-sample run at typ no sample printed a safe-operating-area warning during the trim.
+
 Offset thresholds from ramps
    The first threshold measurement ramped the photocurrent through the threshold and back, and took the mean of the rising and falling crossings. At 0.25 uA/ns the two crossings differed by 0.58 uA, and the threshold at code 32 came out 0.39 uA from a 1 uA/ns ramp and 0.75 uA from the slower one, so the mean was not the static threshold. Each threshold now comes from settled DC points and a secant.
 
