@@ -79,10 +79,12 @@ clatn ln 0 56.8f
 alterparam npn13g2 selft=0
 reset
 
-* The operating point comes from a 400 ns transient start, because gmin and
-* source stepping fail in some mismatch samples. The bias block and the DAC
-* reference then settle for another microsecond before the first trial.
-optran 0 0 0 1n 400n 0
+* The operating point comes from a 5 us transient start, because gmin and
+* source stepping fail in some mismatch samples. The DAC reference charges
+* about 100 pF of unit gates through 82 kohm and settles to 0.1 mV only after
+* about 5 us. The front end then settles for another microsecond before the
+* first trial.
+optran 0 0 0 1n 5u 0
 
 * one transient, paused after each settling time to read the latch inputs
 * The largest step is 0.5 ns, because with 1 ns the transient stopped after a
@@ -160,6 +162,10 @@ while event < 15
   end
   let decision = v(lp)[last] - v(ln)[last]
   echo "event $&event: code $&apply, $&level A, $&decision V at $&now s"
+  let unit_gate = v(xfe.xdac.bias)[last]
+  if event = 0
+    let first_gate = unit_gate
+  end
 
   * keep the bit while the dark input still reads as one
   if event < 6
@@ -214,6 +220,10 @@ while event < 15
   end
   let event = event + 1
 end
+
+* a reference still settling shows here as drift of the unit gate
+let drift = (unit_gate - first_gate) * 1e3
+echo "DAC unit gate: $&first_gate V at the first trial, drift $&drift mV by the last point"
 
 let residual = abs(trimmed) * 1e6
 let untrimmed = abs(reset) * 1e6

@@ -293,6 +293,9 @@ Offset bench code steps
 Offset thresholds from ramps
    The first threshold measurement ramped the photocurrent through the threshold and back, and took the mean of the rising and falling crossings. At 0.25 uA/ns the two crossings differed by 0.58 uA, and the threshold at code 32 came out 0.39 uA from a 1 uA/ns ramp and 0.75 uA from the slower one, so the mean was not the static threshold. Each threshold now comes from settled DC points and a secant.
 
+DAC reference still rising during the dark trim
+   With the bandgap-referenced DAC, 11 of 20 samples of the offset bench stopped because a threshold secant did not converge, and the others trimmed as far out as code 56. The 400 ns transient start left the DAC's unit gate node (``bias``) at 0.14 V against 0.45 V settled. The reference diode charges about 100 pF of unit gates through xrf (82 kohm) from an ``iref`` node that cannot rise above VDD, so ``bias`` was near 0.31 V at the first trial and still 1.2 mV low after 4 us. Every trial and threshold point therefore saw a DAC step that was still growing, and the same code read differently a microsecond later. The bandgap core itself (node ``a``) was at its operating point within 0.2 us. The bench now starts from a 5 us transient and prints the unit gate at its first trial and its drift by the last point. A follower from VDD across xrf cut the charge time to about 2 us, but the DAC's DC sweep then gave steps up to 2 LSB off between codes 362 and 368 at typ, so it was left out.
+
 Crossed corners
 ---------------
 

@@ -19,40 +19,42 @@ figure          meaning
 ``step_ua``     the threshold's step from the trimmed code to the one above
 =============== ==============================================================
 
-The whole search is one transient that pauses at each code change (``stop`` and ``resume`` in the control block), because an operating point from scratch fails at the large trial codes. HBT self-heating is turned off in the deck (``alterparam npn13g2 selft=0``), because with it on the operating point ends in NaN in the bias core and large code steps stop the transient. The code edges are slowed to 1 ns, and Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns cut the remaining failures after code steps, though two samples still stop (see below). At the typical corner without mismatch, self-heating moves the threshold at code 32 by about 0.2 uA (a settled hot transient against the cold operating point), and the shunts move the residual by 0.02 uA.
+The whole search is one transient that pauses at each code change (``stop`` and ``resume`` in the control block), because an operating point from scratch fails at the large trial codes. It starts from a 5 us transient operating point, because the DAC reference charges about 100 pF of unit gates through 82 kohm and is still 1.2 mV low after 4 us. The bench prints the unit gate voltage at the first trial and how far it has moved by the last point. HBT self-heating is turned off in the deck (``alterparam npn13g2 selft=0``), because with it on the operating point ends in NaN in the bias core and large code steps stop the transient. The code edges are slowed to 1 ns, and Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns cut the remaining failures after code steps, though two samples still stop (see below). At the typical corner without mismatch, self-heating moves the threshold at code 32 by about 0.2 uA (a settled hot transient against the cold operating point), and the shunts move the residual by 0.02 uA.
 
-During the first trial the DAC sinks 384 uA from the TIA input, and the TIA's input HBT (``xq1p``) reaches a Vce of up to 2.14 V, over the kit's 1.6 V limit, in every sample. ngspice prints only the first five such warnings a run, so later trials were not checked.
+With the search over codes 0 to 63 the DAC sinks at most 94.5 uA from the TIA input, and the run below printed no Vce warning in any sample.
 
 Results
 -------
 
-The table comes from the offset bench at the typical corner on the schematic, 20 mismatch samples with signoff's seeds 1 to 20, one sample at a time (about 87 CPU seconds a sample). Samples 5 and 7 gave no figures: their transients stopped within a nanosecond of the code step from 64 to 32, with the time step collapsing at the bias core's HBT. The same two samples ran through with other integration settings during the bench's bring-up, so this is a numerical failure and not a failed trim, but a voided sample fails the row.
+The table comes from the offset bench at the typical corner on the schematic, 20 mismatch samples with signoff's seeds 1 to 20, two samples at a time (24 minutes on two cores, about 140 s a sample). Samples 2 and 13 gave no figures. Their transients stopped within a nanosecond of a code step of 16 codes away from 32, with the time step collapsing at the bias block's output IB3 and at its core HBT ``xq1``. This is a numerical failure and not a failed trim, but a voided sample fails the row.
 
-====== ============== ========= ========= ============
-sample untrimmed uA   code      step uA   residual uA 
-====== ============== ========= ========= ============
-1      2.79           33        1.659     1.111       
-2      0.58           32        1.409     0.583       
-3      3.88           29        1.563     0.785       
-4      6.40           27        1.419     0.627       
-5      void (the transient stopped after the code step from 64 to 32)
-6      1.10           32        1.567     1.097       
-7      void (the transient stopped after the code step from 64 to 32)
-8      5.49           35        1.538     0.832       
-9      1.15           32        1.434     1.150       
-10     16.82          21        1.542     0.567       
-11     18.22          43        1.549     1.056       
-12     8.29           26        1.608     1.253       
-13     10.04          39        1.325     0.350       
-14     9.38           25        1.370     0.034       
-15     4.08           29        1.473     0.356       
-16     9.30           37        1.609     1.178       
-17     5.39           35        1.394     1.214       
-18     6.19           35        1.653     1.306       
-19     0.34           31        1.354     1.010       
-20     12.34          23        1.502     1.196       
-====== ============== ========= ========= ============
+====== ============== ========= ========= ============ ================
+sample untrimmed uA   code      step uA   residual uA  unit gate drift
+====== ============== ========= ========= ============ ================
+1      20.37          45        1.536     0.319        -0.81 mV
+2      void (the transient stopped at 1.4006 us, after the step from code 32 to 48)
+3      1.89           30        1.461     0.987        0.16 mV
+4      2.22           33        1.519     0.665        -0.10 mV
+5      13.01          40        1.537     0.904        -0.53 mV
+6      11.48          24        1.561     0.853        0.51 mV
+7      8.21           37        1.423     0.938        -0.33 mV
+8      9.37           26        1.589     0.010        0.39 mV
+9      9.85           38        1.485     0.954        -0.39 mV
+10     35.95          9         1.612     1.721        1.49 mV
+11     10.68          39        1.438     0.428        -0.44 mV
+12     9.27           37        1.538     1.470        -0.33 mV
+13     void (the transient stopped at 1.2006 us, after the first code step from 32)
+14     11.80          40        1.494     0.125        -0.53 mV
+15     13.22          40        1.461     1.435        -0.53 mV
+16     11.77          24        1.655     1.317        0.52 mV
+17     8.11           26        1.426     0.523        0.39 mV
+18     9.33           38        1.544     0.025        -0.39 mV
+19     5.66           35        1.554     0.892        -0.21 mV
+20     5.04           28        1.558     1.195        0.26 mV
+====== ============== ========= ========= ============ ================
 
-Over the 18 samples that ran, the worst residual is 1.31 uA (sample 18, where the step at the trimmed code is 1.65 uA), against the specification's 2 uA. The untrimmed threshold reaches 18.2 uA, and its rms over the 18 samples is 8.5 uA, well above the 3 uA sigma of the plan. The trimmed codes stay between 21 and 43, inside the thermometer-coded part of the DAC, and the steps at those codes range from 1.32 to 1.66 uA.
+Over the 18 samples that ran, the worst residual is 1.72 uA (sample 10, code 9, where the step at the trimmed code is 1.61 uA), against the specification's 2 uA. The untrimmed threshold reaches 36.0 uA, and its rms over the 18 samples is 13.2 uA, well above the 3 uA sigma of the plan. The trimmed codes range from 9 to 45, and the steps at those codes from 1.42 to 1.66 uA. No sample printed a Vce warning.
+
+The unit gate drift is the change of the DAC's unit gate voltage from the first trial to the last point, 400 ns after the code returns from the trimmed code to 32. It is about 0.06 mV for each code that the step back adds, with the sign of the step, so it follows the code step and not the start. The points at the trimmed code follow a step of at most one code, and their drift was not printed.
 
 Note that the search on sign decisions always ends with the threshold between one step below the dark level and the dark level, so the residual is spread over a whole step (0 to 1.5 uA plus the unit's mismatch), not half a step. The extra half step in the pedestal moves which code is reached, not this spread. The bench reads the latch input difference, so the eight latches' own offsets are not part of these figures.
