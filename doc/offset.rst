@@ -26,7 +26,7 @@ With the search over codes 0 to 63 the DAC sinks at most 94.5 uA from the TIA in
 Results
 -------
 
-The table comes from the offset bench at the typical corner on the schematic, 20 mismatch samples with signoff's seeds 1 to 20, two samples at a time (24 minutes on two cores, about 140 s a sample). Samples 2 and 13 gave no figures. Their transients stopped within a nanosecond of a code step of 16 codes away from 32, with the time step collapsing at the bias block's output IB3 and at its core HBT ``xq1``. This is a numerical failure and not a failed trim, but a voided sample fails the row.
+The table comes from the offset bench at the typical corner on the schematic, 20 mismatch samples with signoff's seeds 1 to 20, two samples at a time (24 minutes on two cores, about 140 s a sample). Samples 2 and 13 gave no figures. Their transients stopped within a nanosecond of a code step of 16 codes away from 32, with the time step collapsing at the bias block's output IB3 and at its core HBT ``xq1``. This is a numerical failure and not a failed trim, but a voided sample fails the row. Both samples ran through when their decks were run again outside signoff with the code edges slowed to 10 ns (10 pF behind the 1 kohm), giving residuals of 0.72 uA (code 34) and 0.97 uA (code 32). The bench keeps its 1 ns edges until all 20 samples have been run with the slower ones.
 
 ====== ============== ========= ========= ============ ================
 sample untrimmed uA   code      step uA   residual uA  unit gate drift
