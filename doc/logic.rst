@@ -115,7 +115,7 @@ address name               access reset   meaning
 0x0B    LIGHT_WAIT         rw     2       ticks of LOS deasserted before LOCK, at least 1 is used
 0x0C    LOS_ASSERT_CODE    rw     26      [5:0] to los_assert_code
 0x0D    LOS_DEASSERT_CODE  rw     36      [5:0] to los_deassert_code
-0x0E    TRIM_SETTLE        rw     16      [7:0] word clocks between a trial code and its samples
+0x0E    TRIM_SETTLE        rw     160     [7:0] word clocks between a trial code and its samples
 0x10    PRBS_ERRORS        ro     0       PRBS7 checker errors since DATA was entered, saturating (from 0xFFC0 on it jumps to 0xFFFF)
 0x11    PRBS_WORDS         ro     0       words checked since DATA was entered, saturating
 0x12    CONTROL            wo     0       bit 0 restarts training, reads 0

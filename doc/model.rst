@@ -71,7 +71,7 @@ step            time
 =============== ========================================================================================================================================================================================================================================
 band search     one fa_counter window (1024 cycles of the 156.25 MHz reference, 6.55 us) for each band from 0 up to the first band that reaches 2.5 GHz at integral code 1023
 integral search ten windows of the binary search
-trim            6 steps of TRIM_SETTLE word clocks (16), 4 words of delay, the window already running and 256 samples (8 words)
+trim            6 steps of TRIM_SETTLE word clocks (160), 4 words of delay, the window already running and 256 samples (8 words)
 centring        one 256-bit window for each DAC step between the dark trim and the crossing
 pull-in         from the loop simulation, started 0.2% off the target either way (the integral search's tolerance) at four phases across the UI, until the sampling point stays inside the open width and the integral code within 2 of the trained code
 =============== ========================================================================================================================================================================================================================================

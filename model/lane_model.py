@@ -19,7 +19,7 @@ WORD_CLOCK = TARGET / 8
 TRIM_STEPS = 6
 # TRIM_SETTLE's reset value, the four words from the pins to the count and the
 # window already running, which each trial skips
-TRIM_SETTLE_WORDS = 16 + 4 + 8
+TRIM_SETTLE_WORDS = 160 + 4 + 8
 TRIM_SAMPLES = 256
 BALANCE_BITS = 256
 JTOL_FREQUENCY = 4e6

@@ -62,7 +62,8 @@ module regs (
       light_wait        <= 16'd2;
       los_assert_code   <= 6'd26;
       los_deassert_code <= 6'd36;
-      trim_settle       <= 8'd16;
+      // the DAC's unit gates take about 0.5 us to settle after a large code step
+      trim_settle       <= 8'd160;
       restart           <= 1'b0;
     end else begin
       restart <= reg_we && reg_addr == CONTROL && reg_wdata[0];

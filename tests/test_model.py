@@ -316,7 +316,7 @@ def test_rows_at_a_corner(typical_rows):
     assert found["lock_band_us"] == pytest.approx(8 * 1024 / 156.25)
     assert found["lock_integral_us"] == pytest.approx(10 * 1024 / 156.25)
     # nine trim steps of 64 settling and 8 sampling words at 312.5 MHz
-    assert found["lock_trim_us"] == pytest.approx(6 * 36 / 312.5)
+    assert found["lock_trim_us"] == pytest.approx(6 * 180 / 312.5)
     # 25 uA of crossing is 17 steps of 1.5 uA, one 256-bit window each
     assert found["lock_centre_us"] == pytest.approx(17 * 256 * 1e-4)
     assert found["lock_time_us"] > found["lock_band_us"] + found["lock_integral_us"]
