@@ -30,16 +30,16 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7) | lane, typ, schematic, 2 ps step | met at typ; other corners pending |
-| latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 406 mV one-side and 398 mV zero-side margin | lane, typ, schematic | the eye row is held at the slow corners with the extracted TIA: pending |
-| sampling phase wander, peak to peak | 5.1 ps over the payload | lane, typ, schematic | |
-| first-rank demultiplexer slack, worst line | 106 ps setup (line 7), 29 ps hold (line 0) | lane, typ, schematic, before the flop's wider precharge and the converter's two-inverter output | the flop's hold grew by about 6 ps since, and the clock converter's lag behind a data converter fell from 27 to 15 ps (conv_tran, typ) |
-| analog lane energy with ring, logic excluded | 19.8 pJ/bit | lane, typ, schematic, before the converter's two-inverter output | met |
-| HBT safe-operating-area warnings | 0 | lane, typ, schematic | met at typ; other corners pending |
-| centred DC-restore code | 46 (threshold 25.01 uA against a crossing level of 25.60 uA) | lane block simulations, typ, schematic | |
-| ring band and integral code for 2.5 GHz | band 5, integral 727, 2.50008 GHz | lane block simulations, typ, schematic | |
-| front-end delay, photocurrent to latch inputs | 59.7 ps | lane block simulations, typ, schematic | |
-| latch-input eye, model | 804 mVppd, 0.2% from the transistor lane | lane model, typ (peak distortion at the TIA output through the limiter's DC transfer) | met at typ; other corners pending |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), on the codes that the logic found on the typical model (band 5, integral 668, DAC 46) | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met at typ; at slow_cold the lane's first start piece does not converge; the other corners are listed in signoff/pending |
+| latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 405 mV one-side and 398 mV zero-side margin | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | the eye row is held at the slow corners with the extracted TIA: pending |
+| sampling phase wander, peak to peak | 5.4 ps over the payload | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | |
+| first-rank demultiplexer slack, worst line | 62 ps setup (line 7), 68 ps hold (line 0); clk_div's phase-1 retiming 209 ps setup, 56 ps hold | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | |
+| analog lane energy with ring, logic excluded | 19.7 pJ/bit | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met |
+| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met at typ; other corners pending |
+| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 46 from the logic trained on the model | lane bench's block simulations and training, typ, schematic | |
+| ring band and integral code for 2.5 GHz | band 5, integral 668 from the logic trained on the model, 2.50032 GHz in the ring run at those codes | lane bench, typ, schematic | |
+| front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
+| latch-input eye, model | 804 mVppd, 0.11% from the transistor lane | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947), model (peak distortion at the TIA output through the limiter's DC transfer) | met at typ; other corners pending |
 | TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
 | TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
@@ -57,7 +57,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
-The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate, which the model will estimate with the noise and jitter it states (release 0.2).
+The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate. The model's error-rate figures are estimates, with the noise and jitter that each states.
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
@@ -71,6 +71,18 @@ The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Ica
 
 The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
 
+The model's rows at the five corners, from the model part of the lane bench at typ (commit 8654947) and the model bench at the other corners (commit cac3016), on schematic blocks:
+
+| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.788 / 3.553 / 3.553 | 22.8 | 2.57 | 6.4 | 0.143%, 87 ps | 1.503 | 107 | 23.9 |
+| slow_hot | 1.495 / 2.818 / 2.818 | 11.7 | 2.04 | 5.7 | 0.110%, 124 ps | 1.349 | 139 | 33.5 |
+| slow_cold | 1.443 / 2.969 / 2.969 | 30.5 | 1.98 | 5.1 | 0.110%, 128 ps | 1.309 | 133 | 23.4 |
+| fast_cold | 2.147 / 4.478 / 4.478 | 43.7 | 3.33 | 8.6 | 0.193%, 59 ps | 1.677 | 80 | 17.3 |
+| fast_hot | 2.232 / 4.303 / 4.303 | 26.9 | 3.29 | 7.8 | 0.187%, 62 ps | 1.691 | 81 | 24.8 |
+
+The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The lock times were computed with the trim's settle at 16 word clocks; at the present 160 the trim adds about 2.8 us. The top frequency at the fast corners (4.48 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it.
+
 ## The lane bench
 
 `make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread and a 2 ps largest step, which gave the same decisions and eye as 1 ps.
@@ -79,14 +91,17 @@ ngspice's own operating point of the whole lane fails in every fallback, so the 
 
 | step | gives | CPU s, typ |
 |---|---|---|
-| front-end ramp and pattern | centred DAC code, delay, model eye | 74 |
-| four ring runs | band, integral code, start phase | 215 |
-| tspc_dff characterisation | first-rank setup and hold | 91 |
-| start pieces | the voltages the lane's operating point holds | 370 |
-| lane transient | bits, eye, margins, energy, slack | 1278 |
-| in all | | 2029 (34 minutes) |
+| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 68 |
+| ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 272 |
+| noise deck | the model's input-referred noise | 1 |
+| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 7 |
+| ring run at the trained codes | the start phase | 49 |
+| tspc_dff characterisation | first-rank setup and hold | 96 |
+| start pieces | the voltages the lane's operating point holds | 431 |
+| lane transient | bits, eye, margins, energy, slack | 1157 |
+| in all | | 2081 (35 minutes) |
 
-The figures are the CPU seconds of one typical run, single-threaded, with other simulations running on the same machine. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 14 minutes over it, mostly in the second start piece (342 s of true gmin stepping on the converters) and the transient (1278 s for 19 ns). At the other four corners the lane bench stops in its block simulations, before the lane deck (see `signoff/pending`), so they have no lane CPU figure yet.
+The figures are the CPU seconds of the typical run named in the results, single-threaded, with other simulations running on the same machine. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 15 minutes over it, mostly in the second start piece (398 s of true gmin stepping on the converters) and the transient (1157 s for 19 ns). The model bench alone takes 420 to 720 CPU-s a corner. At slow_cold the lane's first start piece does not converge (the TIA's input HBT, after every fallback), so that corner gives no bits yet; see `signoff/pending`.
 
 ## Using it
 
