@@ -29,6 +29,15 @@ vln ln 0 0
 rce c e 1meg
 .ends npn13g2
 xq vdd vdd 0 npn13g2
+
+* the deck reads the DAC's unit-gate line, xfe.xdac.bias
+.subckt dac_gates
+vbias bias 0 0.45
+.ends dac_gates
+.subckt front_stub
+xdac dac_gates
+.ends front_stub
+xfe front_stub
 """
 
 
@@ -61,8 +70,8 @@ def _run(name, offset):
 
 def _expected(offset):
     """The last code whose threshold is below the dark level, and the thresholds there and at code 32."""
-    threshold = [(code - 32.5) * STEP + offset for code in range(512)]
-    code = max(code for code in range(512) if threshold[code] < 0)
+    threshold = [(code - 32.5) * STEP + offset for code in range(64)]
+    code = max(code for code in range(64) if threshold[code] < 0)
     return code, abs(threshold[code]) * 1e6, abs(threshold[32]) * 1e6
 
 

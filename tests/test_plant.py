@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def typical(**changes):
-    values = json.loads((CASES / "lane_typ.json").read_text())
+    values = json.loads((CASES / "plant_known.json").read_text())
     values.update(changes)
     return params_from_dict(values)
 
