@@ -257,6 +257,12 @@ Pad held at 0 V at the start
 Seed run that stalls at fast_cold
    In the first CI run of this lane bench, the seed of the front end's transfer run at fast_cold printed its operating point and then spent most of 2798 CPU-s on its first time steps, so the bench reached its 60-minute limit in the next run. The seed needs only the operating point, but ngspice goes on to integrate. The stall came with lim_input's Nx=1 cascodes in high injection (see the limiter's notes) and has not recurred since they became Nx=2.
 
+The lane's first start piece after the limiter change
+   With lim_input's cascodes at Nx=2 the lane's first start piece (front end, ring, buffers, samplers and bias, solved from scratch with the bias core held) failed every fallback at typ, with NaN at the bias core's first HBT. The same piece with the old Nx=1 cascodes converged, and so did it with the new DAC swapped back for the old one, so the cascodes decided it and the DAC did not. The piece now takes the front end's dark operating point as nodesets, read from the front end's own transfer run at the same corner with its nets renamed into the lane, and converges at typ in 22 to 26 CPU-s. At slow_cold it still fails, now at the TIA's input HBT after gmin and source stepping, so that corner gives no bits yet.
+
+Front-end seed stalling on the DAC's reference
+   With the DAC's bandgap reference, the seed of the front end's transfer run at fast_cold stalled again, for over 500 CPU-s in its first steps, and a noise deck failed at fast_hot. The reference's own operating point converges at once in the DAC step run, so that run now also prints the reference's node voltages, and the front end's decks and the TIA's AC and noise decks take them as nodesets. The fast_cold seed then converged within seconds, and tia_ac and noise gave figures at all five corners.
+
 Operating-point bench without bias loads
    The op bench built its deck from the front end's body without the diode-like loads on the unused bias outputs, which the body gained with the loading fix, and stopped on the missing field. It now loads them as the lane bench does.
 
