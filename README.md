@@ -59,6 +59,8 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate. The model's error-rate figures are estimates, with the noise and jitter that each states.
 
+Each block's shortest bench was also run once at four crossed corners outside the locked set (slow and cold at high supply, fast and hot at low supply, and fast devices with slow passives and the reverse); [doc/crossed_corners.rst](doc/crossed_corners.rst) has the table and what failed. The offset bench's samples are in [doc/offset.rst](doc/offset.rst).
+
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
 ## The logic
