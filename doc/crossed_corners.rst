@@ -83,7 +83,7 @@ Clock converter duty cycle at slow MOS and -40 C
    With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold, so the clock buffer's lower drop in the cold is the first suspect, but the cause was not traced. This is not mended.
 
 TSPC setup at slow MOS and -40 C
-   tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. The flop's cell was being changed in parallel for the divider, so it was not mended here and is listed.
+   tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider, after which tspc_char gives 95 ps of setup at slow_cold (seven search steps, schematic); the crossed corner was not rerun with the new flop.
 
 Divider and DAC
 ---------------

@@ -316,4 +316,4 @@ Clock buffer overstress in the cold with the bias block's current
    The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gives 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, five warnings each, on every clock edge. The buffer's output high sits IB times its common resistor below VCC, a PTAT drop of about 0.43 V at -40 C, while the follower's and the pair's Vbe grow in the cold. The clock converter behind it runs at 67% and 77% duty cycle there. Not mended yet. A constant part in the drop (a resistor from the common node to ground) would hold the level, at about 1.1 mA a buffer.
 
 TSPC setup at slow MOS in the cold
-   tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. Not mended yet.
+   tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider (see the Johnson counter's note), after which tspc_char gives 95 ps of setup at slow_cold. x_slowdev_fastpass, which gives the flop the same devices, temperature and supply, was not rerun.
