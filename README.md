@@ -30,7 +30,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), on the codes that the logic found on the typical model (band 5, integral 668, DAC 46) | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met at typ; at slow_cold the lane's first start piece does not converge; the other corners are listed in signoff/pending |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), on the codes that the logic found on the typical model (band 5, integral 668, DAC 46) | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met at typ, fast_cold and fast_hot; at slow_hot and slow_cold the lane's first start piece does not converge (pending) |
 | latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 405 mV one-side and 398 mV zero-side margin | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | the eye row is held at the slow corners with the extracted TIA: pending |
 | sampling phase wander, peak to peak | 5.4 ps over the payload | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | |
 | first-rank demultiplexer slack, worst line | 62 ps setup (line 7), 68 ps hold (line 0); clk_div's phase-1 retiming 209 ps setup, 56 ps hold | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | |
@@ -62,6 +62,15 @@ The 127 bits show that the transistor lane carries data; so short a run says not
 Each block's shortest bench was also run once at four crossed corners outside the locked set (slow and cold at high supply, fast and hot at low supply, and fast devices with slow passives and the reverse); [doc/crossed_corners.rst](doc/crossed_corners.rst) has the table and what failed. The offset bench's samples are in [doc/offset.rst](doc/offset.rst).
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
+
+The lane at each corner in the CI run of commit fa19b83 (lane bench, schematic, 2 ps step, on the codes that the logic found on that corner's model):
+
+| corner | band, integral, DAC | bit errors / bits checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst first-rank slack, setup / hold, ps | retiming slack, ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 5, 667, 46 | 0 / 127 | 803 (0.11%) | 405, 398 | 5.5 | 19.7 | 0 | 62 / 68 | 209 / 56 | 2187 |
+| fast_cold | 1, 835, 45 | 0 / 127 | 762 (0.01%) | 381, 381 | 6.2 | 20.2 | 0 | 75 / 85 | 264 / 40 | 2956 |
+| fast_hot | 1, 640, 44 | 0 / 127 | 1037 (8.0%) | 536, 502 | 5.4 | 29.9 | 0 | 81 / 86 | 256 / 45 | 3278 |
+| slow_hot, slow_cold | trained (10, 1009 and 9, 978) | none: the lane's first start piece does not converge | | | | | | | | |
 
 ## The logic
 
@@ -103,7 +112,7 @@ ngspice's own operating point of the whole lane fails in every fallback, so the 
 | lane transient | bits, eye, margins, energy, slack | 1157 |
 | in all | | 2081 (35 minutes) |
 
-The figures are the CPU seconds of the typical run named in the results, single-threaded, with other simulations running on the same machine. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 15 minutes over it, mostly in the second start piece (398 s of true gmin stepping on the converters) and the transient (1157 s for 19 ns). The model bench alone takes 420 to 720 CPU-s a corner. At slow_cold the lane's first start piece does not converge (the TIA's input HBT, after every fallback), so that corner gives no bits yet; see `signoff/pending`.
+The figures are the CPU seconds of the typical run named in the results, single-threaded, with other simulations running on the same machine. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 15 minutes over it, mostly in the second start piece (398 s of true gmin stepping on the converters) and the transient (1157 s for 19 ns). The model bench alone takes 420 to 720 CPU-s a corner. At slow_hot and slow_cold the lane's first start piece does not converge after every fallback (at the bias core's first HBT at slow_hot, at the TIA's input HBT at slow_cold), so those corners give no bits yet; see `signoff/pending`.
 
 ## Using it
 
