@@ -36,9 +36,9 @@ PULL_IN_BITS = 40000
 class Result:
     rows: dict
     sensitivity_text: str
-    loop: cdr.Loop
+    loop: cdr.Loop | None
     eye: budget.Eye
-    sampling: budget.Sampling
+    sampling: budget.Sampling | None
 
 
 def trained_codes(table, target=TARGET):
@@ -100,6 +100,10 @@ def lock_time(params, loop, trim_settle_words=TRIM_SETTLE_WORDS):
 def evaluate(params, pulse=None):
     table = params.table
     eye = make_eye(params, pulse)
+    try:
+        trained_codes(table)
+    except ValueError as error:
+        return without_lock(table, eye, error)
     loop = make_loop(params, eye)
     dither = cdr.dither(loop)
     jtol = float(cdr.jitter_tolerance(loop, JTOL_FREQUENCY)[0])
@@ -130,6 +134,19 @@ def evaluate(params, pulse=None):
     return Result(rows, text, loop, eye, sampling)
 
 
+def without_lock(table, eye, error):
+    """Rows of a corner where training cannot end on the target.
+
+    The sequencer then ends in FAIL and the lane never carries data, so it
+    tolerates no jitter. Lock time and sensitivity have no value there and
+    are left out, so their rows read as not measured at this corner.
+    """
+    rows = ring_rows(table)
+    rows["jtol_uipp"] = 0.0
+    text = f"no lock, because {error}; the sequencer ends in FAIL, so no lock time or sensitivity"
+    return Result(rows, text, None, eye, None)
+
+
 def rows(params, pulse=None):
     """Every figure the model bench prints at a corner, in the rows' units.
 
@@ -157,11 +174,11 @@ def write_params(folder, params, result, run):
     content = {
         "run": run,
         "params": params_dict(params),
-        "loop": dataclasses.asdict(result.loop),
+        "loop": dataclasses.asdict(result.loop) if result.loop else None,
         "eye": {"offsets": result.eye.offsets.tolist(), "one_side": result.eye.one_side.tolist(),
                 "zero_side": result.eye.zero_side.tolist(), "slope": result.eye.slope, "ipp": result.eye.ipp,
                 "source": result.eye.source},
-        "sampling": dataclasses.asdict(result.sampling),
+        "sampling": dataclasses.asdict(result.sampling) if result.sampling else None,
         "rows": result.rows,
         "sensitivity": result.sensitivity_text,
     }

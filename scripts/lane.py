@@ -6,6 +6,7 @@ simulations and the model; `lane` goes on to the whole transistor lane.
 Figures go to stdout as `name = number`, progress to stderr.
 """
 
+import math
 import os
 import re
 import sys
@@ -575,8 +576,14 @@ def lane_params(bench, core, fe):
     """The lane's parameters at this corner, each from a block simulation of this run."""
     from front_ac import deck_figures
     table = ring_sims.ring_table(bench, core)
-    band, integral = lane_model.trained_codes(table)
-    prop_step, prop_latency = ring_sims.proportional_step(bench, core, band, integral)
+    try:
+        band, integral = lane_model.trained_codes(table)
+    except ValueError as error:
+        # no loop to use it, and the model gives the corner's rows without lock
+        log(f"lane: {error}, so the proportional step is not run")
+        prop_step = prop_latency = math.nan
+    else:
+        prop_step, prop_latency = ring_sims.proportional_step(bench, core, band, integral)
     noise = deck_figures(bench, "noise", core, fe["dac_core"])["irn_ua"] * 1e-6
     return LaneParams(corner=bench.corner, table=table, dac_step=fe["dac_step"], dark_threshold=fe["dark_threshold"],
                       ipp=IPP, crossing=fe["crossing"], eye_ua=fe["eye_ua"], prop_step=prop_step,
@@ -603,6 +610,9 @@ def main(mode):
         log("lane: CPU seconds " + ", ".join(f"{name} {spent:.0f}" for name, spent in bench.cpu.items()))
         figure("cpu_s", sum(bench.cpu.values()))
         return 0
+
+    if result.loop is None:
+        raise ValueError(f"the lane has no codes to run at {bench.corner}: {result.sensitivity_text}")
 
     # the logic, trained in Icarus on this corner's model, picks the lane's codes
     before = ngspice.cpu_seconds()
@@ -667,6 +677,7 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1]))
-    except (ngspice.SimulationError, measure.MeasureError, ValueError, KeyError, IndexError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, train.TrainingError, ValueError, KeyError,
+            IndexError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

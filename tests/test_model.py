@@ -329,10 +329,41 @@ def test_rows_with_a_pulse_response():
     assert found["budget_isi_ps"] == pytest.approx(20, abs=0.6)
 
 
-def test_rows_fail_when_no_band_reaches_the_target():
-    low = ring.TuningTable([[2.0e9 + 10e6 * b, 2.05e9 + 10e6 * b] for b in range(ring.BANDS)])
-    with pytest.raises(ValueError, match="no band"):
-        lane_model.rows(make_params(table=low))
+def gap_table():
+    """Bands 40 MHz wide every 50 MHz from 2.1 GHz, so 2.5 GHz falls between bands 7 and 8."""
+    return ring.TuningTable([[2.1e9 + 50e6 * b + 5e6, 2.1e9 + 50e6 * b + 45e6] for b in range(ring.BANDS)])
+
+
+def test_a_band_gap_at_the_target_fails_training():
+    with pytest.raises(ValueError, match="band 8 starts at 2.5050 GHz"):
+        lane_model.trained_codes(gap_table())
+
+
+@pytest.mark.parametrize("table", [
+    gap_table(),
+    ring.TuningTable([[2.0e9 + 10e6 * b, 2.05e9 + 10e6 * b] for b in range(ring.BANDS)]),
+], ids=["gap", "short"])
+def test_rows_without_lock(table):
+    params = make_params(table=table, prop_step=math.nan, prop_latency=math.nan)
+    result = lane_model.evaluate(params)
+    assert result.loop is None
+    assert result.rows["jtol_uipp"] == 0.0
+    assert "lock_time_us" not in result.rows and "sensitivity_uapp" not in result.rows
+    assert result.rows["ring_low_ghz"] == pytest.approx(table.lowest() / 1e9)
+    assert "no lock" in result.sensitivity_text
+
+
+def test_gap_rows_give_a_negative_overlap():
+    found = lane_model.rows(make_params(table=gap_table(), prop_step=math.nan, prop_latency=math.nan))
+    assert found["band_overlap_mhz"] == pytest.approx(-10)
+
+
+def test_params_file_without_lock_has_no_loop(tmp_path):
+    params = make_params(table=gap_table(), prop_step=math.nan, prop_latency=math.nan)
+    path = lane_model.write_params(tmp_path, params, lane_model.evaluate(params), "model bench, typ")
+    assert lane_model.load_params(path).table.bands == params.table.bands
+    with pytest.raises(ValueError, match="no complete loop"):
+        lane_model.load_loop(path)
 
 
 def test_params_file_round_trip(tmp_path, typical_rows):
