@@ -292,7 +292,7 @@ LOS deassert level above the sensitivity
    light_20uapp never left WAIT_LIGHT. With default LOS codes of 34 and 46 the plant deasserted LOS above 23 uApp, and the case's 20 uApp never got there, while the specification's sensitivity is 20 uApp. The defaults are now 26 and 36, which put assert and deassert at 13 and 18 uApp in the plant (2.8 dB apart).
 
 Model bench stopping on a band gap
-   A planted slip in ring_tune (the band DAC's LSB mirror at two units) took the model's least band overlap to -97.6 MHz at typ, as it should. At fast_hot the gap it opened fell on 2.5 GHz, so no band held the target, and the model bench stopped there instead of printing its ring rows. signoff treats a stopped run as no catch, so the slip was not counted. The model bench should print its ring rows and a lock that cannot happen rather than stop. Not mended yet.
+   A planted slip in ring_tune (the band DAC's LSB mirror at two units) took the model's least band overlap to -97.6 MHz at typ, as it should. At fast_hot the gap it opened fell on 2.5 GHz, so no band held the target, and the model bench stopped there instead of printing its ring rows. signoff treats a stopped run as no catch, so the slip was not counted. The model now gives a corner where no band holds the target its ring rows and a jitter tolerance of 0 UIpp, and leaves out lock time and sensitivity, because training ends in FAIL there. With the slip applied, the model bench at fast_hot (schematic, 537 CPU-s) ran to its end with a least overlap of -117.1 MHz and a jitter tolerance of 0 UIpp, and both rows were missed.
 
 Offset bench
 ------------

@@ -78,6 +78,8 @@ pull-in         from the loop simulation, started 0.2% off the target either way
 
 Waiting for light is not counted, since it has no fixed length.
 
+When no band holds 2.5 GHz, because the top band stops short of it or because it falls between two bands, training ends in FAIL and the lane never carries data. The model then gives the ring rows and a jitter tolerance of 0 UIpp, and leaves out lock time and sensitivity, so those rows read as not measured at that corner. The bench skips the proportional-step run there, since no loop would use it, and the lane bench stops before its transistor lane.
+
 Budget and sensitivity
 ----------------------
 
