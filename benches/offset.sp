@@ -30,41 +30,45 @@ xbond anode pad bond_wire
 iph 0 iph dc 0
 
 * CMOS code drivers behind 1 kohm, at the reset code 32
-* The code edges are slowed to 1 ns by 1 pF, because a sharp step of several
-* hundred microamps at the TIA input stops the transient.
+* The code edges have a 10 ns time constant, because a faster step of several
+* hundred microamps at the TIA input stops the transient in some mismatch
+* samples. Every code change settles for 200 ns, twenty time constants.
+* Each capacitor returns to the rail of its bit at code 32, so the transient
+* start sees that code at once. With cd5 to ground, two samples stopped in the
+* bias core while d5 charged.
 vd8 d8s 0 0
 rd8 d8s d8 1k
-cd8 d8 0 1p
+cd8 d8 0 10p
 vd7 d7s 0 0
 rd7 d7s d7 1k
-cd7 d7 0 1p
+cd7 d7 0 10p
 vd6 d6s 0 0
 rd6 d6s d6 1k
-cd6 d6 0 1p
+cd6 d6 0 10p
 vd5 d5s 0 {vdd}
 rd5 d5s d5 1k
-cd5 d5 0 1p
+cd5 d5 vdd 10p
 vd4 d4s 0 0
 rd4 d4s d4 1k
-cd4 d4 0 1p
+cd4 d4 0 10p
 vd3 d3s 0 0
 rd3 d3s d3 1k
-cd3 d3 0 1p
+cd3 d3 0 10p
 vd2 d2s 0 0
 rd2 d2s d2 1k
-cd2 d2 0 1p
+cd2 d2 0 10p
 vd1 d1s 0 0
 rd1 d1s d1 1k
-cd1 d1 0 1p
+cd1 d1 0 10p
 vd0 d0s 0 0
 rd0 d0s d0 1k
-cd0 d0 0 1p
+cd0 d0 0 10p
 
 * pause marks
 * Each pause is a breakpoint, so the transient lands on it and takes small
 * steps after it, where the codes and the measurement current change.
-vmark mark 0 pwl(0 0 1u 1 1.2u 0 1.4u 1 1.6u 0 1.8u 1 2u 0 2.2u 1 2.4u 0 2.6u 1 2.8u 0
-+ 3u 1 3.1u 0 3.2u 1 3.4u 0 3.5u 1 3.6u 0 3.8u 1 3.9u 0 4u 1)
+vmark mark 0 pwl(0 0 1u 1 1.2u 0 1.4u 1 1.6u 0 1.8u 1 2u 0 2.2u 1 2.4u 0 2.5u 1 2.6u 0
++ 2.8u 1 2.9u 0 3u 1 3.2u 0 3.3u 1 3.4u 0)
 rmark mark 0 1k
 
 xfe pad d8 d7 d6 d5 d4 d3 d2 d1 d0 lp ln ib0 ib1 ib2 ib3 vcc vdd 0 rx_front

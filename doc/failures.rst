@@ -301,7 +301,9 @@ Offset bench operating point
    With HBT self-heating on, the front end's operating point ended in NaN in the bias core, as in the other front-end decks. ngspice's transient start converged, but after 400 ns the latch input difference at code 32 was 54 mV against 28 mV settled, about 0.8 uA of threshold. The bench now turns self-heating off, starts from a 400 ns transient and lets the front end settle for another microsecond before the first trial.
 
 Offset bench code steps
-   The first trials step the DAC by hundreds of microamps. With sharp code edges, and later in some mismatch samples, the transient stopped a few nanoseconds after such a step with a collapsed time step, in the bias core, the DAC's IB node or a limiter pair. The code edges are now 1 ns, with Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns. The root cause was not found.
+   The first trials step the DAC by hundreds of microamps. With sharp code edges, and later in some mismatch samples, the transient stopped a few nanoseconds after such a step with a collapsed time step, in the bias core, the DAC's IB node or a limiter pair. The code edges were slowed to 1 ns, with Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns. The root cause was not found.
+
+   With 1 ns edges, samples 2 and 13 of the 20-sample run at typ still stopped within a nanosecond of a 16-code step, with the time step collapsing at the bias block's output IB3 and its core HBT ``xq1``. The edges now have a 10 ns time constant (10 pF behind each driver's 1 kohm), well inside the 200 ns that every code change settles. With all nine capacitors to ground, samples 1 and 8 then stopped in the 5 us transient start, again at ``xq1``, about 8 ns in while d5 was still charging towards VDD. Each capacitor now returns to the rail of its bit at code 32, so the start sees code 32 at once, and all 20 samples run through.
 
 Dark trim overstressing the TIA input
    The dark trim first searched all nine bits, so its first trial, code 256, sank 384 uA from the TIA input with no light to balance it. The input HBT (xq1p) reached a Vce of 2.14 V in every mismatch sample of the offset bench, over the model's 1.6 V. The trim now searches the low six bits only, codes 0 to 63, which reach 48 uA either way of code 32 as the plan's trim range asks, and a result of 0 or 63 is a failed trim. In the next 20-sample run at typ no sample printed a safe-operating-area warning during the trim.

@@ -47,7 +47,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | input-referred noise during design | 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | not a sign-off figure |
 | worst HBT Vce at the operating point | TIA 1.36 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot), no warnings; the typical deck's operating point does not converge | op, schematic | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.7 GHz (typ), 30.9 dB, 9.3 GHz (slow_cold) | lim_ac, schematic | |
-| dark-trim residual offset, worst of the mismatch run | 1.72 uA over 18 of 20 samples (codes 9 to 45, steps 1.42 to 1.66 uA); untrimmed up to 36.0 uA, 13.2 uA rms | offset, typ, schematic, HBT self-heating off | two samples stop in the transient: pending |
+| dark-trim residual offset, worst of the mismatch run | 1.72 uA over 20 of 20 samples (codes 9 to 45, steps 1.42 to 1.66 uA); untrimmed up to 35.9 uA, 12.5 uA rms | offset, typ, schematic, seeds 1 to 20, 10 ns code edges, HBT self-heating off | met on the schematic |
 | DAC step at code 32, from its own bandgap reference | 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold), 1.70 (fast_hot) | dac_dc, schematic, bias block in the deck | follows the rppd sheet (-9%, +11%) |
 | DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
