@@ -34,8 +34,10 @@ RISE_BIT = 21
 FALL_BIT = 29
 PULSE_BIT = 8
 
-# largest time step of every transient in the bench
+# largest time step of the block transients
 STEP = "2p"
+# largest time step of the whole-lane transient
+LANE_STEP = "3p"
 
 
 def log(message):
@@ -435,7 +437,7 @@ def lane_body(vcc, vdd, dac, band, integral, delay, bits, start=""):
     stop = delay + len(bits) * UI + LANE_TAIL
     return LANE_BODY.format(supplies=supplies(vcc, vdd), codes=codes, words=" ".join(WORDS),
                             word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(vcc, "xlane."),
-                            start=start, stop=stop, step=STEP, lets="\n".join(lets), vectors=" ".join(vectors))
+                            start=start, stop=stop, step=LANE_STEP, lets="\n".join(lets), vectors=" ".join(vectors))
 
 
 LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "lane/clk_div.spice", "lane/lane.spice")
