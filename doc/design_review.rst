@@ -80,7 +80,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R2
      - The lane costs 105 CPU-s per simulated ns at a 1 ps step, so five corners do not fit a two-core CI machine.
      - high
-     - Partly mended. The bench runs every transient at 2 ps (1 and 2 ps gave the same decisions and eye), stops 4.5 ns after the last bit (one word period of the demultiplexer), runs one front-end pattern, trims the flop characterisation to the setup and hold it needs, takes the ring's band and code from the logic trained on the model instead of a search by ring runs, and builds the start from pieces. The typical lane bench, with its model part, took 2081 CPU-s (35 minutes): 1157 for the lane's transient, 431 for its start (398 of them in true gmin stepping on the converters), 272 for the tuning table and proportional step, 96 for the flop and 68 for the front end and DAC. A corner is still 15 minutes over the 20-minute target, and five lane corners with five model corners, the offset bench and the faults do not fit a two-core CI machine's 120 minutes.
+     - Partly mended. The block transients run at a 2 ps step (the same decisions and eye as 1 ps) and the whole lane at 3 ps, which takes 25% fewer Newton iterations than 2 ps with the same decisions and eye (4 ps flipped two edge samples and moved a setup slack 6 ps, see Design failures, "Time step of the lane"). The bench stops 4.5 ns after the last bit (one word period of the demultiplexer), runs one front-end pattern, trims the flop characterisation to the setup and hold it needs, takes the ring's band and code from the logic trained on the model instead of a search by ring runs, and builds the start from pieces. The typical lane bench, with its model part, took 2081 CPU-s (35 minutes): 1157 for the lane's transient, 431 for its start (398 of them in true gmin stepping on the converters), 272 for the tuning table and proportional step, 96 for the flop and 68 for the front end and DAC. A corner is still 15 minutes over the 20-minute target, and five lane corners with five model corners, the offset bench and the faults do not fit a two-core CI machine's 120 minutes.
      - The lane prints its CPU seconds per run and in all (cpu_s), and the README gives them.
    * - R3
      - The ring deck fed bias output IB9, sized for ten converters, into two, so each ran at five times its current.

@@ -251,6 +251,29 @@ First rank of lines 0 and 4 short of hold
 Time step of the lane
    The lane at 1 ps and at 2 ps, with the same codes and start, gave the same 6 errors at the same bits and latch-input eyes of 797.0 and 797.2 mV, so the bench runs at 2 ps. The 1 ps transient took 2116 CPU-s and the 2 ps one 1160 CPU-s.
 
+   The whole-lane transient later got its own largest step, while the block runs stay at 2 ps so that the model's inputs do not change. Before trying longer steps we set what a longer step must keep: the same bit errors and received bits, eye height and margins within 3%, every setup and hold slack within 3 ps, phase wander within 2 ps and energy within 1%. The lane bench at typ (schematic, band 5, integral 667, DAC 46 from the training) ran with the lane step at 3 and 4 ps and was compared with the CI run of commit fa19b83 at 2 ps. Every block figure and the start came out the same in all three.
+
+   ====================================== ============ ============ ============
+   lane bench, typ, schematic             2 ps         3 ps         4 ps
+   ====================================== ============ ============ ============
+   bit errors / bits checked              0 / 127      0 / 127      0 / 127
+   received bits as at 2 ps                            all 150      all 150
+   edge-sample decisions as at 2 ps                    all          2 differ
+   eye height, mVppd                      802.8        802.9        803.0
+   one / zero margin, mV                  405.1, 398.3 405.0, 398.5 405.0, 398.7
+   phase wander, ps pp                    5.46         5.62         5.51
+   energy, pJ/bit                         19.664       19.664       19.665
+   worst first-rank setup slack, ps       61.7 (3)     62.3 (7)     55.8 (3)
+   largest slack change from 2 ps, ps                  +2.2 (1)     -6.0 (3)
+   time points, Newton iterations         9977, 33152  6797, 24810  5212, not counted
+   lane transient, CPU-s, in the bench    1180         1089         916
+   lane transient, CPU-s, paired rerun    1557         1181         not run
+   ====================================== ============ ============ ============
+
+   The number in parentheses is the data line. At 3 ps every figure is within the tolerance, and the largest move is 2.2 ps on line 1's setup slack. At 4 ps the data decisions still match, but two edge samples on line 1 come out the other way and an edge sample on line 3 resolves 6 ps later. An edge latch samples the data at its crossing, so its input is near zero and its regeneration is slow and sensitive to the step. That moves line 3's setup slack by 6 ps, past the tolerance, so the lane transient runs at 3 ps.
+
+   The bench runs shared the machine with other simulations, and their CPU seconds move by 10% or more with the load (the same prop_step run took 106, 91 and 88 CPU-s in the three benches). The paired rerun ran the 2 and 3 ps lane decks side by side outside signoff, and there 3 ps saves 24% of the transient's CPU, in line with its 25% fewer Newton iterations. Both reruns reproduced their bench runs' waveforms byte for byte.
+
 Pad held at 0 V at the start
    The first full lane runs counted several hundred HBT overstress warnings, every one in the TIA within 0.7 ns of t = 0, and the latch inputs swung full scale before the data began. The demultiplexer piece of the start ties the pad to ground, and its voltages overwrote the core's for the pad and the diode's anode, so the real run held the TIA input at 0 V and let it jump to 0.86 V at t = 0. The demultiplexer piece now hands on only its own nets.
 

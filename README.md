@@ -96,7 +96,7 @@ The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz ove
 
 ## The lane bench
 
-`make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread and a 2 ps largest step, which gave the same decisions and eye as 1 ps.
+`make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread. The block runs take a 2 ps largest step, which gave the same decisions and eye as 1 ps, and the whole-lane transient 3 ps, which gave the same decisions, eye and energy as 2 ps and slacks within 2.2 ps.
 
 ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers, samplers and bias) is solved first, then the phase detectors and converters with the core held, then the demultiplexers and divider with their inputs held. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
 
