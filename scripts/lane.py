@@ -63,6 +63,7 @@ class Bench:
         self.vcc = float(os.environ["SIGNOFF_VCC"])
         self.head = ngspice.header_block()
         self.cpu = {}
+        self.ring_solution = None
 
     def deck(self, title, body, includes=()):
         text = f"* {title}\n{self.head}"
@@ -325,6 +326,8 @@ def ring_ic(vcc, prefix=""):
 # The ring deck's cold seed converges by source stepping alone at four corners. At
 # slow_hot source stepping fails and dynamic gmin stepping converges, so it is tried
 # next. The set that converged last goes first, which saves a failed try a run there.
+# With the clock buffers on their Vbe/R tails, the stepped-vote deck at fast_hot
+# failed both, and converged from the tuning table deck's nets as nodesets.
 RING_SEED_OPTIONS = ["noopiter gminsteps=0", ""]
 
 
@@ -353,18 +356,30 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
 
 
 def ring_start(bench, name, text):
-    """The ring deck with every net held at its cold seed, for the first of RING_SEED_OPTIONS that converges."""
+    """The ring deck with every net held at its cold seed.
+
+    The seed tries RING_SEED_OPTIONS in turn, then the nets of the last ring
+    deck of this bench that converged, as nodesets.
+    """
     folder = bench.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_spiceinit(folder)
+    attempts = [(options, "") for options in RING_SEED_OPTIONS]
+    if bench.ring_solution:
+        # the detectors differ from deck to deck, so their nets are left out
+        earlier = {node: value for node, value in bench.ring_solution.items() if not node.startswith("xpd")}
+        attempts.append(("", ngspice.nodesets(earlier)))
     before = ngspice.cpu_seconds()
     try:
-        for options in list(RING_SEED_OPTIONS):
-            seed = ngspice.seed_operating_point(text, folder, name, hold=True, options=options)
-            if seed:
-                RING_SEED_OPTIONS.remove(options)
-                RING_SEED_OPTIONS.insert(0, options)
-                return text.replace("\n.control\n", "\n" + seed + ".control\n", 1)
+        for options, nodesets in attempts:
+            deck = text.replace("\n.control\n", "\n" + nodesets + ".control\n", 1)
+            found = ngspice.operating_point(deck, folder, f"{name}_seed", options=options)
+            if found:
+                if not nodesets:
+                    RING_SEED_OPTIONS.remove(options)
+                    RING_SEED_OPTIONS.insert(0, options)
+                bench.ring_solution = found
+                return text.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
         raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {folder}")
     finally:
         bench.cpu[f"{name}_seed"] = ngspice.cpu_seconds() - before
