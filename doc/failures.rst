@@ -117,6 +117,9 @@ Deck parameter named int
 Ring seed at slow_hot
    The lane bench's ring runs start from a seed without self-heating, which went straight to source stepping because that is what converges at typ. At slow_hot source stepping ended in NaN, so the run went on with no nodesets and its own operating point failed. The seed now falls back to ngspice's default sequence, whose dynamic gmin stepping converges there (23 CPU-s), and a seed that fails both stops the bench. With the old start, band 5 at integral 0 ran at slow_cold (1.943 GHz, 65 CPU-s), so the slow_cold failure seen earlier in the lane bench was not reproduced.
 
+Ring seed with stepped votes at fast_hot
+   With the clock buffers on their Vbe/R tails, the four tuning-table decks still converged at fast_hot, but the stepped-vote deck (prop_step) failed source stepping, dynamic and true gmin stepping and the transient operating point, ending in NaN in the bias core. Its detector 0 is fed a vote pattern where the others see none, which is the only difference from the table decks. The same seed deck converged by true gmin stepping (67 CPU-s) with the band 5 table deck's nets as nodesets. A ring seed that fails both option sets now tries once more from the nets of the last ring deck that converged in the same bench, the detectors' own nets left out.
+
 TUNE sweep with whole stages
    The tuning table's DC sweep of the TUNE current first carried the four ring stages with their inputs held. Every operating point then went through every fallback (246 CPU-s for 32 points), and those that ended in the transient operating point came out up to 0.6% off. TUNE now feeds the stages' four TUNE diodes, which is all the stages draw from it at DC, and the sweep takes about 20 CPU-s.
 
