@@ -77,10 +77,10 @@ TIA decks without an operating point
    At x_fast_hot_low and x_slowdev_fastpass the seeded start of tia_ac and noise failed in both steps. The seed run without self-heating failed dynamic and true gmin stepping and source stepping, and its transient start stopped on the TIA's reference HBT (xqref). The real run, left without nodesets, then stopped at its operating point on the bias core's HBT (xq1). ``signoff/pending`` lists the same failure at slow_hot (and for noise at fast_hot), which were not rerun here. With the bias block replaced by ideal currents equal to its IB0 at that crossing, both decks converge at once and meet the rows (59.8 dBohm and 7.87 GHz, 1.31 uA at x_fast_hot_low). So the block works there, and the fault is the deck's start with the bias block in it, which stays listed with the TIA rows in ``signoff/pending``. The lowest bandwidth of any run is 6.03 GHz at x_fastdev_slowpass, where fast HBTs run hot into slow resistors and capacitors. It meets the 6 GHz row by 0.5%.
 
 clk_buf overstress with the PTAT bias at -40 C
-   The clock buffer's output high sits IB times its common resistor below VCC, and that drop is PTAT (about 0.43 V at -40 C instead of 0.55 V). At the same time the input follower's and the pair's Vbe grow in the cold, so the off-side pair transistor's Vce is two Vbe plus 0.02 V minus the drop. With the stand-ins scaled to the bias block's output, conv_tran gives 1.63 V and five warnings at x_slowdev_fastpass, and 1.61 V and five warnings at the locked slow_cold (stand-ins at its 64.5 uA). The decks as they stand give 1.56 V and 1.46 V there, so the overstress is only seen with the lane's own bias. This is not mended. A constant part in the drop would hold it, for example a resistor from the buffer's common node to ground that carries about 1.1 mA, with the common resistor cut to about 290 ohm, but it costs about 9 mA over the eight buffers and moves the clock levels at every corner, so it needs the latch, converter and ring benches rerun at all five locked corners.
+   The clock buffer's output high sits IB times its common resistor below VCC, and that drop is PTAT (about 0.43 V at -40 C instead of 0.55 V). At the same time the input follower's and the pair's Vbe grow in the cold, so the off-side pair transistor's Vce is two Vbe plus 0.02 V minus the drop. With the stand-ins scaled to the bias block's output, conv_tran gives 1.63 V and five warnings at x_slowdev_fastpass, and 1.61 V and five warnings at the locked slow_cold (stand-ins at its 64.5 uA). The decks as they stand give 1.56 V and 1.46 V there, so the overstress is only seen with the lane's own bias. The buffer's tail now follows a Vbe/R reference, which holds the drop near 0.55 V, and the same runs give at most 1.49 V (Design failures, clock buffer overstress in the cold with the bias block's current). The table above keeps the figures of the release that was crossed.
 
 Clock converter duty cycle at slow MOS and -40 C
-   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold, so the clock buffer's lower drop in the cold is the first suspect, but the cause was not traced. This is not mended.
+   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold. With the clock buffer's drop later held near 0.55 V, the PTAT runs give 69.5% at slow_cold and 80.4% at x_slowdev_fastpass, so the buffer's level is not the cause. The converter's own PTAT currents are the next suspect, and the cause was not traced. This is not mended.
 
 TSPC setup at slow MOS and -40 C
    tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. The flop's cell was being changed in parallel for the divider, so it was not mended here and is listed.
@@ -95,4 +95,4 @@ dac_dc above is the DAC of this release. The DAC's committed change (commit 87bf
 What was not run
 ----------------
 
-div_freq of this release, and of the divider's first change, was started at x_slow_cold_high and stopped before its end, because the divider is being replaced and the time ran out. The divider's change ran at x_slowdev_fastpass only. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended, so no locked corner was rerun for a mend. The clk_buf overstress is listed in ``signoff/pending`` under hbt_overstress, and the TSPC setup and the converter's duty cycle under prbs_errors. The divider's 2.7 GHz miss is left to its own change.
+div_freq of this release, and of the divider's first change, was started at x_slow_cold_high and stopped before its end, because the divider is being replaced and the time ran out. The divider's change ran at x_slowdev_fastpass only. latch_tran, tia_ac and noise were not rerun with PTAT stand-ins, and ring_freq at band 8 was run only with the 100 uA units. No block was mended in these runs. The clk_buf overstress was mended afterwards. The TSPC setup and the converter's duty cycle bear on prbs_errors, whose row in ``signoff/pending`` does not name them yet. The divider's 2.7 GHz miss is left to its own change.

@@ -290,7 +290,7 @@ Crossed corners
 ---------------
 
 Clock buffer overstress in the cold with the bias block's current
-   The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gives 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, five warnings each, on every clock edge. The buffer's output high sits IB times its common resistor below VCC, a PTAT drop of about 0.43 V at -40 C, while the follower's and the pair's Vbe grow in the cold. The clock converter behind it runs at 67% and 77% duty cycle there. Not mended yet. A constant part in the drop (a resistor from the common node to ground) would hold the level, at about 1.1 mA a buffer.
+   The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gave 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, on every clock edge. The off-side pair transistor sees two Vbe plus 0.02 V less the common drop, and that drop was the PTAT tail current times the common resistor. It fell to 0.36 V at slow_cold while both Vbe grew, and it rose to 0.76 V at fast_hot, where it put 1.56 V on the clock converter's input pair. The tail mirror now takes its reference from a Vbe/R current (a two-diode stack fed from IB, a follower into 16 kohm and an HV PMOS mirror), so the drop stays between 0.50 and 0.59 V at every corner and crossing that was run. With the stand-ins scaled to the bias block's output, conv_tran gives at most 1.49 V on the buffer (x_slowdev_fastpass) and 1.48 V on the converter's input pair (fast_cold), and no warnings. Note that the window is narrow. The pair's Vce falls as the drop rises and the converter's rises with it, and both grow with Vbe in the cold. By its mirror ratios the buffer draws 1.75 mA at typ, 0.25 mA more than before, which adds about 0.5 pJ/bit over the eight buffers. At the hot corners it draws less than before, since the PTAT tail had reached 1.5 mA there.
 
 TSPC setup at slow MOS in the cold
    tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. Not mended yet.
