@@ -60,6 +60,7 @@ class Bench:
         self.vcc = float(os.environ["SIGNOFF_VCC"])
         self.head = ngspice.header_block()
         self.cpu = {}
+        self.buffers = None
 
     def deck(self, title, body, includes=()):
         text = f"* {title}\n{self.head}"
@@ -285,6 +286,56 @@ def front_seed(log_path):
     return seed
 
 
+# Clock buffers: the tail reference's operating point, which the decks with the ring take as nodesets
+
+BUFFER_BODY = """
+{supplies}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
+{hold}
+{loads}
+vdh dh 0 {high:.4f}
+vdl dl 0 {low:.4f}
+{buffers}
+.control
+.endc
+"""
+BUFFER_NODES = ("skp", "stk", "dio", "vr", "mir", "ref")
+
+
+def buffer_core(bench, core):
+    """The eight clk_buf on IB7 with static inputs: the node voltages of their tail reference.
+
+    Since the buffers' tails follow a Vbe/R reference, the ring deck's
+    operating point failed every fallback at slow_cold, and it converges with
+    these nodes seeded. The reference does not depend on the inputs, so one
+    buffer's values serve all eight.
+    """
+    buffers = "".join(f"xcb{k} {'dh dl' if k in (0, 1, 6, 7) else 'dl dh'} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
+                      f"ck{k}p k{k}p 0 25f\nck{k}n k{k}n 0 25f\n" for k in range(8))
+    body = BUFFER_BODY.format(supplies=bench.supplies(), hold=hold("xbias.", core), loads=bias_loads(used=(7,)),
+                              high=bench.vcc, low=bench.vcc - 0.35, buffers=buffers)
+    folder = bench.dir / "buffer_core"
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.write_spiceinit(folder)
+    log("lane: buffer_core at " + bench.corner)
+    before = ngspice.cpu_seconds()
+    found = ngspice.operating_point(bench.deck("clock buffers", body), folder, "buffer_core")
+    bench.cpu["buffer_core"] = ngspice.cpu_seconds() - before
+    if not found:
+        raise ngspice.SimulationError(f"the clock buffers' operating point failed; see {folder}")
+    missing = [node for node in BUFFER_NODES if f"xcb0.{node}" not in found]
+    if missing:
+        raise ngspice.SimulationError(f"buffer_core gave no value for {', '.join(missing)}")
+    return {node: float(found[f"xcb0.{node}"]) for node in BUFFER_NODES}
+
+
+def buffer_seed(bench, core, prefix=""):
+    """Nodesets for the tail reference of every clk_buf, from buffer_core, run once a bench."""
+    if bench.buffers is None:
+        bench.buffers = buffer_core(bench, core)
+    return {f"{prefix}xcb{k}.{node}": value for k in range(8) for node, value in bench.buffers.items()}
+
+
 # Ring: tuning table around the target, then the start phase
 
 RING_BODY = """
@@ -340,6 +391,7 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
     # IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
     buffers += "".join(f"xcvl{k} dh dl l{k} ib9 vcc vdd 0 cml2cmos\ncl{k} l{k} 0 30f\n" for k in range(8))
     buffers += converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
+    buffers += ngspice.nodesets(buffer_seed(bench, core))
     detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
     detectors += extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
     loads = bias_loads(used=(5, 6, 7, 8, 9))
@@ -443,22 +495,26 @@ LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "l
 # ngspice's operating point of the whole lane fails in every fallback, while
 # its parts converge. The start is therefore built from pieces of the lane
 # level itself, so that node names match, each run without self-heating.
-# The analog core (front end, ring, clock buffers, samplers and bias) starts
-# from scratch. The detectors and converters then join it with the core's
-# nets held, all but the bias outputs that feed them. The demultiplexers and
+# The analog core (front end, ring, clock buffers and bias) starts from
+# scratch. The samplers, detectors and converters then join it with the
+# core's nets held, all but the nets that they load. The demultiplexers and
 # divider run alone with their inputs held at the converters' outputs. The
 # real run holds every net at the voltages found, so its own operating point
 # solves only device-internal and thermal nodes, and lets them go at t = 0.
+# The samplers stay out of the core piece because at slow_hot and slow_cold
+# the core with them failed every fallback, while the core without them and
+# the samplers without the front end each converged.
 TIED = [f"LINE{k}" for k in range(8)] + ["CKC1", "CKC5", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
 CMOS_SIDE = re.compile(r"xdmx\d+|xdiv|cwline\d+|cwckc\d+", re.I)
 DEMUX_NETS = re.compile(r"xlane\.(xdmx\d|xdiv)\..*|xlane\.clkw2|[de]w\d+|clk[wo]")
-CORE_LOADED = re.compile(r"xlane\.(ib8|ib9|xbias\.h_[89])")
+# bias outputs, latch inputs, clock lines, latch outputs and PROP, free in the second piece
+CORE_LOADED = re.compile(r"xlane\.(ib[489]|xbias\.h_[489]|lp|ln|ck\d[pn]|q\d[pn]|prop)")
 # The four detectors sink about 200 uA from PROP with no vote. 12 kohm draws
 # that much in the core piece, so the ring's steering pairs and tails are
 # at their no-vote levels when the core's nets are held for the next piece.
 DETECTOR_LOAD = "rtieprop PROP VSS 12k"
 START_PIECES = (
-    ("start_core", lambda name: not re.fullmatch(r"x(pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
+    ("start_core", lambda name: not re.fullmatch(r"x(lat|pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
     ("start_sampled", lambda name: not re.fullmatch(r"xdmx\d+|xdiv", name, re.I), TIED, ""),
     ("start_demux", lambda name: CMOS_SIDE.fullmatch(name) is not None, ["PAD"], ""),
 )
@@ -491,11 +547,11 @@ def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)
                    for name in names)
 
 
-def lane_start(bench, body, front_seed):
+def lane_start(bench, body, core_seed):
     """Node voltages for the lane's start, from its pieces' operating points.
 
-    front_seed holds the front end's nets in the dark, named as in the lane,
-    for the first piece's nodesets.
+    core_seed holds the front end's nets in the dark and the clock buffers'
+    tail reference, named as in the lane, for the first piece's nodesets.
     """
     found = {}
     for name, keep, tied, extra in START_PIECES:
@@ -505,7 +561,7 @@ def lane_start(bench, body, front_seed):
         (folder / "lane_piece.spice").write_text(lane_piece(keep, tied, extra))
         levels = list(LANE_LEVELS[:-1]) + [folder / "lane_piece.spice"]
         if name == "start_core":
-            seed = ngspice.nodesets(front_seed)
+            seed = ngspice.nodesets(core_seed)
         elif name == "start_sampled":
             seed = ngspice.held({node: value for node, value in found.items() if not CORE_LOADED.fullmatch(node)})
             seed += converter_seed(bench.vcc)
@@ -533,7 +589,7 @@ def lane_start(bench, body, front_seed):
 def lane_run(bench, core, dac, band, integral, delay, bits, front_seed):
     start = hold("xlane.xbias.", core) + latch_seed(bench.vcc)
     body = lane_body(bench.vcc, bench.vdd, dac, band, integral, delay, bits, start)
-    found = lane_start(bench, body, front_seed)
+    found = lane_start(bench, body, {**front_seed, **buffer_seed(bench, core, "xlane.")})
     body = body.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
     text = bench.run("lane", bench.deck("transistor lane", body, LANE_LEVELS), seed=False)
     return read_wrdata(bench.dir / "lane" / "lane_wave.txt"), bench.dir / "lane" / "lane.log", text
