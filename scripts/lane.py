@@ -507,12 +507,18 @@ LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "l
 TIED = [f"LINE{k}" for k in range(8)] + ["CKC1", "CKC5", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
 CMOS_SIDE = re.compile(r"xdmx\d+|xdiv|cwline\d+|cwckc\d+", re.I)
 DEMUX_NETS = re.compile(r"xlane\.(xdmx\d|xdiv)\..*|xlane\.clkw2|[de]w\d+|clk[wo]")
-# bias outputs, latch inputs, clock lines, latch outputs and PROP, free in the second piece
-CORE_LOADED = re.compile(r"xlane\.(ib[489]|xbias\.h_[489]|lp|ln|ck\d[pn]|q\d[pn]|prop)")
+# bias outputs, latch inputs, clock lines, latch and converter outputs and PROP, free in the second piece
+CORE_LOADED = re.compile(r"xlane\.(ib[489]|xbias\.h_[489]|lp|ln|ck\d[pn]|q\d[pn]|prop|line\d|ckc\d)")
 # The four detectors sink about 200 uA from PROP with no vote. 12 kohm draws
 # that much in the core piece, so the ring's steering pairs and tails are
 # at their no-vote levels when the core's nets are held for the next piece.
 DETECTOR_LOAD = "rtieprop PROP VSS 12k"
+# The TSPC flops' dynamic nodes defeat Newton and gmin stepping in the last
+# piece, and source stepping alone solves them, so it goes first. At
+# slow_cold they leak too little even for that, and a 1 Tohm shunt on every
+# node is the fallback. At typ, where both converge, the shunt moved the
+# dynamic nodes by 32 mV and no logic level.
+PIECE_OPTIONS = {"start_demux": ("noopiter gminsteps=0", "noopiter gminsteps=0 rshunt=1e12")}
 START_PIECES = (
     ("start_core", lambda name: not re.fullmatch(r"x(lat|pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
     ("start_sampled", lambda name: not re.fullmatch(r"xdmx\d+|xdiv", name, re.I), TIED, ""),
@@ -571,10 +577,10 @@ def lane_start(bench, body, core_seed):
         deck = bench.deck(f"lane start, {name}", body.replace("\n.control\n", f"\n{seed}.control\n", 1), levels)
         log(f"lane: {name} at {bench.corner}")
         before = ngspice.cpu_seconds()
-        # The TSPC flops' dynamic nodes defeat Newton and gmin stepping in the
-        # last piece, and source stepping alone solves them, so it goes first.
-        options = "noopiter gminsteps=0" if name == "start_demux" else ""
-        piece = ngspice.operating_point(deck, folder, name, options=options)
+        for options in PIECE_OPTIONS.get(name, ("",)):
+            piece = ngspice.operating_point(deck, folder, name, options=options)
+            if piece is not None:
+                break
         bench.cpu[name] = ngspice.cpu_seconds() - before
         log(f"lane: {name} took {bench.cpu[name]:.1f} CPU s")
         if piece is None:
