@@ -75,7 +75,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
    * - R1
      - The whole-lane deck never reaches t = 0. Its operating point fails every fallback, and uic starts fail at the first point.
      - high
-     - The lane was rebuilt from behavioural stand-ins with the start rerun as blocks joined. The analog core converges, but the phase detectors, the converters and the TSPC demultiplexers each defeat the whole deck's operating point. The start is now built from pieces of the lane level (analog core, then detectors and converters, then the demultiplexers alone) and the real run holds every net at those voltages for its own operating point and lets go at t = 0.
+     - The lane was rebuilt from behavioural stand-ins with the start rerun as blocks joined. The analog core converges, but the phase detectors, the converters and the TSPC demultiplexers each defeat the whole deck's operating point. The start is now built from pieces of the lane level (analog core, then samplers, detectors and converters, then the demultiplexers alone) and the real run holds every net at those voltages for its own operating point and lets go at t = 0.
      - The lane bench at typ prints bit_errors and bits_checked. Other corners run in CI and are listed in signoff/pending where they do not give a count.
    * - R2
      - The lane costs 105 CPU-s per simulated ns at a 1 ps step, so five corners do not fit a two-core CI machine.

@@ -279,6 +279,15 @@ AC decks at the slow corners
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
 
+The lane's start at slow_hot and slow_cold
+   At both slow corners the first start piece (front end, ring, clock buffers, samplers and bias) failed every fallback, with NaN at the bias core's HBT. We cut that piece of the last CI run's slow_hot deck down and reran its operating point as blocks joined. The bias with the front end converged, and so did the bias, ring, buffers and samplers without the front end, and the bias, front end, ring and buffers without the samplers, each through dynamic gmin stepping. With the front end and the samplers together it failed again. The samplers therefore moved to the second piece, where they join the detectors and converters with the core's nets held, all but those that they load (the latch inputs, the clock lines and IB4). The first piece now converges at slow_hot, slow_cold, typ, fast_cold and fast_hot in 20 to 38 CPU-s.
+
+   With the clock buffer's Vbe/R tail reference, the ring deck's seed failed every fallback at slow_cold (band 0, integral 0), so the lane bench stopped in its ring table. The same deck converged through true gmin stepping with nodesets on the buffers' reference nodes. Those values now come from a block run of their own, buffer_core (the bias block and the eight buffers on static inputs, 3 CPU-s), and every ring deck and the lane's first piece take them.
+
+   The second piece used to hold the converters' outputs at the 0 V that the first piece, which has no converters, tied them to, so both CMOS clock lines started low. The outputs are now solved in the second piece, and the phase-1 clock line starts high. At slow_cold the demultiplexer piece still failed source stepping and every other fallback, because the flops' dynamic nodes leak too little in the cold. With ``.option rshunt=1e12`` it converged in 13 CPU-s. The shunt is only the fallback. At typ, where both converge, it moved the dynamic nodes by 32 mV and no logic level.
+
+   The lane bench (signoff sim, schematic) then ran to its end at typ with 0 errors in 127 bits (2852 CPU-s). At slow_hot it reached the lane transient, which the bench's 75-minute limit stopped on a shared machine after 1514 CPU-s of block runs and start. At slow_cold the transient ran to the end (1894 CPU-s), but the bench stopped at the words, because the phase-5 clock converter never switched and the phase-1 one gave ever shorter pulses and stopped after about 2.4 ns. Its comparator node swings only from 0.13 to 0.89 V at 2.5 GHz there. This is the converter's clock duty cycle at slow MOS and -40 C (Crossed corners, clock converter duty cycle at slow MOS and -40 C), which is not mended, so slow_cold still gives no bit count.
+
 Logic bench
 -----------
 
