@@ -284,7 +284,7 @@ The lane's start at slow_hot and slow_cold
 
    With the clock buffer's Vbe/R tail reference, the ring deck's seed failed every fallback at slow_cold (band 0, integral 0), so the lane bench stopped in its ring table. The same deck converged through true gmin stepping with nodesets on the buffers' reference nodes. Those values now come from a block run of their own, buffer_core (the bias block and the eight buffers on static inputs, 3 CPU-s), and every ring deck and the lane's first piece take them.
 
-   The second piece used to hold the converters' outputs at the 0 V that the first piece, which has no converters, tied them to, so both CMOS clock lines started low. The outputs are now solved in the second piece, and the phase-1 clock line starts high. At slow_cold the demultiplexer piece still failed source stepping and every other fallback, because the flops' dynamic nodes leak too little in the cold. With ``.option rshunt=1e12`` it converged in 13 CPU-s. The shunt is only the fallback. At typ, where both converge, it moved the dynamic nodes by 32 mV and no logic level.
+   The second piece used to hold the converters' outputs at the 0 V that the first piece, which has no converters, tied them to, so both CMOS clock lines started low. The outputs are now solved in the second piece, and the phase-1 clock line starts high. At slow_cold the demultiplexer piece still failed source stepping and every other fallback. We read this as the flops' dynamic nodes leaking too little in the cold, since it converges at the hot and fast corners. With ``.option rshunt=1e12`` it converged in 13 CPU-s. The shunt is only the fallback. At typ, where both converge, it moved the dynamic nodes by 32 mV and no logic level.
 
    The lane bench (signoff sim, schematic) then ran to its end at typ with 0 errors in 127 bits (2852 CPU-s). At slow_hot it reached the lane transient, which the bench's 75-minute limit stopped on a shared machine after 1514 CPU-s of block runs and start. At slow_cold the transient ran to the end (1894 CPU-s), but the bench stopped at the words, because the phase-5 clock converter never switched and the phase-1 one gave ever shorter pulses and stopped after about 2.4 ns. Its comparator node swings only from 0.13 to 0.89 V at 2.5 GHz there. This is the converter's clock duty cycle at slow MOS and -40 C (Crossed corners, clock converter duty cycle at slow MOS and -40 C), which is not mended, so slow_cold still gives no bit count.
 
