@@ -305,6 +305,15 @@ AC decks at the slow corners
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
 
+The lane's start at slow_hot and slow_cold
+   At both slow corners the first start piece (front end, ring, clock buffers, samplers and bias) failed every fallback, with NaN at the bias core's HBT. We cut that piece of the last CI run's slow_hot deck down and reran its operating point as blocks joined. The bias with the front end converged, and so did the bias, ring, buffers and samplers without the front end, and the bias, front end, ring and buffers without the samplers, each through dynamic gmin stepping. With the front end and the samplers together it failed again. The samplers therefore moved to the second piece, where they join the detectors and converters with the core's nets held, all but those that they load (the latch inputs, the clock lines and IB4). The first piece now converges at slow_hot, slow_cold, typ, fast_cold and fast_hot in 20 to 38 CPU-s.
+
+   With the clock buffer's Vbe/R tail reference, the ring deck's seed failed every fallback at slow_cold (band 0, integral 0), so the lane bench stopped in its ring table. The same deck converged through true gmin stepping with nodesets on the buffers' reference nodes. Those values now come from a block run of their own, buffer_core (the bias block and the eight buffers on static inputs, 3 CPU-s), and every ring deck and the lane's first piece take them.
+
+   The second piece used to hold the converters' outputs at the 0 V that the first piece, which has no converters, tied them to, so both CMOS clock lines started low. The outputs are now solved in the second piece, and the phase-1 clock line starts high. At slow_cold the demultiplexer piece still failed source stepping and every other fallback. We read this as the flops' dynamic nodes leaking too little in the cold, since it converges at the hot and fast corners. With ``.option rshunt=1e12`` it converged in 13 CPU-s. The shunt is only the fallback. At typ, where both converge, it moved the dynamic nodes by 32 mV and no logic level.
+
+   The lane bench (signoff sim, schematic) then ran to its end at typ with 0 errors in 127 bits (2852 CPU-s). At slow_hot it reached the lane transient, which the bench's 75-minute limit stopped on a shared machine after 1514 CPU-s of block runs and start. At slow_cold the transient ran to the end (1894 CPU-s), but the bench stopped at the words, because the phase-5 clock converter never switched and the phase-1 one gave ever shorter pulses and stopped after about 2.4 ns. Its comparator node swings only from 0.13 to 0.89 V at 2.5 GHz there. This is the converter's clock duty cycle at slow MOS and -40 C (Crossed corners, clock converter duty cycle at slow MOS and -40 C), which is not mended, so slow_cold still gives no bit count.
+
 Logic bench
 -----------
 
@@ -344,7 +353,7 @@ Crossed corners
 ---------------
 
 Clock buffer overstress in the cold with the bias block's current
-   The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gives 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, five warnings each, on every clock edge. The buffer's output high sits IB times its common resistor below VCC, a PTAT drop of about 0.43 V at -40 C, while the follower's and the pair's Vbe grow in the cold. The clock converter behind it runs at 67% and 77% duty cycle there. Not mended yet. A constant part in the drop (a resistor from the common node to ground) would hold the level, at about 1.1 mA a buffer.
+   The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gave 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, on every clock edge. The off-side pair transistor sees two Vbe plus 0.02 V less the common drop, and that drop was the PTAT tail current times the common resistor. It fell to 0.36 V at slow_cold while both Vbe grew, and it rose to 0.76 V at fast_hot, where it put 1.56 V on the clock converter's input pair. The tail mirror now takes its reference from a Vbe/R current (a two-diode stack fed from IB, a follower into 16 kohm and an HV PMOS mirror), so the drop stays between 0.50 and 0.59 V at every corner and crossing that was run. With the stand-ins scaled to the bias block's output, conv_tran gives at most 1.49 V on the buffer (x_slowdev_fastpass) and 1.48 V on the converter's input pair (fast_cold), and no warnings. Note that the window is narrow. The pair's Vce falls as the drop rises and the converter's rises with it, and both grow with Vbe in the cold. By its mirror ratios the buffer draws 1.75 mA at typ, 0.25 mA more than before, which adds about 0.5 pJ/bit over the eight buffers. At the hot corners it draws less than before, since the PTAT tail had reached 1.5 mA there.
 
 TSPC setup at slow MOS in the cold
    tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider (see the Johnson counter's note), after which tspc_char gives 95 ps of setup at slow_cold. x_slowdev_fastpass, which gives the flop the same devices, temperature and supply, was not rerun.
