@@ -76,11 +76,11 @@ The netlists of the first landing were read by a designer and its lane deck was 
      - The whole-lane deck never reaches t = 0. Its operating point fails every fallback, and uic starts fail at the first point.
      - high
      - The lane was rebuilt from behavioural stand-ins with the start rerun as blocks joined. The analog core converges, but the phase detectors, the converters and the TSPC demultiplexers each defeat the whole deck's operating point. The start is now built from pieces of the lane level (analog core, then samplers, detectors and converters, then the demultiplexers alone) and the real run holds every net at those voltages for its own operating point and lets go at t = 0.
-     - The lane bench at typ prints bit_errors and bits_checked. Other corners run in CI and are listed in signoff/pending where they do not give a count.
+     - The lane bench prints bit_errors and bits_checked at typ, fast_cold and fast_hot (0 in 127 each, CI run of commit e7fd930). Its start now converges at all five corners, and the lane runs to its end at slow_hot and slow_cold, but the bench stops at the received words there (signoff/pending gives the two faults), so those corners print no count yet.
    * - R2
      - The lane costs 105 CPU-s per simulated ns at a 1 ps step, so five corners do not fit a two-core CI machine.
      - high
-     - Partly mended. The block transients run at a 2 ps step (the same decisions and eye as 1 ps) and the whole lane at 3 ps, which takes 25% fewer Newton iterations than 2 ps with the same decisions and eye (4 ps flipped two edge samples and moved a setup slack 6 ps, see Design failures, "Time step of the lane"). The bench stops 4.5 ns after the last bit (one word period of the demultiplexer), runs one front-end pattern, trims the flop characterisation to the setup and hold it needs, takes the ring's band and code from the logic trained on the model instead of a search by ring runs, and builds the start from pieces. The typical lane bench, with its model part, took 2081 CPU-s (35 minutes): 1157 for the lane's transient, 431 for its start (398 of them in true gmin stepping on the converters), 272 for the tuning table and proportional step, 96 for the flop and 68 for the front end and DAC. A corner is still 15 minutes over the 20-minute target, and five lane corners with five model corners, the offset bench and the faults do not fit a two-core CI machine's 120 minutes.
+     - Partly mended. The block transients run at a 2 ps step (the same decisions and eye as 1 ps) and the whole lane at 3 ps, which takes 25% fewer Newton iterations than 2 ps with the same decisions and eye (4 ps flipped two edge samples and moved a setup slack 6 ps, see Design failures, "Time step of the lane"). The bench stops 4.5 ns after the last bit (one word period of the demultiplexer), runs one front-end pattern, trims the flop characterisation to the setup and hold it needs, takes the ring's band and code from the logic trained on the model instead of a search by ring runs, and builds the start from pieces. In the CI run of commit e7fd930 the typical lane bench, with its model part, took 2279 CPU-s (38 minutes): 1122 for the lane's transient, 546 for its start (500 of them in the second piece's gmin stepping), 366 for the buffers' reference, the tuning table and the proportional step, 101 for the flop and 73 for the front end and DAC. The other corners took 2186 to 3810 CPU-s. A corner is still 18 minutes or more over the 20-minute target, and five lane corners with five model corners, the offset bench and the faults do not fit a two-core CI machine's 120 minutes.
      - The lane prints its CPU seconds per run and in all (cpu_s), and the README gives them.
    * - R3
      - The ring deck fed bias output IB9, sized for ten converters, into two, so each ran at five times its current.

@@ -314,6 +314,11 @@ The lane's start at slow_hot and slow_cold
 
    The lane bench (signoff sim, schematic) then ran to its end at typ with 0 errors in 127 bits (2852 CPU-s). At slow_hot it reached the lane transient, which the bench's 75-minute limit stopped on a shared machine after 1514 CPU-s of block runs and start. At slow_cold the transient ran to the end (1894 CPU-s), but the bench stopped at the words, because the phase-5 clock converter never switched and the phase-1 one gave ever shorter pulses and stopped after about 2.4 ns. Its comparator node swings only from 0.13 to 0.89 V at 2.5 GHz there. This is the converter's clock duty cycle at slow MOS and -40 C (Crossed corners, clock converter duty cycle at slow MOS and -40 C), which is not mended, so slow_cold still gives no bit count.
 
+   The bench's time limit then went from 75 to 110 minutes, since a slow or hot corner takes 3,400 to 4,000 CPU-s with every core busy. In the CI run of commit e7fd930, with the lane at a 3 ps step, slow_hot ran to its end in 3597 CPU-s, and the received bits matched the sent ones no better than chance (59 errors in 127 at the best alignment). The latch inputs there carry a 669 mVppd eye, 2.3% from the model, with 344 and 324 mV margins and 5.7 ps of phase wander (measured on that run's waveform outside the bench with its own functions), so the fault lies in the demultiplexers' words or their clocks. It is not traced yet.
+
+Divider and converter deck after the clock buffer change
+   The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
+
 Logic bench
 -----------
 
@@ -328,6 +333,8 @@ LOS deassert level above the sensitivity
 
 Model bench stopping on a band gap
    A planted slip in ring_tune (the band DAC's LSB mirror at two units) took the model's least band overlap to -97.6 MHz at typ, as it should. At fast_hot the gap it opened fell on 2.5 GHz, so no band held the target, and the model bench stopped there instead of printing its ring rows. signoff treats a stopped run as no catch, so the slip was not counted. The model now gives a corner where no band holds the target its ring rows and a jitter tolerance of 0 UIpp, and leaves out lock time and sensitivity, because training ends in FAIL there. With the slip applied, the model bench at fast_hot (schematic, 537 CPU-s) ran to its end with a least overlap of -117.1 MHz and a jitter tolerance of 0 UIpp, and both rows were missed.
+
+   In the CI run of commit e7fd930 the patched copy then stopped at slow_cold instead. Its first ring deck (band 0, integral 0) failed its cold seed with both option sets, and the fallback to an earlier ring deck's nets has nothing to draw on in the first deck of a bench. The unpatched deck converged there in the same run. So the first ring seed needs a fallback of its own (for example the bias and buffer runs' nets as nodesets), and the slip stays out of the fault list until it has one.
 
 Offset bench
 ------------

@@ -30,17 +30,17 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), on the codes that the logic found on the typical model (band 5, integral 668, DAC 46) | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met at typ, fast_cold and fast_hot; at slow_hot and slow_cold the lane's first start piece does not converge (pending) |
-| latch-input eye and margins at the sampling instants | 803 mVppd inner eye, 405 mV one-side and 398 mV zero-side margin | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | the eye row is held at the slow corners with the extracted TIA: pending |
-| sampling phase wander, peak to peak | 5.4 ps over the payload | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | |
-| first-rank demultiplexer slack, worst line | 62 ps setup (line 7), 68 ps hold (line 0); clk_div's phase-1 retiming 209 ps setup, 56 ps hold | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | |
-| analog lane energy with ring, logic excluded | 19.7 pJ/bit | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met |
-| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947) | met at typ; other corners pending |
-| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 46 from the logic trained on the model | lane bench's block simulations and training, typ, schematic | |
-| ring band and integral code for 2.5 GHz | band 5, integral 668 from the logic trained on the model, 2.50032 GHz in the ring run at those codes | lane bench, typ, schematic | |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), on the codes that the logic found on the typical model (band 5, integral 668, DAC 47) | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | met at typ, fast_cold and fast_hot; slow_hot and slow_cold give no count (pending) |
+| latch-input eye and margins at the sampling instants | 805 mVppd inner eye, 401 mV one-side and 403 mV zero-side margin | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | the eye row is held at the slow corners with the extracted TIA: pending |
+| sampling phase wander, peak to peak | 4.0 ps over the payload | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | |
+| first-rank demultiplexer slack, worst line | 56 ps setup (line 7), 68 ps hold (line 0); clk_div's phase-1 retiming 209 ps setup, 56 ps hold | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | |
+| analog lane energy with ring, logic excluded | 20.2 pJ/bit | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | met |
+| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | met at typ, fast_cold and fast_hot; the slow corners print no figure (pending) |
+| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 47 from the logic trained on the model | lane bench's block simulations and training, typ, schematic | |
+| ring band and integral code for 2.5 GHz | band 5, integral 668 from the logic trained on the model, 2.50002 GHz in the ring run at those codes | lane bench, typ, schematic | |
 | front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
-| latch-input eye, model | 804 mVppd, 0.11% from the transistor lane | lane, typ, schematic, 2 ps step (the run of the lane bench at commit 8654947), model (peak distortion at the TIA output through the limiter's DC transfer) | met at typ; other corners pending |
-| TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | the row asks for the extracted TIA: pending |
+| latch-input eye, model | 804 mVppd, 0.15% from the transistor lane | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930), model (peak distortion at the TIA output through the limiter's DC transfer) | met at typ, fast_cold and fast_hot; the slow corners give no figure in the bench (pending) |
+| TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | met on the schematic; the extracted TIA comes with its layout (pending) |
 | TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
 | input-referred noise to 7.5 GHz | 1.46 uA (slow_hot), 1.11 (slow_cold), 1.16 (typ), 0.93 (fast_cold), 1.24 (fast_hot) | noise, schematic, real bias block | met |
@@ -53,7 +53,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 66 ps, 40 ps, 99 ps (typ), 95, 53, 132 ps (slow_cold), 95, 50, 135 ps (slow_hot) | tspc_char with seven search steps as the lane runs it, schematic | |
 | cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 184 ps, edges 37 and 36 ps, duty 50.8%, 476 uA VCC and 460 uA VDD (typ); 224 ps, 43 and 43 ps, 48.4%, 381 and 371 uA (slow_cold); 223 ps, 51 and 50 ps, 46.4%, 425 and 378 uA (slow_hot); 152 ps, 28 and 27 ps, 51.0%, 542 and 537 uA (fast_cold); 155 ps, 33 and 32 ps, 50.9%, 592 and 573 uA (fast_hot) | conv_tran, schematic, 20 to 80% edges | VCC and VDD over the 0.5 mA budget at fast_cold and fast_hot |
-| clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is about 3.8 GHz at fast_cold and 2.7 GHz at slow_hot |
+| clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.48 GHz at fast_cold and 2.82 GHz at slow_hot (model bench); at slow_hot the sweep's step leaves 2.7 to 2.82 GHz untested |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
@@ -63,14 +63,17 @@ Each block's shortest bench was also run once at four crossed corners outside th
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
-The lane at each corner in the CI run of commit fa19b83 (lane bench, schematic, 2 ps step, on the codes that the logic found on that corner's model):
+The lane at each corner in the CI run of commit e7fd930 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model):
 
 | corner | band, integral, DAC | bit errors / bits checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst first-rank slack, setup / hold, ps | retiming slack, ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 5, 667, 46 | 0 / 127 | 803 (0.11%) | 405, 398 | 5.5 | 19.7 | 0 | 62 / 68 | 209 / 56 | 2187 |
-| fast_cold | 1, 835, 45 | 0 / 127 | 762 (0.01%) | 381, 381 | 6.2 | 20.2 | 0 | 75 / 85 | 264 / 40 | 2956 |
-| fast_hot | 1, 640, 44 | 0 / 127 | 1037 (8.0%) | 536, 502 | 5.4 | 29.9 | 0 | 81 / 86 | 256 / 45 | 3278 |
-| slow_hot, slow_cold | trained (10, 1009 and 9, 978) | none: the lane's first start piece does not converge | | | | | | | | |
+| typ | 5, 668, 47 | 0 / 127 | 805 (0.15%) | 401, 403 | 4.0 | 20.2 | 0 | 56 / 68 | 209 / 56 | 2279 |
+| fast_cold | 1, 837, 44 | 0 / 127 | 762 (0.04%) | 382, 380 | 5.6 | 21.5 | 0 | 75 / 86 | 264 / 40 | 3049 |
+| fast_hot | 1, 643, 45 | 0 / 127 | 1039 (8.2%) | 518, 520 | 4.5 | 29.4 | 0 | 81 / 83 | 255 / 45 | 3810 |
+| slow_hot | 10, 1011, 46 | none: no alignment of the received bits is better than chance (59 errors in 127 at best) | (669, 2.3%) | (344, 324) | (5.7) | | (0) | | | 3597 |
+| slow_cold | 9, 976, 49 | none: no complete word, because the clock converters stop | (562, 0.42%) | (282, 280) | (20.5) | | (0) | | | 2186 |
+
+The figures in parentheses were measured outside the bench, with the bench's own functions, on the waveforms of the runs that stopped at the words. At slow_hot the analog side carries the eye and the sampling phase, so the fault lies in the demultiplexers' words or their clocks, and it was not traced. At slow_cold the two clock converters get too little input swing from their PTAT tail in the cold, and a mend on the converter's own Vbe/R tail has run in conv_tran at every corner but not yet in the lane (Design failures, clock converter at slow MOS in the cold). The fast corners' energy is over the typical 20.2 pJ/bit because the PTAT bias block runs every tail about 1.5 times higher there. The row itself is stated at typ.
 
 ## The logic
 
@@ -82,37 +85,37 @@ The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Ica
 
 The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
 
-The model's rows at the five corners, from the model part of the lane bench at typ (commit 8654947) and the model bench at the other corners (commit cac3016), on schematic blocks:
+The model's rows at the five corners, from the model bench in the CI run of commit e7fd930, on schematic blocks:
 
-| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) |
-|---|---|---|---|---|---|---|---|---|
-| typ | 1.788 / 3.553 / 3.553 | 22.8 | 2.57 | 6.4 | 0.143%, 87 ps | 1.503 | 107 | 23.9 |
-| slow_hot | 1.495 / 2.818 / 2.818 | 11.7 | 2.04 | 5.7 | 0.110%, 124 ps | 1.349 | 139 | 33.5 |
-| slow_cold | 1.443 / 2.969 / 2.969 | 30.5 | 1.98 | 5.1 | 0.110%, 128 ps | 1.309 | 133 | 23.4 |
-| fast_cold | 2.147 / 4.478 / 4.478 | 43.7 | 3.33 | 8.6 | 0.193%, 59 ps | 1.677 | 80 | 17.3 |
-| fast_hot | 2.232 / 4.303 / 4.303 | 26.9 | 3.29 | 7.8 | 0.187%, 62 ps | 1.691 | 81 | 24.8 |
+| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.787 / 3.553 / 3.553 | 22.8 | 2.58 | 6.2 | 0.143%, 87 ps | 1.503 | 109 | 23.9 | 418 |
+| slow_hot | 1.495 / 2.817 / 2.817 | 11.7 | 2.05 | 5.9 | 0.110%, 124 ps | 1.349 | 142 | 33.6 | 1070 |
+| slow_cold | 1.442 / 2.969 / 2.969 | 30.6 | 2.07 | 6.0 | 0.116%, 140 ps | 1.309 | 135 | 23.6 | 796 |
+| fast_cold | 2.147 / 4.478 / 4.478 | 43.7 | 3.34 | 7.9 | 0.193%, 59 ps | 1.677 | 83 | 17.3 | 460 |
+| fast_hot | 2.232 / 4.302 / 4.302 | 26.9 | 3.29 | 7.4 | 0.187%, 61 ps | 1.691 | 83 | 24.7 | 1090 |
 
-The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The lock times were computed with the trim's settle at 16 word clocks; at the present 160 the trim adds about 2.8 us. The top frequency at the fast corners (4.48 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it.
+The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.48 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it.
 
 ## The lane bench
 
 `make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread. The block runs take a 2 ps largest step, which gave the same decisions and eye as 1 ps, and the whole-lane transient 3 ps, which gave the same decisions, eye and energy as 2 ps and slacks within 2.2 ps.
 
-ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers, samplers and bias) is solved first, then the phase detectors and converters with the core held, then the demultiplexers and divider with their inputs held. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
+ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers and bias) is solved first, with the clock buffers' tail reference seeded from a small run of its own. The samplers, phase detectors and converters follow with the core held, and then the demultiplexers and divider with their inputs held. The samplers stay out of the first piece because, at the slow corners, the front end and the samplers together defeated its operating point, while either one alone converged. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
 
 | step | gives | CPU s, typ |
 |---|---|---|
-| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 68 |
-| ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 272 |
+| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 73 |
+| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 366 |
 | noise deck | the model's input-referred noise | 1 |
-| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 7 |
-| ring run at the trained codes | the start phase | 49 |
-| tspc_dff characterisation | first-rank setup and hold | 96 |
-| start pieces | the voltages the lane's operating point holds | 431 |
-| lane transient | bits, eye, margins, energy, slack | 1157 |
-| in all | | 2081 (35 minutes) |
+| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 4 |
+| ring run at the trained codes | the start phase | 66 |
+| tspc_dff characterisation | first-rank setup and hold | 101 |
+| start pieces | the voltages the lane's operating point holds | 546 |
+| lane transient | bits, eye, margins, energy, slack | 1122 |
+| in all | | 2279 (38 minutes) |
 
-The figures are the CPU seconds of the typical run named in the results, single-threaded, with other simulations running on the same machine. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 15 minutes over it, mostly in the second start piece (398 s of true gmin stepping on the converters) and the transient (1157 s for 19 ns). The model bench alone takes 420 to 720 CPU-s a corner. At slow_hot and slow_cold the lane's first start piece does not converge after every fallback (at the bias core's first HBT at slow_hot, at the TIA's input HBT at slow_cold), so those corners give no bits yet; see `signoff/pending`.
+The figures are the CPU seconds of the typical run in the CI run of commit e7fd930, single-threaded, with the other corners and benches running on the same eight cores. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 18 minutes over it, mostly in the second start piece (500 s, most of it true gmin stepping on the samplers and converters) and the transient (1122 s for 19 ns at a 3 ps step). The other corners take 2186 (slow_cold, stopped at the words) to 3810 CPU-s (fast_hot), and the model bench alone 418 to 1090 CPU-s a corner. The lane's start converges at all five corners. At slow_hot and slow_cold the bench stops at the received words, as the table above says.
 
 ## Using it
 
