@@ -88,7 +88,7 @@ TSPC setup at slow MOS and -40 C
 Divider and DAC
 ---------------
 
-div_freq ran on the divider with its lock-up latch (commit e3e4c16, with its clk_div, tspc_latch and div_freq deck), before the flop's precharge pMOS was widened. At x_slowdev_fastpass it divides a 2.5 GHz ring to 312.5 and 156.25 MHz with the phase-1 word clock 1.64 ring periods ahead of clk_word, which its deck accepts. At 2.7 GHz the lead jumps to 2.52 periods, so the retiming slips a ring period and the deck stops there (fmax 2.5 GHz, 266 CPU-s). That is a miss against the plan, which times the divider at the ring's highest frequency. The flop with the wider precharge, which divides at 2.7 GHz at slow_hot, was not run at this crossing.
+div_freq ran on the divider with its lock-up latch (commit e3e4c16, with its clk_div, tspc_latch and div_freq deck), before the flop's precharge pMOS was widened. At x_slowdev_fastpass it divides a 2.5 GHz ring to 312.5 and 156.25 MHz with the phase-1 word clock 1.64 ring periods ahead of clk_word, which its deck accepts. At 2.7 GHz the word clock's advance jumps to 2.52 periods, so the retiming slips a ring period and the deck stops there (fmax 2.5 GHz, 266 CPU-s). That is a miss against the plan, which times the divider at the ring's highest frequency. The flop with the wider precharge, which divides at 2.7 GHz at slow_hot, was not run at this crossing.
 
 dac_dc above is the DAC of this release. The DAC with its bandgap reference (commit 87bfd6a, with the dac_dc deck that includes the real bias block) was run at x_slow_cold_high only, in 594 CPU-s. It gives a step of 1.384 uA over the whole range (1.388 uA near code 32), 7.7% under 1.5 uA, and 662 uA at full scale. Its worst step is -449.5 uA at code 363, a DNL of 326 LSB at code 364. Whether that point is a real fault of the new cell or a wrong solution of the deck's DC sweep was not checked. The other three crossings were not run with it.
 

@@ -96,7 +96,7 @@ The netlists of the first landing were read by a designer and its lane deck was 
      - clk_div's CKW2 retiming flop samples q1 200 ps after the edge that moved it, which misses setup at a slow corner.
      - high
      - A lock-up latch passes q0 while phase 1 is high, and xrt2 takes it on the next phase-1 edge, so its setup is a ring period less the latch delay and CKW2 keeps its edge. At 2.5 GHz the retiming has 207 ps of setup and 58 ps of hold slack at typ, 123 and 118 ps at slow_cold and 112 and 130 ps at slow_hot, where the old sampling gave 27, -66 and -77 ps of setup.
-     - benches/div_freq.sp fails a frequency where CKW2's lead on clk_word moves from 1.5 ring periods (it held from 2.5 to 5.0 GHz at fast_cold). The lane prints setup_slack_ps_retime and hold_slack_ps_retime beside the first rank's slack.
+     - benches/div_freq.sp fails a frequency where CKW2's advance on clk_word moves from 1.5 ring periods (it held from 2.5 to 5.0 GHz at fast_cold). The lane prints setup_slack_ps_retime and hold_slack_ps_retime beside the first rank's slack.
    * - R6
      - The DAC's reference was the PTAT bias output, so its step ran from 0.97 to 2.22 uA over the corners.
      - medium

@@ -316,6 +316,9 @@ The lane's start at slow_hot and slow_cold
 
    The bench's time limit then went from 75 to 110 minutes, since a slow or hot corner takes 3,400 to 4,000 CPU-s with every core busy. In the CI run of commit e7fd930, with the lane at a 3 ps step, slow_hot ran to its end in 3597 CPU-s, and the received bits matched the sent ones no better than chance (59 errors in 127 at the best alignment). The latch inputs there carry a 669 mVppd eye, 2.3% from the model, with 344 and 324 mV margins and 5.7 ps of phase wander (measured on that run's waveform outside the bench with its own functions), so the fault lies in the demultiplexers' words or their clocks. It is not traced yet.
 
+Clock converter at slow MOS in the cold with the bias block's current
+   In the lane at slow_cold the phase-5 clock converter never switched and the phase-1 one stopped after about 2.4 ns, so no word formed. conv_tran on the schematic, with its bias stand-ins scaled to the bias block's IB0 there (64.5 uA), gives the clock converter 24.7% duty and 8 mV of driver swing, against 50.8% and 1.27 V at typ (100.2 uA). The input pair's tail and the level shift's replica are mirrored from IB, which is PTAT, so the swing at the input collectors falls from 0.41 to 0.28 V, and only 0.20 V reaches the comparator's gates. The comparator is then only partly steered, and its mirror load cannot move node y within a 200 ps half period. A wider comparator alone still gave 65% duty, and longer loads would overstress the thin-oxide gates at fast_hot. A copy of the cell with its tail on a Vbe/R reference, as in clk_buf, gave 49.4% duty in the same bench and corner, but the cell itself is unchanged, because that version has not run in the lane. Not mended yet.
+
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
 

@@ -73,7 +73,7 @@ The lane at each corner in the CI run of commit e7fd930 (lane bench, schematic, 
 | slow_hot | 10, 1011, 46 | none: no alignment of the received bits is better than chance (59 errors in 127 at best) | (669, 2.3%) | (344, 324) | (5.7) | | (0) | | | 3597 |
 | slow_cold | 9, 976, 49 | none: no complete word, because the clock converters stop | (562, 0.42%) | (282, 280) | (20.5) | | (0) | | | 2186 |
 
-The figures in parentheses were measured outside the bench, with the bench's own functions, on the waveforms of the runs that stopped at the words. At slow_hot the analog side carries the eye and the sampling phase, so the fault lies in the demultiplexers' words or their clocks, and it was not traced. At slow_cold the two clock converters get too little input swing from their PTAT tail in the cold, and a mend on the converter's own Vbe/R tail has run in conv_tran at every corner but not yet in the lane (Design failures, clock converter at slow MOS in the cold). The fast corners' energy is over the typical 20.2 pJ/bit because the PTAT bias block runs every tail about 1.5 times higher there. The row itself is stated at typ.
+The figures in parentheses were measured outside the bench, with the bench's own functions, on the waveforms of the runs that stopped at the words. At slow_hot the analog side carries the eye and the sampling phase, so the fault lies in the demultiplexers' words or their clocks, and it was not traced. At slow_cold the two clock converters get too little input swing from their PTAT input tail in the cold, which is not mended yet (Design failures, clock converter at slow MOS in the cold). fast_hot's 29.4 pJ/bit follows the bias block's PTAT output, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
 
 ## The logic
 
