@@ -1,4 +1,4 @@
-* clk_div: phase-5 clock to clk_word (ring/8) and clk_out (ring/16), with a phase-1 copy of clk_word
+* clk_div: phase-5 clock to clk_word (ring/8) and clk_out (ring/16), with a phase-1 copy of clk_word half a ring period later
 * The /8 is a synchronous Johnson counter, so clk_word leaves one flop delay
 * after the phase-5 edge at every corner. d2 = q1 and (q0 or q2) instead of
 * q1 flushes the illegal states within five clocks, so no reset is needed.
@@ -17,11 +17,13 @@ xinv0 q3 d0 VDD VSS cmos_inv
 xfix q0 q2 q1 d2n VDD VSS cmos_oai21
 xinv2 d2n d2 VDD VSS cmos_inv
 
-* Word clock moved onto phase 1. A phase-1 flop on a counter bit has only half
-* a ring period less clock-to-Q, short of setup at the slow corners, so a
-* lock-up latch passes q0 while phase 1 is high and xrt2 takes it a ring
-* period later, on the edge where it would have taken q1.
-xlk q0 ckl1 l0 VDD VSS tspc_latch
+* Word clock moved onto phase 1, half a ring period after clk_word, so that the
+* phase-1 banks take the same eight ring periods as the phase-5 banks. A
+* phase-1 flop on q3 would have only half a ring period less clock-to-Q, short
+* of setup at the slow corners, so a lock-up latch passes q2 while phase 1 is
+* high and xrt2 takes it a ring period later, on the edge where it would have
+* taken q3.
+xlk q2 ckl1 l0 VDD VSS tspc_latch
 xrt2 l0 ckl1 w2 VDD VSS tspc_dff
 
 * clk_out, ring/16
@@ -36,7 +38,8 @@ xbufo q16 CKO VDD VSS cmos_buf
 * wire loads
 cck5 ckl5 VSS 8f  $ counter clock, four flops
 cck1 ckl1 VSS 4f  $ a latch and a flop
-cq0 q0 VSS 3f    $ three loads
+cq0 q0 VSS 2f    $ two loads
+cq2 q2 VSS 3f    $ three loads
 cq3 q3 VSS 3f    $ counter output to two loads
 cd0 d0 VSS 2f    $ feedback
 cd2 d2 VSS 2f    $ feedback

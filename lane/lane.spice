@@ -56,14 +56,14 @@ xcvc5 CK5P CK5N CKC5 IB9 VCC VDD VSS cml2cmos
 
 * divider and demultiplexers: phases 0 to 3 captured on phase 5, 4 to 7 on phase 1
 xdiv CKC5 CKC1 CLKW CLKW2 CLKO VDD VSS clk_div
-xdmx0 LINE0 CKC5 CLKW DW7 DW6 DW5 DW4 DW3 DW2 DW1 DW0 VDD VSS demux8
-xdmx1 LINE1 CKC5 CLKW EW7 EW6 EW5 EW4 EW3 EW2 EW1 EW0 VDD VSS demux8
-xdmx2 LINE2 CKC5 CLKW DW15 DW14 DW13 DW12 DW11 DW10 DW9 DW8 VDD VSS demux8
-xdmx3 LINE3 CKC5 CLKW EW15 EW14 EW13 EW12 EW11 EW10 EW9 EW8 VDD VSS demux8
-xdmx4 LINE4 CKC1 CLKW2 DW23 DW22 DW21 DW20 DW19 DW18 DW17 DW16 VDD VSS demux8
-xdmx5 LINE5 CKC1 CLKW2 EW23 EW22 EW21 EW20 EW19 EW18 EW17 EW16 VDD VSS demux8
-xdmx6 LINE6 CKC1 CLKW2 DW31 DW30 DW29 DW28 DW27 DW26 DW25 DW24 VDD VSS demux8
-xdmx7 LINE7 CKC1 CLKW2 EW31 EW30 EW29 EW28 EW27 EW26 EW25 EW24 VDD VSS demux8
+xdmx0 LINE0 CKC5 CLKW DW28 DW24 DW20 DW16 DW12 DW8 DW4 DW0 VDD VSS demux8
+xdmx1 LINE1 CKC5 CLKW EW28 EW24 EW20 EW16 EW12 EW8 EW4 EW0 VDD VSS demux8
+xdmx2 LINE2 CKC5 CLKW DW29 DW25 DW21 DW17 DW13 DW9 DW5 DW1 VDD VSS demux8
+xdmx3 LINE3 CKC5 CLKW EW29 EW25 EW21 EW17 EW13 EW9 EW5 EW1 VDD VSS demux8
+xdmx4 LINE4 CKC1 CLKW2 DW30 DW26 DW22 DW18 DW14 DW10 DW6 DW2 VDD VSS demux8
+xdmx5 LINE5 CKC1 CLKW2 EW30 EW26 EW22 EW18 EW14 EW10 EW6 EW2 VDD VSS demux8
+xdmx6 LINE6 CKC1 CLKW2 DW31 DW27 DW23 DW19 DW15 DW11 DW7 DW3 VDD VSS demux8
+xdmx7 LINE7 CKC1 CLKW2 EW31 EW27 EW23 EW19 EW15 EW11 EW7 EW3 VDD VSS demux8
 
 * wire loads: the phase lines, the converter outputs and the CMOS clock trunks
 cwck0p CK0P VSS 10f

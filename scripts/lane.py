@@ -500,8 +500,8 @@ def lane_body(vcc, vdd, dac, band, integral, delay, bits, start=""):
     lets, vectors = [], []
     for k in range(8):
         lets.append(f"let ck{k} = v(xlane.ck{k}p) - v(xlane.ck{k}n)")
-        vectors += [f"ck{k}", f"xlane.xdmx{k}.dl", f"xlane.xdmx{k}.ckl", f"xlane.xdmx{k}.ckwl"]
-    vectors += list(RETIME_PINS) + WORDS
+        vectors += [f"ck{k}", f"xlane.xdmx{k}.dl", f"xlane.xdmx{k}.ckl", f"xlane.xdmx{k}.ckwl", f"xlane.xdmx{k}.s0"]
+    vectors += list(RETIME_PINS) + ["clkw"] + WORDS
     stop = delay + len(bits) * UI + LANE_TAIL
     return LANE_BODY.format(supplies=supplies(vcc, vdd), codes=codes, words=" ".join(WORDS),
                             word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(vcc, "xlane."),
