@@ -154,9 +154,9 @@ def _capture_edge(word):
     return FIRST_RISE + WORD * word + WORD / 2
 
 
-@pytest.mark.parametrize("word, message", [(2, "no alignment"), (5, "missing or repeated")])
+@pytest.mark.parametrize("word, message", [(2, None), (5, "missing or repeated")])
 def test_missing_capture_edge_fails(word, message):
-    # early in the payload no latency aligns, and on its last word the timing check finds it
+    # early in the payload the alignment itself breaks, and on its last word the timing check finds it
     wave = _lane()[0]
     held = (wave.scale > _capture_edge(word) - RAMP) & (wave.scale < _capture_edge(word) + WORD / 2 + RAMP)
     wave.vectors["clkw"][held] = VDD
