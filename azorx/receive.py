@@ -1,4 +1,11 @@
-"""Received bits of a lane run, read at the demultiplexer word outputs."""
+"""Per-line diagnostic of a lane run's demultiplexer outputs.
+
+This is not the lane's bit check, which is azorx.words. It rebuilds each
+latch line's order from the waveform's own clocks and merges the lines by
+time stamp, so a word whose lines are out of step still passes here, and it
+reads the banks a fixed 150 ps after their clock edge. We keep it to tell a
+fault in one line from a fault in the word.
+"""
 
 import numpy as np
 

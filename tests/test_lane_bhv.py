@@ -8,9 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from azorx import measure, prbs
+from azorx import measure, prbs, words
 from azorx.ngspice import ERROR_PATTERNS
-from azorx.receive import received_bits
 from azorx.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +18,9 @@ CHANNEL = "benches/fixtures/channel.spice"
 VCC, VDD = 2.5, 1.2
 DAC, BAND, INTEGRAL = 49, 5, 775
 FLIPPED = len(prbs.PREAMBLE) + 60
+# The word holding the last bit is banked up to one word period after that
+# bit reaches the first rank, and taken half a word period later.
+WORD_TAIL = 6.5e-9
 
 
 def _lane_script():
@@ -75,19 +77,36 @@ def start(tmp_path_factory):
     return lane.start_delay(time[before], wave.vectors["ck0"][before], front_delay)
 
 
+def _words_run(folder, stimulus, start, sent):
+    """Run the lane and check its words against sent as the logic takes them."""
+    stop = start + len(stimulus) * prbs.UI + WORD_TAIL
+    wave = _run(folder, stimulus, start, stop)
+    captured = words.capture(wave, VDD)
+    check = words.check(sent, captured, wave, VDD)
+    counts = words.prbs_checker(captured, check.latency, len(sent), folder / "checker")
+    return captured, check, counts
+
+
 def test_prbs_passes_without_errors(tmp_path, start):
     sent = prbs.lane_bits()
-    check = measure.compare_bits(sent, received_bits(_run(tmp_path, sent, start), VDD))
-    assert check.bit_errors == 0
-    assert check.bits_checked >= prbs.PRBS7_PERIOD
+    _, check, counts = _words_run(tmp_path, sent, start, sent)
+    assert (check.bit_errors, check.bits_checked, check.edge_errors) == (0, prbs.PRBS7_PERIOD, 0)
+    assert counts.error_count == 0
+    assert counts.word_count == len(counts.words) >= 2
 
 
 def test_one_flipped_bit_is_one_error(tmp_path, start):
     sent = prbs.lane_bits()
     stimulus = list(sent)
     stimulus[FLIPPED] ^= 1
-    received = received_bits(_run(tmp_path, stimulus, start), VDD)
-    check = measure.compare_bits(sent, received)
-    assert check.bit_errors == 1
-    assert check.bits_checked >= prbs.PRBS7_PERIOD
-    assert received[FLIPPED + check.latency] != sent[FLIPPED]
+    captured, check, counts = _words_run(tmp_path, stimulus, start, sent)
+    assert (check.bit_errors, check.bits_checked, check.edge_errors) == (1, prbs.PRBS7_PERIOD, 0)
+    place = FLIPPED + check.latency
+    assert words.stream(captured.data_words)[place] != sent[FLIPPED]
+
+    # The checker predicts each bit from the bits six and seven before it, so
+    # the flip counts three times. Bits 60 to 67 of the payload lie inside
+    # its words at any latency.
+    checked = range(counts.words.start * words.WORD_BITS, counts.words.stop * words.WORD_BITS)
+    assert place in checked and place + 7 in checked
+    assert counts.error_count == 3
