@@ -207,6 +207,9 @@ XSPICE names and delays
 Holes at the ends of the received stream
    The eight lines' first and last words fall at different times, so the merged stream had holes at both ends. compare_bits only absorbed them because they fell in the preamble and the dark tail. received_bits now cuts the stream to the span that every line covers.
 
+Lane check on latch lines instead of words
+   received_bits rebuilt each latch line's bit order from the waveform's own clocks and merged the lines by time stamp, so it judged every line on its own and passed words whose halves were six ring periods apart. It also read the banks a fixed 150 ps after their clock edge, and at slow_hot the banks' outputs change 125 to 169 ps after it, so about half of them were read mid-change. The lane's bits are now judged as the logic takes them (azorx.words). The 64 pins are read at every falling edge of clk_word, the data words are joined bit 0 first into one stream and aligned to the sent bits with one latency, capture edges more than an eighth of a word from the median spacing, or a median other than eight ring periods, fail, and so does a bank that does not launch exactly once between two captures. Edge bits between two equal data bits must equal them, and the words also pass through rtl/prbs_check.sv in Icarus. On the behavioural lane this gives 0 errors in 127 bits, 0 edge errors in 63 settled edge bits and 0 checker errors in 3 words, and exactly one error at the flipped bit (three in the checker, which predicts from the bits six and seven before). received_bits is kept only as a per-line diagnostic.
+
 Lane bring-up
 -------------
 
