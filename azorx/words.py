@@ -238,8 +238,11 @@ def capture_margins(wave, vdd, captured, words=None):
     return CaptureMargins(slack.setup, slack.hold)
 
 
-def bank_delays(wave, vdd):
-    """Delay from each line's bank clock rise, and from clk_word's rise, to that line's pin changes."""
+def bank_delays(wave, vdd, after=None):
+    """Delay from each line's bank clock rise, and from clk_word's rise, to that line's pin changes.
+
+    Only pin changes later than `after` (seconds) count, when it is given.
+    """
     half = vdd / 2
     word_clock = measure.crossing_times(wave.scale, _vector(wave, CAPTURE_CLOCK), half, "rise")
     delays = {}
@@ -247,6 +250,8 @@ def bank_delays(wave, vdd):
         launches = measure.crossing_times(wave.scale, _vector(wave, bank_clock(line)), half, "rise")
         changes = np.concatenate([measure.crossing_times(wave.scale, _vector(wave, pin), half)
                                   for pin in line_pins(line)])
+        if after is not None:
+            changes = changes[changes > after]
         from_bank = _since_last(launches, changes)
         from_word = _since_last(word_clock, changes)
         if from_bank.size == 0 or from_word.size == 0:

@@ -306,6 +306,17 @@ def test_bank_delays_take_the_worst_pin(first, second):
     assert delays[0].worst == pytest.approx(BANK_TO_PIN, abs=1 * PS)
 
 
+def test_bank_delays_after_a_given_time():
+    # dw1's extra delay is on the first three launches only
+    wave = _lane()[0]
+    slow = _lane(pin_delay={"dw1": 90 * PS})[0]
+    early = wave.scale < FIRST_RISE + 2.5 * WORD
+    wave.vectors["dw1"][early] = slow.vectors["dw1"][early]
+    assert words.bank_delays(wave, VDD)[2].worst == pytest.approx(BANK_TO_PIN + 90 * PS, abs=1 * PS)
+    later = words.bank_delays(wave, VDD, after=FIRST_RISE + 2.5 * WORD)[2]
+    assert later.worst == pytest.approx(BANK_TO_PIN, abs=1 * PS)
+
+
 def test_bank_delays_need_pin_changes():
     wave = _lane()[0]
     for pin in words.line_pins(7):
