@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Review of the first landing
 ---------------------------
 
-The netlists of the first landing were read by a designer and its lane deck was run. Rows R1 to R8 are the faults found there.
+The netlists of the first landing were read as a designer would read them, and its lane deck was run. Rows R1 to R8 are the faults found there.
 
 .. list-table::
    :header-rows: 1

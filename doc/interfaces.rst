@@ -61,4 +61,25 @@ Phases and sampling
 
 The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 1 and 5 give two CMOS clocks. The demux lines from phases 0 to 3 are captured on the phase-5 clock and those from phases 4 to 7 on the phase-1 clock. The plan put them on phases 6 and 2, but the clock path through its converter and buffer lags the data path by about 75 ps, which left lines 0 and 4 short of hold, so the capture moved one phase earlier.
 
-clk_div counts on the phase-5 clock and gives clk_word (CKW, ring/8) and clk_out (CKO, ring/16). The word banks of lines 4 to 7 take CKW2, a copy of clk_word on the phase-1 clock, which rises 1.5 ring periods before clk_word (1.58 to 1.66 in div_freq, because the two drivers carry different loads). A lock-up latch ahead of CKW2's retiming flop settles that flop's data a ring period, less the latch delay, before the flop's edge.
+clk_div counts on the phase-5 clock and gives clk_word (CKW, ring/8) and clk_out (CKO, ring/16). The word banks of lines 0 to 3 take clk_word itself. The banks of lines 4 to 7 take CKW2, a copy of clk_word on the phase-1 clock that rises half a ring period after it, because their first rank captures each ring period half a ring period after lines 0 to 3 do. A lock-up latch passes the counter's q2 while phase 1 is high and the retiming flop takes it a ring period later, on the edge where it would have taken q3, so that flop's data settles a ring period, less the latch delay, before its edge.
+
+Word interface
+--------------
+
+Every clk_word period the logic receives 32 data and 32 edge bits that are one contiguous slice of the stream. Bit 0 is the earliest, and edge bit i lies between data bits i and i+1 (edge bit 31 between data bit 31 and the next word's data bit 0). Ring period c of the word (c = 0 to 7, 0 the earliest) gives four data and four edge bits:
+
+=============== ======================== =====================================================================
+word bit        source                   bank
+=============== ======================== =====================================================================
+data_word[4c]   data latch on phase 0    demux8 of line 0, Q_c, on clk_word
+data_word[4c+1] data latch on phase 2    demux8 of line 2, Q_c, on clk_word
+data_word[4c+2] data latch on phase 4    demux8 of line 4, Q_c, on CKW2
+data_word[4c+3] data latch on phase 6    demux8 of line 6, Q_c, on CKW2
+edge_word[4c+j] edge latch on phase 2j+1 demux8 of line 2j+1, Q_c (lines 1 and 3 on clk_word, 5 and 7 on CKW2)
+=============== ======================== =====================================================================
+
+So line 2j's bank output Q_c drives pin DW[4c+j] and line 2j+1's drives EW[4c+j]. For example, the sample that the phase-4 latch takes in the word's third ring period (c = 2) is data_word[10].
+
+The banks launch on the rising edge of clk_word (lines 0 to 3) and half a ring period later (lines 4 to 7, on CKW2). The logic captures both words on the falling edge of clk_word, four ring periods (1.6 ns at 2.5 GHz) after the launch, which leaves more than a ring period on either side of the capture at every corner. For the logic's timing the words are inputs on clk_word's falling edge, with the input delays below taken from clk_word's rising edge at the lane's CLKW pin.
+
+LAUNCH_TABLE

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from azorx import measure, ngspice, prbs  # noqa: E402
+from azorx import measure, ngspice, prbs, words  # noqa: E402
 from azorx.receive import received_bits  # noqa: E402
 from azorx.waveform import read_wrdata  # noqa: E402
 import dac_sims  # noqa: E402
@@ -619,9 +619,10 @@ def lane_run(bench, core, dac, band, integral, delay, bits, front_seed):
     return read_wrdata(bench.dir / "lane" / "lane_wave.txt"), bench.dir / "lane" / "lane.log", text
 
 
-# The last word of every line leaves its bank at most one word period (eight
-# ring periods) after its last bit reached the first rank.
-LANE_TAIL = 4.5e-9
+# The last bit reaches its bank at most eight ring periods after the first
+# rank took it (half a ring period more on lines 4 to 7), and the logic takes
+# that word at clk_word's next falling edge, four ring periods later.
+LANE_TAIL = 5.2e-9
 
 
 def flop_timing(bench):
@@ -649,6 +650,44 @@ def start_delay(time, clock, front_delay):
     while delay < 200e-12:
         delay += UI
     return delay
+
+
+def demux_timing(wave, vdd, timing, payload):
+    """Slack of every first-rank flop, of clk_div's retiming and of every bank, and each bank's delay to its pins.
+
+    timing holds tspc_char's apertures, measured with the lane's own local
+    clock edge for the first rank and for the banks.
+    """
+    time = wave.scale
+    half = vdd / 2
+
+    def slack(name, data_pin, clock_pin, setup, hold):
+        data = measure.crossing_times(time, wave.vectors[data_pin], half)
+        clock = measure.crossing_times(time, wave.vectors[clock_pin], half, "rise")
+        result = measure.setup_hold_slack(data, clock[clock > payload], setup, hold)
+        figure(f"setup_slack_ps_{name}", result.setup * 1e12)
+        figure(f"hold_slack_ps_{name}", result.hold * 1e12)
+
+    for line in range(8):
+        slack(f"line{line}", f"xlane.xdmx{line}.dl", f"xlane.xdmx{line}.ckl", timing["setup"], timing["hold"])
+    slack("retime", *RETIME_PINS, timing["setup"], timing["hold"])
+    for line in range(8):
+        slack(f"bank{line}", f"xlane.xdmx{line}.s0", f"xlane.xdmx{line}.ckwl",
+              timing["bank_setup"], timing["bank_hold"])
+
+    for line, delays in words.bank_delays(wave, vdd, after=payload).items():
+        figure(f"bank_delay_ps_line{line}", delays.worst * 1e12)
+        figure(f"launch_delay_ps_line{line}", delays.worst_from_clkw * 1e12)
+
+
+def line_check(wave, vdd, bits):
+    """The old per-line decoder, kept as a diagnostic beside the word check: its result goes to the log only."""
+    try:
+        result = measure.compare_bits(bits, received_bits(wave, vdd))
+    except measure.MeasureError as error:
+        log(f"lane: per-line diagnostic: {error}")
+    else:
+        log(f"lane: per-line diagnostic: {result.bit_errors} errors in {result.bits_checked} bits")
 
 
 def lane_params(bench, core, fe):
@@ -706,45 +745,49 @@ def main(mode):
     delay = start_delay(time, ck0, fe["delay"])
     figure("start_delay_ps", delay * 1e12)
 
-    setup, hold = flop_timing(bench)
+    timing = flop_timing(bench)
     bits = prbs.lane_bits()
     wave, log_path, _ = lane_run(bench, core, dac, band, integral, delay, bits, fe["seed"])
-    received = received_bits(wave, bench.vdd)
-    check = measure.compare_bits(bits, received)
-    figure("bit_errors", check.bit_errors)
-    figure("bits_checked", check.bits_checked)
 
+    # The analog figures come first, so that a corner whose words fail still prints them.
     time = wave.scale
     s_lat = wave.vectors["s_lat"]
     first_bit = delay + fe["delay"]
     payload = first_bit + len(prbs.PREAMBLE) * UI
+    end = first_bit + len(bits) * UI
     window = time >= payload
     eye = measure.eye_height_mv(time[window], s_lat[window], bits, UI, first_bit)
     figure("eye_height_mv", eye.height_mv)
     figure("eye_error_pct", 100 * abs(fe["eye_model"] * 1e3 - eye.height_mv) / abs(eye.height_mv))
     edges = np.sort(np.concatenate([measure.crossing_times(time, wave.vectors[f"ck{k}"], 0.0, "rise")
                                     for k in (0, 2, 4, 6)]))
-    edges = edges[(edges > payload) & (edges < first_bit + len(bits) * UI)]
+    edges = edges[(edges > payload) & (edges < end)]
     margins = measure.sampling_margins_mv(time, s_lat, bits, UI, first_bit, edges)
     figure("one_margin_mv", margins.one_mv)
     figure("zero_margin_mv", margins.zero_mv)
     figure("phase_wander_ps", measure.phase_wander_ps(edges, first_bit, UI))
 
-    end = first_bit + len(bits) * UI
     energy = measure.energy_pj_per_bit(time, {"vcc": (bench.vcc, wave.vectors["i_vcc"]),
                                               "vdd": (bench.vdd, wave.vectors["i_vdd"])}, payload, end)
     figure("energy_pj_per_bit", energy)
     figure("overstress_count", measure.overstress_count(log_path))
+    demux_timing(wave, bench.vdd, timing, payload)
 
-    flops = [(f"line{line}", f"xlane.xdmx{line}.dl", f"xlane.xdmx{line}.ckl") for line in range(8)]
-    flops.append(("retime",) + RETIME_PINS)
-    for name, data_pin, clock_pin in flops:
-        data = measure.crossing_times(time, wave.vectors[data_pin], bench.vdd / 2)
-        clock = measure.crossing_times(time, wave.vectors[clock_pin], bench.vdd / 2, "rise")
-        clock = clock[clock > payload]
-        slack = measure.setup_hold_slack(data, clock, setup, hold)
-        figure(f"setup_slack_ps_{name}", slack.setup * 1e12)
-        figure(f"hold_slack_ps_{name}", slack.hold * 1e12)
+    # bits as the logic takes them
+    captured = words.capture(wave, bench.vdd)
+    check = words.check(bits, captured, wave, bench.vdd)
+    figure("bit_errors", check.bit_errors)
+    figure("bits_checked", check.bits_checked)
+    figure("words_checked", len(check.words))
+    figure("edge_errors", check.edge_errors)
+    figure("edge_bits_checked", check.edge_bits_checked)
+    counts = words.prbs_checker(captured, check.latency, len(bits), bench.dir / "prbs_words")
+    figure("checker_errors", counts.error_count)
+    figure("checker_words", counts.word_count)
+    margins = words.capture_margins(wave, bench.vdd, captured, check.words)
+    figure("capture_setup_ps", margins.setup * 1e12)
+    figure("capture_hold_ps", margins.hold * 1e12)
+    line_check(wave, bench.vdd, bits)
     log("lane: CPU seconds " + ", ".join(f"{name} {spent:.0f}" for name, spent in bench.cpu.items()))
     figure("cpu_s", sum(bench.cpu.values()))
     return 0
