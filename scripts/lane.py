@@ -621,8 +621,10 @@ def lane_run(bench, core, dac, band, integral, delay, bits, front_seed):
 
 # The last bit reaches its bank at most eight ring periods after the first
 # rank took it (half a ring period more on lines 4 to 7), and the logic takes
-# that word at clk_word's next falling edge, four ring periods later.
-LANE_TAIL = 5.2e-9
+# that word at clk_word's next falling edge, four ring periods later. At typ
+# that edge fell 5.0 ns after the last bit's end with the bit third in its
+# word, so 5.6 ns holds the worst place with room for the slow corners.
+LANE_TAIL = 5.6e-9
 
 
 def flop_timing(bench):
