@@ -625,18 +625,23 @@ LANE_TAIL = 4.5e-9
 
 
 def flop_timing(bench):
-    """Setup and hold of tspc_dff from its own bench deck, run at this corner."""
+    """tspc_dff's setup, hold and clock to Q in seconds, first rank and word bank, from its own deck at this corner."""
     deck = (ROOT / "benches" / "tspc_char.sp").read_text()
     title, rest = deck.split("\n", 1)
     text = f"{title}\n{bench.head}" + rest.replace(".include benches/", f".include {ROOT}/benches/")
-    # seven search steps resolve 2 ps of a 200 ps window; the toggle sweep is not needed here
+    # seven search steps resolve 2 ps of a 250 ps window
     text = text.replace(".csparam searches = 10", ".csparam searches = 7")
-    text = text.replace(".csparam toggle_sweep = 1", ".csparam toggle_sweep = 0")
     found = ngspice.values(bench.run("tspc_char", text))
-    for key in ("setup_ps", "hold_ps"):
+    timing = {}
+    for name in ("setup", "hold", "clk_q", "bank_setup", "bank_hold", "bank_clk_q"):
+        key = f"{name}_ps"
         if key not in found:
             raise ngspice.SimulationError(f"tspc_char printed no {key}")
-    return found["setup_ps"] * 1e-12, found["hold_ps"] * 1e-12
+        # a search that never passed leaves a margin of 1 s
+        if not -1e3 < found[key] < 1e3:
+            raise ngspice.SimulationError(f"tspc_char found no {name} ({found[key]:g} ps)")
+        timing[name] = found[key] * 1e-12
+    return timing
 
 
 def start_delay(time, clock, front_delay):
