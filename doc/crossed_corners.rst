@@ -27,48 +27,50 @@ Results
 
 A figure is a pass when it meets the specification's row or, where no row applies, the block's budget in the plan. The need is given in parentheses, a miss is set in bold, and every other figure is a pass. The limiter's swing is judged against the latch, which resolves 5 mV, and the 200 mVppd eye row. The plan's 800 mVppd is a typical budget, and the lowest swing (552 mVppd with PTAT stand-ins at x_slowdev_fastpass) is below it. IB0 stays inside the range that bias_op gives at the locked corners (64.5 uA at slow_cold to 148.2 uA at fast_hot).
 
-===================== ========== ================================== ================ ============== ================== ==================
-block                 bench      figure (need)                      x_slow_cold_high x_fast_hot_low x_fastdev_slowpass x_slowdev_fastpass
-===================== ========== ================================== ================ ============== ================== ==================
-bias                  bias_op    IB0, uA (PTAT by design)           68.7             143.0          119.2              78.0
-bias                  bias_op    IB0 change from 0.4 to 1.5 V       < 0.1%           < 0.1%         < 0.1%             < 0.1%
-tia, pad_esd          tia_ac     transimpedance, dBohm (>= 58)      61.4             no op          61.4               no op
-tia, pad_esd          tia_ac     bandwidth, GHz (>= 6)              7.93             no op          6.03               no op
-tia, pad_esd          noise      input noise, uA (<= 1.8)           1.09             no op          1.27               no op
-tia, pad_esd          tia_ac     ideal IB0: dBohm; GHz                               59.8; 7.87                        59.8; 8.61
-tia, pad_esd          noise      ideal IB0: uA                                       1.31                              1.15
-lim_input, lim_stage  lim_ac     gain, dB; bandwidth, GHz           30.9; 9.4        24.1; 17.7     27.8; 15.8         27.4; 10.7
-lim_input, lim_stage  lim_ac     swing at 50 mVppd, mVppd           919              663            895                733
-lim_input, lim_stage  lim_ac     PTAT: gain, dB; swing, mVppd       27.3; 610        28.3; 1047     29.8; 1099         24.9; 552
-latch, clk_buf        latch_tran least input at 10 Gb/s, mV         5                5              5                  5
-latch, clk_buf        latch_tran clock to Q, ps; swing, mV          15.2; 419        12.5; 355      14.5; 417          13.1; 349
-cml2cmos, clk_buf     conv_tran  clock delay, ps; duty, %           139; 49.4        126; 50.5      127; 48.0          163; 58.8
-cml2cmos, clk_buf     conv_tran  PTAT: clock delay, ps; duty, %     154; 52.7        116; 49.2      123; 48.0          162; **76.7**
-cml2cmos, clk_buf     conv_tran  data rise-fall spread, ps          -0.8             -1.8           5.4                -24.7
-cml2cmos, clk_buf     conv_tran  PTAT: data spread, ps              -7.9             1.1            4.8                **-43.5**
-cml2cmos, clk_buf     conv_tran  clk_buf worst Vce, V (< 1.6)       1.43             1.22           1.10               1.56
-cml2cmos, clk_buf     conv_tran  PTAT: clk_buf worst Vce, V         1.58             1.11           1.11               **1.63**
-alex_pd               pd_vote    PROP none, early, late, uA         52, 104, 5       52, 104, 5     52, 104, 5         51, 101, 5
-alex_pd               pd_vote    PTAT: none, early, late, uA        36, 72, 5        74, 147, 5     62, 123, 5         40, 79, 5
-ring_stage, ring_tune ring_freq  band 8, integral 512, GHz          2.395            3.314          2.397              3.270
-ring_stage, ring_tune ring_freq  PTAT: lowest code, GHz (<= 2.30)   < 1.5 (a)        2.252          1.539              2.077
-ring_stage, ring_tune ring_freq  PTAT: highest code, GHz (>= 2.70)  3.00             4.27           3.09               4.00
-tspc_dff, cmos_inv    tspc_char  setup; hold, ps (<= 100 each)      68; 34           55; 30         55; 30             **127**; 45
-tspc_dff, cmos_inv    tspc_char  toggle, GHz; clock to Q, ps        4.00; 101        5.00; 85       5.00; 85           3.25; 125
-dcr_dac               dac_dc     step over codes 30 to 51, uA (1.5) 1.483            1.511          1.509              1.477
-dcr_dac               dac_dc     step over codes 0 to 511, uA       1.497            1.474          1.433              1.453
-every HBT             all        overstress warnings (0)            0                0              0                  0
-every HBT             PTAT runs  overstress warnings (0)            0                0              0                  **5** (b)
-===================== ========== ================================== ================ ============== ================== ==================
+===================== =========== ================================== ================ ============== ================== ==================
+block                 bench       figure (need)                      x_slow_cold_high x_fast_hot_low x_fastdev_slowpass x_slowdev_fastpass
+===================== =========== ================================== ================ ============== ================== ==================
+bias                  bias_op     IB0, uA (PTAT by design)           68.7             143.0          119.2              78.0
+bias                  bias_op     IB0 change from 0.4 to 1.5 V       < 0.1%           < 0.1%         < 0.1%             < 0.1%
+tia, pad_esd          tia_ac      transimpedance, dBohm (>= 58)      61.4             no op          61.4               no op
+tia, pad_esd          tia_ac      bandwidth, GHz (>= 6)              7.93             no op          6.03               no op
+tia, pad_esd          noise       input noise, uA (<= 1.8)           1.09             no op          1.27               no op
+tia, pad_esd          tia_ac      ideal IB0: dBohm; GHz                               59.8; 7.87                        59.8; 8.61
+tia, pad_esd          noise       ideal IB0: uA                                       1.31                              1.15
+lim_input, lim_stage  lim_ac      gain, dB; bandwidth, GHz           30.9; 9.4        24.1; 17.7     27.8; 15.8         27.4; 10.7
+lim_input, lim_stage  lim_ac      swing at 50 mVppd, mVppd           919              663            895                733
+lim_input, lim_stage  lim_ac      PTAT: gain, dB; swing, mVppd       27.3; 610        28.3; 1047     29.8; 1099         24.9; 552
+latch, clk_buf        latch_tran  least input at 10 Gb/s, mV         5                5              5                  5
+latch, clk_buf        latch_tran  clock to Q, ps; swing, mV          15.2; 419        12.5; 355      14.5; 417          13.1; 349
+cml2cmos, clk_buf     conv_tran   clock delay, ps; duty, %           139; 49.4        126; 50.5      127; 48.0          163; 58.8
+cml2cmos, clk_buf     conv_tran   PTAT: clock delay, ps; duty, %     154; 52.7        116; 49.2      123; 48.0          162; **76.7**
+cml2cmos, clk_buf     conv_tran   data rise-fall spread, ps          -0.8             -1.8           5.4                -24.7
+cml2cmos, clk_buf     conv_tran   PTAT: data spread, ps              -7.9             1.1            4.8                **-43.5**
+cml2cmos, clk_buf     conv_tran   clk_buf worst Vce, V (< 1.6)       1.43             1.22           1.10               1.56
+cml2cmos, clk_buf     conv_tran   PTAT: clk_buf worst Vce, V         1.58             1.11           1.11               **1.63**
+alex_pd               pd_vote     PROP none, early, late, uA         52, 104, 5       52, 104, 5     52, 104, 5         51, 101, 5
+alex_pd               pd_vote     PTAT: none, early, late, uA        36, 72, 5        74, 147, 5     62, 123, 5         40, 79, 5
+ring_stage, ring_tune ring_freq   band 8, integral 512, GHz          2.395            3.314          2.397              3.270
+ring_stage, ring_tune ring_freq   PTAT: lowest code, GHz (<= 2.30)   < 1.5 (a)        2.252          1.539              2.077
+ring_stage, ring_tune ring_freq   PTAT: highest code, GHz (>= 2.70)  3.00             4.27           3.09               4.00
+tspc_dff, cmos_buf    tspc_char   first rank setup; hold (<= 100 ps) 82; 51           65; 39         65; 39             **109**; 66
+tspc_dff, cmos_buf    tspc_char   bank setup; hold, ps               86; 47           69; 37         69; 37             113; 63
+tspc_dff, cmos_buf    tspc_char   clock to Q, rank; bank, ps         127; 125         106; 103       106; 103           165; 162
+tspc_dff, cmos_inv    tspc_toggle toggle, GHz                        5.25             6.25           6.25               4.00
+dcr_dac               dac_dc      step over codes 30 to 51, uA (1.5) 1.483            1.511          1.509              1.477
+dcr_dac               dac_dc      step over codes 0 to 511, uA       1.497            1.474          1.433              1.453
+every HBT             all         overstress warnings (0)            0                0              0                  0
+every HBT             PTAT runs   overstress warnings (0)            0                0              0                  **5** (b)
+===================== =========== ================================== ================ ============== ================== ==================
 
 
 (a) Band 0 with integral code 0 crossed three times but not six in the 4 ns run, so the deck's measure failed. The frequency is below about 1.5 GHz, and whether the ring keeps running there was not checked.
 
 (b) Five warnings each in conv_tran (clk_buf pair transistor xq1, on every clock edge) and in ring_freq at the highest code (clk_buf pair transistors, from 30 ps after the start). ngspice prints at most five a run by default, so the true count is higher.
 
-tspc_char has no resistor, capacitor or HBT of the kit, so x_slowdev_fastpass gives it the MOS model, temperature and VDD of slow_cold. We ran it at slow_cold as well and got the same figures (setup 127 ps, hold 45 ps, toggle 3.25 GHz).
+The four tspc_dff rows are newer than the rest. They come from tspc_char and tspc_toggle of commit 427c6ac, which put the flop on the demultiplexer's loaded clock and moved the toggle sweep to a deck of its own, run once at each crossing with seven search steps as the lane runs tspc_char. The flop has its wider precharge pMOS there. The release that was crossed gave 68; 34, 55; 30, 55; 30 and 127; 45 ps of setup and hold and 4.00, 5.00, 5.00 and 3.25 GHz of toggle rate, from a sharp clock and the narrower precharge. Neither deck has a resistor, capacitor or HBT of the kit, so x_slowdev_fastpass gives them the MOS model, temperature and VDD of slow_cold, and x_fastdev_slowpass those of x_fast_hot_low. Each pair of crossings gave the same figures, and tspc_char gave the same at x_slowdev_fastpass as at slow_cold.
 
-The CPU time of one run was about 5 to 35 s for bias_op, dac_dc, lim_ac, pd_vote, conv_tran and the seeded TIA decks that converged, 120 to 150 s for a TIA deck whose start failed, 45 to 80 s for ring_freq, 160 to 235 s for latch_tran and 230 to 360 s for tspc_char.
+The CPU time of one run was about 5 to 35 s for bias_op, dac_dc, lim_ac, pd_vote, conv_tran and the seeded TIA decks that converged, 120 to 150 s for a TIA deck whose start failed, 45 to 80 s for ring_freq, 160 to 235 s for latch_tran and 230 to 360 s for tspc_char of the crossed release. tspc_char of commit 427c6ac took 51 to 54 s and tspc_toggle 45 to 66 s.
 
 What failed
 -----------
@@ -83,7 +85,7 @@ Clock converter duty cycle at slow MOS and -40 C
    With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold. With the clock buffer's drop later held near 0.55 V, the PTAT runs give 69.5% at slow_cold and 80.4% at x_slowdev_fastpass, so the buffer's level is not the cause. The converter's own PTAT currents are the next suspect, and the cause was not traced. This is not mended.
 
 TSPC setup at slow MOS and -40 C
-   tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider, after which tspc_char gives 95 ps of setup at slow_cold (seven search steps, schematic); the crossed corner was not rerun with the new flop.
+   tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider, after which tspc_char gave 95 ps of setup at slow_cold (seven search steps, schematic). That deck clocked the flop from a sharp edge. On the demultiplexer's loaded clock (tspc_char of commit 427c6ac) the wider flop gives 109 ps at x_slowdev_fastpass and slow_cold and 110 ps at slow_hot, so the miss stands at the locked slow corners too. It is not mended.
 
 Divider and DAC
 ---------------

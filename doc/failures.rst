@@ -174,6 +174,9 @@ Converter clock edges at the slow corners
 
    The new cell moved the benches' operating points. conv_tran failed at typ or at fast_hot with every set of nodesets tried, always with NaN on an HBT thermal node. A 1 Tohm shunt on every node (``rshunt``) converges at all five corners. div_conv's converter nodesets now sit at the new common mode, VCC - 0.17 V, and converge at slow_hot. The first slow_cold run of div_conv stopped after printing its operating point, with exit status 1 and no message, and the same deck run again completed.
 
+TSPC aperture measured on a sharp clock
+   tspc_char drove the flop's clock pin straight from the converter stand-in, a 16 ps edge (20 to 80%, typ) into one flop, and gave 66 ps of setup, 40 ps of hold and 99 ps of clock-to-Q at typ. In the demultiplexer the clock pin sits on a cmos_buf output loaded by eight flop clocks and 15 fF of spine, whose edge is about 58 ps at typ (a waveform of the new deck), and the word bank's flop had no figure at all. The deck now copies the loads of one demux8 line (the clock driver and spine of both the line clock and the word clock, the first rank's data driver, its next shift stage and bank tap, and the 5 fF word pin on the bank flop) and searches both flops in the same runs. The stand-in still feeds each cmos_buf, and its edge is sharper than the real converter's 37 ps (conv_tran, typ), a difference the deck does not model. With seven search steps the first rank gives 76 ps of setup, 48 ps of hold and 119 ps of clock-to-Q at typ and 109, 66 and 165 ps at slow_cold, and the bank flop 79, 43 and 116 ps at typ (tspc_char of commit 427c6ac, schematic). The first rank's setup at slow_cold and slow_hot (109 and 110 ps) is over the 100 ps that the plan gives it on either side of its clock edge. This is not mended. The lane prints each flop's slack against these figures.
+
 Bias
 ----
 
@@ -366,4 +369,4 @@ Clock buffer overstress in the cold with the bias block's current
    The block decks feed IB from ideal 100 uA units. With those units scaled to the bias block's own output, conv_tran gave 1.61 V on the clk_buf pair transistor (xq1) at slow_cold and 1.63 V at x_slowdev_fastpass, on every clock edge. The off-side pair transistor sees two Vbe plus 0.02 V less the common drop, and that drop was the PTAT tail current times the common resistor. It fell to 0.36 V at slow_cold while both Vbe grew, and it rose to 0.76 V at fast_hot, where it put 1.56 V on the clock converter's input pair. The tail mirror now takes its reference from a Vbe/R current (a two-diode stack fed from IB, a follower into 16 kohm and an HV PMOS mirror), so the drop stays between 0.50 and 0.59 V at every corner and crossing that was run. With the stand-ins scaled to the bias block's output, conv_tran gives at most 1.49 V on the buffer (x_slowdev_fastpass) and 1.48 V on the converter's input pair (fast_cold), and no warnings. Note that the window is narrow. The pair's Vce falls as the drop rises and the converter's rises with it, and both grow with Vbe in the cold. By its mirror ratios the buffer draws 1.75 mA at typ, 0.25 mA more than before, which adds about 0.5 pJ/bit over the eight buffers. At the hot corners it draws less than before, since the PTAT tail had reached 1.5 mA there.
 
 TSPC setup at slow MOS in the cold
-   tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider (see the Johnson counter's note), after which tspc_char gives 95 ps of setup at slow_cold. x_slowdev_fastpass, which gives the flop the same devices, temperature and supply, was not rerun.
+   tspc_char gives 127 ps of setup at slow_cold and at x_slowdev_fastpass, which share the MOS model, temperature and VDD, against the 100 ps that a first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider (see the Johnson counter's note), after which tspc_char gives 95 ps of setup at slow_cold. With the flop on the demultiplexer's loaded clock (see the note on the sharp clock) x_slowdev_fastpass gives the same figures as slow_cold, 109 ps of setup.

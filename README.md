@@ -51,7 +51,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | DAC step at code 32, from its own bandgap reference | 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold), 1.70 (fast_hot) | dac_dc, schematic, bias block in the deck | follows the rppd sheet (-9%, +11%) |
 | DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
-| tspc_dff setup, hold, clock to Q | 66 ps, 40 ps, 99 ps (typ), 95, 53, 132 ps (slow_cold), 95, 50, 135 ps (slow_hot) | tspc_char with seven search steps as the lane runs it, schematic | |
+| tspc_dff setup, hold, clock to Q on the demultiplexer's loaded clock | first rank 76, 48, 119 ps and word bank 79, 43, 116 ps (typ); 109, 66, 165 and 113, 63, 162 ps (slow_cold); 110, 62, 163 and 114, 61, 159 ps (slow_hot); 54, 35, 88 and 55, 35, 85 ps (fast_cold); 54, 32, 88 and 58, 30, 85 ps (fast_hot) | tspc_char of commit 427c6ac with seven search steps as the lane runs it, schematic | the first rank's setup is over the plan's 100 ps at slow_cold and slow_hot; the lane's slack decides |
 | cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 184 ps, edges 37 and 36 ps, duty 50.8%, 476 uA VCC and 460 uA VDD (typ); 224 ps, 43 and 43 ps, 48.4%, 381 and 371 uA (slow_cold); 223 ps, 51 and 50 ps, 46.4%, 425 and 378 uA (slow_hot); 152 ps, 28 and 27 ps, 51.0%, 542 and 537 uA (fast_cold); 155 ps, 33 and 32 ps, 50.9%, 592 and 573 uA (fast_hot) | conv_tran, schematic, 20 to 80% edges, ideal 100 uA bias units | VCC and VDD over the 0.5 mA budget at fast_cold and fast_hot; with the bias block's own current at slow_cold the clock converters stop in the lane (pending) |
 | clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.48 GHz at fast_cold and 2.82 GHz at slow_hot (model bench); at slow_hot the sweep's step leaves 2.7 to 2.82 GHz untested |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
