@@ -151,8 +151,8 @@ foreach test 0 1 2
         alterparam lag = $&rank_mid
         alterparam word_delay = $&delay
       end
-      * The step is held to 10 ps and crossings are interpolated. Against a
-      * 5 ps step the figures move by less than a bisection step.
+      * The step is held to 10 ps and crossings are interpolated. At typ a
+      * 5 ps step moved the figures by 2.3 ps at most, about one bisection step.
       reset
       tran 1p $&tstop 0 10p
 
