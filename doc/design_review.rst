@@ -112,3 +112,53 @@ The netlists of the first landing were read as a designer would read them, and i
      - medium
      - Behavioural stand-ins for every leaf block (no kit device), run through the same lane deck, received_bits and compare_bits. The first run showed holes at both ends of the merged bit stream, now cut to the span every line covers.
      - tests/test_lane_bhv.py: no errors in 127 bits, and exactly one error, at the right bit, when one sent bit is flipped.
+
+Review at commit d7b467f
+------------------------
+
+The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 and R15 are mended with the margins that come before the TIA is drawn and the logic is flowed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - The 32-bit word that reaches the logic is not a slice of the bit stream. Read in the logic's order, the typical lane's words give 46 errors in 122 bits, because data line 2j drove DW[8j+c] and the phase-1 banks took CKW2 1.5 ring periods before clk_word, so the two halves of a word were six ring periods apart. The integral path and the PRBS checker cannot work on such words.
+     - high
+     - Line 2j's bank output Q_c now drives DW[4c+j] and line 2j+1's drives EW[4c+j], so bit 0 is the earliest and edge bit i lies between data bits i and i+1. clk_div retimes q2 instead of q0 onto phase 1, so CKW2 rises half a ring period after clk_word and every bank holds the same eight ring periods. The logic captures both words on clk_word's falling edge. doc/interfaces.rst gives the pin map and the launch timing. The logic bench's plant fills eight per-line banks and reads them through the same pin map.
+     - R9_COVER
+   * - R10
+     - The lane bench rebuilt each line's order from the waveform's own clocks, so it checked latch lines and not words, and it read the banks 150 ps after their clock, which at slow_hot caught about half of them mid-change (they change 125 to 169 ps after it).
+     - high
+     - The lane's bits are judged at the logic's ports. All 64 pins are read at every falling edge of clk_word, the data words are joined bit 0 first and aligned with one latency, and the check fails on a capture spacing other than one word or a bank that does not launch exactly once between captures. Edge bits are checked against equal data neighbours, and the words pass through prbs_check in Icarus. The analog figures, the first-rank, retiming and bank slacks, each bank's delay to its pins and the capture margins are printed before the bit check. tspc_char measures the aperture of the first rank and of the bank on a copy of one demux8 line's clock drivers and loads. The per-line decoder stays as a diagnostic in the log.
+     - R10_COVER
+   * - R11
+     - cml2cmos took its input tail from the PTAT bias and its comparator current from (VCC - Vbe - Vgs)/R, so at slow_cold both fell by about a third and the two clock converters stopped, leaving no complete word.
+     - high
+     - R11_FIX
+     - R11_COVER
+   * - R12
+     - BAND took the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot) and saturated after about 2.5 K of warming, with nothing to re-band in LOCK or DATA.
+     - high
+     - R12_FIX
+     - R12_COVER
+   * - R13
+     - The TIA's bandwidth on the schematic is 5.87 GHz at slow_hot, before the wiring that the layout adds, against at least 6 GHz extracted.
+     - high
+     - Not mended yet. It comes with the margins before the TIA is drawn.
+     - tia_ac at slow_hot through signoff; the row stays in signoff/pending.
+   * - R14
+     - The lane's cost is device evaluation, not the solver (72 of 88 s of a 1.5 ns piece is the matrix load), and KLU refuses .ic on a node with no matrix element. The lane bench took 1,508 to 2,442 CPU-s a corner and .ci/run 44.5 minutes on 8 cores in the review's CI run.
+     - medium
+     - R14_FIX
+     - R14_COVER
+   * - R15
+     - The clk_word logic misses a 2.1 ns period by about 2.8 ns on the kit's slow library, so the flow cannot close as the logic stands.
+     - high
+     - Not mended yet. It comes with the margins before the logic is flowed.
+     - The flow of release 1.0; its rows stay in signoff/pending.
