@@ -29,8 +29,8 @@ port                dir   width domain     meaning
 clk_ref             in    1     pad        156.25 MHz reference
 rst_n               in    1     async      reset, low active
 clk_word            in    1     demux      ring/8, 312.5 MHz on target
-data_word           in    32    clk_word   data samples, bit 0 first in time
-edge_word           in    32    clk_word   edge samples, edge_word[i] between data bits i and i+1
+data_word           in    32    clk_word   data samples, bit 0 first in time, captured on the falling edge of clk_word
+edge_word           in    32    clk_word   edge samples, edge_word[i] between data bits i and i+1, captured on the falling edge of clk_word
 los                 in    1     async      loss of signal from los_comp
 band                out   4     clk_ref    ring band, quasi-static
 int_code            out   10    clk_word   integral code, quasi-static
@@ -51,7 +51,9 @@ Reset sets band 0, int_code 0 and dac_code 32 at once, without a clock, so the r
 Clock domains
 -------------
 
-clk_ref runs the registers, the sequencer and the counting window. clk_word runs everything that sees the words: the votes and integral accumulator, the DC-restore windows, the PRBS check and the gearbox input. clk_out only reads the gearbox FIFO and counts cycles for fa_counter. All inputs of the word path are registered once in azorx_logic before use.
+clk_ref runs the registers, the sequencer and the counting window. clk_word runs everything that sees the words: the votes and integral accumulator, the DC-restore windows, the PRBS check and the gearbox input. clk_out only reads the gearbox FIFO and counts cycles for fa_counter.
+
+The demultiplexer banks launch their words on the rising edge of clk_word, lines 0 to 3 just after it and lines 4 to 7 half a ring period (200 ps) later, so azorx_logic captures data_word and edge_word on the falling edge of clk_word, about 1.6 ns after the launch. A second rank moves them onto the rising edge before any other use. The path between the two ranks has half a word clock, and the flow must time it so. A word that leaves the banks on a rising edge reaches the loops on the next rising edge, as it did when the capture was on the rising edge.
 
 Levels cross through two-flop synchronisers. Values cross in one of three ways, and the flow must treat these paths as held, not timed:
 

@@ -80,6 +80,8 @@ module azorx_logic (
   logic [15:0] prbs_words_ref;
 
   // clk_word signals
+  logic [31:0] data_word_fall;
+  logic [31:0] edge_word_fall;
   logic [31:0] data_word_q;
   logic [31:0] edge_word_q;
   logic        word_ready;
@@ -211,15 +213,28 @@ module azorx_logic (
     .data_dst  ({int_threshold_word, trim_settle_word})
   );
 
-  // word path
+  // word capture
+  // The demultiplexer banks launch on the rising edge of clk_word (lines 4 to 7
+  // half a ring period later), so the words are taken on the falling edge and
+  // then retimed onto the rising edge. The retiming path has half a word clock.
+  always_ff @(negedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      data_word_fall <= '0;
+      edge_word_fall <= '0;
+    end else begin
+      data_word_fall <= data_word;
+      edge_word_fall <= edge_word;
+    end
+  end
+
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n) begin
       data_word_q <= '0;
       edge_word_q <= '0;
       word_ready  <= 1'b0;
     end else begin
-      data_word_q <= data_word;
-      edge_word_q <= edge_word;
+      data_word_q <= data_word_fall;
+      edge_word_q <= edge_word_fall;
       word_ready  <= 1'b1;
     end
   end
