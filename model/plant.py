@@ -2,8 +2,11 @@
 
 The plant turns the logic's codes into what the demultiplexer and the LOS
 comparator would hand back: 32 data and 32 edge bits a word, the word clock's
-period and the LOS level. Times inside the plant are in unit intervals of the
-10 Gb/s data (UI), and currents in amperes of photocurrent.
+period and the LOS level. Eight latch lines sample on the ring's eight phases
+(data lines 0, 2, 4 and 6, edge lines 1, 3, 5 and 7), each line fills its own
+demultiplexer bank over the word's eight ring periods, and the words are read
+from the banks through the lane's pin map. Times inside the plant are in unit
+intervals of the 10 Gb/s data (UI), and currents in amperes of photocurrent.
 """
 
 import ctypes
@@ -24,7 +27,12 @@ BIT_RATE = 1 / UI
 SAMPLES_PER_RING = 4
 WORD_BITS = 32
 RINGS_PER_WORD = WORD_BITS // SAMPLES_PER_RING
+LINES = 2 * SAMPLES_PER_RING
 DAC_ZERO = 32
+
+# lane pin map: data_word[4c+j] is bit c of line 2j's bank, edge_word[4c+j] bit c of line 2j+1's
+DATA_PINS = [(2 * (pin % SAMPLES_PER_RING), pin // SAMPLES_PER_RING) for pin in range(WORD_BITS)]
+EDGE_PINS = [(2 * (pin % SAMPLES_PER_RING) + 1, pin // SAMPLES_PER_RING) for pin in range(WORD_BITS)]
 
 # LOS stand-in until the LOS block exists
 LOS_STEP = 0.5e-6
@@ -65,7 +73,7 @@ def kernel():
     lib.plant_words.restype = None
     lib.plant_words.argtypes = [pointer, whole, whole, pointer, pointer, number, number, number, pointer,
                                 pointer, pointer, number, number, number, number, number,
-                                pointer, pointer, pointer]
+                                pointer, pointer]
     _kernel = lib
     return lib
 
@@ -83,9 +91,23 @@ def params_to_dict(params):
     return values
 
 
-def bits_to_int(bits):
-    """Pack bits into an integer with bits[0] as bit 0."""
-    return int.from_bytes(np.packbits(np.asarray(bits, dtype=bool), bitorder="little").tobytes(), "little")
+def banks_from_samples(decided):
+    """A word's eight banks from its samples in time order, sample 8c + k being line k in period c."""
+    decided = np.asarray(decided[:LINES * RINGS_PER_WORD], dtype=np.uint8).reshape(RINGS_PER_WORD, LINES)
+    return (decided << np.arange(RINGS_PER_WORD, dtype=np.uint8)[:, None]).sum(axis=0, dtype=np.uint8)
+
+
+def words_from_banks(banks, data_pins=DATA_PINS, edge_pins=EDGE_PINS):
+    """data_word and edge_word of each word from its banks, shape (words, 8), through the pin map."""
+    banks = np.asarray(banks, dtype=np.uint32).reshape(-1, LINES)
+
+    def assemble(pins):
+        word = np.zeros(len(banks), dtype=np.uint32)
+        for pin, (line, bit) in enumerate(pins):
+            word |= ((banks[:, line] >> np.uint32(bit)) & np.uint32(1)) << np.uint32(pin)
+        return [int(value) for value in word]
+
+    return assemble(data_pins), assemble(edge_pins)
 
 
 def votes(data, edges, next_data):
@@ -185,7 +207,14 @@ class Plant:
 
     def words(self, count, band, int_code, dac_code, assert_code=LOS_ASSERT_CODE,
               deassert_code=LOS_DEASSERT_CODE):
-        """Advance `count` clk_words at fixed codes; returns lists of data, edges, periods and LOS.
+        """Advance `count` clk_words at fixed codes; returns lists of data, edges, periods and LOS."""
+        banks, periods, los = self.banks(count, band, int_code, dac_code, assert_code, deassert_code)
+        data, edges = words_from_banks(banks)
+        return data, edges, periods, los
+
+    def banks(self, count, band, int_code, dac_code, assert_code=LOS_ASSERT_CODE,
+              deassert_code=LOS_DEASSERT_CODE):
+        """Advance `count` clk_words at fixed codes; returns the banks, shape (count, 8), periods and LOS.
 
         The four votes that the latches hold over one ring period step the
         ring by prop_step each, prop_latency after that period ends, and hold
@@ -204,18 +233,16 @@ class Plant:
         margin = threshold - self.rng.normal(0.0, p.noise_rms, size=(count, size))
         wander = self.rng.normal(0.0, p.random_jitter_rms / UI, size=(count, size))
         if self.reference:
-            data, edges, periods = [], [], []
+            banks, periods = np.zeros((count, LINES), dtype=np.uint8), []
             for word in range(count):
                 decided, tau, held = self._word_python(spacing, gain, lag, margin[word], wander[word])
-                data.append(bits_to_int(decided[0:-1:2]))
-                edges.append(bits_to_int(decided[1::2]))
+                banks[word] = banks_from_samples(decided)
                 periods.append((tau - self.tau) * UI)
                 self.held = held if gain else [0, 0]
                 self.tau = tau % PRBS7_PERIOD
                 self.time += periods[-1]
         else:
-            data = np.zeros(count, dtype=np.uint32)
-            edges = np.zeros(count, dtype=np.uint32)
+            banks = np.zeros((count, LINES), dtype=np.uint8)
             periods = np.zeros(count)
             held = np.array(self.held, dtype=np.int64)
             tau = np.array([self.tau])
@@ -224,14 +251,14 @@ class Plant:
                 self.centre.ctypes.data, PRBS7_PERIOD, count, tau.ctypes.data, time.ctypes.data,
                 spacing, gain, lag, held.ctypes.data, margin.ctypes.data, wander.ctypes.data,
                 0.5 - self.rise / 2, 1 / self.rise, self.sj_amplitude, self.sj_hz, UI,
-                data.ctypes.data, edges.ctypes.data, periods.ctypes.data)
+                banks.ctypes.data, periods.ctypes.data)
             self.held = held.tolist()
             self.tau = float(tau[0])
             self.time = float(time[0])
-            data, edges, periods = data.tolist(), edges.tolist(), periods.tolist()
+            periods = periods.tolist()
 
         los = [self._rectify(period, assert_code, deassert_code) for period in periods]
-        return data, edges, periods, los
+        return banks, periods, los
 
     def _word_python(self, spacing, gain, lag, margin, wander):
         """The kernel's loop in Python, kept as its reference."""

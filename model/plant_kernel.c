@@ -56,27 +56,29 @@ double plant_word(const double *centre, long length, double tau, double spacing,
 
 /*
  * count words at fixed codes. margin and wander hold 65 values a word. The
- * phase (UI) and time (s) advance in place, and each word's data and edge
- * bits (bit 0 first in time) and period come back in the arrays.
+ * phase (UI) and time (s) advance in place. Each word's eight demultiplexer
+ * banks come back in banks[8 * word + line], bit c the line's sample in ring
+ * period c of the word (Q0 the earliest), and its period in period[word].
  */
 void plant_words(const double *centre, long length, long count, double *tau, double *time,
                  double spacing, double gain, double lag, long *held, const double *margin,
                  const double *wander, double flat, double slope, double sj_amplitude,
-                 double sj_hz, double ui, uint32_t *data, uint32_t *edges, double *period)
+                 double sj_hz, double ui, uint8_t *banks, double *period)
 {
     const double two_pi = 6.283185307179586;
-    unsigned char decided[2 * HALF * RINGS_PER_WORD / 2 + 1];
+    unsigned char decided[HALF * RINGS_PER_WORD + 1];
     for (long word = 0; word < count; word++) {
         double end = plant_word(centre, length, *tau, spacing, gain, lag, held,
                                 margin + 65 * word, wander + 65 * word, flat, slope, sj_amplitude,
                                 two_pi * sj_hz * ui, two_pi * sj_hz * *time, decided);
-        uint32_t data_bits = 0, edge_bits = 0;
-        for (int i = 0; i < 32; i++) {
-            data_bits |= (uint32_t)decided[2 * i] << i;
-            edge_bits |= (uint32_t)decided[2 * i + 1] << i;
+
+        /* line k samples on ring phase k, so its sample in period c is decided[8c + k] */
+        for (int line = 0; line < HALF; line++) {
+            uint8_t bank = 0;
+            for (int ring = 0; ring < RINGS_PER_WORD; ring++)
+                bank |= (uint8_t)(decided[HALF * ring + line] << ring);
+            banks[HALF * word + line] = bank;
         }
-        data[word] = data_bits;
-        edges[word] = edge_bits;
         period[word] = (end - *tau) * ui;
         *time += period[word];
         *tau = fmod(end, (double)length);

@@ -5,7 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.plant import LOS_TAU, Plant, params_from_dict, params_to_dict, votes
+from azorx.prbs import PRBS7_PERIOD, prbs7
+from model.plant import (
+    DATA_PINS, EDGE_PINS, LOS_TAU, Plant, params_from_dict, params_to_dict, votes, words_from_banks,
+)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -37,6 +40,50 @@ def test_quarter_ui_phase_error_votes(phase, sign):
     net = votes(bits(data), bits(edges), following)
     assert np.count_nonzero(net == sign) > 4
     assert np.count_nonzero(net == -sign) == 0
+
+
+def test_pin_map_is_the_lanes():
+    # data_word[4c+j] is line 2j's bank bit c, edge_word[4c+j] line 2j+1's
+    assert DATA_PINS[0] == (0, 0) and DATA_PINS[3] == (6, 0) and DATA_PINS[4] == (0, 1)
+    assert DATA_PINS[30] == (4, 7) and EDGE_PINS[30] == (5, 7) and EDGE_PINS[9] == (3, 2)
+    assert sorted(DATA_PINS + EDGE_PINS) == [(line, bit) for line in range(8) for bit in range(8)]
+
+
+def clean_words(phase, count=12):
+    """Words on the 2.50 GHz code with no noise, jitter or proportional steps, threshold at the crossing."""
+    plant = Plant(typical(noise_rms=0.0, random_jitter_rms=0.0, prop_step=0.0), ipp=50e-6, phase=phase)
+    banks, _, _ = plant.banks(count, 5, 1023, 49)
+    return banks
+
+
+def stream_bits(count):
+    pattern = np.array(prbs7(PRBS7_PERIOD), dtype=bool)
+    return pattern[np.arange(32 * count + 1) % PRBS7_PERIOD]
+
+
+@pytest.mark.parametrize("phase, edge_follows", [(0.3, 0), (0.7, 1)])
+def test_words_are_slices_of_the_stream(phase, edge_follows):
+    # Data samples sit 0.3 or 0.7 UI into each bit, so the edge sample after
+    # data bit i reads bit i (early clock) or bit i + 1 (late clock).
+    count = 12
+    data, edges = words_from_banks(clean_words(phase, count))
+    sent = stream_bits(count)
+    received = np.concatenate([bits(word) for word in data])
+    assert np.array_equal(received, sent[:32 * count])
+    assert np.array_equal(np.concatenate([bits(word) for word in edges]), sent[edge_follows:32 * count + edge_follows])
+
+
+def test_a_bank_one_word_late_shows_in_its_pins():
+    count = 12
+    banks = clean_words(0.3, count)
+    late = banks.copy()
+    late[1:, 4] = banks[:-1, 4]
+    right = np.concatenate([bits(word) for word in words_from_banks(banks)[0]])
+    wrong = np.concatenate([bits(word) for word in words_from_banks(late)[0]])
+    differ = np.nonzero(right[32:] != wrong[32:])[0] % 32
+    # line 4 is data_word[4c + 2]
+    assert len(differ) > 20
+    assert set(differ) <= {4 * c + 2 for c in range(8)}
 
 
 def test_threshold_outside_the_levels():
