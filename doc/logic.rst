@@ -66,6 +66,10 @@ Training
 
 The sequencer runs through BAND, TRIM, WAIT_LIGHT, LOCK and DATA. A new colleague can follow a start in the dark as an example. After reset the ring runs at band 0 and int_code 0, far below 2.5 GHz. BAND loads int_code 1023 and counts clk_out over 1024 clk_ref cycles, so a ring at 2.5 GHz gives 1024 counts. Band 0 gives fewer than FA_TARGET, so BAND steps to band 1 and counts again, until the first band that reaches FA_TARGET at code 1023. It then binary-searches int_code from the top bit down, counting at each trial, and stops as soon as a count falls within FA_TOLERANCE of FA_TARGET (2 counts, 0.2%). A search that ends at code 0 or 1023 without a count inside the tolerance means that the target lies in the next band down or up, so the sequencer moves there and searches again. Because the LOS input is asserted, TRIM follows. It trims the DAC in the dark, keeps the result as DARK_CODE, and then ignores LOS for 1024 clk_ref cycles while the rectifier settles after the last trial. WAIT_LIGHT puts DARK_CODE on the DAC and waits, with no time-out, until LOS has stayed deasserted for LIGHT_WAIT ticks. LOCK then runs the integral and balance loops, adds centring once the data is balanced, and moves to DATA when the DAC code has settled. DATA keeps the loops running and counts PRBS7 errors.
 
+The integral code must keep room to follow the ring as the die warms or cools after training. The ring slows by about 350 ppm/K (the model bench's ring_top falls from 2.969 GHz at slow_cold to 2.817 GHz at slow_hot, 145 K apart), so a band whose code lands near the top of its range would run out of codes after a few kelvin of warming. So when the search lands above code 768, BAND searches the band above as well and keeps whichever band's code lies nearer 512, the lower band on a tie. If the band above starts above the target, its search ends at code 0 without a count in tolerance and BAND goes back to the first result. For example, with bands 100 MHz wide and 60 MHz apart, a search that lands at code 1000 in band 6 is followed by one in band 7, which lands near code 386, and band 7 is kept. The second search is skipped when the search had already moved down a band, because the band above is then known to start above the target.
+
+In LOCK and DATA the sequencer watches int_code. A code below 32 or above 991 sets STATUS bit 10 and sends the lane back to BAND, which searches again from band 0. In LOCK the code is first judged one tick after entry, so that the readback from clk_word carries the loaded code. During this second BAND the DAC code and DARK_CODE are held (the DAC is not cleared), and when the search is done the sequencer goes straight to LOCK, without TRIM or WAIT_LIGHT, and the loops resume from the held DAC code. The PRBS counts clear when DATA is entered again. STATUS bit 10 stays set until a restart.
+
 Under light at reset, LOS is deasserted and the data samples show transitions, so TRIM is skipped, STATUS bit 7 is set and WAIT_LIGHT uses code 32. TRIM also runs under light when the samples show no transition, for example when a large offset holds every sample at one. LOS during LOCK or DATA returns to WAIT_LIGHT. The band and int_code are held there, while the DAC goes back to DARK_CODE (or 32), because a code that tracked strong light can hold the limiter switched, and LOS would then never deassert.
 
 A tick is 1024 clk_ref cycles (6.55 us). Every time-out counts ticks from the entry into its state.
@@ -73,16 +77,16 @@ A tick is 1024 clk_ref cycles (6.55 us). Every time-out counts ticks from the en
 ===== ============ ===================================================== ============================================
 code  state        what runs                                             leaves for
 ===== ============ ===================================================== ============================================
-0     BAND         band scan and integral search with fa_counter          TRIM or WAIT_LIGHT when done, FAIL 1, 2 or 6
+0     BAND         band scan and integral search with fa_counter          TRIM or WAIT_LIGHT when done (LOCK when entered from LOCK or DATA), FAIL 1, 2 or 6
 1     TRIM         dark trim of the DAC code, then the LOS hold-off       WAIT_LIGHT, FAIL 3 or 4
 2     WAIT_LIGHT   DAC at DARK_CODE, loops held                           LOCK after LIGHT_WAIT ticks without LOS
-3     LOCK         integral, balance, then centring                       DATA when settled, WAIT_LIGHT on LOS, FAIL 5
-4     DATA         loops and PRBS check, rx_valid                         WAIT_LIGHT on LOS
+3     LOCK         integral, balance, then centring                       DATA when settled, WAIT_LIGHT on LOS, BAND on an int_code below 32 or above 991, FAIL 5
+4     DATA         loops and PRBS check, rx_valid                         WAIT_LIGHT on LOS, BAND on an int_code below 32 or above 991
 5     FAIL         codes held                                             RESET on a restart
 7     RESET        waits for the clk_word domain to leave reset           BAND
 ===== ============ ===================================================== ============================================
 
-A write of 1 to CONTROL bit 0 restarts training from any state. It clears the fail code, STATUS bits 7 and 9 and DARK_CODE, and BAND starts again from band 0.
+A write of 1 to CONTROL bit 0 restarts training from any state. It clears the fail code, STATUS bits 7, 9 and 10 and DARK_CODE, and BAND starts again from band 0.
 
 ==== ================================================================
 fail cause
@@ -103,7 +107,7 @@ Registers are 16 bits on clk_ref. Writes to read-only or unused addresses are ig
 ======= ================== ====== ======= =========================================================
 address name               access reset   meaning
 ======= ================== ====== ======= =========================================================
-0x00    STATUS             ro     0x0007  [2:0] state, [6:3] fail code, [7] TRIM skipped, [8] LOS (synchronised), [9] band search done
+0x00    STATUS             ro     0x0007  [2:0] state, [6:3] fail code, [7] TRIM skipped, [8] LOS (synchronised), [9] band search done, [10] int_code reached a guard band in LOCK or DATA and BAND ran again
 0x01    BAND               ro     0       band
 0x02    INT_CODE           ro     0       int_code, sampled from clk_word
 0x03    DAC_CODE           ro     32      dac_code, sampled from clk_word
@@ -165,7 +169,7 @@ Checks
 
 ``make rtl-unit`` runs ``tests/rtl/unit_tb.sv`` through pytest. It checks the sign of the votes and the integral rule (32 up votes a word step int_code once a word at a threshold of 32, and every second word at 64), saturation at 1023, that one wrong bit in PRBS7 gives exactly three checker errors, and that the gearbox sets rx_valid every clk_out cycle in DATA with the earlier word in the low half.
 
-``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band) and a target in a gap between two bands. The self-checking bench that closes the loops around the model is separate.
+``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band), a target in a gap between two bands, a target near code 1000 of one band and code 182 of the band above (the band above is kept) and a target near code 1000 of a band whose upper neighbour starts above it (the first band is kept). The self-checking bench that closes the loops around the model is separate.
 
 =============== ============================================ ===================================
 check           result                                       run

@@ -70,13 +70,15 @@ Lock time adds these steps from reset:
 step            time
 =============== ========================================================================================================================================================================================================================================
 band search     one fa_counter window (1024 cycles of the 156.25 MHz reference, 6.55 us) for each band from 0 up to the first band that reaches 2.5 GHz at integral code 1023
-integral search ten windows of the binary search
+integral search ten windows of the binary search, twice when the first search ends above code 768 and the band above is searched too
 trim            6 steps of TRIM_SETTLE word clocks (160), 4 words of delay, the window already running and 256 samples (8 words)
 centring        one 256-bit window for each DAC step between the dark trim and the crossing
 pull-in         from the loop simulation, started 0.2% off the target either way (the integral search's tolerance) at four phases across the UI, until the sampling point stays inside the open width and the integral code within 2 of the trained code
 =============== ========================================================================================================================================================================================================================================
 
 Waiting for light is not counted, since it has no fixed length.
+
+The model picks the band as the sequencer does (Lane logic, Training). The first band that reaches 2.5 GHz at code 1023 gives a code by linear interpolation in the tuning table. When that code is above 768 and a band lies above, that band's code is found too, and the band whose code lies nearer 512 is kept, the lower one on a tie. The sequencer decides on the codes at which its searches stop, within 0.2% of the target, so near a tie the two may pick different bands.
 
 When no band holds 2.5 GHz, because the top band stops short of it or because it falls between two bands, training ends in FAIL and the lane never carries data. The model then gives the ring rows and a jitter tolerance of 0 UIpp, and leaves out lock time and sensitivity, so those rows read as not measured at that corner. The bench skips the proportional-step run there, since no loop would use it, and the lane bench stops before its transistor lane.
 

@@ -15,6 +15,8 @@ TARGET = 2.5e9
 REF_CLOCK = 156.25e6
 WINDOW = 1024 / REF_CLOCK
 INT_SEARCH_WINDOWS = 10
+INT_MIDDLE = 512
+INT_UPPER = 768
 WORD_CLOCK = TARGET / 8
 TRIM_STEPS = 6
 # TRIM_SETTLE's reset value, the four words from the pins to the count and the
@@ -41,16 +43,40 @@ class Result:
     sampling: budget.Sampling | None
 
 
-def trained_codes(table, target=TARGET):
-    """Band and integral code that the sequencer reaches: the first band from 0 whose top holds the target."""
+@dataclass
+class BandSearch:
+    band: int
+    code: int
+    scanned: int       # bands counted at the top code
+    searches: int      # binary searches of the integral code
+
+
+def band_search(table, target=TARGET):
+    """The sequencer's BAND state on a tuning table.
+
+    It takes the first band from 0 whose top holds the target. A code there
+    above INT_UPPER sends a second search one band up, and the band whose code
+    lies nearer INT_MIDDLE is kept, the lower band on a tie.
+    """
     for band, (low, high) in enumerate(table.bands):
         if high >= target:
             code = ring.integral_code(target, low, high)
             if code is None:
                 raise ValueError(f"band {band} starts at {low / 1e9:.4f} GHz, above the target, "
                                  f"and band {band - 1} stops short of it")
-            return band, code
+            if code <= INT_UPPER or band == ring.BANDS - 1:
+                return BandSearch(band, code, band + 1, 1)
+            above = ring.integral_code(target, *table.bands[band + 1])
+            if above is not None and abs(above - INT_MIDDLE) < abs(code - INT_MIDDLE):
+                return BandSearch(band + 1, above, band + 1, 2)
+            return BandSearch(band, code, band + 1, 2)
     raise ValueError(f"no band reaches {target / 1e9} GHz")
+
+
+def trained_codes(table, target=TARGET):
+    """Band and integral code that the sequencer reaches."""
+    found = band_search(table, target)
+    return found.band, found.code
 
 
 def ring_rows(table):
@@ -83,10 +109,10 @@ def make_loop(params, eye):
 
 def lock_time(params, loop, trim_settle_words=TRIM_SETTLE_WORDS):
     """Training from reset to lock, s, by step: band search, integral search, trim, centring, pull-in."""
-    band, _ = trained_codes(params.table)
+    search = band_search(params.table)
     steps = {
-        "band": (band + 1) * WINDOW,
-        "integral": INT_SEARCH_WINDOWS * WINDOW,
+        "band": search.scanned * WINDOW,
+        "integral": search.searches * INT_SEARCH_WINDOWS * WINDOW,
         "trim": TRIM_STEPS * (trim_settle_words + TRIM_SAMPLES / cdr.WORD_BITS) / WORD_CLOCK,
     }
     # the balance and centring loops step the DAC once a window, from the dark trim to the crossing

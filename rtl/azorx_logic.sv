@@ -150,6 +150,7 @@ module azorx_logic (
     .trim_done     (trim_done_ref),
     .settled       (settled_ref),
     .trim_code     (dark_code_word),
+    .int_code      (int_code_ref),
     .fa_start      (fa_start),
     .fa_busy       (fa_busy),
     .fa_done       (fa_done),

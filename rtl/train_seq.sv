@@ -1,11 +1,15 @@
-// Training sequencer on clk_ref. BAND picks the first band whose ring reaches
-// the target at the top integral code, then binary-searches the integral code
-// with the frequency counter. TRIM runs the dark trim when LOS is asserted or
-// the data shows no transitions, WAIT_LIGHT waits for steady light on the dark
-// code, LOCK runs the loops until the DC restore settles, and DATA checks PRBS.
+// Training sequencer on clk_ref. BAND finds the first band whose ring reaches
+// the target at the top integral code and binary-searches the integral code
+// with the frequency counter. A code above three quarters of the range sends
+// the search one band up, and the band whose code lies nearer mid-range is kept.
+// TRIM runs the dark trim when LOS is asserted or the data shows no transitions,
+// WAIT_LIGHT waits for steady light on the dark code, LOCK runs the loops until
+// the DC restore settles, and DATA checks PRBS. An integral code that comes
+// within INT_GUARD of either end in LOCK or DATA sends the lane back to BAND.
 module train_seq #(
   parameter int FA_SETTLE   = 64,
-  parameter int LOS_HOLDOFF = 1024
+  parameter int LOS_HOLDOFF = 1024,
+  parameter int INT_GUARD   = 32
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -29,6 +33,9 @@ module train_seq #(
 
   // held steady by dcr_loop while trim_done is set
   input  logic [8:0]  trim_code,
+
+  // integral code read back from clk_word
+  input  logic [9:0]  int_code,
 
   // frequency counter
   output logic        fa_start,
@@ -73,6 +80,11 @@ module train_seq #(
   localparam logic [3:0] FAIL_LOCK_TIMEOUT = 4'd5;
   localparam logic [3:0] FAIL_INT_LIMIT    = 4'd6;
 
+  localparam logic [9:0] INT_MIDDLE     = 10'd512;
+  localparam logic [9:0] INT_UPPER      = 10'd768;
+  localparam logic [9:0] INT_GUARD_LOW  = INT_GUARD;
+  localparam logic [9:0] INT_GUARD_HIGH = 10'd1023 - INT_GUARD;
+
   state_t  state;
   state_t  state_last;
   step_t   step;
@@ -85,6 +97,15 @@ module train_seq #(
   logic        moved_up;
   logic        moved_down;
   logic [10:0] delay;
+
+  // a second search in the band above, and the first search's result
+  logic        second;
+  logic [3:0]  first_band;
+  logic [9:0]  first_code;
+
+  // BAND entered again from LOCK or DATA
+  logic        rebanding;
+  logic        rebanded;
 
   // time in the current state, in ticks of 1024 clk_ref cycles
   logic [9:0]  prescaler;
@@ -124,6 +145,53 @@ module train_seq #(
                    && count_wide <= {1'b0, fa_target} + fa_tolerance;
   assign kept       = above ? search_code : int_value;
 
+  // A search lands on a code, or in the band above finds no code and falls back.
+  logic        landed;
+  logic        fall_back;
+  logic [9:0]  landed_code;
+
+  always_comb begin
+    landed      = 1'b0;
+    fall_back   = 1'b0;
+    landed_code = int_value;
+    case (search)
+      SEARCH:
+        if (in_tolerance)
+          landed = 1'b1;
+        else if (search_bit == 4'd0) begin
+          if (kept == 10'd1023)
+            fall_back = second;
+          else if (kept != 10'd0) begin
+            // one code step jumped across the tolerance: keep the code below the target
+            landed      = 1'b1;
+            landed_code = kept;
+          end
+        end
+      ZERO:
+        if (above && !in_tolerance)
+          fall_back = second;
+        else
+          landed = 1'b1;
+      default: ;
+    endcase
+  end
+
+  function automatic logic [9:0] from_middle(input logic [9:0] code);
+    return code[9] ? code - INT_MIDDLE : INT_MIDDLE - code;
+  endfunction
+
+  logic try_above;
+  logic keep_first;
+  logic guard;
+
+  assign try_above  = !second && !moved_down && band != 4'd15 && landed_code > INT_UPPER;
+  assign keep_first = second && from_middle(landed_code) >= from_middle(first_code);
+  assign guard      = int_code < INT_GUARD_LOW || int_code > INT_GUARD_HIGH;
+
+  // LOCK gives the readback a tick to carry the loaded code before it is judged
+  logic reband;
+  assign reband = !los && guard && (state == DATA || (state == LOCK && timed && ticks != '0));
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state        <= RESET;
@@ -140,6 +208,11 @@ module train_seq #(
       moved_down   <= 1'b0;
       delay        <= '0;
       dark_code    <= 9'd32;
+      second       <= 1'b0;
+      first_band   <= '0;
+      first_code   <= '0;
+      rebanding    <= 1'b0;
+      rebanded     <= 1'b0;
     end else if (restart) begin
       state        <= RESET;
       step         <= LOAD;
@@ -148,6 +221,8 @@ module train_seq #(
       band_done    <= 1'b0;
       band         <= '0;
       dark_code    <= 9'd32;
+      rebanding    <= 1'b0;
+      rebanded     <= 1'b0;
     end else begin
       case (state)
         RESET:
@@ -159,6 +234,7 @@ module train_seq #(
             int_value  <= 10'd1023;
             moved_up   <= 1'b0;
             moved_down <= 1'b0;
+            second     <= 1'b0;
             dark_code  <= 9'd32;
           end
 
@@ -177,7 +253,11 @@ module train_seq #(
                   step  <= SETTLE;
                   if (search == FINAL) begin
                     band_done <= 1'b1;
-                    if (los || quiet)
+                    if (rebanding) begin
+                      // the dark code and the tracked DAC code still hold
+                      rebanding <= 1'b0;
+                      state     <= LOCK;
+                    end else if (los || quiet)
                       state <= TRIM;
                     else begin
                       trim_skipped <= 1'b1;
@@ -211,14 +291,29 @@ module train_seq #(
                         int_value <= 10'd1023;
                       end
 
-                    SEARCH:
-                      if (in_tolerance)
-                        search <= FINAL;
-                      else if (search_bit != 4'd0) begin
+                    SEARCH, ZERO:
+                      if (landed && try_above) begin
+                        // high in its band: search the band above as well
+                        second      <= 1'b1;
+                        first_band  <= band;
+                        first_code  <= landed_code;
+                        band        <= band + 1'b1;
+                        search      <= SEARCH;
+                        search_code <= '0;
+                        search_bit  <= 4'd9;
+                        int_value   <= 10'd512;
+                      end else if ((landed && keep_first) || fall_back) begin
+                        band      <= first_band;
+                        int_value <= first_code;
+                        search    <= FINAL;
+                      end else if (landed) begin
+                        int_value <= landed_code;
+                        search    <= FINAL;
+                      end else if (search == SEARCH && search_bit != 4'd0) begin
                         search_code <= kept;
                         search_bit  <= search_bit - 1'b1;
                         int_value   <= kept | (10'd1 << (search_bit - 1'b1));
-                      end else if (kept == 10'd1023) begin
+                      end else if (search == SEARCH && kept == 10'd1023) begin
                         // the target lies above this band
                         search_code <= '0;
                         search_bit  <= 4'd9;
@@ -230,17 +325,10 @@ module train_seq #(
                           band     <= band + 1'b1;
                           moved_up <= 1'b1;
                         end
-                      end else if (kept == 10'd0) begin
+                      end else if (search == SEARCH) begin
                         search    <= ZERO;
                         int_value <= '0;
                       end else begin
-                        // one code step jumped across the tolerance: keep the code below the target
-                        search    <= FINAL;
-                        int_value <= kept;
-                      end
-
-                    ZERO:
-                      if (above && !in_tolerance) begin
                         // the target lies below this band
                         search      <= SEARCH;
                         search_code <= '0;
@@ -253,8 +341,7 @@ module train_seq #(
                           band       <= band - 1'b1;
                           moved_down <= 1'b1;
                         end
-                      end else
-                        search <= FINAL;
+                      end
 
                     default: ;
                   endcase
@@ -291,6 +378,8 @@ module train_seq #(
         LOCK:
           if (los)
             state <= WAIT_LIGHT;
+          else if (reband)
+            state <= BAND;
           else if (settled)
             state <= DATA;
           else if (timed && ticks >= lock_timeout) begin
@@ -301,9 +390,24 @@ module train_seq #(
         DATA:
           if (los)
             state <= WAIT_LIGHT;
+          else if (reband)
+            state <= BAND;
 
         default: ;
       endcase
+
+      // re-band from LOCK or DATA: a new search from band 0, DAC codes kept
+      if (reband) begin
+        step       <= LOAD;
+        search     <= SCAN;
+        band       <= '0;
+        int_value  <= 10'd1023;
+        moved_up   <= 1'b0;
+        moved_down <= 1'b0;
+        second     <= 1'b0;
+        rebanding  <= 1'b1;
+        rebanded   <= 1'b1;
+      end
     end
   end
 
@@ -322,7 +426,7 @@ module train_seq #(
       fa_start    <= state == BAND && step == MEASURE;
       int_load    <= state == BAND && step == LOAD;
       int_enable  <= state == LOCK || state == DATA;
-      dcr_clear   <= state == BAND;
+      dcr_clear   <= state == BAND && !rebanding;
       dcr_trim    <= state == TRIM && step != HOLDOFF;
       dcr_restore <= state == WAIT_LIGHT;
       dcr_track   <= state == LOCK || state == DATA;
@@ -330,6 +434,6 @@ module train_seq #(
     end
   end
 
-  assign status = {6'd0, band_done, los, trim_skipped, fail_code, state};
+  assign status = {5'd0, rebanded, band_done, los, trim_skipped, fail_code, state};
 
 endmodule

@@ -181,6 +181,43 @@ def test_training_takes_the_first_band_that_reaches_the_target():
     assert code == round((2.5e9 - 2.46e9) / 60e6 * 1023)
 
 
+def shifted_table(top_code, spacing):
+    """Bands 100 MHz wide, `spacing` apart, band 6 holding 2.5 GHz at top_code."""
+    base = 2.5e9 - 100e6 * top_code / 1023 - 6 * spacing
+    return ring.TuningTable([[base + spacing * band, base + spacing * band + 100e6] for band in range(ring.BANDS)])
+
+
+def test_a_code_high_in_its_band_moves_up_when_the_band_above_is_nearer_the_middle():
+    # band 6 at code 1000, band 7 at 1000 - 60 / 100 * 1023 = 386
+    found = lane_model.band_search(shifted_table(1000, 60e6))
+    assert (found.band, found.searches, found.scanned) == (7, 2, 7)
+    assert found.code == round(1000 - 0.6 * 1023)
+
+
+def test_a_code_high_in_its_band_stays_when_the_band_above_is_further_from_the_middle():
+    # band 6 at code 800 (288 from the middle), band 7 at 800 - 716 = 84 (428)
+    found = lane_model.band_search(shifted_table(800, 70e6))
+    assert (found.band, found.code, found.searches) == (6, 800, 2)
+
+
+def test_a_code_high_in_its_band_stays_when_the_band_above_starts_above_the_target():
+    found = lane_model.band_search(shifted_table(1000, 105e6))
+    assert (found.band, found.code, found.searches) == (6, 1000, 2)
+
+
+def test_a_code_at_three_quarters_takes_one_search():
+    found = lane_model.band_search(shifted_table(768, 60e6))
+    assert (found.band, found.code, found.searches) == (6, 768, 1)
+
+
+def test_the_second_search_adds_to_the_lock_time():
+    one = lane_model.lock_time(make_params(table=shifted_table(700, 60e6)), make_loop())
+    two = lane_model.lock_time(make_params(table=shifted_table(1000, 60e6)), make_loop())
+    assert one["integral"] == pytest.approx(10 * 1024 / 156.25e6)
+    assert two["integral"] == pytest.approx(2 * one["integral"])
+    assert one["band"] == two["band"] == pytest.approx(7 * 1024 / 156.25e6)
+
+
 def test_training_fails_when_no_band_reaches_the_target():
     low = ring.TuningTable([[2.0e9 + 10e6 * b, 2.05e9 + 10e6 * b] for b in range(ring.BANDS)])
     with pytest.raises(ValueError, match="no band"):

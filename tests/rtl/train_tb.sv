@@ -233,6 +233,22 @@ module train_tb;
     read_reg(6'h00, value);
     expect_near("fail code", value[6:3], 6, 0);
 
+    // band 7 holds the target near code 1000 and band 8 near code 182: band 8 is kept
+    band_base = 2.17112;
+    band_step = 0.040;
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd3, 400.0);
+    expect_near("band", band, 8, 0);
+    expect_near("ring MHz", int'(ring_ghz(band, int_code) * 1000.0), 2500, 7);
+
+    // band 7 holds the target near code 1000 and band 8 starts above it: back to band 7
+    band_base = 1.8911;
+    band_step = 0.080;
+    write_reg(6'h12, 16'h0001);
+    expect_state(3'd3, 400.0);
+    expect_near("band", band, 7, 0);
+    expect_near("ring MHz", int'(ring_ghz(band, int_code) * 1000.0), 2500, 7);
+
     $display("train_tb: %0d checks, %0d failures", checks, failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
