@@ -146,6 +146,7 @@ class Plant:
         self.time = 0.0           # s, start of the next word
         self.tau = phase          # UI, next data sample against the data's bit grid
         self.held = [0, 0]        # net votes of the last two ring periods
+        self.ring_scale = 1.0     # ring against its table, below 1 as the die warms
         self.ring_hz = self.table.frequency(0, 0)
 
         # rectifier starts settled on the light at start-up
@@ -190,7 +191,7 @@ class Plant:
     # ring
 
     def ring_frequency(self, band, int_code):
-        return self.table.frequency(band, int_code)
+        return self.table.frequency(band, int_code) * self.ring_scale
 
     def jitter(self, time):
         """Sinusoidal jitter of the data against the ring, UI."""

@@ -68,6 +68,7 @@ class Lane:
         self.state = RESET
         self.fail_code = 0
         self.trim_skipped = False
+        self.rebanded = False
         self.trace = []
         self.trace_every = 64
         self._reads = []
@@ -113,6 +114,7 @@ class Lane:
             self.state = status.rdata & 0x7
             self.fail_code = (status.rdata >> 3) & 0xF
             self.trim_skipped = bool(status.rdata >> 7 & 1)
+            self.rebanded = bool(status.rdata >> 10 & 1)
         self._feed(status)
         if self.words % self.trace_every == 0:
             self.trace.append((self.plant.time, status.band, status.int_code, status.dac_code,

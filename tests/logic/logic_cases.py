@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from harness import (  # noqa: E402
-    DARK_CODE, DATA, FAIL, LIGHT_WAIT, LOCK, PRBS_ERRORS, PRBS_WORDS, STATE_NAMES, TRIM, WAIT_LIGHT,
-    Lane, load_params,
+    BAND_STATE, DARK_CODE, DATA, FAIL, LIGHT_WAIT, LOCK, PRBS_ERRORS, PRBS_WORDS, STATE_NAMES, TRIM, WAIT_LIGHT,
+    WORDS, Lane, load_params,
 )
 from model.plant import Plant  # noqa: E402
 from model.ring import TuningTable  # noqa: E402
@@ -29,6 +29,10 @@ CHECK_WORDS = 1024
 JITTER_WORDS = 4096
 RECENTRE_WORDS = 16_000
 DARK_WORDS = 8192
+
+# The ring slows about 350 ppm/K, so 3% is about 85 K of warming after training.
+REBAND_SLOWING = 0.03
+REBAND_WORDS = 24_576
 
 
 class Case:
@@ -106,6 +110,17 @@ async def check_data(lane, case, words):
     case.check(abs(status.dac_code - expected) <= CODE_TOLERANCE,
                f"DAC code {status.dac_code} against a centre of {expected:.2f}")
     case.check(abs(ring / TARGET_HZ - 1) <= RING_TOLERANCE, f"ring at {ring / 1e9:.5f} GHz")
+
+
+async def slow_ring(lane, slowing, words):
+    """Slow the ring linearly by the fraction `slowing` over `words` words; returns the states seen."""
+    states = set()
+    steps = words // WORDS
+    for step in range(1, steps + 1):
+        lane.plant.ring_scale = 1 - slowing * step / steps
+        await lane.step()
+        states.add(lane.state)
+    return states
 
 
 def plant_for(ipp=0.0, **options):
@@ -280,3 +295,22 @@ async def train(dut):
     case.figures.update({"band": status.band, "int_code": status.int_code, "dac_code": status.dac_code,
                          "ring_hz": lane.plant.ring_frequency(status.band, status.int_code)})
     case.record(trace=True)
+
+
+@cocotb.test()
+async def warming_reband(dut):
+    """Typical table, the ring 3% slower over 24576 words in DATA: the code reaches the guard, BAND runs
+    again and the lane returns to DATA on the band above."""
+    lane, case = await start(dut, plant_for(seed=14), "warming_reband")
+    if await light_after_trim(lane, case, 50e-6) and await reach_data(lane, case):
+        trained = lane.status
+        states = await slow_ring(lane, REBAND_SLOWING, REBAND_WORDS)
+        case.figures.update({"trained_band": trained.band, "trained_int_code": trained.int_code,
+                             "slowing_pct": REBAND_SLOWING * 100})
+        case.check(BAND_STATE in states, "BAND did not run again while the ring slowed")
+        case.check(lane.rebanded, "STATUS does not flag the re-band")
+        if await reach_data(lane, case, TRAIN_WORDS + LOCK_WORDS):
+            await check_data(lane, case, CHECK_WORDS)
+            case.check(lane.status.band > trained.band, f"band {lane.status.band} after the re-band, "
+                       f"trained on {trained.band}")
+    case.record()
