@@ -339,6 +339,15 @@ Model bench stopping on a band gap
 
    In the CI run of commit e7fd930 the patched copy then stopped at slow_cold instead. Its first ring deck (band 0, integral 0) failed its cold seed with both option sets, and the fallback to an earlier ring deck's nets has nothing to draw on in the first deck of a bench. The unpatched deck converged there in the same run. So the first ring seed needs a fallback of its own (for example the bias and buffer runs' nets as nodesets), and the slip stays out of the fault list until it has one.
 
+Plant words in time order
+   The plant packed each word's samples in time order, so it handed the logic a slice of the stream whatever the lane did. In the lane of commit d7b467f the two halves of a word came from ring periods six apart, the PRBS checker and the integral path could not have worked on such words, and every logic-bench case still passed. The plant now fills one bank per latch line over the word's eight ring periods and reads the words through the lane's pin map, so a bank that holds other periods, or a map that differs from the lane's, changes the words.
+
+Words taken on the banks' launching edge
+   The logic registered data_word and edge_word on the rising edge of clk_word, on which the demultiplexer banks launch them (lines 4 to 7 half a ring period later). Each capture raced the banks' clock-to-output delay, 125 to 169 ps in the slow_hot lane of the CI run of commit d7b467f. The words are now captured on the falling edge, about 1.6 ns after the launch, and retimed onto the rising edge, so the loops see each word on the same rising edge as before.
+
+Integral code at the top of its band
+   BAND kept the first band whose top reached 2.5 GHz, so the integral code could land anywhere in it, up to code 1011 of 1023 in the model at slow_hot. The ring slows by about 350 ppm/K, so the code would saturate after about 2.5 K of warming, and nothing in LOCK or DATA chose another band. BAND now also searches the band above when its code lands above 768 and keeps the code nearer 512, and an integral code below 32 or above 991 in LOCK or DATA flags STATUS bit 10 and runs BAND again with the DAC codes held.
+
 Offset bench
 ------------
 
