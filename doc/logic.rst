@@ -68,7 +68,7 @@ The sequencer runs through BAND, TRIM, WAIT_LIGHT, LOCK and DATA. A new colleagu
 
 The integral code must keep room to follow the ring as the die warms or cools after training. The ring slows by about 350 ppm/K (the model bench's ring_top falls from 2.969 GHz at slow_cold to 2.817 GHz at slow_hot, 145 K apart), so a band whose code lands near the top of its range would run out of codes after a few kelvin of warming. So when the search lands above code 768, BAND searches the band above as well and keeps whichever band's code lies nearer 512, the lower band on a tie. If the band above starts above the target, its search ends at code 0 without a count in tolerance and BAND goes back to the first result. For example, with bands 100 MHz wide and 60 MHz apart, a search that lands at code 1000 in band 6 is followed by one in band 7, which lands near code 386, and band 7 is kept. The second search is skipped when the search had already moved down a band, because the band above is then known to start above the target.
 
-In LOCK and DATA the sequencer watches int_code. A code below 32 or above 991 sets STATUS bit 10 and sends the lane back to BAND, which searches again from band 0. In LOCK the code is first judged one tick after entry, so that the readback from clk_word carries the loaded code. During this second BAND the DAC code and DARK_CODE are held (the DAC is not cleared), and when the search is done the sequencer goes straight to LOCK, without TRIM or WAIT_LIGHT, and the loops resume from the held DAC code. The PRBS counts clear when DATA is entered again. STATUS bit 10 stays set until a restart.
+In LOCK and DATA the sequencer watches int_code. A code below 32 or above 991 sets STATUS bit 10 and sends the lane back to BAND, which searches again from band 0. In LOCK the code is first judged one tick after entry, so that the readback from clk_word carries the loaded code. The guard is armed only once the code has been at least 64 codes from both ends in LOCK or DATA. Where two bands overlap by less than about 64 integral steps at the target, both searches can land inside the guard, and without the arming the lane would go back to BAND once a tick and never reach DATA. With it the lane re-bands only after its code has moved into the guard from the middle. During this second BAND the DAC code and DARK_CODE are held (the DAC is not cleared), and when the search is done the sequencer goes straight to LOCK, without TRIM or WAIT_LIGHT, and the loops resume from the held DAC code. The PRBS counts clear when DATA is entered again. STATUS bit 10 stays set until a restart.
 
 Under light at reset, LOS is deasserted and the data samples show transitions, so TRIM is skipped, STATUS bit 7 is set and WAIT_LIGHT uses code 32. TRIM also runs under light when the samples show no transition, for example when a large offset holds every sample at one. LOS during LOCK or DATA returns to WAIT_LIGHT. The band and int_code are held there, while the DAC goes back to DARK_CODE (or 32), because a code that tracked strong light can hold the limiter switched, and LOS would then never deassert.
 

@@ -84,6 +84,8 @@ module train_seq #(
   localparam logic [9:0] INT_UPPER      = 10'd768;
   localparam logic [9:0] INT_GUARD_LOW  = INT_GUARD;
   localparam logic [9:0] INT_GUARD_HIGH = 10'd1023 - INT_GUARD;
+  localparam logic [9:0] INT_ARM_LOW    = 2 * INT_GUARD;
+  localparam logic [9:0] INT_ARM_HIGH   = 10'd1023 - 2 * INT_GUARD;
 
   state_t  state;
   state_t  state_last;
@@ -106,6 +108,7 @@ module train_seq #(
   // BAND entered again from LOCK or DATA
   logic        rebanding;
   logic        rebanded;
+  logic        guard_armed;
 
   // time in the current state, in ticks of 1024 clk_ref cycles
   logic [9:0]  prescaler;
@@ -188,9 +191,22 @@ module train_seq #(
   assign keep_first = second && from_middle(landed_code) >= from_middle(first_code);
   assign guard      = int_code < INT_GUARD_LOW || int_code > INT_GUARD_HIGH;
 
-  // LOCK gives the readback a tick to carry the loaded code before it is judged
+  // LOCK gives the readback a tick to carry the loaded code before it is judged.
+  // The guard arms only once the code has been 2 x INT_GUARD from both ends,
+  // so a search that lands inside the guard does not send the lane straight back.
+  logic code_read;
   logic reband;
-  assign reband = !los && guard && (state == DATA || (state == LOCK && timed && ticks != '0));
+  assign code_read = state == DATA || (state == LOCK && timed && ticks != '0);
+  assign reband    = !los && guard && guard_armed && code_read;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)
+      guard_armed <= 1'b0;
+    else if (state != LOCK && state != DATA)
+      guard_armed <= 1'b0;
+    else if (code_read && int_code >= INT_ARM_LOW && int_code <= INT_ARM_HIGH)
+      guard_armed <= 1'b1;
+  end
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin

@@ -314,3 +314,22 @@ async def warming_reband(dut):
             case.check(lane.status.band > trained.band, f"band {lane.status.band} after the re-band, "
                        f"trained on {trained.band}")
     case.record()
+
+
+@cocotb.test()
+async def guard_both_bands(dut):
+    """Typical table with band 5 holding 2.5 GHz near code 1000 and band 6 near code 20, so either
+    search lands inside the guard: training still reaches DATA and stays there without a re-band."""
+    params = load_params()
+    bands = list(params.table.bands)
+    low, _ = bands[5]
+    bands[5] = (low, low + (TARGET_HZ - low) * 1023 / 1000)
+    _, high = bands[6]
+    bands[6] = (TARGET_HZ - 20 * (high - TARGET_HZ) / 1003, high)
+    params.table = TuningTable(bands)
+    lane, case = await start(dut, Plant(params, seed=15, ipp=0.0), "guard_both_bands")
+    if await light_after_trim(lane, case, 50e-6) and await reach_data(lane, case):
+        await check_data(lane, case, CHECK_WORDS)
+        case.figures["rebanded"] = int(lane.rebanded)
+        case.check(not lane.rebanded, "STATUS flags a re-band")
+    case.record()
