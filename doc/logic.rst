@@ -175,7 +175,7 @@ Checks
 check           result                                       run
 =============== ============================================ ===================================
 reset test      reset_unknowns = 0                           ``make reset``, Icarus 13
-synthesis lint  7057 generic cells, no latch                 ``make synth``, Yosys 0.69
+synthesis lint  7392 generic cells, no latch                 ``make synth``, Yosys 0.69
 unit tests      14 passed, 0 failed                          ``make rtl-unit``, Icarus 13
-smoke test      34 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 3 minutes
+smoke test      40 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 148 CPU-s
 =============== ============================================ ===================================
