@@ -102,6 +102,13 @@ def test_band_and_code_frequency():
     assert plant.word(0, 0, 49)[2] == pytest.approx(8 / 2.22e9, rel=1e-12)
 
 
+def test_a_warmer_ring_runs_slower_on_the_same_codes():
+    plant = Plant(typical())
+    plant.ring_scale = 0.9975
+    assert plant.ring_frequency(5, 1023) == pytest.approx(2.50e9 * 0.9975)
+    assert plant.word(0, 0, 49)[2] == pytest.approx(8 / (2.22e9 * 0.9975), rel=1e-12)
+
+
 def test_dark_trim_levels():
     plant = Plant(typical(), ipp=0.0, dark_offset=8e-6)
     below = plant.words(8, 5, 1000, 37)[0]
