@@ -13,7 +13,7 @@ MODULE = "logic_cases"
 CASES = [
     "light_20uapp", "light_50uapp", "light_1000uapp", "step_down", "reset_under_light", "late_light",
     "los_during_lock", "dark_offset_8ua", "offset_beyond_reach", "no_band", "fast_cold_bands",
-    "jitter_4mhz", "warming_reband", "guard_both_bands",
+    "jitter_4mhz", "warming_slow_hot", "warming_reband", "guard_both_bands",
 ]
 
 

@@ -30,9 +30,12 @@ JITTER_WORDS = 4096
 RECENTRE_WORDS = 16_000
 DARK_WORDS = 8192
 
-# The ring slows about 350 ppm/K, so 3% is about 85 K of warming after training.
+# The ring slows about 350 ppm/K, so 0.25% is about 7 K of warming after training and 3% about 85 K.
+WARM_SLOWING = 0.0025
+WARM_WORDS = 16_384
 REBAND_SLOWING = 0.03
 REBAND_WORDS = 24_576
+SLOW_HOT_TABLE = ROOT / "tests" / "cases" / "ring_table_slow_hot.json"
 
 
 class Case:
@@ -295,6 +298,26 @@ async def train(dut):
     case.figures.update({"band": status.band, "int_code": status.int_code, "dac_code": status.dac_code,
                          "ring_hz": lane.plant.ring_frequency(status.band, status.int_code)})
     case.record(trace=True)
+
+
+@cocotb.test()
+async def warming_slow_hot(dut):
+    """slow_hot tuning table, the ring 0.25% slower over 16384 words in DATA: no re-band, no PRBS error."""
+    params = load_params()
+    with open(SLOW_HOT_TABLE) as handle:
+        params.table = TuningTable(json.load(handle)["bands_hz"])
+    lane, case = await start(dut, Plant(params, seed=13, ipp=0.0), "warming_slow_hot")
+    if await light_after_trim(lane, case, 50e-6) and await reach_data(lane, case):
+        trained = lane.status
+        states = await slow_ring(lane, WARM_SLOWING, WARM_WORDS)
+        case.figures.update({"trained_band": trained.band, "trained_int_code": trained.int_code,
+                             "slowing_pct": WARM_SLOWING * 100})
+        case.check(states == {DATA}, "left DATA while the ring slowed (states "
+                   f"{', '.join(sorted(STATE_NAMES.get(state, str(state)) for state in states))})")
+        await check_data(lane, case, CHECK_WORDS)
+        case.figures["rebanded"] = int(lane.rebanded)
+        case.check(not lane.rebanded, "STATUS flags a re-band")
+    case.record()
 
 
 @cocotb.test()
