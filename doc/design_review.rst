@@ -112,3 +112,28 @@ The netlists of the first landing were read by a designer and its lane deck was 
      - medium
      - Behavioural stand-ins for every leaf block (no kit device), run through the same lane deck, received_bits and compare_bits. The first run showed holes at both ends of the merged bit stream, now cut to the span every line covers.
      - tests/test_lane_bhv.py: no errors in 127 bits, and exactly one error, at the right bit, when one sent bit is flipped.
+
+Review at commit d7b467f
+------------------------
+
+The netlists, levels, benches and logic at commit d7b467f were read again, with a CI run of that commit on a clean clone and its waveforms. The rows below are those of its faults that the logic, the plant and the model answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - The 32-bit word at the logic's pins was not a slice of the bit stream. Read in the logic's order, the typical lane's words gave 46 errors in 122 bits, because the phase-1 banks took CKW2 1.5 ring periods before clk_word and the halves of a word were six ring periods apart. The logic bench could not see it, because its plant packed every word in time order.
+     - high
+     - The lane wires each bank so that data_word[4c+j] is data line 2j in ring period c and edge_word[4c+j] is edge line 2j+1, with CKW2 half a ring period after clk_word, so all eight banks hold the same eight ring periods. The logic captures the words on the falling edge of clk_word, about 1.6 ns after the banks launch them, and retimes them onto the rising edge. The plant fills one bank per latch line and reads the words through the same pin map.
+     - tests/test_plant.py: on a noiseless plant the words are the sent stream, bit 0 first, and edge_word[i] reads data bit i or i+1 as the clock is early or late; a bank one word late changes exactly its own pins. Every logic-bench case runs on the banked plant (15 of 15 pass, logic bench at commit 70349cf, model plant).
+   * - R12
+     - BAND kept the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot), and about 2.5 K of warming after training saturated it, with nothing to re-band in LOCK or DATA.
+     - high
+     - When the search lands above code 768, BAND searches the band above too and keeps the code nearer 512. In LOCK and DATA an integral code below 32 or above 991 sets STATUS bit 10 and runs BAND again, with the DAC code and DARK_CODE held, and then LOCK. The model picks the band by the same rule.
+     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 610 over band 10 at 967, and after the ring slows 0.25% in DATA the code is 642 with 0 errors in 17,461 words) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests.
