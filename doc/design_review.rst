@@ -131,7 +131,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - The 32-bit word that reaches the logic is not a slice of the bit stream. Read in the logic's order, the typical lane's words give 46 errors in 122 bits, because data line 2j drove DW[8j+c] and the phase-1 banks took CKW2 1.5 ring periods before clk_word, so the two halves of a word were six ring periods apart. The integral path and the PRBS checker cannot work on such words.
      - high
      - Line 2j's bank output Q_c now drives DW[4c+j] and line 2j+1's drives EW[4c+j], so bit 0 is the earliest and edge bit i lies between data bits i and i+1. clk_div retimes q2 instead of q0 onto phase 1, so CKW2 rises half a ring period after clk_word and every bank holds the same eight ring periods. The logic captures both words on clk_word's falling edge. doc/interfaces.rst gives the pin map and the launch timing. The logic bench's plant fills eight per-line banks and reads them through the same pin map.
-     - R9_COVER
+     - tests/test_plant.py: on a noiseless plant the words are the sent stream, bit 0 first, and edge_word[i] reads data bit i or i+1 as the clock is early or late; a bank one word late changes exactly its own pins. Every logic-bench case runs on the banked plant (15 of 15 pass, logic bench at commit 70349cf, model plant). R9_COVER
    * - R10
      - The lane bench rebuilt each line's order from the waveform's own clocks, so it checked latch lines and not words, and it read the banks 150 ps after their clock, which at slow_hot caught about half of them mid-change (they change 125 to 169 ps after it).
      - high
@@ -145,8 +145,8 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
    * - R12
      - BAND took the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot) and saturated after about 2.5 K of warming, with nothing to re-band in LOCK or DATA.
      - high
-     - R12_FIX
-     - R12_COVER
+     - When the search lands above code 768, BAND searches the band above too and keeps the code nearer 512. In LOCK and DATA an integral code below 32 or above 991 sets STATUS bit 10 and runs BAND again, with the DAC code and DARK_CODE held, and then LOCK. The model picks the band by the same rule.
+     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 610 over band 10 at 967, and after the ring slows 0.25% in DATA the code is 642 with 0 errors in 17,461 words) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. R12_COVER
    * - R13
      - The TIA's bandwidth on the schematic is 5.87 GHz at slow_hot, before the wiring that the layout adds, against at least 6 GHz extracted.
      - high
