@@ -10,6 +10,7 @@ fault in one line from a fault in the word.
 import numpy as np
 
 from azorx import measure
+from azorx.words import line_pins
 from azorx.prbs import UI
 
 
@@ -30,13 +31,13 @@ def received_bits(wave, vdd):
         lag = float(np.median(changes[before >= 0] - latch_edges[before[before >= 0]]))
         sampled = np.interp(capture - 1e-12, time, line_data) > half
 
-        word_base = 8 * (line // 2)
+        pins = line_pins(line)
         words = []
         for edge in bank:
             last = np.searchsorted(capture, edge) - 1
             if last - 8 < 0 or edge + 150e-12 > time[-1]:
                 continue
-            values = [np.interp(edge + 150e-12, time, vec[f"dw{word_base + i}"]) > half for i in range(8)]
+            values = [np.interp(edge + 150e-12, time, vec[pin]) > half for pin in pins]
             words.append((last, values))
         if not words:
             raise measure.MeasureError(f"no complete word on data line {line}")
