@@ -164,6 +164,9 @@ CKW2 duty cycle
 CKW2 retiming with half a ring period
    The retiming flop xrt2 took q1 on the phase-1 clock about 190 ps after the phase-5 edge that moved it, so its setup slack was half a ring period less a clock-to-Q and a setup. At typ that left 27 ps (24 ps with the flop of the next note). At slow_cold and slow_hot the flop's clock-to-Q (125 and 127 ps) and setup (128 and 138 ps, tspc_char, with the precharge of that time) add up to more than half a period, and the same sampling gives -66 and -77 ps, so CKW2 would slip a ring period and the phase-1 word banks would move against clk_word. A lock-up latch (tspc_latch) now passes q0, one ring period ahead of q1, while phase 1 is high, and xrt2 takes it on the next phase-1 edge. CKW2 keeps its edge, and xrt2's setup becomes a ring period less the latch delay. Its hold is the latch delay less the flop's hold, because both are clocked from the same net. With the latch and the wider precharge of the next note, xrt2 has 207 ps of setup and 58 ps of hold slack at typ, 123 and 118 ps at slow_cold, and 112 and 130 ps at slow_hot, all at 2.5 GHz (a copy of div_freq that saved the divider's waveforms, schematic, with each corner's tspc_char setup and hold).
 
+Phase-1 banks six ring periods from the phase-5 banks
+   Each data line's bank drove eight neighbouring pins (line 2j to DW[8j] to DW[8j+7]), and CKW2 retimed the counter's q0 onto phase 1, so the banks of lines 4 to 7 launched 1.5 ring periods before clk_word. Read together at one word-clock edge, as the logic reads them, the two halves of a word were six ring periods apart, and the typical lane's words gave 46 errors in 122 bits. The lane bench did not see it, because its decoder put each line in order from the waveform's own clocks. Line 2j's bank bit c now drives DW[4c+j] (edge lines EW[4c+j]), and the lock-up latch passes q2 instead of q0, so CKW2 rises half a ring period after clk_word, after the phase-1 first rank has taken the same ring period as the phase-5 one. In the typical lane all eight banks then hold the same eight ring periods, and the words read at clk_word's falling edge carry 0 errors in 127 bits (lane bench, typ, schematic).
+
 Johnson counter at the ring's top frequency
    At slow_hot and 2.7 GHz the counter ran a nine-state cycle (7 clk_word edges in 64 ring periods, div_freq, schematic). The TSPC flops' 0.4u precharge pMOS restored the dynamic node y to only about 0.75 V in the clock's 185 ps low phase, so a flop whose y had to stay high pulled qb down slowly, and q0 rose 235 ps after its edge, too late for q1's setup. The precharge pMOS is now 1.0u. tspc_char at slow_hot (seven search steps, as the lane runs it) then gives a 4.0 GHz toggle rate instead of 3.0, 95 ps setup instead of 138, and 135 ps clock-to-Q instead of 127. The divider now counts at 2.7 GHz at slow_hot and fails at 3.0 GHz, the next step of its sweep.
 
