@@ -483,6 +483,17 @@ def latch_seed(vcc):
     return "\n".join(lines) + "\n"
 
 
+def latch_hold(vcc):
+    """Every latch output held in the '0' state for the second start piece.
+
+    Without the front end and the ring in that piece, true gmin stepping
+    settled every latch on its balanced point (both outputs at VCC - 0.16 V),
+    and the converters behind them at mid-rail. Held, the latches and the
+    converters take a decided state, which the real run lets go at t = 0.
+    """
+    return "".join(f".ic v(xlane.q{k}p)={vcc - 0.33:.4f} v(xlane.q{k}n)={vcc:.4f}\n" for k in range(8))
+
+
 # data and clock pins of clk_div's phase-1 retiming flop
 RETIME_PINS = ("xlane.xdiv.l0", "xlane.xdiv.ckl1")
 
@@ -525,8 +536,15 @@ LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "l
 TIED = [f"LINE{k}" for k in range(8)] + ["CKC1", "CKC5", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
 CMOS_SIDE = re.compile(r"xdmx\d+|xdiv|cwline\d+|cwckc\d+", re.I)
 DEMUX_NETS = re.compile(r"xlane\.(xdmx\d|xdiv)\..*|xlane\.clkw2|[de]w\d+|clk[wo]")
-# bias outputs, latch inputs, clock lines, latch and converter outputs and PROP, free in the second piece
-CORE_LOADED = re.compile(r"xlane\.(ib[489]|xbias\.h_[489]|lp|ln|ck\d[pn]|q\d[pn]|prop|line\d|ckc\d)")
+# The second piece holds only the bias block, the clock buffers, the samplers,
+# detectors and converters. The front end and the ring stay out, with the
+# nets that they drive (LP, LN, the phases and PROP) held at the first
+# piece's voltages, because true gmin stepping over the whole analog core
+# took 300 to 450 CPU-s.
+SAMPLED_SIDE = re.compile(r"x(bias|cb\d|lat\d|pd\d|cv\d|cvc\d)", re.I)
+SAMPLED_NETS = re.compile(r"xlane\.(xbias|xcb\d)\..*|xlane\.[^.]+|[^.]+")
+# bias outputs, clock lines, latch and converter outputs, free in the second piece
+CORE_LOADED = re.compile(r"xlane\.(ib[489]|xbias\.h_[489]|ck\d[pn]|q\d[pn]|line\d|ckc\d)")
 # The four detectors sink about 200 uA from PROP with no vote. 12 kohm draws
 # that much in the core piece, so the ring's steering pairs and tails are
 # at their no-vote levels when the core's nets are held for the next piece.
@@ -539,7 +557,7 @@ DETECTOR_LOAD = "rtieprop PROP VSS 12k"
 PIECE_OPTIONS = {"start_demux": ("noopiter gminsteps=0", "noopiter gminsteps=0 rshunt=1e12")}
 START_PIECES = (
     ("start_core", lambda name: not re.fullmatch(r"x(lat|pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
-    ("start_sampled", lambda name: not re.fullmatch(r"xdmx\d+|xdiv", name, re.I), TIED, ""),
+    ("start_sampled", lambda name: SAMPLED_SIDE.fullmatch(name) is not None or name[0].lower() in "cr", TIED, ""),
     ("start_demux", lambda name: CMOS_SIDE.fullmatch(name) is not None, ["PAD"], ""),
 )
 
@@ -587,8 +605,9 @@ def lane_start(bench, body, core_seed):
         if name == "start_core":
             seed = ngspice.nodesets(core_seed)
         elif name == "start_sampled":
-            seed = ngspice.held({node: value for node, value in found.items() if not CORE_LOADED.fullmatch(node)})
-            seed += converter_seed(bench.vcc)
+            seed = ngspice.held({node: value for node, value in found.items()
+                                 if SAMPLED_NETS.fullmatch(node) and not CORE_LOADED.fullmatch(node)})
+            seed += converter_seed(bench.vcc) + latch_hold(bench.vcc)
         else:
             seed = "".join(f".ic v({node})={found[node]}\n" for node in found
                             if re.fullmatch(r"xlane\.(line\d|ckc\d)", node))
