@@ -325,6 +325,9 @@ The lane's start at slow_hot and slow_cold
 
    The bench's time limit then went from 75 to 110 minutes, since a slow or hot corner takes 3,400 to 4,000 CPU-s with every core busy. In the CI run of commit e7fd930, with the lane at a 3 ps step, slow_hot ran to its end in 3597 CPU-s, and the received bits matched the sent ones no better than chance (59 errors in 127 at the best alignment). The latch inputs there carry a 669 mVppd eye, 2.3% from the model, with 344 and 324 mV margins and 5.7 ps of phase wander (measured on that run's waveform outside the bench with its own functions), so the fault lies in the demultiplexers' words or their clocks. It is not traced yet.
 
+Second start piece in true gmin stepping
+   The second start piece (samplers, detectors and converters joining the held core) failed Newton and dynamic gmin stepping at every corner and converged through true gmin stepping, which took 261 to 443 CPU-s, over the whole analog core although its nets were held. Nodesets on every converter's inner nodes from the ring deck's seed did not help (377 CPU-s at typ), source stepping alone ended in NaN, and a fixed ladder of 20 gmin steps failed. The piece now holds the front end and the ring out, with the nets that they drive (the latch inputs, the phases and PROP) held at the first piece's voltages. In that smaller piece true gmin stepping settled every latch on its balanced point, both outputs at VCC - 0.16 V, and the converters behind them at mid-rail (the full piece had done so for two of the eight latches), so the latch outputs are now held in the '0' state there too. At typ the piece takes 92 CPU-s instead of 261, and the lane gives the same bits, eye, margins and energy as before (0 errors in 127 bits, 804.8 mVppd, 401 and 403 mV, 20.17 pJ/bit, lane bench, typ, schematic).
+
 Clock converter at slow MOS in the cold with the bias block's current
    In the lane at slow_cold the phase-5 clock converter never switched and the phase-1 one stopped after about 2.4 ns, so no word formed. conv_tran on the schematic, with its bias stand-ins scaled to the bias block's IB0 there (64.5 uA), gives the clock converter 24.7% duty and 8 mV of driver swing, against 50.8% and 1.27 V at typ (100.2 uA). The input pair's tail and the level shift's replica are mirrored from IB, which is PTAT, so the swing at the input collectors falls from 0.41 to 0.28 V, and only 0.20 V reaches the comparator's gates. The comparator is then only partly steered, and its mirror load cannot move node y within a 200 ps half period. A wider comparator alone still gave 65% duty, and longer loads would overstress the thin-oxide gates at fast_hot. A copy of the cell with its tail on a Vbe/R reference, as in clk_buf, gave 49.4% duty in the same bench and corner, but the cell itself is unchanged, because that version has not run in the lane. Not mended yet.
 
