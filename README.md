@@ -99,9 +99,11 @@ The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz ove
 
 ## The lane bench
 
-`make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread. The block runs take a 2 ps largest step, which gave the same decisions and eye as 1 ps, and the whole-lane transient 3 ps, which gave the same decisions, eye and energy as 2 ps and slacks within 2.2 ps.
+`make lane` runs the lane bench at the typical corner through signoff. It simulates the blocks it needs at that corner, derives the model's start from them, and then runs the whole transistor lane for the 16-bit preamble and 127 PRBS7 bits. Every transient uses one thread.
 
-ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers and bias) is solved first, with the clock buffers' tail reference seeded from a small run of its own. The samplers, phase detectors and converters follow with the core held, and then the demultiplexers and divider with their inputs held. The samplers stay out of the first piece because, at the slow corners, the front end and the samplers together defeated its operating point, while either one alone converged. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
+The bits are judged at the logic's ports, on the words as the logic takes them. At every falling edge of clk_word the bench reads all 32 data and 32 edge pins in the interface order ([doc/interfaces.rst](doc/interfaces.rst), word interface), joins the data words bit 0 first and aligns the stream to the sent bits with one latency. It fails when the capture edges are not one word period apart or a bank does not launch exactly once between two of them, counts edge bits that disagree with two equal data neighbours, and passes the words through the logic's own prbs_check in Icarus. The eye, margins, phase wander, energy, overstress and every flop's slack are printed before the bit check, so a corner whose words fail still gives them. The old per-line decoder is kept only as a diagnostic in the bench's log. The block runs take a 2 ps largest step, which gave the same decisions and eye as 1 ps, and the whole-lane transient 3 ps, which gave the same decisions, eye and energy as 2 ps and slacks within 2.2 ps.
+
+ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers and bias) is solved first, with the clock buffers' tail reference seeded from a small run of its own. The samplers, phase detectors and converters follow in a piece of their own with the bias block and the clock buffers, the nets that the front end and the ring drive held and the latch outputs held in the '0' state, and then the demultiplexers and divider with their inputs held. The samplers stay out of the first piece because, at the slow corners, the front end and the samplers together defeated its operating point, while either one alone converged. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
 
 | step | gives | CPU s, typ |
 |---|---|---|
