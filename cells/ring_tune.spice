@@ -15,22 +15,24 @@ xsb2 NBS BAND2 NB2 VSS sg13_lv_nmos w=2u l=0.13u m=4
 xsb3 NBS BAND3 NB3 VSS sg13_lv_nmos w=2u l=0.13u m=8
 xmp NBS IB VSS VSS sg13_lv_nmos w=1u l=4u m=3 ; standing 3 units
 
-* band sum mirrored to Y, and a twenty-fifth of it to the integral reference
-xpb NBS NBS VDD VDD sg13_lv_pmos w=100u l=2u ; wide, keeps NBS above 0.35 V
-xpbo NBM NBS VDD VDD sg13_lv_pmos w=100u l=2u
-xpbi NI NBS VDD VDD sg13_lv_pmos w=4u l=2u ; 1/25 of the band sum
+* band sum mirrored to Y
+* The kit's LV PMOS loses most of its current above about 20u a finger (a single 100u finger
+* carries what a 4u one should), so these are 10u fingers.
+xpb NBS NBS VDD VDD sg13_lv_pmos w=10u l=2u m=10 ; NBS above 0.5 V at band 15
+xpbo NBM NBS VDD VDD sg13_lv_pmos w=10u l=2u m=9 ; 0.9 of the sum, top of band 15 near 2.83 GHz at slow_hot
 xmbd NBM NBM VSS VSS sg13_lv_nmos w=20u l=4u
 xmbo Y NBM VSS VSS sg13_lv_nmos w=20u l=4u
 
-* integral reference, a fixed 17 uA plus a twenty-fifth of the band current, over 2150 units
-* The integral step then grows with the band, so that it stays near 90 ppm of frequency
-* across the ring's tuning curve while the integral range still spans a band step.
+* integral reference, a fixed 12 uA over 750 units
+* Full scale is 2.3 to 3 band steps at every corner, so the middle half of each band reaches
+* the middle half of the next, and the trained code can sit near mid-range. The step is then
+* 80 to 150 ppm of frequency at 2.5 GHz.
 * The units are narrow and long because the diode's Vgs is also its Vds. At 1u/4u it fell
 * to 36 mV at fast_hot, and the DAC copied the reference 1.5 times over.
 xmi NP IB VSS VSS sg13_lv_nmos w=1u l=4u
 xpi1 NP NP VDD VDD sg13_lv_pmos w=2u l=4u
 xpi2 NI NP VDD VDD sg13_lv_pmos w=2u l=4u m=5
-xmid NI NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=2150 ; 160 mV at fast_hot
+xmid NI NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=750 ; 163 mV at fast_hot
 
 * integral DAC
 xmi0 NI0 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=1
