@@ -151,9 +151,21 @@ def test_vote_detectors_step_detector_zero_only():
     assert levels == [2.5, 2.5, 2.15]
 
 
-@pytest.mark.parametrize("corner", ["typ", "fast_cold"])
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_typed_tables_load(corner):
     case = json.loads((ROOT / "tests" / "cases" / f"ring_table_{corner}.json").read_text())
     table = ring.TuningTable(case["bands_hz"])
     assert case["corner"] == corner
     assert table.lowest() < table.highest()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_typed_tables_hold_the_target_in_a_middle_half(corner):
+    # the band search ends on a band whose code sits inside codes 256 to 768
+    case = json.loads((ROOT / "tests" / "cases" / f"ring_table_{corner}.json").read_text())
+    table = ring.TuningTable(case["bands_hz"])
+    codes = [ring.integral_code(2.5e9, low, high) for low, high in table.bands]
+    assert any(code is not None and 256 <= code <= 768 for code in codes)
