@@ -23,7 +23,7 @@ xpbo NBM NBS VDD VDD sg13_lv_pmos w=10u l=2u m=9 ; 0.9 of the sum, top of band 1
 xmbd NBM NBM VSS VSS sg13_lv_nmos w=20u l=4u
 xmbo Y NBM VSS VSS sg13_lv_nmos w=20u l=4u
 
-* integral reference, a fixed 12 uA over 750 units
+* integral reference, a fixed 13 uA or so over 750 units
 * Full scale is 2.3 to 3 band steps at every corner, so the middle half of each band reaches
 * the middle half of the next, and the trained code can sit near mid-range. The step is then
 * 80 to 150 ppm of frequency at 2.5 GHz.

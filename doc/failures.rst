@@ -143,6 +143,13 @@ Integral step at fast_hot
    fast_hot  2.232     4.303      26.9          77.8
    ========= ========= ========== ============= ==============
 
+Integral range too short for a centred code
+   The band search stopped at the first band whose top reaches 2.5 GHz, so the trained integral code sat near the top of its band (1011 of 1023 at slow_hot) and saturated after a few kelvin of warming. A search that ends where the code lies nearest mid-range needs some band to hold 2.5 GHz between codes 256 and 768 at every corner. That takes an integral range of about two band steps, and at fast_cold the range was 1.26 to 1.55 band steps in bands 0 to 2, so band 1 held 2.5 GHz at code 837 and band 2 at code 111.
+
+   Two faults set those ranges. The integral reference took "a twenty-fifth" of the band sum from a 4u PMOS beside the band mirror's 100u diode, but the kit's LV PMOS model carries far less than its width in one wide finger. In a small deck at typ, with 0.5 V on the gate, one 100u/2u finger gives 38.5 uA where 25 fingers of 4u give 264 uA, and at l = 1u the current per width falls by 20% at 20u a finger and by 88% at 80u. So at fast_cold the 4u copy gave 6.1 uA at band 0 and 20.7 uA at band 15, where a twenty-fifth would be under 5 uA, and the range grew from 1.1 to 2.6 band steps across the bands. The same weak diode pulled the band mirror's node down to 0.26 V at band 15 at slow_hot, and the band step there shrank by 30% from band 0 to band 14. The fix in the Band mirror note above widened this PMOS, but as a single finger.
+
+   The band mirror is now ten 10u fingers with nine on the copy to Y, and the integral reference is its fixed part alone (about 13 uA) over 750 units. The tuning tables then give an integral range of 2.26 to 2.46 band steps at slow_cold and 2.50 to 2.95 at the other corners, and put 2.5 GHz near mid-range at every corner (model bench at each corner on commit cea641b, schematic, see the README's Ring tuning). The price is a coarser integral step at 2.5 GHz, up to 151 ppm at fast_cold against the plan's 100 ppm. That is still a tenth or less of one proportional vote (0.11 to 0.19%), and the model's jitter tolerance stays above 1.9 UIpp.
+
 CMOS demultiplexer and divider
 ------------------------------
 
