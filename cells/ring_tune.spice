@@ -23,16 +23,18 @@ xpbo NBM NBS VDD VDD sg13_lv_pmos w=10u l=2u m=9 ; 0.9 of the sum, top of band 1
 xmbd NBM NBM VSS VSS sg13_lv_nmos w=20u l=4u
 xmbo Y NBM VSS VSS sg13_lv_nmos w=20u l=4u
 
-* integral reference, a fixed 13 uA or so over 750 units
-* Full scale is 2.3 to 3 band steps at every corner, so the middle half of each band reaches
+* integral reference, 1.5 band LSBs over 700 units
+* Full scale is 2.4 to 2.7 band steps at every corner, so the middle half of each band reaches
 * the middle half of the next, and the trained code can sit near mid-range. The step is then
-* 80 to 150 ppm of frequency at 2.5 GHz.
+* 75 to 145 ppm of frequency at 2.5 GHz.
+* xmi copies the band LSB device. With a 1u unit here, the 2.8u LSB moved 13% against it
+* between slow_cold and fast_hot, and the integral range in band steps with it.
 * The units are narrow and long because the diode's Vgs is also its Vds. At 1u/4u it fell
 * to 36 mV at fast_hot, and the DAC copied the reference 1.5 times over.
-xmi NP IB VSS VSS sg13_lv_nmos w=1u l=4u
-xpi1 NP NP VDD VDD sg13_lv_pmos w=2u l=4u
-xpi2 NI NP VDD VDD sg13_lv_pmos w=2u l=4u m=5
-xmid NI NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=750 ; 163 mV at fast_hot
+xmi NP IB VSS VSS sg13_lv_nmos w=2.8u l=4u
+xpi1 NP NP VDD VDD sg13_lv_pmos w=2u l=4u m=4
+xpi2 NI NP VDD VDD sg13_lv_pmos w=2u l=4u m=6
+xmid NI NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=700 ; 157 mV at fast_hot
 
 * integral DAC
 xmi0 NI0 NI VSS VSS sg13_lv_nmos w=0.5u l=24u m=1
