@@ -24,7 +24,7 @@ xmbd NBM NBM VSS VSS sg13_lv_nmos w=20u l=4u
 xmbo Y NBM VSS VSS sg13_lv_nmos w=20u l=4u
 
 * integral reference, 1.5 band LSBs over 700 units
-* Full scale is 2.4 to 2.7 band steps at every corner, so the middle half of each band reaches
+* Full scale is 2.4 to 2.8 band steps at every corner, so the middle half of each band reaches
 * the middle half of the next, and the trained code can sit near mid-range. The step is then
 * 75 to 145 ppm of frequency at 2.5 GHz.
 * xmi copies the band LSB device. With a 1u unit here, the 2.8u LSB moved 13% against it
