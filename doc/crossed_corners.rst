@@ -70,6 +70,23 @@ tspc_char has no resistor, capacitor or HBT of the kit, so x_slowdev_fastpass gi
 
 The CPU time of one run was about 5 to 35 s for bias_op, dac_dc, lim_ac, pd_vote, conv_tran and the seeded TIA decks that converged, 120 to 150 s for a TIA deck whose start failed, 45 to 80 s for ring_freq, 160 to 235 s for latch_tran and 230 to 360 s for tspc_char.
 
+Ring tuning after the integral-range change
+-------------------------------------------
+
+ring_tune's integral range was widened after the runs above (Design failures, integral range too short for a centred code), so we ran the tuning table again at the four crossings on commit fda0e50. Each run is ring_table of ``scripts/ring_sims.py`` (a TUNE current sweep and four ring runs) with the bias block in the deck, as the model bench runs it, and the crossing's model sections, temperature and supplies in front. These runs are outside signoff and gate nothing. Every crossing meets the ring rows, and at every crossing some band holds 2.5 GHz between integral codes 256 and 768.
+
+==================== ============ ============= ============= ======================= ========== =====
+crossing             lowest, GHz  highest, GHz  least overlap band, code for 2.5 GHz  step, ppm  CPU s
+                     (<= 2.30)    (>= 2.70)     MHz (>= 10)   nearest mid-range
+==================== ============ ============= ============= ======================= ========== =====
+x_slow_cold_high     1.423        2.959         118.3         10, 580                 88         112
+x_fast_hot_low       2.241        4.212         165.3         1, 383                  129        226
+x_fastdev_slowpass   1.530        3.031         132.7         9, 649                  90         235
+x_slowdev_fastpass   2.071        3.969         141.6         2, 564                  120        171
+==================== ============ ============= ============= ======================= ========== =====
+
+The thinnest margin is x_fast_hot_low's lowest frequency, 59 MHz under the 2.30 GHz row.
+
 What failed
 -----------
 

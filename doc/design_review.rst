@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A band that reaches 2.70 GHz at slow_hot runs at 3.4 to 3.8 GHz at fast_cold, so clk_word runs at up to 475 MHz against a 400 MHz timing target.
      - high
      - The model prints the top ring frequency at every corner and the logic is timed at it. The band search runs upward from band 0 with the integral at minimum, and the first divider stage must toggle at the top frequency.
-     - benches/div_freq.sp divides from 2.5 GHz to 5.0 GHz (the top of its sweep) at fast_cold and to 2.7 GHz at slow_hot (not at 3.0), with the TSPC counter on a clock from cmos_buf drivers, schematic. The model bench prints ring_top_ghz at every corner (4.41 GHz at fast_cold from ring_table on commit cea641b, schematic), above the 3.8 GHz the plan assumed, so the logic's flow must be timed at it (release 1.0).
+     - benches/div_freq.sp divides from 2.5 GHz to 5.0 GHz (the top of its sweep) at fast_cold and to 2.7 GHz at slow_hot (not at 3.0), with the TSPC counter on a clock from cmos_buf drivers, schematic. The model bench prints ring_top_ghz at every corner (4.40 GHz at fast_cold from ring_table on commit fda0e50, schematic), above the 3.8 GHz the plan assumed, so the logic's flow must be timed at it (release 1.0).
    * - 6
      - At slow_hot kT rises by 1.26 and base resistance by 1.38, so the noise items sum to 1.73 uA and a fuller estimate to 1.81 to 1.85 uA against 1.8 uA. The dummy side is as noisy as the signal side.
      - medium

@@ -148,7 +148,7 @@ Integral range too short for a centred code
 
    Two faults set those ranges. The integral reference took "a twenty-fifth" of the band sum from a 4u PMOS beside the band mirror's 100u diode, but the kit's LV PMOS model carries far less than its width in one wide finger. In a small deck at typ, with 0.5 V on the gate, one 100u/2u finger gives 38.5 uA where 25 fingers of 4u give 264 uA, and at l = 1u the current per width falls by 20% at 20u a finger and by 88% at 80u. So at fast_cold the 4u copy gave 6.1 uA at band 0 and 20.7 uA at band 15, where a twenty-fifth would be under 5 uA, and the range grew from 1.1 to 2.6 band steps across the bands. The same weak diode pulled the band mirror's node down to 0.26 V at band 15 at slow_hot, and the band step there shrank by 30% from band 0 to band 14. The fix in the Band mirror note above widened this PMOS, but as a single finger.
 
-   The band mirror is now ten 10u fingers with nine on the copy to Y, and the integral reference is its fixed part alone (about 13 uA) over 750 units. The tuning tables then give an integral range of 2.26 to 2.46 band steps at slow_cold and 2.50 to 2.95 at the other corners, and put 2.5 GHz near mid-range at every corner (model bench at each corner on commit cea641b, schematic, see the README's Ring tuning). The price is a coarser integral step at 2.5 GHz, up to 151 ppm at fast_cold against the plan's 100 ppm. That is still a tenth or less of one proportional vote (0.11 to 0.19%), and the model's jitter tolerance stays above 1.9 UIpp.
+   The band mirror is now ten 10u fingers with nine on the copy to Y, and the integral reference has no share of the band sum. A fixed reference over 750 units (commit cea641b) gave ranges of 2.26 to 2.46 band steps at slow_cold and 2.50 to 2.95 at the other corners in the model bench's tables. The spread came from the reference's 1u unit against the band DAC's 2.8u LSB, which moved 13% against each other between slow_cold and fast_hot (TUNE sweep). The reference now copies the LSB device and gives 1.5 LSBs over 700 units, and the model bench's tables on commit fda0e50 give 2.40 to 2.74 band steps at every corner and put 2.5 GHz near mid-range (README, Ring tuning). The price is a coarser integral step at 2.5 GHz, up to 145 ppm at fast_cold against the plan's 100 ppm. That is still under a tenth of one proportional vote (0.11 to 0.19%), and the model's jitter tolerance stays at 1.95 UIpp or more.
 
 CMOS demultiplexer and divider
 ------------------------------

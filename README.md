@@ -53,7 +53,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q | 66 ps, 40 ps, 99 ps (typ), 95, 53, 132 ps (slow_cold), 95, 50, 135 ps (slow_hot) | tspc_char with seven search steps as the lane runs it, schematic | |
 | cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 184 ps, edges 37 and 36 ps, duty 50.8%, 476 uA VCC and 460 uA VDD (typ); 224 ps, 43 and 43 ps, 48.4%, 381 and 371 uA (slow_cold); 223 ps, 51 and 50 ps, 46.4%, 425 and 378 uA (slow_hot); 152 ps, 28 and 27 ps, 51.0%, 542 and 537 uA (fast_cold); 155 ps, 33 and 32 ps, 50.9%, 592 and 573 uA (fast_hot) | conv_tran, schematic, 20 to 80% edges, ideal 100 uA bias units | VCC and VDD over the 0.5 mA budget at fast_cold and fast_hot; with the bias block's own current at slow_cold the clock converters stop in the lane (pending) |
-| clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.41 GHz at fast_cold and 2.83 GHz at slow_hot (model bench, commit cea641b); at slow_hot the sweep's step leaves 2.7 to 2.83 GHz untested |
+| clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.40 GHz at fast_cold and 2.82 GHz at slow_hot (model bench, commit fda0e50); at slow_hot the sweep's step leaves 2.7 to 2.82 GHz untested |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 
@@ -85,29 +85,29 @@ The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Ica
 
 The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
 
-The model's rows at the five corners, from the model bench run one corner at a time through `signoff sim` on commit cea641b, on schematic blocks:
+The model's rows at the five corners, from the model bench run one corner at a time through `signoff sim` on commit fda0e50, on schematic blocks:
 
 | corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 1.779 / 3.512 / 3.512 | 144.0 | 2.41 | 6.6 | 0.144%, 87 ps | 1.503 | 103 | 24.0 | 237 |
-| slow_hot | 1.488 / 2.827 / 2.827 | 113.0 | 1.95 | 6.0 | 0.110%, 124 ps | 1.349 | 142 | 33.6 | 797 |
-| slow_cold | 1.439 / 2.911 / 2.911 | 105.9 | 1.97 | 5.5 | 0.110%, 126 ps | 1.309 | 142 | 23.5 | 520 |
-| fast_cold | 2.136 / 4.407 / 4.407 | 189.9 | 3.09 | 7.4 | 0.193%, 59 ps | 1.677 | 76 | 17.3 | FAST_COLD_CPU |
-| fast_hot | 2.220 / 4.274 / 4.274 | 188.0 | 3.03 | 7.8 | 0.188%, 62 ps | 1.691 | 76 | 24.8 | 585 |
+| typ | 1.779 / 3.507 / 3.507 | 138.5 | 2.38 | 6.3 | 0.144%, 87 ps | 1.503 | 103 | 23.9 | 188 |
+| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 1.95 | 6.1 | 0.110%, 124 ps | 1.349 | 142 | 33.7 | 619 |
+| slow_cold | 1.438 / 2.920 / 2.920 | 116.7 | 1.95 | 5.5 | 0.110%, 127 ps | 1.309 | 142 | 23.5 | 392 |
+| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.09 | 8.6 | 0.192%, 59 ps | 1.677 | 76 | 17.3 | 179 |
+| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.08 | 7.2 | 0.188%, 61 ps | 1.691 | 76 | 24.7 | 416 |
 
-The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.41 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it. The model's loop runs at the band and code of its own first-band search (last column below), so its jitter tolerance and dither are taken there.
+The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it. The model's loop runs at the band and code of its own first-band search (last column below), so its jitter tolerance and dither are taken there.
 
 ### Ring tuning
 
-ring_tune's integral range spans 2.3 to 3 band steps at every corner, so the middle half of each band reaches the middle half of the next, and some band holds 2.5 GHz between integral codes 256 and 768. The band search can then end near mid-range and leave the integral path room for the ring's drift with temperature (about 350 ppm/K) after training. The price is a coarser integral step than the plan's 100 ppm at the fast corners. Even there a step is under a tenth of one proportional vote (0.11 to 0.19%). From the same runs' tuning tables:
+ring_tune's integral range spans 2.4 to 2.8 band steps at every corner, so the middle half of each band reaches the middle half of the next, and some band holds 2.5 GHz between integral codes 256 and 768. The band search can then end near mid-range and leave the integral path room for the ring's drift with temperature (about 350 ppm/K) after training. The price is a coarser integral step than the plan's 100 ppm at the fast corners. Even there a step is under a tenth of one proportional vote (0.11 to 0.19%). From the same runs' tuning tables:
 
 | corner | band, integral code nearest mid-range for 2.5 GHz | integral step there, ppm of 2.5 GHz | integral range, band steps (bands 0 to 14) | first band reaching 2.5 GHz, its code |
 |---|---|---|---|---|
-| typ | 5, 612 | 109 | 2.50 to 2.73 | 4, 993 |
-| slow_hot | 11, 610 | 77 | 2.51 to 2.77 | 10, 967 |
-| slow_cold | 11, 350 | 77 | 2.26 to 2.46 | 10, 759 |
-| fast_cold | 1, 552 | 151 | 2.51 to 2.75 | 0, 952 |
-| fast_hot | 1, 391 | 144 | 2.68 to 2.95 | 0, 768 |
+| typ | 5, 628 | 106 | 2.44 to 2.66 | 4, 1018 |
+| slow_hot | 11, 623 | 75 | 2.45 to 2.71 | 10, 989 |
+| slow_cold | 11, 333 | 81 | 2.40 to 2.62 | 10, 718 |
+| fast_cold | 1, 573 | 145 | 2.41 to 2.65 | 0, 988 |
+| fast_hot | 1, 421 | 134 | 2.49 to 2.74 | 0, 826 |
 
 `scripts/ring_case.py` writes a run's table to `tests/cases/ring_table_CORNER.json` for the logic bench and prints these figures.
 
