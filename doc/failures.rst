@@ -346,7 +346,7 @@ Model bench stopping on a band gap
 
    In the CI run of commit e7fd930 the patched copy then stopped at slow_cold instead. Its first ring deck (band 0, integral 0) failed its cold seed with both option sets, and the fallback to an earlier ring deck's nets has nothing to draw on in the first deck of a bench. The unpatched deck converged there in the same run. So the first ring seed needs a fallback of its own (for example the bias and buffer runs' nets as nodesets), and the slip stays out of the fault list until it has one.
 
-   Once ring_tune's integral range grew to about 2.5 band steps (Integral range too short for a centred code), the slip stopped being a fault of the product's rows. It makes every second band step two LSBs, and a range of 2.4 band steps or more still bridges that. The model bench on a patched copy of commit fda0e50 gives 56.8 MHz of least overlap at typ (schematic, 139 CPU-s), and a DC sweep of the patched cell through slow_cold's table gives about 46 MHz there. A slip that still moves a model row is the band MSB mirror at half (four units instead of eight). The top band then ends 2.577 GHz at slow_hot in the model bench (309 CPU-s), under the 2.70 GHz row.
+   Once ring_tune's integral range grew to about 2.5 band steps (Integral range too short for a centred code), the slip stopped being a fault of the product's rows. It makes every second band step two LSBs, and a range of 2.4 band steps or more still bridges that. The model bench on a patched copy of commit fda0e50 gives 56.8 MHz of least overlap at typ (schematic, 139 CPU-s), and a DC sweep of the patched cell through slow_cold's table gives about 46 MHz there. A slip that still moves a model row is the band MSB mirror at half (four units instead of eight). The top band then ends at 2.577 GHz at slow_hot in the model bench (309 CPU-s), under the 2.70 GHz row.
 
 Offset bench
 ------------
