@@ -143,6 +143,13 @@ Integral step at fast_hot
    fast_hot  2.232     4.303      26.9          77.8
    ========= ========= ========== ============= ==============
 
+Integral range too short for a centred code
+   The band search stopped at the first band whose top reaches 2.5 GHz, so the trained integral code sat near the top of its band (1011 of 1023 at slow_hot) and saturated after a few kelvin of warming. A search that ends where the code lies nearest mid-range needs some band to hold 2.5 GHz between codes 256 and 768 at every corner. That takes an integral range of about two band steps, and at fast_cold the range was 1.26 to 1.55 band steps in bands 0 to 2, so band 1 held 2.5 GHz at code 837 and band 2 at code 111.
+
+   Two faults set those ranges. The integral reference took "a twenty-fifth" of the band sum from a 4u PMOS beside the band mirror's 100u diode, but the kit's LV PMOS model carries far less than its width in one wide finger. In a small deck at typ, with 0.5 V on the gate, one 100u/2u finger gives 38.5 uA where 25 fingers of 4u give 264 uA, and at l = 1u the current per width falls by 20% at 20u a finger and by 88% at 80u. So at fast_cold the 4u copy gave 6.1 uA at band 0 and 20.7 uA at band 15, where a twenty-fifth would be under 5 uA, and the range grew from 1.1 to 2.6 band steps across the bands. The same weak diode pulled the band mirror's node down to 0.26 V at band 15 at slow_hot, and the band step there shrank by 30% from band 0 to band 14. The fix in the Band mirror note above widened this PMOS, but as a single finger.
+
+   The band mirror is now ten 10u fingers with nine on the copy to Y, and the integral reference has no share of the band sum. A fixed reference over 750 units (commit cea641b) gave ranges of 2.26 to 2.46 band steps at slow_cold and 2.50 to 2.95 at the other corners in the model bench's tables. The spread came from the reference's 1u unit against the band DAC's 2.8u LSB, which moved 13% against each other between slow_cold and fast_hot (TUNE sweep). The reference now copies the LSB device and gives 1.5 LSBs over 700 units, and the model bench's tables on commit fda0e50 give 2.40 to 2.74 band steps at every corner and put 2.5 GHz near mid-range (README, Ring tuning). The price is a coarser integral step at 2.5 GHz, up to 145 ppm at fast_cold against the plan's 100 ppm. That is still under a tenth of one proportional vote (0.11 to 0.19%), and the model's jitter tolerance stays at 1.95 UIpp or more.
+
 CMOS demultiplexer and divider
 ------------------------------
 
@@ -350,6 +357,8 @@ Model bench stopping on a band gap
    A planted slip in ring_tune (the band DAC's LSB mirror at two units) took the model's least band overlap to -97.6 MHz at typ, as it should. At fast_hot the gap it opened fell on 2.5 GHz, so no band held the target, and the model bench stopped there instead of printing its ring rows. signoff treats a stopped run as no catch, so the slip was not counted. The model now gives a corner where no band holds the target its ring rows and a jitter tolerance of 0 UIpp, and leaves out lock time and sensitivity, because training ends in FAIL there. With the slip applied, the model bench at fast_hot (schematic, 537 CPU-s) ran to its end with a least overlap of -117.1 MHz and a jitter tolerance of 0 UIpp, and both rows were missed.
 
    In the CI run of commit e7fd930 the patched copy then stopped at slow_cold instead. Its first ring deck (band 0, integral 0) failed its cold seed with both option sets, and the fallback to an earlier ring deck's nets has nothing to draw on in the first deck of a bench. The unpatched deck converged there in the same run. So the first ring seed needs a fallback of its own (for example the bias and buffer runs' nets as nodesets), and the slip stays out of the fault list until it has one.
+
+   Once ring_tune's integral range grew to about 2.5 band steps (Integral range too short for a centred code), the slip stopped being a fault of the product's rows. It makes every second band step two LSBs, and a range of 2.4 band steps or more still bridges that. The model bench on a patched copy of commit fda0e50 gives 56.8 MHz of least overlap at typ (schematic, 139 CPU-s), and a DC sweep of the patched cell through slow_cold's table gives about 46 MHz there. A slip that still moves a model row is the band MSB mirror at half (four units instead of eight). The top band then ends at 2.577 GHz at slow_hot in the model bench (309 CPU-s), under the 2.70 GHz row.
 
 Plant words in time order
    The plant packed each word's samples in time order, so it handed the logic a slice of the stream whatever the lane did. In the lane of commit d7b467f the two halves of a word came from ring periods six apart, the PRBS checker and the integral path could not have worked on such words, and every logic-bench case still passed. The plant now fills one bank per latch line over the word's eight ring periods and reads the words through the lane's pin map, so a bank that holds other periods, or a map that differs from the lane's, changes the words.
