@@ -146,7 +146,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - BAND took the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot) and saturated after about 2.5 K of warming, with nothing to re-band in LOCK or DATA.
      - high
      - When the search lands above code 768, BAND searches the band above too and keeps the code nearer 512. In LOCK and DATA an integral code below 32 or above 991 sets STATUS bit 10 and runs BAND again, with the DAC code and DARK_CODE held, and then LOCK. The model picks the band by the same rule.
-     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 610 over band 10 at 967, and after the ring slows 0.25% in DATA the code is 642 with 0 errors in 17,461 words) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. R12_COVER
+     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 623 over band 10 at 989, and after the ring slows 0.25% in DATA the code is 656 with 0 errors in 17,457 words, logic bench at commit 1e2f16b) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. R12_COVER
    * - R13
      - The TIA's bandwidth on the schematic is 5.87 GHz at slow_hot, before the wiring that the layout adds, against at least 6 GHz extracted.
      - high

@@ -54,18 +54,18 @@ guard_both_bands     typical table with band 5 holding 2.5 GHz near code 1000 an
                      band 6 near code 20 (6.4 MHz of overlap), normal start at 50 uApp
 ==================== ================================================================ ===================================================================
 
-The fast_cold table in ``tests/cases/bands_fast_cold.json`` was typed in from the ring's tuning table at fast_cold (``ring_table`` of ``scripts/ring_sims.py``, schematic). There 2.5 GHz lies near code 835 of band 1 and near code 111 of band 2, so BAND searches both and keeps band 1. The slow_hot table in ``tests/cases/ring_table_slow_hot.json`` comes from the ring's tuning table at slow_hot with the ring_tune whose integral range spans about 2.5 band steps, as its source line says. There 2.5 GHz lies near code 967 of band 10 and code 610 of band 11, so BAND searches both and keeps band 11. One integral step is 77 ppm there, so 0.25% of slowing moves the code by about 33.
+The fast_cold table in ``tests/cases/bands_fast_cold.json`` was typed in from the ring's tuning table at fast_cold (``ring_table`` of ``scripts/ring_sims.py``, schematic) before ring_tune's integral range was widened, so it keeps a case where both neighbouring bands hold 2.5 GHz outside the middle half. There 2.5 GHz lies near code 835 of band 1 and near code 111 of band 2, so BAND searches both and keeps band 1. The slow_hot table in ``tests/cases/ring_table_slow_hot.json`` comes from the ring's tuning table at slow_hot with the ring_tune whose integral range spans about 2.5 band steps, as its source line says. There 2.5 GHz lies near code 989 of band 10 and code 623 of band 11, so BAND searches both and keeps band 11. One integral step is 75 ppm there, so 0.25% of slowing moves the code by about 33.
 
 The ring slows by about 350 ppm/K, so 0.25% is about 7 K of warming after training and 3% about 85 K. warming_slow_hot shows that the trained code has room for the first, and warming_reband that the guard on the integral code brings the lane back when the code runs out. In warming_reband the code of band 5 climbs from about 667 past 991, and band 6 then holds the slower ring near code 480. guard_both_bands has bands that overlap by less than the specification allows, so that both searches land inside the guard. It shows that the guard's arming keeps the lane in DATA there, where a guard that judged the code from the first tick of LOCK would send it back to BAND once a tick (a copy of the RTL without the arming stayed in BAND for 95,000 words).
 
 offset_beyond_reach is the case in which calibration cannot succeed.
 
-The PRBS counts cover only what was simulated. At 1008 to 17,461 words (32,000 to 559,000 bits) they show that the loops hold the data in the plant with 1.2 uA rms of noise and 1 ps rms of random jitter. They say nothing about a low error rate.
+The PRBS counts cover only what was simulated. At 1008 to 17,457 words (32,000 to 559,000 bits) they show that the loops hold the data in the plant with 1.2 uA rms of noise and 1 ps rms of random jitter. They say nothing about a low error rate.
 
 Results
 -------
 
-The figures below come from one run of the logic bench through signoff (``signoff sim signoff/azorx.toml logic``) at commit 70349cf, on the model plant. The whole bench, with the reset test, took 95.8 CPU-s.
+The figures below come from one run of the logic bench through signoff (``signoff sim signoff/azorx.toml logic``) at commit 70349cf, on the model plant. The whole bench, with the reset test, took 95.8 CPU-s. The slow_hot table then changed with ring_tune, and warming_slow_hot's row is from a run at commit 1e2f16b, where every other case gave the same result.
 
 ==================== ====== ==========================================================================================
 case                 result figures
@@ -82,7 +82,7 @@ offset_beyond_reach  pass   FAIL, code 3
 no_band              pass   FAIL, code 1, after band 15
 fast_cold_bands      pass   band 1, code 835, 0 errors in 1083 words, DAC 46
 jitter_4mhz          pass   0 errors in 4155 words with 0.3 UIpp at 4 MHz, DAC 46
-warming_slow_hot     pass   trained on band 11 at code 610, code 642 after 0.25% of slowing, 0 errors in 17461 words, no re-band
+warming_slow_hot     pass   trained on band 11 at code 623, code 656 after 0.25% of slowing, 0 errors in 17457 words, no re-band
 warming_reband       pass   trained on band 5 at code 667, re-band flagged, DATA again on band 6 at code 478, 0 errors in 1077 words
 guard_both_bands     pass   band 5, code 1000, 0 errors in 1075 words, no re-band
 ==================== ====== ==========================================================================================
