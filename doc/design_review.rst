@@ -145,8 +145,8 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
    * - R12
      - BAND took the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot) and saturated after about 2.5 K of warming, with nothing to re-band in LOCK or DATA.
      - high
-     - When the search lands above code 768, BAND searches the band above too and keeps the code nearer 512. In LOCK and DATA an integral code below 32 or above 991 sets STATUS bit 10 and runs BAND again, with the DAC code and DARK_CODE held, and then LOCK. The model picks the band by the same rule.
-     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 623 over band 10 at 989, and after the ring slows 0.25% in DATA the code is 656 with 0 errors in 17,457 words, logic bench at commit 1e2f16b) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. R12_COVER
+     - When the search lands above code 768, BAND searches the band above too and keeps the code nearer 512. In LOCK and DATA an integral code below 32 or above 991 sets STATUS bit 10 and runs BAND again, with the DAC code and DARK_CODE held, and then LOCK. The model picks the band by the same rule. ring_tune's integral reference now copies the band DAC's LSB device (1.5 LSBs over 700 units, with no share of the band sum), and the band-sum PMOS mirror is built of 10u fingers, because one 100u finger of the kit's LV PMOS carries what a 4u one should. The integral range is then 2.40 to 2.74 band steps at every corner, so some band holds 2.5 GHz between codes 256 and 768 at the five corners and the four crossings. One integral step is 75 to 145 ppm of 2.5 GHz, under a tenth of one proportional vote.
+     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 623 over band 10 at 989, and after the ring slows 0.25% in DATA the code is 656 with 0 errors in 17,457 words, logic bench at commit 1e2f16b) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. The model bench's ring rows at every corner, and tests/test_ring_sims.py, which checks every corner's table for a band that holds 2.5 GHz between codes 256 and 768 (model bench on commit fda0e50, schematic: band 5 at code 628 at typ, 11 at 623 at slow_hot, 11 at 333 at slow_cold, 1 at 573 at fast_cold, 1 at 421 at fast_hot). R12_LANE
    * - R13
      - The TIA's bandwidth on the schematic is 5.87 GHz at slow_hot, before the wiring that the layout adds, against at least 6 GHz extracted.
      - high

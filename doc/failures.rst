@@ -330,7 +330,7 @@ The lane's start at slow_hot and slow_cold
 
    The lane bench (signoff sim, schematic) then ran to its end at typ with 0 errors in 127 bits (2852 CPU-s). At slow_hot it reached the lane transient, which the bench's 75-minute limit stopped on a shared machine after 1514 CPU-s of block runs and start. At slow_cold the transient ran to the end (1894 CPU-s), but the bench stopped at the words, because the phase-5 clock converter never switched and the phase-1 one gave ever shorter pulses and stopped after about 2.4 ns. Its comparator node swings only from 0.13 to 0.89 V at 2.5 GHz there. This is the converter's clock duty cycle at slow MOS and -40 C (Crossed corners, clock converter duty cycle at slow MOS and -40 C), which is not mended, so slow_cold still gives no bit count.
 
-   The bench's time limit then went from 75 to 110 minutes, since a slow or hot corner takes 3,400 to 4,000 CPU-s with every core busy. In the CI run of commit e7fd930, with the lane at a 3 ps step, slow_hot ran to its end in 3597 CPU-s, and the received bits matched the sent ones no better than chance (59 errors in 127 at the best alignment). The latch inputs there carry a 669 mVppd eye, 2.3% from the model, with 344 and 324 mV margins and 5.7 ps of phase wander (measured on that run's waveform outside the bench with its own functions), so the fault lies in the demultiplexers' words or their clocks. It is not traced yet.
+   The bench's time limit then went from 75 to 110 minutes, since a slow or hot corner takes 3,400 to 4,000 CPU-s with every core busy. In the CI run of commit e7fd930, with the lane at a 3 ps step, slow_hot ran to its end in 3597 CPU-s, and the received bits matched the sent ones no better than chance (59 errors in 127 at the best alignment). The latch inputs there carry a 669 mVppd eye, 2.3% from the model, with 344 and 324 mV margins and 5.7 ps of phase wander (measured on that run's waveform outside the bench with its own functions), so the fault lay in the demultiplexers' words or their clocks. It was the bench's reading, not the lane: the banks' outputs there change 125 to 169 ps after their clock edge and the decoder read them 150 ps after it (Lane check on latch lines instead of words), on top of the word fault of Phase-1 banks six ring periods from the phase-5 banks. Judged on the words at clk_word's falling edge, the slow_hot lane gives 0 errors in 127 bits, with a 668 mVppd eye and 17 ps of worst first-rank setup slack (lane bench, slow_hot, schematic, on the ring_tune before its integral range was widened).
 
 Second start piece in true gmin stepping
    The second start piece (samplers, detectors and converters joining the held core) failed Newton and dynamic gmin stepping at every corner and converged through true gmin stepping, which took 261 to 443 CPU-s, over the whole analog core although its nets were held. Nodesets on every converter's inner nodes from the ring deck's seed did not help (377 CPU-s at typ), source stepping alone ended in NaN, and a fixed ladder of 20 gmin steps failed. The piece now holds the front end and the ring out, with the nets that they drive (the latch inputs, the phases and PROP) held at the first piece's voltages. In that smaller piece true gmin stepping settled every latch on its balanced point, both outputs at VCC - 0.16 V, and the converters behind them at mid-rail (the full piece had done so for two of the eight latches), so the latch outputs are now held in the '0' state there too. At typ the piece takes 92 CPU-s instead of 261, and the lane gives the same bits, eye, margins and energy as before (0 errors in 127 bits, 804.8 mVppd, 401 and 403 mV, 20.17 pJ/bit, lane bench, typ, schematic).
