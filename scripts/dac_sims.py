@@ -2,7 +2,7 @@
 
 import math
 
-import lane
+from bench_steps import bias_loads
 from azorx import ngspice
 
 # codes either side of the lane's start code, inside the thermometer segment
@@ -98,7 +98,7 @@ def dac_run(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
     body = DAC_BODY.format(
         supplies=bench.supplies(),
         core=ngspice.nodesets({f"xbias.{node}": value for node, value in core.items()}),
-        loads=lane.bias_loads(used=(1,)), level=level,
+        loads=bias_loads(used=(1,)), level=level,
         codes=bench.codes("dac", low, 9, "d"), alters=code_alters(low, high, bench.vdd),
         core_prints="\n".join(f'echo "dac_{node} = $&v(xdac.{node})"' for node in CORE_NODES))
     text = bench.run("dac_step", bench.deck(f"DAC step between codes {low} and {high}", body), seed=False)

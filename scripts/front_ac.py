@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import bench_steps  # noqa: E402
 import dac_sims  # noqa: E402
-import lane  # noqa: E402
 from azorx import ngspice  # noqa: E402
 
 FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua",)}
@@ -16,18 +16,18 @@ FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua",)}
 def deck_figures(bench, name, core=None, dac_core=None):
     """Run benches/NAME.sp in the bench's folder and return its figures.
 
-    core is the bias core's operating point from lane.bias_core, and
+    core is the bias core's operating point from bench_steps.bias_core, and
     dac_core the DAC reference's from dac_sims.dac_run; each is run here
     when it is not given.
     """
-    deck = (lane.ROOT / "benches" / f"{name}.sp").read_text()
+    deck = (bench_steps.ROOT / "benches" / f"{name}.sp").read_text()
     title, rest = deck.split("\n", 1)
-    rest = rest.replace(".include benches/", f".include {lane.ROOT}/benches/")
+    rest = rest.replace(".include benches/", f".include {bench_steps.ROOT}/benches/")
     text = f"{title}\n{bench.head}{rest}"
     if "\n.control\n" not in text:
         raise ngspice.SimulationError(f"{name} has no .control block")
     if core is None:
-        core = lane.bias_core(bench)
+        core = bench_steps.bias_core(bench)
     if dac_core is None:
         dac_core = dac_sims.dac_run(bench, core)[1]
     reference = ngspice.nodesets({f"xdac.{node}": value for node, value in dac_core.items()})
@@ -36,7 +36,7 @@ def deck_figures(bench, name, core=None, dac_core=None):
     folder = bench.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_spiceinit(folder)
-    held = text.replace("\n.control\n", "\n" + lane.hold("xbias.", core) + reference + ".control\n", 1)
+    held = text.replace("\n.control\n", "\n" + bench_steps.hold("xbias.", core) + reference + ".control\n", 1)
     start = ngspice.operating_point(held, folder, f"{name}_start", cold=False)
     if not start:
         raise ngspice.SimulationError(f"{name}: the held start gave no operating point; see {folder}")
@@ -54,25 +54,25 @@ def deck_figures(bench, name, core=None, dac_core=None):
         try:
             log_text = bench.run(f"{name}_{label}", attempt, seed=False)
         except ngspice.SimulationError as error:
-            lane.log(f"front_ac: {name} from the {label} start failed: {error}")
+            bench_steps.log(f"front_ac: {name} from the {label} start failed: {error}")
             continue
         # ngspice's last fallback, a transient from the failed state, is refused
         if "Transient op started" in log_text:
-            lane.log(f"front_ac: {name} from the {label} start needed the transient operating point")
+            bench_steps.log(f"front_ac: {name} from the {label} start needed the transient operating point")
             continue
         found = ngspice.values(log_text)
         for key in FIGURES[name]:
             if key not in found:
                 raise ngspice.SimulationError(f"{name} printed no {key}")
-        lane.log(f"front_ac: {name} converged from the {label} start")
+        bench_steps.log(f"front_ac: {name} converged from the {label} start")
         return found
     raise ngspice.SimulationError(f"{name}: the operating point failed from every start")
 
 
 def main(name):
-    found = deck_figures(lane.Bench(), name)
+    found = deck_figures(bench_steps.Bench(), name)
     for key in FIGURES[name]:
-        lane.figure(key, found[key])
+        bench_steps.figure(key, found[key])
     return 0
 
 

@@ -7,7 +7,6 @@ Figures go to stdout as `name = number`, progress to stderr.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -22,7 +21,12 @@ from azorx import measure, ngspice, prbs, words  # noqa: E402
 from azorx.receive import received_bits  # noqa: E402
 from azorx.waveform import read_wrdata  # noqa: E402
 import dac_sims  # noqa: E402
+import front_ac  # noqa: E402
 import ring_sims  # noqa: E402
+from bench_steps import (  # noqa: E402,F401
+    BIAS_NODES, BIAS_UNITS, OPEN_OUTPUTS, RING_SEED_OPTIONS, RING_SETTLE, RING_STOP, STEP, Bench, bias_core,
+    bias_loads, bits_of, buffer_core, buffer_seed, code_drivers, converter_seed, figure, hold, log, ring_body,
+    ring_ic, ring_run, ring_start, supplies)
 from model import front, lane_model, ring, train  # noqa: E402
 from model.params import LaneParams  # noqa: E402
 
@@ -35,123 +39,8 @@ RISE_BIT = 21
 FALL_BIT = 29
 PULSE_BIT = 8
 
-# largest time step of the block transients
-STEP = "2p"
 # largest time step of the whole-lane transient
 LANE_STEP = "3p"
-
-
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def bits_of(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-class Bench:
-    def __init__(self):
-        self.dir = Path(os.environ.get("SIGNOFF_DIR", ""))
-        if not os.environ.get("SIGNOFF_DIR") or not self.dir.is_dir():
-            raise ngspice.SimulationError("SIGNOFF_DIR is not set; run this bench through signoff")
-        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.vcc = float(os.environ["SIGNOFF_VCC"])
-        self.head = ngspice.header_block()
-        self.cpu = {}
-        self.ring_solution = None
-        self.buffers = None
-
-    def deck(self, title, body, includes=()):
-        text = f"* {title}\n{self.head}"
-        text += ngspice.include("benches/fixtures/channel.spice", *includes)
-        text += ".option warn=1 maxwarns=100000\n"
-        return text + body + "\n.end\n"
-
-    def run(self, name, text, seed=True, seed_options="", hold=True):
-        log(f"lane: {name} at {self.corner}")
-        before = ngspice.cpu_seconds()
-        try:
-            return ngspice.run(text, self.dir / name, name, seed=seed, hold=seed and hold, seed_options=seed_options)
-        finally:
-            spent = ngspice.cpu_seconds() - before
-            self.cpu[name] = spent
-            log(f"lane: {name} took {spent:.1f} CPU s")
-
-    def codes(self, prefix, value, width, node_prefix):
-        return code_drivers(prefix, value, width, node_prefix, self.vdd)
-
-    def supplies(self):
-        return supplies(self.vcc, self.vdd)
-
-
-def code_drivers(prefix, value, width, node_prefix, vdd):
-    """CMOS code drivers, each a source behind 1 kohm."""
-    lines = []
-    for index, bit in zip(reversed(range(width)), bits_of(value, width)):
-        lines.append(f"v{prefix}{index} {node_prefix}{index}s 0 {bit * vdd:.4f}")
-        lines.append(f"r{prefix}{index} {node_prefix}{index}s {node_prefix}{index} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def supplies(vcc, vdd):
-    return f"vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\nvpd cath 0 {vcc}\n"
-
-
-# Bias: the core's operating point, which the other decks hold by .ic
-
-BIAS_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{loads}
-.nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
-.nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={g1} v(xbias.g2)={g2} v(xbias.h0)={h0}
-.control
-op
-{prints}
-.endc
-"""
-BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0")
-BIAS_UNITS = (1, 1, 1, 2, 8, 4, 1, 8, 4, 10, 1, 1)
-
-
-def bias_core(bench):
-    """Operating point of the bias block with each output in a diode-like load.
-
-    Each output drives a resistor that sits near 0.9 V at its nominal
-    current, close to the blocks' mirror inputs. The core's node voltages are
-    then held by .ic in the decks that include the bias block, because
-    ngspice's operating point fails on the whole lane without them.
-    """
-    loads = bias_loads(used=())
-    prints = "".join(f'echo "bias_{node} = $&v(xbias.{node})"\n' for node in BIAS_NODES)
-    body = BIAS_BODY.format(supplies=bench.supplies(), loads=loads, prints=prints,
-                            g1=bench.vcc - 0.95, g2=bench.vcc - 1.3, h0=bench.vcc - 0.27)
-    found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
-    core = {}
-    for node in BIAS_NODES:
-        if f"bias_{node}" not in found:
-            raise ngspice.SimulationError(f"bias core run printed no value for {node}")
-        core[node] = found[f"bias_{node}"]
-    return core
-
-
-# IB10 and IB11 feed the loss-of-signal blocks, which are not built, so they stay open as in the lane
-OPEN_OUTPUTS = (10, 11)
-
-
-def bias_loads(used):
-    """Diode-like loads on the bias outputs whose blocks a deck leaves out, as in the bias core run."""
-    return "".join(f"rload{k} ib{k} 0 {9e3 / units:.1f}\n" for k, units in enumerate(BIAS_UNITS)
-                   if k not in used and k not in OPEN_OUTPUTS)
-
-
-def hold(prefix, values):
-    return ".ic " + " ".join(f"v({prefix}{node})={value:.6f}" for node, value in values.items()) + "\n"
 
 
 # Front end: threshold, crossing level, centred code, delay and pulse response
@@ -289,161 +178,6 @@ def front_seed(log_path):
             seed[node] = value
     return seed
 
-
-# Clock buffers: the tail reference's operating point, which the decks with the ring take as nodesets
-
-BUFFER_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{hold}
-{loads}
-vdh dh 0 {high:.4f}
-vdl dl 0 {low:.4f}
-{buffers}
-.control
-.endc
-"""
-BUFFER_NODES = ("skp", "stk", "dio", "vr", "mir", "ref")
-
-
-def buffer_core(bench, core):
-    """The eight clk_buf on IB7 with static inputs: the node voltages of their tail reference.
-
-    Since the buffers' tails follow a Vbe/R reference, the ring deck's
-    operating point failed every fallback at slow_cold, and it converges with
-    these nodes seeded. The reference does not depend on the inputs, so one
-    buffer's values serve all eight.
-    """
-    buffers = "".join(f"xcb{k} {'dh dl' if k in (0, 1, 6, 7) else 'dl dh'} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
-                      f"ck{k}p k{k}p 0 25f\nck{k}n k{k}n 0 25f\n" for k in range(8))
-    body = BUFFER_BODY.format(supplies=bench.supplies(), hold=hold("xbias.", core), loads=bias_loads(used=(7,)),
-                              high=bench.vcc, low=bench.vcc - 0.35, buffers=buffers)
-    folder = bench.dir / "buffer_core"
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_spiceinit(folder)
-    log("lane: buffer_core at " + bench.corner)
-    before = ngspice.cpu_seconds()
-    found = ngspice.operating_point(bench.deck("clock buffers", body), folder, "buffer_core")
-    bench.cpu["buffer_core"] = ngspice.cpu_seconds() - before
-    if not found:
-        raise ngspice.SimulationError(f"the clock buffers' operating point failed; see {folder}")
-    missing = [node for node in BUFFER_NODES if f"xcb0.{node}" not in found]
-    if missing:
-        raise ngspice.SimulationError(f"buffer_core gave no value for {', '.join(missing)}")
-    return {node: float(found[f"xcb0.{node}"]) for node in BUFFER_NODES}
-
-
-def buffer_seed(bench, core, prefix=""):
-    """Nodesets for the tail reference of every clk_buf, from buffer_core, run once a bench."""
-    if bench.buffers is None:
-        bench.buffers = buffer_core(bench, core)
-    return {f"{prefix}xcb{k}.{node}": value for k in range(8) for node, value in bench.buffers.items()}
-
-
-# Ring: tuning table around the target, then the start phase
-
-RING_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{loads}
-{codes}
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0
-+ prop ib5 ib6 vdd vcc 0 ring
-{buffers}
-{detectors}
-{ring_ic}
-{hold}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {stop:.4e} 0 {step}
-let ck0 = v(k0p) - v(k0n)
-let ph = v(ph0) - v(ph4)
-wrdata {name}.txt ck0 ph
-.endc
-"""
-
-RING_STOP = 4e-9
-RING_SETTLE = 1.5e-9
-
-
-def ring_ic(vcc, prefix=""):
-    """A consistent phase pattern that starts the ring."""
-    high, low = vcc, vcc - 0.35
-    levels = [high, high, low, low, low, low, high, high]
-    return ".ic " + " ".join(f"v({prefix}ph{k})={level:.4f}" for k, level in enumerate(levels)) + "\n"
-
-
-# The ring deck's cold seed converges by source stepping alone at four corners. At
-# slow_hot source stepping fails and dynamic gmin stepping converges, so it is tried
-# next. The set that converged last goes first, which saves a failed try a run there.
-# With the clock buffers on their Vbe/R tails, the stepped-vote deck at fast_hot
-# failed both, and converged from the tuning table deck's nets as nodesets.
-RING_SEED_OPTIONS = ["noopiter gminsteps=0", ""]
-
-
-def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
-    """Ring deck body: the ring with ring_tune, its eight clk_buf and static phase detectors.
-
-    Each clk_buf output carries 15 fF for its latch clock input and the lane's
-    10 fF of wire, and the phase-1 and phase-5 buffers also a cml2cmos. The
-    latches themselves are left out, for the same operating-point reason as
-    in the front end. `extra`, when given, replaces the four static detectors.
-    """
-    buffers = "".join(f"xcb{k} ph{k} ph{(k + 4) % 8} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
-                      f"ck{k}p k{k}p 0 25f\nck{k}n k{k}n 0 25f\n" for k in range(8))
-    buffers += "xcv1 k1p k1n c1 ib9 vcc vdd 0 cml2cmos\nxcv5 k5p k5n c5 ib9 vcc vdd 0 cml2cmos\n"
-    buffers += "cc1 c1 0 30f\ncc5 c5 0 30f\ncwprop prop 0 30f\n"
-    # IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
-    buffers += "".join(f"xcvl{k} dh dl l{k} ib9 vcc vdd 0 cml2cmos\ncl{k} l{k} 0 30f\n" for k in range(8))
-    buffers += converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
-    buffers += ngspice.nodesets(buffer_seed(bench, core))
-    detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
-    detectors += extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
-    loads = bias_loads(used=(5, 6, 7, 8, 9))
-    codes = bench.codes("band", band, 4, "band") + bench.codes("int", integral, 10, "int")
-    return RING_BODY.format(supplies=bench.supplies(), loads=loads, codes=codes, buffers=buffers,
-                            detectors=detectors, ring_ic=ring_ic(bench.vcc), hold=hold("xbias.", core),
-                            stop=stop, step=STEP, name=name)
-
-
-def ring_start(bench, name, text):
-    """The ring deck with every net held at its cold seed.
-
-    The seed tries RING_SEED_OPTIONS in turn, then the nets of the last ring
-    deck of this bench that converged, as nodesets.
-    """
-    folder = bench.dir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_spiceinit(folder)
-    attempts = [(options, "") for options in RING_SEED_OPTIONS]
-    if bench.ring_solution:
-        # the detectors differ from deck to deck, so their nets are left out
-        earlier = {node: value for node, value in bench.ring_solution.items() if not node.startswith("xpd")}
-        attempts.append(("", ngspice.nodesets(earlier)))
-    before = ngspice.cpu_seconds()
-    try:
-        for options, nodesets in attempts:
-            deck = text.replace("\n.control\n", "\n" + nodesets + ".control\n", 1)
-            found = ngspice.operating_point(deck, folder, f"{name}_seed", options=options)
-            if found:
-                if not nodesets:
-                    RING_SEED_OPTIONS.remove(options)
-                    RING_SEED_OPTIONS.insert(0, options)
-                bench.ring_solution = found
-                return text.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
-        raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {folder}")
-    finally:
-        bench.cpu[f"{name}_seed"] = ngspice.cpu_seconds() - before
-
-
-def ring_run(bench, core, band, integral, name, stop=RING_STOP):
-    """Ring run at one code from its cold seed: the time, the phase-0 clock and the ring's phase 0 less phase 4."""
-    text = bench.deck(f"ring at band {band}, integral {integral}",
-                      ring_body(bench, core, band, integral, name, stop), ["lane/ring.spice"])
-    bench.run(name, ring_start(bench, name, text), seed=False)
-    wave = read_wrdata(bench.dir / name / f"{name}.txt")
-    return wave.scale, wave.vectors["ck0"], wave.vectors["ph"]
 
 
 # The transistor lane
@@ -583,11 +317,6 @@ def lane_piece(keep, tied, extra=""):
     return "\n".join(out) + "\n"
 
 
-def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc1", "xcvc5")):
-    """Input-stage collectors of every cml2cmos near VCC, where Newton does not saturate the pair."""
-    return "".join(f".nodeset v({prefix}{name}.an)={vcc - 0.17:.4f} v({prefix}{name}.ap)={vcc - 0.17:.4f}\n"
-                   for name in names)
-
 
 def lane_start(bench, body, core_seed):
     """Node voltages for the lane's start, from its pieces' operating points.
@@ -597,9 +326,7 @@ def lane_start(bench, body, core_seed):
     """
     found = {}
     for name, keep, tied, extra in START_PIECES:
-        folder = bench.dir / name
-        folder.mkdir(parents=True, exist_ok=True)
-        ngspice.write_spiceinit(folder)
+        folder = bench.folder(name)
         (folder / "lane_piece.spice").write_text(lane_piece(keep, tied, extra))
         levels = list(LANE_LEVELS[:-1]) + [folder / "lane_piece.spice"]
         if name == "start_core":
@@ -612,14 +339,7 @@ def lane_start(bench, body, core_seed):
             seed = "".join(f".ic v({node})={found[node]}\n" for node in found
                             if re.fullmatch(r"xlane\.(line\d|ckc\d)", node))
         deck = bench.deck(f"lane start, {name}", body.replace("\n.control\n", f"\n{seed}.control\n", 1), levels)
-        log(f"lane: {name} at {bench.corner}")
-        before = ngspice.cpu_seconds()
-        for options in PIECE_OPTIONS.get(name, ("",)):
-            piece = ngspice.operating_point(deck, folder, name, options=options)
-            if piece is not None:
-                break
-        bench.cpu[name] = ngspice.cpu_seconds() - before
-        log(f"lane: {name} took {bench.cpu[name]:.1f} CPU s")
+        piece = bench.operating_point(name, deck, PIECE_OPTIONS.get(name, ("",)))
         if piece is None:
             raise ngspice.SimulationError(f"the lane's start failed at {name}; see {folder / name}.log")
         if name == "start_demux":
@@ -718,7 +438,6 @@ def line_check(wave, vdd, bits):
 
 def lane_params(bench, core, fe):
     """The lane's parameters at this corner, each from a block simulation of this run."""
-    from front_ac import deck_figures
     table = ring_sims.ring_table(bench, core)
     try:
         band, integral = lane_model.trained_codes(table)
@@ -728,7 +447,7 @@ def lane_params(bench, core, fe):
         prop_step = prop_latency = math.nan
     else:
         prop_step, prop_latency = ring_sims.proportional_step(bench, core, band, integral)
-    noise = deck_figures(bench, "noise", core, fe["dac_core"])["irn_ua"] * 1e-6
+    noise = front_ac.deck_figures(bench, "noise", core, fe["dac_core"])["irn_ua"] * 1e-6
     return LaneParams(corner=bench.corner, table=table, dac_step=fe["dac_step"], dark_threshold=fe["dark_threshold"],
                       ipp=IPP, crossing=fe["crossing"], eye_ua=fe["eye_ua"], prop_step=prop_step,
                       prop_latency=prop_latency, noise_rms=noise)

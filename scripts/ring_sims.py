@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from azorx import measure, ngspice  # noqa: E402
+from azorx.waveform import read_wrdata  # noqa: E402
+from bench_steps import bias_loads, hold, ring_body, ring_run, ring_start  # noqa: E402
 from model import ring  # noqa: E402
 
 # Every code acts on the ring through one current, ring_tune's TUNE output.
@@ -62,8 +64,6 @@ def tune_currents(bench, core, points, name="tune_dc"):
     default tolerances the same point came out up to 0.3% apart at slow_cold,
     depending on the fallback that solved it, so the tolerances are tight.
     """
-    from lane import bias_loads, hold
-
     diodes = "".join(f"xtune{k} tune tune 0 0 {tune_diode()}\n" for k in range(4))
     sweep = []
     for band, integral in points:
@@ -142,8 +142,6 @@ def table_from(currents, frequency):
 
 def ring_frequency(bench, core, band, integral, stop=TABLE_STOP, settle=TABLE_SETTLE):
     """The ring's frequency at one code from a lane ring run."""
-    from lane import ring_run
-
     time, _, phase = ring_run(bench, core, band, integral, f"table_b{band}_i{integral}", stop=stop)
     # crossings of both directions, because the lowest band gives only two periods at slow_hot
     return window_frequency(measure.crossing_times(time, phase, 0.0), settle, stop)
@@ -249,9 +247,6 @@ def vote_response(crossings, edges=VOTE_EDGES, stop=VOTE_STOP, gap=VOTE_GAP):
 
 def proportional_step(bench, core, band=5, integral=512):
     """(fractional step per vote, latency in s) from a ring run with stepped detector votes."""
-    from lane import ring_body, ring_start
-    from azorx.waveform import read_wrdata
-
     name = "prop_step"
     body = ring_body(bench, core, band, integral, name, stop=VOTE_STOP, extra=vote_detectors(bench.vcc))
     text = bench.deck(f"ring with stepped votes at band {band}, integral {integral}", body, ["lane/ring.spice"])
