@@ -83,11 +83,34 @@ class Bench:
             self.cpu[name] = self.cpu.get(name, 0.0) + spent
             log(f"lane: {name} took {spent:.1f} CPU s")
 
+    def block(self, deck, folder, parts):
+        """The body of benches/DECK.sp, with its generated PARTS and supplies written into the run folder FOLDER."""
+        path = self.folder(folder)
+        for name, text in {"supplies.spice": supplies(self.vcc, self.vdd), **parts}.items():
+            (path / name).write_text(text)
+        return block_deck(deck)
+
     def codes(self, prefix, value, width, node_prefix):
         return code_drivers(prefix, value, width, node_prefix, self.vdd)
 
-    def supplies(self):
-        return supplies(self.vcc, self.vdd)
+
+# The block decks take every value that the bench computes from generated
+# parts and control variables, never from .param. numparam rounds some
+# decimals differently from the netlist parser (2.15 came out 4.4e-16 higher),
+# which moved operating points in their ninth digit.
+
+def block_deck(name):
+    """benches/NAME.sp between its title line and .end."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    body = text.split("\n", 1)[1].rstrip()
+    if not body.endswith("\n.end"):
+        raise ngspice.SimulationError(f"benches/{name}.sp does not end in .end")
+    return body[:-len(".end")]
+
+
+def settings(**values):
+    """Control variables for a block deck's analysis, as set lines."""
+    return "".join(f"set {name} = {value}\n" for name, value in values.items())
 
 
 def code_drivers(prefix, value, width, node_prefix, vdd):
@@ -105,17 +128,6 @@ def supplies(vcc, vdd):
 
 # Bias: the core's operating point, which the other decks hold by .ic
 
-BIAS_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{loads}
-.nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
-.nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={g1} v(xbias.g2)={g2} v(xbias.h0)={h0}
-.control
-op
-{prints}
-.endc
-"""
 BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0")
 BIAS_UNITS = (1, 1, 1, 2, 8, 4, 1, 8, 4, 10, 1, 1)
 
@@ -128,10 +140,8 @@ def bias_core(bench):
     then held by .ic in the decks that include the bias block, because
     ngspice's operating point fails on the whole lane without them.
     """
-    loads = bias_loads(used=())
-    prints = "".join(f'echo "bias_{node} = $&v(xbias.{node})"\n' for node in BIAS_NODES)
-    body = BIAS_BODY.format(supplies=bench.supplies(), loads=loads, prints=prints,
-                            g1=bench.vcc - 0.95, g2=bench.vcc - 1.3, h0=bench.vcc - 0.27)
+    start = f".nodeset v(xbias.g1)={bench.vcc - 0.95} v(xbias.g2)={bench.vcc - 1.3} v(xbias.h0)={bench.vcc - 0.27}\n"
+    body = bench.block("lane_bias_core", "bias_core", {"bias_loads.spice": bias_loads(used=()), "bias_start.spice": start})
     found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
     core = {}
     for node in BIAS_NODES:
@@ -157,17 +167,6 @@ def hold(prefix, values):
 
 # Clock buffers: the tail reference's operating point, which the decks with the ring take as nodesets
 
-BUFFER_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{hold}
-{loads}
-vdh dh 0 {high:.4f}
-vdl dl 0 {low:.4f}
-{buffers}
-.control
-.endc
-"""
 BUFFER_NODES = ("skp", "stk", "dio", "vr", "mir", "ref")
 
 
@@ -179,10 +178,9 @@ def buffer_core(bench, core):
     these nodes seeded. The reference does not depend on the inputs, so one
     buffer's values serve all eight.
     """
-    buffers = "".join(f"xcb{k} {'dh dl' if k in (0, 1, 6, 7) else 'dl dh'} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
-                      f"ck{k}p k{k}p 0 25f\nck{k}n k{k}n 0 25f\n" for k in range(8))
-    body = BUFFER_BODY.format(supplies=bench.supplies(), hold=hold("xbias.", core), loads=bias_loads(used=(7,)),
-                              high=bench.vcc, low=bench.vcc - 0.35, buffers=buffers)
+    parts = {"bias_hold.spice": hold("xbias.", core), "bias_loads.spice": bias_loads(used=(7,)),
+             "levels.spice": levels(bench.vcc)}
+    body = bench.block("lane_buffers", "buffer_core", parts)
     found = bench.operating_point("buffer_core", bench.deck("clock buffers", body))
     if not found:
         raise ngspice.SimulationError(f"the clock buffers' operating point failed; see {bench.dir / 'buffer_core'}")
@@ -201,29 +199,13 @@ def buffer_seed(bench, core, prefix=""):
 
 # Ring: tuning table around the target, then the start phase
 
-RING_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{loads}
-{codes}
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0
-+ prop ib5 ib6 vdd vcc 0 ring
-{buffers}
-{detectors}
-{ring_ic}
-{hold}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {stop:.4e} 0 {step}
-let ck0 = v(k0p) - v(k0n)
-let ph = v(ph0) - v(ph4)
-wrdata {name}.txt ck0 ph
-.endc
-"""
-
 RING_STOP = 4e-9
 RING_SETTLE = 1.5e-9
+
+
+def levels(vcc):
+    """Sources for the high and low CML levels of static inputs."""
+    return f"vdh dh 0 {vcc:.4f}\nvdl dl 0 {vcc - 0.35:.4f}\n"
 
 
 def ring_ic(vcc, prefix=""):
@@ -249,21 +231,20 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
     latches themselves are left out, for the same operating-point reason as
     in the front end. `extra`, when given, replaces the four static detectors.
     """
-    buffers = "".join(f"xcb{k} ph{k} ph{(k + 4) % 8} k{k}p k{k}n ib7 vcc 0 clk_buf\n"
-                      f"ck{k}p k{k}p 0 25f\nck{k}n k{k}n 0 25f\n" for k in range(8))
-    buffers += "xcv1 k1p k1n c1 ib9 vcc vdd 0 cml2cmos\nxcv5 k5p k5n c5 ib9 vcc vdd 0 cml2cmos\n"
-    buffers += "cc1 c1 0 30f\ncc5 c5 0 30f\ncwprop prop 0 30f\n"
-    # IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
-    buffers += "".join(f"xcvl{k} dh dl l{k} ib9 vcc vdd 0 cml2cmos\ncl{k} l{k} 0 30f\n" for k in range(8))
-    buffers += converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
-    buffers += ngspice.nodesets(buffer_seed(bench, core))
-    detectors = "vdh dh 0 {:.4f}\nvdl dl 0 {:.4f}\n".format(bench.vcc, bench.vcc - 0.35)
-    detectors += extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
-    loads = bias_loads(used=(5, 6, 7, 8, 9))
-    codes = bench.codes("band", band, 4, "band") + bench.codes("int", integral, 10, "int")
-    return RING_BODY.format(supplies=bench.supplies(), loads=loads, codes=codes, buffers=buffers,
-                            detectors=detectors, ring_ic=ring_ic(bench.vcc), hold=hold("xbias.", core),
-                            stop=stop, step=STEP, name=name)
+    seed = converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
+    seed += ngspice.nodesets(buffer_seed(bench, core))
+    detectors = extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
+    parts = {
+        "bias_loads.spice": bias_loads(used=(5, 6, 7, 8, 9)),
+        "ring_codes.spice": bench.codes("band", band, 4, "band") + bench.codes("int", integral, 10, "int"),
+        "ring_seed.spice": seed,
+        "ring_detectors.spice": detectors,
+        "ring_phases.spice": ring_ic(bench.vcc),
+        "bias_hold.spice": hold("xbias.", core),
+        "levels.spice": levels(bench.vcc),
+        "settings.spice": settings(stop_time=f"{stop:.4e}", max_step=STEP, wave_file=f"{name}.txt"),
+    }
+    return bench.block("lane_ring", name, parts)
 
 
 def ring_start(bench, name, text):

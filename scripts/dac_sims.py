@@ -11,30 +11,6 @@ STEP_CODES = (41, 57)
 # the TIA input's DC level, about one Vbe; the DAC's outputs are cascoded
 INPUT_LEVEL = 0.9
 
-DAC_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{core}
-{loads}
-vinp inp_s 0 {level}
-vsp inp_s inp 0
-vinn inn_s 0 {level}
-vsn inn_s inn 0
-{codes}
-xdac inp inn d8 d7 d6 d5 d4 d3 d2 d1 d0 ib1 vdd 0 dcr_dac
-.control
-op
-let sink = i(vsp)*1e6
-echo "dac_low_ua = $&sink"
-{core_prints}
-{alters}
-op
-let sink = i(vsp)*1e6
-echo "dac_high_ua = $&sink"
-.endc
-"""
-
-
 # The reference's own nets. A front-end deck started without them can stall
 # for thousands of CPU seconds in its first time steps (fast_cold), while the
 # DAC's own operating point converges at once.
@@ -95,11 +71,13 @@ def dac_run(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
     diode-like loads.
     """
     low, high = codes
-    body = DAC_BODY.format(
-        supplies=bench.supplies(),
-        core=ngspice.nodesets({f"xbias.{node}": value for node, value in core.items()}),
-        loads=bias_loads(used=(1,)), level=level,
-        codes=bench.codes("dac", low, 9, "d"), alters=code_alters(low, high, bench.vdd),
-        core_prints="\n".join(f'echo "dac_{node} = $&v(xdac.{node})"' for node in CORE_NODES))
+    parts = {
+        "bias_start.spice": ngspice.nodesets({f"xbias.{node}": value for node, value in core.items()}),
+        "bias_loads.spice": bias_loads(used=(1,)),
+        "dac_inputs.spice": f"vinp inp_s 0 {level}\nvsp inp_s inp 0\nvinn inn_s 0 {level}\nvsn inn_s inn 0\n",
+        "dac_codes.spice": bench.codes("dac", low, 9, "d"),
+        "dac_alters.spice": code_alters(low, high, bench.vdd) + "\n",
+    }
+    body = bench.block("dac_step", "dac_step", parts)
     text = bench.run("dac_step", bench.deck(f"DAC step between codes {low} and {high}", body), seed=False)
     return read_step(text, low, high), read_core(text)

@@ -26,7 +26,7 @@ import ring_sims  # noqa: E402
 from bench_steps import (  # noqa: E402,F401
     BIAS_NODES, BIAS_UNITS, OPEN_OUTPUTS, RING_SEED_OPTIONS, RING_SETTLE, RING_STOP, STEP, Bench, bias_core,
     bias_loads, bits_of, buffer_core, buffer_seed, code_drivers, converter_seed, figure, hold, log, ring_body,
-    ring_ic, ring_run, ring_start, supplies)
+    ring_ic, ring_run, ring_start, settings, supplies)
 from model import front, lane_model, ring, train  # noqa: E402
 from model.params import LaneParams  # noqa: E402
 
@@ -45,29 +45,6 @@ LANE_STEP = "3p"
 
 # Front end: threshold, crossing level, centred code, delay and pulse response
 
-FRONT_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{hold}
-xpd cath anode iph pin_diode
-xbond anode pad bond_wire
-{codes}
-xfe pad d8 d7 d6 d5 d4 d3 d2 d1 d0 lp ln ib0 ib1 ib2 ib3 vcc vdd 0 rx_front
-{latch_load}
-{loads}
-iph 0 iph pwl({pwl})
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {stop:.4e} 0 {tmax}
-let s_tia = v(xfe.ton) - v(xfe.top)
-let s_lat = v(lp) - v(ln)
-let i_ph = v(iph) * 1m
-wrdata {name}.txt s_tia s_lat i_ph
-.endc
-"""
-
-LATCH_INPUT_F = 7.1e-15
 
 # The transfer curve comes from a slow ramp of the photocurrent, 5 uA/ns,
 # which the 7 GHz front end follows within 0.1 uA.
@@ -76,15 +53,20 @@ RAMP_STOP = 11e-9
 PATTERN_START = 0.3e-9
 
 
-def latch_load():
-    """The eight latches' data inputs as their small-signal capacitance.
+def front_body(bench, name, code, start, pwl, stop, tmax):
+    """The front-end deck's body for run folder NAME at DAC code CODE.
 
-    The real latches are not used here: the operating point of the front end
-    with eight latches whose clocks are held does not converge in ngspice.
-    Each data input presents 7.1 fF a side at 2.5 GHz (latch bench).
+    start holds .ic and .nodeset lines for the operating point, and pwl the
+    photocurrent's time and value pairs.
     """
-    farads = 8 * LATCH_INPUT_F
-    return f"clatp lp 0 {farads:.4e}\nclatn ln 0 {farads:.4e}\n"
+    parts = {
+        "front_hold.spice": start,
+        "front_codes.spice": bench.codes("dac", code, 9, "d"),
+        "bias_loads.spice": bias_loads(used=(0, 1, 2, 3)),
+        "front_light.spice": f"iph 0 iph pwl({pwl})\n",
+        "settings.spice": settings(stop_time=f"{stop:.4e}", max_step=tmax, wave_file=f"{name}.txt"),
+    }
+    return bench.block("lane_front", name, parts)
 
 
 def front_end(bench, core, step, dac_core):
@@ -98,11 +80,8 @@ def front_end(bench, core, step, dac_core):
 
     def run(code, name, points, stop, tmax):
         pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-        body = FRONT_BODY.format(
-            supplies=bench.supplies(), hold=hold("xbias.", core) + ngspice.nodesets(
-                {f"xfe.xdac.{node}": value for node, value in dac_core.items()}),
-            codes=bench.codes("dac", code, 9, "d"), latch_load=latch_load(), loads=bias_loads(used=(0, 1, 2, 3)),
-            pwl=pwl, stop=stop, tmax=tmax, name=name)
+        start = hold("xbias.", core) + ngspice.nodesets({f"xfe.xdac.{node}": value for node, value in dac_core.items()})
+        body = front_body(bench, name, code, start, pwl, stop, tmax)
         bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
         wave = read_wrdata(bench.dir / name / f"{name}.txt")
         return wave.scale, wave.vectors

@@ -75,9 +75,7 @@ def main():
                          (node(prefix, cell, collector), node(prefix, cell, emitter))]
                 prints.append(f"let vce_{key} = {terms[0]} - {terms[1]}")
                 prints.append(f'echo "vce {cell} {prefix}.{instance} $&vce_{key}"')
-    body = lane.FRONT_BODY.format(
-        supplies=bench.supplies(), hold="", codes=bench.codes("dac", 32, 9, "d"),
-        latch_load=lane.latch_load(), loads=lane.bias_loads(used=(0, 1, 2, 3)), pwl="0 0", stop=1e-12, tmax="1p", name="op_vce")
+    body = lane.front_body(bench, "op_vce", 32, "", "0 0", 1e-12, "1p")
     body = re.sub(r"\.control.*\.endc", ".control\nop\n" + "\n".join(prints) + "\n.endc", body, flags=re.S)
     text = bench.run("op_vce", bench.deck("HBT Vce at the operating point", body, ["lane/rx_front.spice"]))
 

@@ -20,21 +20,6 @@ from model import ring  # noqa: E402
 # A DC sweep gives that current at each band's ends, a few ring transients
 # give frequency against it, and a monotone cubic through those maps the rest.
 
-TUNE_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{loads}
-{codes}
-xt band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0 prop tuneo steerp steern ib6 vdd vcc 0 ring_tune
-vtune tuneo tune 0
-{diodes}
-{core}
-.option reltol=1e-5 abstol=1e-14
-.control
-{sweep}
-.endc
-"""
-
 # Where the ring runs sit along the TUNE current range. The map bends near the
 # top, where the cross-coupled pairs run out of current, so the runs crowd there.
 TABLE_FRACTIONS = (0.0, 0.4, 0.75, 1.0)
@@ -70,15 +55,17 @@ def tune_currents(bench, core, points, name="tune_dc"):
         sweep += ["destroy all"] + [f"alter vband{k} dc = {((band >> k) & 1) * bench.vdd}" for k in range(4)]
         sweep += [f"alter vint{k} dc = {((integral >> k) & 1) * bench.vdd}" for k in range(10)]
         sweep += ["tran 0.1p 0.2p", "let itune = vtune#branch[0]", f'echo "itune_{band}_{integral} = $&itune"']
-    body = TUNE_BODY.format(
-        supplies=bench.supplies(), loads=bias_loads(used=(6,)),
-        codes=bench.codes("band", 0, 4, "band") + bench.codes("int", 0, 10, "int"),
-        diodes=diodes, core=hold("xbias.", core),
-        sweep="\n".join(sweep))
+    parts = {
+        "bias_loads.spice": bias_loads(used=(6,)),
+        "tune_codes.spice": bench.codes("band", 0, 4, "band") + bench.codes("int", 0, 10, "int"),
+        "tune_diodes.spice": diodes,
+        "bias_hold.spice": hold("xbias.", core),
+        "tune_sweep.spice": "\n".join(sweep) + "\n",
+    }
+    body = bench.block("ring_tune_dc", name, parts)
     text = bench.deck("ring_tune current against band and integral code", body)
     header, netlist = ngspice.kit_environment()
     folder = bench.dir / name
-    folder.mkdir(parents=True, exist_ok=True)
     cold = folder / "cells_cold.spice"
     cold.write_text(ngspice.self_heating_off(netlist.read_text()))
     text = text.replace(f".include {netlist}", f".include {cold}")
