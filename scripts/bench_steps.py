@@ -1,4 +1,4 @@
-"""Steps that the lane, ring, DAC and front-end benches share: the run folder, the bias core, the clock buffers and the ring deck."""
+"""Steps shared by the lane, ring, DAC and front-end benches: run folder, bias core, clock buffers, ring deck."""
 
 import os
 import sys
@@ -84,7 +84,7 @@ class Bench:
             log(f"lane: {name} took {spent:.1f} CPU s")
 
     def block(self, deck, folder, parts):
-        """The body of benches/DECK.sp, with its generated PARTS and supplies written into the run folder FOLDER."""
+        """The body of benches/DECK.sp, its generated PARTS and supplies written into the run folder FOLDER."""
         path = self.folder(folder)
         for name, text in {"supplies.spice": supplies(self.vcc, self.vdd), **parts}.items():
             (path / name).write_text(text)
@@ -141,7 +141,8 @@ def bias_core(bench):
     ngspice's operating point fails on the whole lane without them.
     """
     start = f".nodeset v(xbias.g1)={bench.vcc - 0.95} v(xbias.g2)={bench.vcc - 1.3} v(xbias.h0)={bench.vcc - 0.27}\n"
-    body = bench.block("lane_bias_core", "bias_core", {"bias_loads.spice": bias_loads(used=()), "bias_start.spice": start})
+    parts = {"bias_loads.spice": bias_loads(used=()), "bias_start.spice": start}
+    body = bench.block("lane_bias_core", "bias_core", parts)
     found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
     core = {}
     for node in BIAS_NODES:

@@ -80,7 +80,8 @@ def front_end(bench, core, step, dac_core):
 
     def run(code, name, points, stop, tmax):
         pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-        start = hold("xbias.", core) + ngspice.nodesets({f"xfe.xdac.{node}": value for node, value in dac_core.items()})
+        reference = {f"xfe.xdac.{node}": value for node, value in dac_core.items()}
+        start = hold("xbias.", core) + ngspice.nodesets(reference)
         body = front_body(bench, name, code, start, pwl, stop, tmax)
         bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
         wave = read_wrdata(bench.dir / name / f"{name}.txt")
