@@ -25,8 +25,8 @@ import front_ac  # noqa: E402
 import ring_sims  # noqa: E402
 from bench_steps import (  # noqa: E402,F401
     BIAS_NODES, BIAS_UNITS, OPEN_OUTPUTS, RING_SEED_OPTIONS, RING_SETTLE, RING_STOP, STEP, Bench, bias_core,
-    bias_loads, bits_of, buffer_core, buffer_seed, code_drivers, converter_seed, figure, hold, log, ring_body,
-    ring_ic, ring_run, ring_start, settings, supplies)
+    bias_loads, bits_of, block_deck, buffer_core, buffer_seed, code_drivers, converter_seed, figure, hold, log,
+    ring_body, ring_ic, ring_run, ring_start, settings, supplies)
 from model import front, lane_model, ring, train  # noqa: E402
 from model.params import LaneParams  # noqa: E402
 
@@ -162,29 +162,6 @@ def front_seed(log_path):
 
 # The transistor lane
 
-LANE_BODY = """
-{supplies}
-xpd cath anode iph pin_diode
-xbond anode pad bond_wire
-{codes}
-xlane pad d8 d7 d6 d5 d4 d3 d2 d1 d0 band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0
-+ {words} clkw clko vcc vdd 0 lane
-{word_loads}
-{pwl}
-{ring_ic}
-{start}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {stop:.4e} 0 {step}
-let s_lat = v(xlane.lp) - v(xlane.ln)
-{lets}
-let i_vcc = -i(vcc)
-let i_vdd = -i(vdd)
-wrdata lane_wave.txt s_lat {vectors} i_vcc i_vdd
-.endc
-"""
-
 WORDS = [f"dw{i}" for i in range(32)] + [f"ew{i}" for i in range(32)]
 
 
@@ -215,22 +192,30 @@ RETIME_PINS = ("xlane.xdiv.l0", "xlane.xdiv.ckl1")
 def lane_body(vcc, vdd, dac, band, integral, delay, bits, start=""):
     """The lane deck's body: supplies, codes, photocurrent, the lane and its outputs.
 
-    start holds extra .ic and .nodeset lines for the operating point.
+    start holds extra .ic and .nodeset lines for the operating point. The
+    generated parts go in place of their .include lines, because the one body
+    runs in every start piece's folder and the lane's, and in the behavioural
+    lane test.
     """
     codes = (code_drivers("dac", dac, 9, "d", vdd) + code_drivers("band", band, 4, "band", vdd)
              + code_drivers("int", integral, 10, "int", vdd))
     times, values = prbs.pwl_points(bits, IPP, delay=delay)
     pwl = "iph 0 iph pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values)) + ")\n"
-    word_loads = "".join(f"c{w} {w} 0 5f\n" for w in WORDS) + "cclkw clkw 0 10f\ncclko clko 0 10f\n"
-    lets, vectors = [], []
-    for k in range(8):
-        lets.append(f"let ck{k} = v(xlane.ck{k}p) - v(xlane.ck{k}n)")
-        vectors += [f"ck{k}", f"xlane.xdmx{k}.dl", f"xlane.xdmx{k}.ckl", f"xlane.xdmx{k}.ckwl", f"xlane.xdmx{k}.s0"]
-    vectors += list(RETIME_PINS) + ["clkw"] + WORDS
     stop = delay + len(bits) * UI + LANE_TAIL
-    return LANE_BODY.format(supplies=supplies(vcc, vdd), codes=codes, words=" ".join(WORDS),
-                            word_loads=word_loads, pwl=pwl, ring_ic=ring_ic(vcc, "xlane."),
-                            start=start, stop=stop, step=LANE_STEP, lets="\n".join(lets), vectors=" ".join(vectors))
+    parts = {
+        "supplies.spice": supplies(vcc, vdd),
+        "lane_codes.spice": codes,
+        "lane_light.spice": pwl,
+        "lane_phases.spice": ring_ic(vcc, "xlane."),
+        "lane_start.spice": start,
+        "settings.spice": settings(stop_time=f"{stop:.4e}", max_step=LANE_STEP),
+    }
+    body = block_deck("lane_whole")
+    for name, text in parts.items():
+        if f".include {name}\n" not in body:
+            raise ngspice.SimulationError(f"benches/lane_whole.sp does not include {name}")
+        body = body.replace(f".include {name}\n", text, 1)
+    return body
 
 
 LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "lane/clk_div.spice", "lane/lane.spice")

@@ -105,7 +105,7 @@ The bits are judged at the logic's ports, on the words as the logic takes them. 
 
 ngspice's own operating point of the whole lane fails in every fallback, so the lane starts from voltages built up piece by piece. The analog core (front end, ring, clock buffers and bias) is solved first, with the clock buffers' tail reference seeded from a small run of its own. The samplers, phase detectors and converters follow in a piece of their own with the bias block and the clock buffers, the nets that the front end and the ring drive held and the latch outputs held in the '0' state, and then the demultiplexers and divider with their inputs held. The samplers stay out of the first piece because, at the slow corners, the front end and the samplers together defeated its operating point, while either one alone converged. The real run holds every net at those voltages during its operating point and lets them go at t = 0, with the ring phases in the pattern that the model's start delay assumes. `doc/failures.rst` records how this start was found, block by block.
 
-The block runs before the lane use plain ngspice decks in `benches/` (`lane_bias_core.sp`, `lane_front.sp`, `lane_buffers.sp`, `lane_ring.sp`, `dac_step.sp` and `ring_tune_dc.sp`). For each run the bench writes the parts that change into the run folder, where the deck includes them: supplies, code drivers, held and seeded nets, bias loads, the photocurrent, the detectors, the swept codes, and `settings.spice` with the stop time, largest step and wave file of the transient. The whole-lane deck is still built in `scripts/lane.py`, because its one text serves the three start pieces and the run, each in its own folder, as well as the behavioural lane test. The steps that the lane, model and TIA benches share (run folder, bias core, clock buffers' reference and ring deck) are in `scripts/bench_steps.py`.
+The bench's decks are plain ngspice decks in `benches/` (`lane_bias_core.sp`, `lane_front.sp`, `lane_buffers.sp`, `lane_ring.sp`, `dac_step.sp`, `ring_tune_dc.sp` and `lane_whole.sp`). For each run the bench writes the parts that change into the run folder, where the deck includes them: supplies, code drivers, held and seeded nets, bias loads, the photocurrent, the detectors, the swept codes, and `settings.spice` with the stop time, largest step and wave file of the transient. The whole-lane deck gets its parts in place of its include lines instead, because its one text runs in the three start pieces' folders and the lane's, and in the behavioural lane test. The steps that the lane, model and TIA benches share (run folder, bias core, clock buffers' reference and ring deck) are in `scripts/bench_steps.py`.
 
 | step | gives | CPU s, typ |
 |---|---|---|
