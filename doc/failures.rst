@@ -335,7 +335,7 @@ Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
 
 Block decks with their values in .param
-   When the lane bench's block decks moved from Python strings into `benches/`, the first version set the supplies, the static CML levels and the stop times through .param and .csparam. The model bench at typ printed the same figures, but the clock buffers' and the ring's operating points moved in their ninth digit, so the waveforms were no longer the same byte for byte. numparam evaluates a decimal its own way, and 2.15 came out 4.4e-16 higher than the netlist parser reads it (2.5 and 1.2 came out the same). The decks now take every computed value from generated element lines and from control variables set with `set`, and the model bench's waveforms and operating-point tables match the earlier decks' byte for byte.
+   When the lane bench's block decks moved from Python strings into ``benches/``, the first version set the supplies, the static CML levels and the stop times through .param and .csparam. The model bench at typ printed the same figures, but the clock buffers' and the ring's operating points moved in their ninth digit, so the waveforms were no longer the same byte for byte. numparam evaluates a decimal its own way, and 2.15 came out 4.4e-16 higher than the netlist parser reads it (2.5 and 1.2 came out the same). The decks now take every computed value from generated element lines and from control variables set with ``set``, and the model bench's waveforms and operating-point tables match the earlier decks' byte for byte.
 
 Logic bench
 -----------
