@@ -12,26 +12,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from azorx import measure, ngspice  # noqa: E402
+from azorx.waveform import read_wrdata  # noqa: E402
+from bench_steps import bias_loads, hold, ring_body, ring_run, ring_start  # noqa: E402
 from model import ring  # noqa: E402
 
 # Every code acts on the ring through one current, ring_tune's TUNE output.
 # A DC sweep gives that current at each band's ends, a few ring transients
 # give frequency against it, and a monotone cubic through those maps the rest.
-
-TUNE_BODY = """
-{supplies}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-{loads}
-{codes}
-xt band3 band2 band1 band0 int9 int8 int7 int6 int5 int4 int3 int2 int1 int0 prop tuneo steerp steern ib6 vdd vcc 0 ring_tune
-vtune tuneo tune 0
-{diodes}
-{core}
-.option reltol=1e-5 abstol=1e-14
-.control
-{sweep}
-.endc
-"""
 
 # Where the ring runs sit along the TUNE current range. The map bends near the
 # top, where the cross-coupled pairs run out of current, so the runs crowd there.
@@ -62,23 +49,23 @@ def tune_currents(bench, core, points, name="tune_dc"):
     default tolerances the same point came out up to 0.3% apart at slow_cold,
     depending on the fallback that solved it, so the tolerances are tight.
     """
-    from lane import bias_loads, hold
-
     diodes = "".join(f"xtune{k} tune tune 0 0 {tune_diode()}\n" for k in range(4))
     sweep = []
     for band, integral in points:
         sweep += ["destroy all"] + [f"alter vband{k} dc = {((band >> k) & 1) * bench.vdd}" for k in range(4)]
         sweep += [f"alter vint{k} dc = {((integral >> k) & 1) * bench.vdd}" for k in range(10)]
         sweep += ["tran 0.1p 0.2p", "let itune = vtune#branch[0]", f'echo "itune_{band}_{integral} = $&itune"']
-    body = TUNE_BODY.format(
-        supplies=bench.supplies(), loads=bias_loads(used=(6,)),
-        codes=bench.codes("band", 0, 4, "band") + bench.codes("int", 0, 10, "int"),
-        diodes=diodes, core=hold("xbias.", core),
-        sweep="\n".join(sweep))
+    parts = {
+        "bias_loads.spice": bias_loads(used=(6,)),
+        "tune_codes.spice": bench.codes("band", 0, 4, "band") + bench.codes("int", 0, 10, "int"),
+        "tune_diodes.spice": diodes,
+        "bias_hold.spice": hold("xbias.", core),
+        "tune_sweep.spice": "\n".join(sweep) + "\n",
+    }
+    body = bench.block("ring_tune_dc", name, parts)
     text = bench.deck("ring_tune current against band and integral code", body)
     header, netlist = ngspice.kit_environment()
     folder = bench.dir / name
-    folder.mkdir(parents=True, exist_ok=True)
     cold = folder / "cells_cold.spice"
     cold.write_text(ngspice.self_heating_off(netlist.read_text()))
     text = text.replace(f".include {netlist}", f".include {cold}")
@@ -142,8 +129,6 @@ def table_from(currents, frequency):
 
 def ring_frequency(bench, core, band, integral, stop=TABLE_STOP, settle=TABLE_SETTLE):
     """The ring's frequency at one code from a lane ring run."""
-    from lane import ring_run
-
     time, _, phase = ring_run(bench, core, band, integral, f"table_b{band}_i{integral}", stop=stop)
     # crossings of both directions, because the lowest band gives only two periods at slow_hot
     return window_frequency(measure.crossing_times(time, phase, 0.0), settle, stop)
@@ -249,9 +234,6 @@ def vote_response(crossings, edges=VOTE_EDGES, stop=VOTE_STOP, gap=VOTE_GAP):
 
 def proportional_step(bench, core, band=5, integral=512):
     """(fractional step per vote, latency in s) from a ring run with stepped detector votes."""
-    from lane import ring_body, ring_start
-    from azorx.waveform import read_wrdata
-
     name = "prop_step"
     body = ring_body(bench, core, band, integral, name, stop=VOTE_STOP, extra=vote_detectors(bench.vcc))
     text = bench.deck(f"ring with stepped votes at band {band}, integral {integral}", body, ["lane/ring.spice"])
