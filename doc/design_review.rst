@@ -155,7 +155,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
    * - R14
      - The lane's cost is device evaluation, not the solver (72 of 88 s of a 1.5 ns piece is the matrix load), and KLU refuses .ic on a node with no matrix element. The lane bench took 1,508 to 2,442 CPU-s a corner and .ci/run 44.5 minutes on 8 cores in the review's CI run.
      - medium
-     - R14_FIX
+     - The second start piece holds the front end and the ring out, with the nets that they drive held, so true gmin stepping runs over the bias block, the clock buffers, the samplers, detectors and converters alone (92 CPU-s at typ instead of 261). tspc_char searches the first rank and the bank in the same transients (42 to 55 CPU-s a corner). The lane's tail grew from 4.5 to 5.6 ns, because the last word is now read at clk_word's falling edge, four ring periods after its launch. The step, the block decks and the rest of the start are as they were.
      - R14_COVER
    * - R15
      - The clk_word logic misses a 2.1 ns period by about 2.8 ns on the kit's slow library, so the flow cannot close as the logic stands.
