@@ -336,7 +336,24 @@ Second start piece in true gmin stepping
    The second start piece (samplers, detectors and converters joining the held core) failed Newton and dynamic gmin stepping at every corner and converged through true gmin stepping, which took 261 to 443 CPU-s, over the whole analog core although its nets were held. Nodesets on every converter's inner nodes from the ring deck's seed did not help (377 CPU-s at typ), source stepping alone ended in NaN, and a fixed ladder of 20 gmin steps failed. The piece now holds the front end and the ring out, with the nets that they drive (the latch inputs, the phases and PROP) held at the first piece's voltages. In that smaller piece true gmin stepping settled every latch on its balanced point, both outputs at VCC - 0.16 V, and the converters behind them at mid-rail (the full piece had done so for two of the eight latches), so the latch outputs are now held in the '0' state there too. At typ the piece takes 92 CPU-s instead of 261, and the lane gives the same bits, eye, margins and energy as before (0 errors in 127 bits, 804.8 mVppd, 401 and 403 mV, 20.17 pJ/bit, lane bench, typ, schematic).
 
 Clock converter at slow MOS in the cold with the bias block's current
-   In the lane at slow_cold the phase-5 clock converter never switched and the phase-1 one stopped after about 2.4 ns, so no word formed. conv_tran on the schematic, with its bias stand-ins scaled to the bias block's IB0 there (64.5 uA), gives the clock converter 24.7% duty and 8 mV of driver swing, against 50.8% and 1.27 V at typ (100.2 uA). The input pair's tail and the level shift's replica are mirrored from IB, which is PTAT, so the swing at the input collectors falls from 0.41 to 0.28 V, and only 0.20 V reaches the comparator's gates. The comparator is then only partly steered, and its mirror load cannot move node y within a 200 ps half period. A wider comparator alone still gave 65% duty, and longer loads would overstress the thin-oxide gates at fast_hot. A copy of the cell with its tail on a Vbe/R reference, as in clk_buf, gave 49.4% duty in the same bench and corner, but the cell itself is unchanged, because that version has not run in the lane. Not mended yet.
+   In the lane at slow_cold the phase-5 clock converter never switched and the phase-1 one stopped after about 2.4 ns, so no word formed. conv_tran on the schematic, with its bias stand-ins scaled to the bias block's IB0 there (64.5 uA), gives the clock converter 24.7% duty and 8 mV of driver swing, against 50.8% and 1.27 V at typ (100.2 uA). The input pair's tail and the level shift's replica are mirrored from IB, which is PTAT, so the swing at the input collectors falls from 0.41 to 0.28 V, and only 0.20 V reaches the comparator's gates. The comparator's tail is a resistor under the level-shifted common mode, so its current, (VCC - Vbe - Vgs)/R, falls as well. The comparator is then only partly steered, and its mirror load cannot move node y within a 200 ps half period. A wider comparator alone still gave 65% duty, and longer loads would overstress the thin-oxide gates at fast_hot. A Vbe/R tail, as in clk_buf, moves the same loss to the hot corners.
+
+   A first repair, not merged, gave the converter its own bandgap current (Vbe/R1 plus ln 8 VT/R0, all rppd, with an error amplifier biased from IB) and mirrored the input tail, the replica and a MOS current source under the comparator from it. conv_tran ran on the bias block itself for it, with IB9 feeding ten converters and IB7 eight clock buffers as in the lane (schematic, 20 to 80% edges):
+
+   ========== ======== ======== ============= ============= ========= =========
+   corner     duty, %  delay,   comparator    comparator    VCC, uA   VDD, uA
+                       ps       swing, mV     current, uA
+   ========== ======== ======== ============= ============= ========= =========
+   typ        53.8     187      315           214           404       548
+   slow_hot   **36.4** 225      315           192           327       460
+   slow_cold  47.1     218      310           180           364       470
+   fast_cold  **55.5** 151      321           238           533       610
+   fast_hot   **56.3** 161      316           253           459       645
+   ========== ======== ======== ============= ============= ========= =========
+
+   The swing held within 2%. The comparator current moved by -16% and +18%, because the reference follows the rppd sheet (9.25 to 11.84 uA against 10.48 uA) and the tail mirror's drain moves with the common mode. The duty cycle missed 45 to 55% at three corners. The first inverter's threshold had been set high to make up for y rising faster than it falls in the mirror comparator, and at slow_hot the driver swung only 0.80 V, so y probably no longer reached that threshold in a half period. The comparator needs a symmetric output before the duty can hold. Two faults came up on the way. The error amplifier's tail, first mirrored from the reference, let the operating point find a second state with four times the current, so it was taken from IB. With 40 uA in each follower's sink the falling input edge slewed 0.3 V in 150 ps at slow_cold, so each follower sank about 77 uA.
+
+   With that cell the lane bench's first ring deck at slow_cold (band 0, integral 0) failed its cold seed with every option set, at the ring's and the bias core's HBTs, with each converter's reference seeded from a run of one converter. The same deck with the present converter converges by true gmin stepping. With ideal 10 uA units in place of the new reference it still failed, so the bandgap is not the cause, and the changed level shift and replica are the next suspects. The cell stayed as it was, and the slow_cold lane still forms no word. Not mended yet.
 
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
