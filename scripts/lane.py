@@ -375,7 +375,10 @@ def demux_timing(wave, vdd, timing, payload):
     def slack(name, data_pin, clock_pin, setup, hold):
         data = measure.crossing_times(time, wave.vectors[data_pin], half)
         clock = measure.crossing_times(time, wave.vectors[clock_pin], half, "rise")
-        result = measure.setup_hold_slack(data, clock[clock > payload], setup, hold)
+        clock = clock[clock > payload]
+        if clock.size == 0:
+            raise measure.MeasureError(f"{clock_pin} does not rise after the preamble, so {name} has no slack")
+        result = measure.setup_hold_slack(data, clock, setup, hold)
         figure(f"setup_slack_ps_{name}", result.setup * 1e12)
         figure(f"hold_slack_ps_{name}", result.hold * 1e12)
 
