@@ -353,7 +353,20 @@ Clock converter at slow MOS in the cold with the bias block's current
 
    The swing held within 2%. The comparator current moved by -16% and +18%, because the reference follows the rppd sheet (9.25 to 11.84 uA against 10.48 uA) and the tail mirror's drain moves with the common mode. The duty cycle missed 45 to 55% at three corners. The first inverter's threshold had been set high to make up for y rising faster than it falls in the mirror comparator, and at slow_hot the driver swung only 0.80 V, so y probably no longer reached that threshold in a half period. The comparator needs a symmetric output before the duty can hold. Two faults came up on the way. The error amplifier's tail, first mirrored from the reference, let the operating point find a second state with four times the current, so it was taken from IB. With 40 uA in each follower's sink the falling input edge slewed 0.3 V in 150 ps at slow_cold, so each follower sank about 77 uA.
 
-   With that cell the lane bench's first ring deck at slow_cold (band 0, integral 0) failed its cold seed with every option set, at the ring's and the bias core's HBTs, with each converter's reference seeded from a run of one converter. The same deck with the present converter converges by true gmin stepping. With ideal 10 uA units in place of the new reference it still failed, so the bandgap is not the cause, and the changed level shift and replica are the next suspects. The cell stayed as it was, and the slow_cold lane still forms no word. Not mended yet.
+   With that cell the lane bench's first ring deck at slow_cold (band 0, integral 0) failed its cold seed with every option set, at the ring's and the bias core's HBTs, with each converter's reference seeded from a run of one converter. The same deck with the present converter converges by true gmin stepping. With ideal 10 uA units in place of the new reference it still failed, so the bandgap is not the cause, and the changed level shift and replica are the next suspects. A second version, also not merged, split the comparator into two mirror halves of 200 uA each with their inputs swapped, so that every clock edge has one fast and one slow half, each half driving two inverters held complementary by weak cross-coupled pairs, with a trunk driver whose pMOS is twice its nMOS. conv_tran on the bias block then gave (schematic, 20 to 80% edges):
+
+   ========== ======== ======== ============= ========= =========
+   corner     duty, %  delay,   comparator    worst     VDD, uA
+                       ps       swing, mV     Vce, V
+   ========== ======== ======== ============= ========= =========
+   typ        51.3     247      288           1.38      1180
+   slow_hot   48.1     318      293           1.25      1019
+   slow_cold  52.7     295      285           1.46      1018
+   fast_cold  50.4     191      290           1.50      1311
+   fast_hot   50.5     210      287           1.27      1392
+   ========== ======== ======== ============= ========= =========
+
+   The duty then held within 45 to 55% and the swing within 3% at the five corners, at the price of 60 ps more delay and twice the VDD current. Its ring decks at slow_cold converged only through later fallbacks (a 1 Tohm shunt with more Newton iterations, or an earlier deck's nets), and the stepped-vote deck had not converged when its model bench run was stopped, so the lane never ran with it. The cell stayed as it was, and the slow_cold lane still forms no word. Not mended yet.
 
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
