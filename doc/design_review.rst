@@ -131,12 +131,12 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - The 32-bit word that reaches the logic is not a slice of the bit stream. Read in the logic's order, the typical lane's words give 46 errors in 122 bits, because data line 2j drove DW[8j+c] and the phase-1 banks took CKW2 1.5 ring periods before clk_word, so the two halves of a word were six ring periods apart. The integral path and the PRBS checker cannot work on such words.
      - high
      - Line 2j's bank output Q_c now drives DW[4c+j] and line 2j+1's drives EW[4c+j], so bit 0 is the earliest and edge bit i lies between data bits i and i+1. clk_div retimes q2 instead of q0 onto phase 1, so CKW2 rises half a ring period after clk_word and every bank holds the same eight ring periods. The logic captures both words on clk_word's falling edge. doc/interfaces.rst gives the pin map and the launch timing. The logic bench's plant fills eight per-line banks and reads them through the same pin map.
-     - tests/test_plant.py: on a noiseless plant the words are the sent stream, bit 0 first, and edge_word[i] reads data bit i or i+1 as the clock is early or late; a bank one word late changes exactly its own pins. Every logic-bench case runs on the banked plant (15 of 15 pass, logic bench at commit 70349cf, model plant). R9_COVER
+     - tests/test_plant.py: on a noiseless plant the words are the sent stream, bit 0 first, and edge_word[i] reads data bit i or i+1 as the clock is early or late; a bank one word late changes exactly its own pins. Every logic-bench case runs on the banked plant (15 of 15 pass, logic bench at commit 70349cf, model plant). The lane bench reads the words at clk_word's falling edge and gives 0 errors in 127 bits at typ, slow_hot, fast_cold and fast_hot, with 0 of 63 edge bits off their data neighbours (CI run of commit 48aa708, schematic). With the old wiring the behavioural lane gives no alignment better than chance (52 errors in 127, a run outside the tests).
    * - R10
      - The lane bench rebuilt each line's order from the waveform's own clocks, so it checked latch lines and not words, and it read the banks 150 ps after their clock, which at slow_hot caught about half of them mid-change (they change 125 to 169 ps after it).
      - high
      - The lane's bits are judged at the logic's ports. All 64 pins are read at every falling edge of clk_word, the data words are joined bit 0 first and aligned with one latency, and the check fails on a capture spacing other than one word or a bank that does not launch exactly once between captures. Edge bits are checked against equal data neighbours, and the words pass through prbs_check in Icarus. The analog figures, the first-rank, retiming and bank slacks, each bank's delay to its pins and the capture margins are printed before the bit check. tspc_char measures the aperture of the first rank and of the bank on a copy of one demux8 line's clock drivers and loads. The per-line decoder stays as a diagnostic in the log.
-     - R10_COVER
+     - tests/test_words.py, on a synthetic lane built from the pin map: the check fails where one line's bank is a capture late, two lines are swapped, a capture edge is missing or doubled or a bank launches twice, and passes on the correct lane. tests/test_lane_bhv.py: 0 errors in 127 bits on the behavioural lane, and exactly one error, at its place, for one flipped bit. In the CI run of commit 48aa708 the slow_hot lane prints every figure and gives 0 errors in 127 bits on the words, with 16 ps of worst first-rank setup slack, 55 ps of worst bank hold slack and the words settled 1156 ps before the capture edge (schematic).
    * - R11
      - cml2cmos took its input tail from the PTAT bias and its comparator current from (VCC - Vbe - Vgs)/R, so at slow_cold both fell by about a third and the two clock converters stopped, leaving no complete word.
      - high
@@ -146,7 +146,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - BAND took the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot) and saturated after about 2.5 K of warming, with nothing to re-band in LOCK or DATA.
      - high
      - When the search lands above code 768, BAND searches the band above too and keeps the code nearer 512. In LOCK and DATA an integral code below 32 or above 991 sets STATUS bit 10 and runs BAND again, with the DAC code and DARK_CODE held, and then LOCK. The model picks the band by the same rule. ring_tune's integral reference now copies the band DAC's LSB device (1.5 LSBs over 700 units, with no share of the band sum), and the band-sum PMOS mirror is built of 10u fingers, because one 100u finger of the kit's LV PMOS carries what a 4u one should. The integral range is then 2.40 to 2.74 band steps at every corner, so some band holds 2.5 GHz between codes 256 and 768 at the five corners and the four crossings. One integral step is 75 to 145 ppm of 2.5 GHz, under a tenth of one proportional vote.
-     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 623 over band 10 at 989, and after the ring slows 0.25% in DATA the code is 656 with 0 errors in 17,457 words, logic bench at commit 1e2f16b) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. The model bench's ring rows at every corner, and tests/test_ring_sims.py, which checks every corner's table for a band that holds 2.5 GHz between codes 256 and 768 (model bench on commit fda0e50, schematic: band 5 at code 628 at typ, 11 at 623 at slow_hot, 11 at 333 at slow_cold, 1 at 573 at fast_cold, 1 at 421 at fast_hot). R12_LANE
+     - The logic bench's warming_slow_hot (on the slow_hot table of the new ring_tune the search keeps band 11 at code 623 over band 10 at 989, and after the ring slows 0.25% in DATA the code is 656 with 0 errors in 17,457 words, logic bench at commit 1e2f16b) and warming_reband (3% slower on the typical table, BAND runs again and DATA returns on band 6 at code 478), logic bench at commit 70349cf, model plant. The smoke test's two band-choice checks (make rtl-smoke) and tests/test_model.py's band-search tests. The model bench's ring rows at every corner, and tests/test_ring_sims.py, which checks every corner's table for a band that holds 2.5 GHz between codes 256 and 768 (model bench on commit fda0e50, schematic: band 5 at code 628 at typ, 11 at 623 at slow_hot, 11 at 333 at slow_cold, 1 at 573 at fast_cold, 1 at 421 at fast_hot). In the CI run of commit 48aa708 the lane trains to integral codes 628 (typ), 622 (slow_hot), 718 (slow_cold), 573 (fast_cold) and 420 (fast_hot), and prints them.
    * - R13
      - The TIA's bandwidth on the schematic is 5.87 GHz at slow_hot, before the wiring that the layout adds, against at least 6 GHz extracted.
      - high
@@ -156,7 +156,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - The lane's cost is device evaluation, not the solver (72 of 88 s of a 1.5 ns piece is the matrix load), and KLU refuses .ic on a node with no matrix element. The lane bench took 1,508 to 2,442 CPU-s a corner and .ci/run 44.5 minutes on 8 cores in the review's CI run.
      - medium
      - The second start piece holds the front end and the ring out, with the nets that they drive held, so true gmin stepping runs over the bias block, the clock buffers, the samplers, detectors and converters alone (92 CPU-s at typ instead of 261). tspc_char searches the first rank and the bank in the same transients (42 to 55 CPU-s a corner). The lane's tail grew from 4.5 to 5.6 ns, because the last word is now read at clk_word's falling edge, four ring periods after its launch. The step, the block decks and the rest of the start are as they were.
-     - R14_COVER
+     - The README's per-corner table from the CI run of commit 48aa708: the lane bench took 793 (typ) to 1383 (slow_hot) CPU-s, and .ci/run took 26 minutes of wall time on 8 cores. CPU seconds move with the machine's load, so a busier or two-core machine gives more.
    * - R15
      - The clk_word logic misses a 2.1 ns period by about 2.8 ns on the kit's slow library, so the flow cannot close as the logic stands.
      - high

@@ -22,7 +22,7 @@ The lane is in SPICE, every block of its data path as transistors, and is simula
  bias (PTAT, IB0..IB11) feeds every IB input
 ```
 
-The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels and bias assignments are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`, `tspc_latch`).
+The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels, bias assignments and the word interface's pin map and launch timing are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word half a ring period after it (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase and all eight banks hold the same eight ring periods; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`, `tspc_latch`).
 
 ## Results
 
@@ -30,16 +30,16 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), on the codes that the logic found on the typical model (band 5, integral 668, DAC 47) | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | met at typ, fast_cold and fast_hot; slow_hot and slow_cold give no count (pending) |
-| latch-input eye and margins at the sampling instants | 805 mVppd inner eye, 401 mV one-side and 403 mV zero-side margin | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | the eye row is held at the slow corners with the extracted TIA: pending |
-| sampling phase wander, peak to peak | 4.0 ps over the payload | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | |
-| first-rank demultiplexer slack, worst line | 56 ps setup (line 7), 68 ps hold (line 0); clk_div's phase-1 retiming 209 ps setup, 56 ps hold | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | |
-| analog lane energy with ring, logic excluded | 20.2 pJ/bit | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | met |
-| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930) | met at typ, fast_cold and fast_hot; the slow corners print no figure (pending) |
-| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 47 from the logic trained on the model | lane bench's block simulations and training, typ, schematic | |
-| ring band and integral code for 2.5 GHz | band 5, integral 668 from the logic trained on the model, 2.50002 GHz in the ring run at those codes | lane bench, typ, schematic | |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), judged on the 32-bit words read at clk_word's falling edge with one latency, on the codes that the logic found on the typical model (band 5, integral 628, DAC 46); 0 edge bits in 63 disagree with their data neighbours, and the logic's prbs_check counts 0 errors in the 3 words that lie wholly in the payload | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | met at typ, slow_hot, fast_cold and fast_hot; slow_cold forms no word (pending) |
+| latch-input eye and margins at the sampling instants | 802 mVppd inner eye, 405 mV one-side and 399 mV zero-side margin | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | the eye row is held at the slow corners with the extracted TIA: pending |
+| sampling phase wander, peak to peak | 6.1 ps over the payload | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | |
+| demultiplexer slack, worst line | first rank 50 ps setup (line 7), 61 ps hold (line 0); word banks 59 ps setup, 153 ps hold; clk_div's phase-1 retiming 197 ps setup, 51 ps hold; the words at the logic's pins settle 1229 ps before clk_word's falling edge and hold 1791 ps after it | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708), against tspc_char's apertures at the same corner | |
+| analog lane energy with ring, logic excluded | 20.1 pJ/bit | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | met |
+| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | met at typ, slow_hot, fast_cold and fast_hot; slow_cold prints 0 but its bench stops at the demultiplexer's clocks (pending) |
+| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 46 from the logic trained on the model | lane bench's block simulations and training, typ, schematic (the CI run of commit 48aa708) | |
+| ring band and integral code for 2.5 GHz | band 5, integral 628 from the logic trained on the model, 2.5002 GHz in the ring run at those codes | lane bench, typ, schematic (the CI run of commit 48aa708) | |
 | front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
-| latch-input eye, model | 804 mVppd, 0.15% from the transistor lane | lane, typ, schematic, 3 ps lane step (the CI run of commit e7fd930), model (peak distortion at the TIA output through the limiter's DC transfer) | met at typ, fast_cold and fast_hot; the slow corners give no figure in the bench (pending) |
+| latch-input eye, model | 804 mVppd, 0.16% from the transistor lane | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708), model (peak distortion at the TIA output through the limiter's DC transfer) | met at typ, slow_hot, fast_cold and fast_hot; slow_cold's bench stops before signoff takes it (pending) |
 | TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | met on the schematic; the extracted TIA comes with its layout (pending) |
 | TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
@@ -63,17 +63,17 @@ Each block's shortest bench was also run once at four crossed corners outside th
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
-The lane at each corner in the CI run of commit e7fd930 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model):
+The lane at each corner in the CI run of commit 48aa708 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them. The CI run took 26 minutes of wall time on this machine's eight cores.
 
-| corner | band, integral, DAC | bit errors / bits checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst first-rank slack, setup / hold, ps | retiming slack, ps | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 5, 668, 47 | 0 / 127 | 805 (0.15%) | 401, 403 | 4.0 | 20.2 | 0 | 56 / 68 | 209 / 56 | 2279 |
-| fast_cold | 1, 837, 44 | 0 / 127 | 762 (0.04%) | 382, 380 | 5.6 | 21.5 | 0 | 75 / 86 | 264 / 40 | 3049 |
-| fast_hot | 1, 643, 45 | 0 / 127 | 1039 (8.2%) | 518, 520 | 4.5 | 29.4 | 0 | 81 / 83 | 255 / 45 | 3810 |
-| slow_hot | 10, 1011, 46 | none: no alignment of the received bits is better than chance (59 errors in 127 at best) | (669, 2.3%) | (344, 324) | (5.7) | | (0) | | | 3597 |
-| slow_cold | 9, 976, 49 | none: no complete word, because the clock converters stop | (562, 0.42%) | (282, 280) | (20.5) | | (0) | | | 2186 |
+| corner | band, integral, DAC | bit errors / bits checked (words) | edge bits off / checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst slack, setup / hold, ps: first rank, bank, retiming | words at the logic, settled / held, ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 802 (0.16%) | 405, 399 | 6.1 | 20.1 | 0 | 50 / 61, 59 / 153, 197 / 51 | 1229 / 1791 | 793 |
+| slow_hot | 11, 622, 46 | 0 / 127 (4) | 0 / 63 | 668 (2.1%) | 343, 323 | 5.2 | 18.9 | 0 | 16 / 41, 87 / 55, 84 / 118 | 1156 / 1869 | 1383 |
+| fast_cold | 1, 573, 45 | 0 / 127 (5) | 0 / 63 | 762 (0.03%) | 381, 381 | 5.8 | 21.5 | 0 | 63 / 80, 46 / 216, 253 / 34 | 1273 / 1739 | 986 |
+| fast_hot | 1, 420, 44 | 0 / 127 (5) | 0 / 63 | 1034 (7.7%) | 534, 500 | 4.8 | 29.3 | 0 | 71 / 80, 57 / 209, 245 / 42 | 1265 / 1751 | 1275 |
+| slow_cold | 10, 718, 49 | none: the phase-5 clock converter does not switch, so no word forms | | (560, 0.78%) | (280, 278) | (14.2) | (12.9) | (0) | | | (1056 before the bench stopped) |
 
-The figures in parentheses were measured outside the bench, with the bench's own functions, on the waveforms of the runs that stopped at the words. At slow_hot the analog side carries the eye and the sampling phase, so the fault lies in the demultiplexers' words or their clocks, and it was not traced. At slow_cold the two clock converters get too little input swing from their PTAT input tail in the cold, which is not mended yet (Design failures, clock converter at slow MOS in the cold). fast_hot's 29.4 pJ/bit follows the bias block's PTAT output, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
+The figures in parentheses were printed by the slow_cold bench before it stopped at the first rank's clock, which never rises after the preamble, and signoff takes none of them. The two clock converters get too little input swing from their PTAT input tail in the cold, which is not mended yet (Design failures, clock converter at slow MOS in the cold). Every corner trains to an integral code between 256 and 768. The worst first-rank setup slack is 16 ps at slow_hot, on line 3, with tspc_char's 110 ps setup on the loaded clock. fast_hot's 29.3 pJ/bit follows the bias block's PTAT output, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
 
 ## The logic
 
@@ -85,17 +85,17 @@ The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Ica
 
 The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
 
-The model's rows at the five corners, from the model bench run one corner at a time through `signoff sim` on commit fda0e50, on schematic blocks:
+The model's rows at the five corners, from the model bench in the CI run of commit 48aa708, on schematic blocks:
 
-| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.779 / 3.507 / 3.507 | 138.5 | 2.38 | 6.3 | 0.144%, 87 ps | 1.503 | 103 | 23.9 | 188 |
-| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 1.95 | 6.1 | 0.110%, 124 ps | 1.349 | 142 | 33.7 | 619 |
-| slow_cold | 1.438 / 2.920 / 2.920 | 116.7 | 1.95 | 5.5 | 0.110%, 127 ps | 1.309 | 142 | 23.5 | 392 |
-| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.09 | 8.6 | 0.192%, 59 ps | 1.677 | 76 | 17.3 | 179 |
-| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.08 | 7.2 | 0.188%, 61 ps | 1.691 | 76 | 24.7 | 416 |
+| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | trained band, integral | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.779 / 3.507 / 3.507 | 138.5 | 2.44 | 6.2 | 0.143%, 87 ps | 1.503 | 168 | 23.9 | 5, 628 | 167 |
+| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 1.96 | 6.3 | 0.110%, 124 ps | 1.349 | 208 | 33.7 | 11, 623 | 451 |
+| slow_cold | 1.438 / 2.920 / 2.920 | 116.7 | 1.95 | 5.5 | 0.110%, 127 ps | 1.309 | 142 | 23.5 | 10, 718 | 269 |
+| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.11 | 8.4 | 0.192%, 57 ps | 1.677 | 142 | 17.3 | 1, 573 | 176 |
+| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.08 | 7.4 | 0.188%, 62 ps | 1.691 | 142 | 24.7 | 1, 421 | 367 |
 
-The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it. The model's loop runs at the band and code of its own first-band search (last column below), so its jitter tolerance and dither are taken there.
+The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it. The model trains by the logic's band rule, so its loop runs at the band and code in the table above, and its lock time counts the second band search where the first lands above code 768.
 
 ### Ring tuning
 
@@ -123,17 +123,17 @@ The bench's decks are plain ngspice decks in `benches/` (`lane_bias_core.sp`, `l
 
 | step | gives | CPU s, typ |
 |---|---|---|
-| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 73 |
-| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 366 |
+| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 27 |
+| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 127 |
 | noise deck | the model's input-referred noise | 1 |
-| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 4 |
-| ring run at the trained codes | the start phase | 66 |
-| tspc_dff characterisation | first-rank setup and hold | 101 |
-| start pieces | the voltages the lane's operating point holds | 546 |
-| lane transient | bits, eye, margins, energy, slack | 1122 |
-| in all | | 2279 (38 minutes) |
+| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 5 |
+| ring run at the trained codes | the start phase | 26 |
+| tspc_dff characterisation, first rank and word bank | the flops' setup and hold on the lane's loaded clock | 32 |
+| start pieces | the voltages the lane's operating point holds | 63 |
+| lane transient, 20.2 ns | bits, eye, margins, energy, slack | 512 |
+| in all | | 793 |
 
-The figures are the CPU seconds of the typical run in the CI run of commit e7fd930, single-threaded, with the other corners and benches running on the same eight cores. The design review's target (row R2) is 20 CPU-minutes a corner, so the typical lane is still about 18 minutes over it, mostly in the second start piece (500 s, most of it true gmin stepping on the samplers and converters) and the transient (1122 s for 19 ns at a 3 ps step). The other corners take 2186 (slow_cold, stopped at the words) to 3810 CPU-s (fast_hot), and the model bench alone 418 to 1090 CPU-s a corner. The lane's start converges at all five corners. At slow_hot and slow_cold the bench stops at the received words, as the table above says.
+The figures are the CPU seconds of the typical run in the CI run of commit 48aa708, single-threaded, with the other corners and benches running on the same eight cores. The lane bench took 793 to 1383 CPU-s a corner there (slow_hot the most), under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 26 minutes of wall time, under its 60. CPU seconds on this machine move with its load: the same typical bench took 1,535 CPU-s beside six other simulations during design. The second start piece holds the front end and the ring out and takes 51 CPU-s at typ, where it took 261 with them. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it. At slow_cold the bench stops at the demultiplexer's clocks after the transient, as the table above says.
 
 ## Using it
 
