@@ -366,7 +366,7 @@ Clock converter at slow MOS in the cold with the bias block's current
    fast_hot   50.5     210      287           1.27      1392
    ========== ======== ======== ============= ========= =========
 
-   The duty then held within 45 to 55% and the swing within 3% at the five corners, at the price of 60 ps more delay and twice the VDD current. Its ring decks at slow_cold converged only through later fallbacks (a 1 Tohm shunt with more Newton iterations, or an earlier deck's nets), and the stepped-vote deck had not converged when its model bench run was stopped, so the lane never ran with it. The cell stayed as it was, and the slow_cold lane still forms no word. Not mended yet.
+   The duty then held within 45 to 55% and the swing within 3% at the five corners, at the price of 60 ps more delay and twice the VDD current. Its ring decks at slow_cold converged only through later fallbacks (a 1 Tohm shunt with more Newton iterations, or an earlier deck's nets), and in a lane bench run at slow_cold with it the stepped-vote deck converged on its second option set (162 CPU-s of seed), training chose band 10 at code 721, and the ring deck at those codes then failed its cold seed with every option set and with the earlier deck's nets, so the lane itself never ran with it. The cell stayed as it was, and the slow_cold lane still forms no word. Not mended yet.
 
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
