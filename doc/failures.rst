@@ -223,6 +223,8 @@ Holes at the ends of the received stream
 Lane check on latch lines instead of words
    received_bits rebuilt each latch line's bit order from the waveform's own clocks and merged the lines by time stamp, so it judged every line on its own and passed words whose halves were six ring periods apart. It also read the banks a fixed 150 ps after their clock edge, and at slow_hot the banks' outputs change 125 to 169 ps after it, so about half of them were read mid-change. The lane's bits are now judged as the logic takes them (azorx.words). The 64 pins are read at every falling edge of clk_word, the data words are joined bit 0 first into one stream and aligned to the sent bits with one latency, capture edges more than an eighth of a word from the median spacing, or a median other than eight ring periods, fail, and so does a bank that does not launch exactly once between two captures. Edge bits between two equal data bits must equal them, and the words also pass through rtl/prbs_check.sv in Icarus. On the behavioural lane this gives 0 errors in 127 bits, 0 edge errors in 63 settled edge bits and 0 checker errors in 3 words, and exactly one error at the flipped bit (three in the checker, which predicts from the bits six and seven before). received_bits is kept only as a per-line diagnostic.
 
+   The lane's transient ran 4.5 ns past the last bit, which covered the old read 150 ps after each bank edge. Read at clk_word's falling edge, four ring periods after its launch, the word holding the last payload bit fell 5.0 ns after that bit's end at typ, so the typical lane's words held only 124 of the 127 payload bits (0 errors among them) and the check found no alignment that showed all 127. The tail is now 5.6 ns (lane bench, typ, schematic).
+
 Lane bring-up
 -------------
 
@@ -400,7 +402,7 @@ Words taken on the banks' launching edge
    The logic registered data_word and edge_word on the rising edge of clk_word, on which the demultiplexer banks launch them (lines 4 to 7 half a ring period later). Each capture raced the banks' clock-to-output delay, 125 to 169 ps in the slow_hot lane of the CI run of commit d7b467f. The words are now captured on the falling edge, about 1.6 ns after the launch, and retimed onto the rising edge, so the loops see each word on the same rising edge as before.
 
 Integral code at the top of its band
-   BAND kept the first band whose top reached 2.5 GHz, so the integral code could land anywhere in it, up to code 1011 of 1023 in the model at slow_hot. The ring slows by about 350 ppm/K, so the code would saturate after about 2.5 K of warming, and nothing in LOCK or DATA chose another band. BAND now also searches the band above when its code lands above 768 and keeps the code nearer 512, and an integral code below 32 or above 991 in LOCK or DATA flags STATUS bit 10 and runs BAND again with the DAC codes held.
+   BAND kept the first band whose top reached 2.5 GHz, so the integral code could land anywhere in it, up to code 1011 of 1023 in the model at slow_hot. The ring slows by about 350 ppm/K, so the code would saturate after about 2.5 K of warming, and nothing in LOCK or DATA chose another band. BAND now also searches the band above when its code lands above 768 and keeps the code nearer 512, and an integral code below 32 or above 991 in LOCK or DATA flags STATUS bit 10 and runs BAND again with the DAC codes held. The first guard judged the code from the first tick of LOCK, so where both searched bands put the target inside the guard the lane went back to BAND once a tick, and a copy of the RTL without a fix stayed in BAND for 95,112 words (logic bench, guard_both_bands). The guard now arms only once the code has been 64 codes from both ends.
 
 Offset bench
 ------------
