@@ -7,6 +7,8 @@ xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
 * core start, with the output mirror's gates set below VCC
 .nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
 .nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3
+* the bandgap line of IB9
+.nodeset v(xbias.stk)=1.6 v(xbias.dio)=0.8 v(xbias.vz)=0.78
 .include bias_start.spice
 
 .control
@@ -21,5 +23,12 @@ echo "bias_s3 = $&v(xbias.s3)"
 echo "bias_g1 = $&v(xbias.g1)"
 echo "bias_g2 = $&v(xbias.g2)"
 echo "bias_h0 = $&v(xbias.h0)"
+echo "bias_stk = $&v(xbias.stk)"
+echo "bias_dio = $&v(xbias.dio)"
+echo "bias_vz = $&v(xbias.vz)"
+echo "bias_gz = $&v(xbias.gz)"
+echo "bias_hz = $&v(xbias.hz)"
+echo "bias_hsz = $&v(xbias.hsz)"
+echo "bias_sz = $&v(xbias.sz)"
 .endc
 .end

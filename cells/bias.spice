@@ -1,4 +1,4 @@
-* bias: PTAT reference with cascoded outputs, worst Vce 0.96 V typ, 0.79 V fast_hot (power-up; 0.55 V and 0.64 V settled)
+* bias: PTAT reference with cascoded outputs, and IB9 on a bandgap current over rppd, worst Vce 0.96 V typ, 0.79 V fast_hot (power-up; 0.55 V and 0.64 V settled)
 .subckt bias IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 VCC VDD VSS
 
 * delta-Vbe core on VDD
@@ -39,7 +39,23 @@ xmhb g2 g2 VCC VCC sg13_hv_pmos w=8u l=1u        $ low-voltage cascode bias
 xcg1 VCC g1 cap_cmim w=20u l=20u                 $ 0.6 pF, holds the gate line
 xcg2 VCC g2 cap_cmim w=20u l=20u                 $ 0.6 pF
 
+* bandgap current for IB9, a Vbe/R share plus a PTAT share, 100 uA a unit at 27 C
+* The converters multiply IB9 by rppd loads and need their swing and current to hold
+* over temperature, which the PTAT line alone loses by a third in the cold.
+xmsz hsz g1 VCC VCC sg13_hv_pmos w=16u l=1u ng=2      $ a fifth of an output unit, 20 uA PTAT
+xmszc stk g2 hsz VCC sg13_hv_pmos w=16u l=1u ng=2     $ cascode
+xqd2 stk stk dio VSS npn13G2 Nx=1 selft=0             $ two-diode stack, 2 Vbe
+xqd1 dio dio VSS VSS npn13G2 Nx=1 selft=0
+xqf gz stk vz VSS npn13G2 Nx=1 selft=0                $ follower leaves one Vbe across xrz
+xrz vz VSS VSS rppd w=0.5u l=20.6u                    $ 10.7 k, about 70 uA of Vbe/R
+xmnz sz n1 VSS VSS sg13_lv_nmos w=2u l=1u m=3         $ 30 uA PTAT share, which cancels the Vbe share's slope
+xmnzc gz VDD sz VSS sg13_hv_nmos w=20u l=0.5u         $ keeps xmnz below VDD
+xmz0 hz gz VCC VCC sg13_hv_pmos w=80u l=1u ng=8       $ 100 uA unit, both shares
+xmzc0 gz g2 hz VCC sg13_hv_pmos w=80u l=1u ng=8       $ cascode on the PTAT line's bias
+xcgz VCC gz cap_cmim w=20u l=20u                      $ 0.6 pF, holds the gate line
+
 * wire loads
+cw_gz gz VSS 50f
 cw_g1 g1 VSS 50f                                 $ gate line along 42 output units
 cw_g2 g2 VSS 50f
 cw_ib0 IB0 VSS 100f                              $ each IB route to its block, about 1 mm
@@ -74,7 +90,7 @@ xmo7 h_7 g1 VCC VCC sg13_hv_pmos w=80u l=1u ng=8 m=8
 xmco7 IB7 g2 h_7 VCC sg13_hv_pmos w=80u l=1u ng=8 m=8
 xmo8 h_8 g1 VCC VCC sg13_hv_pmos w=80u l=1u ng=8 m=4
 xmco8 IB8 g2 h_8 VCC sg13_hv_pmos w=80u l=1u ng=8 m=4
-xmo9 h_9 g1 VCC VCC sg13_hv_pmos w=80u l=1u ng=8 m=10
+xmo9 h_9 gz VCC VCC sg13_hv_pmos w=80u l=1u ng=8 m=10   $ bandgap line, the ten converters
 xmco9 IB9 g2 h_9 VCC sg13_hv_pmos w=80u l=1u ng=8 m=10
 xmo10 h_10 g1 VCC VCC sg13_hv_pmos w=80u l=1u ng=8
 xmco10 IB10 g2 h_10 VCC sg13_hv_pmos w=80u l=1u ng=8

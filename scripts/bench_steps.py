@@ -39,6 +39,7 @@ class Bench:
         self.cpu = {}
         self.ring_solution = None
         self.buffers = None
+        self.converter = None
 
     def deck(self, title, body, includes=()):
         text = f"* {title}\n{self.head}"
@@ -128,8 +129,13 @@ def supplies(vcc, vdd):
 
 # Bias: the core's operating point, which the other decks hold by .ic
 
-BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0")
+BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0", "stk", "dio", "vz", "gz", "hz", "hsz", "sz")
 BIAS_UNITS = (1, 1, 1, 2, 8, 4, 1, 8, 4, 10, 1, 1)
+
+
+# With the bandgap line the core's first start stopped on a singular matrix at x_slow_cold_high,
+# and one with its emitter nodes set as well failed at slow_cold, so the second is a fallback.
+BIAS_STARTS = ("", ".nodeset v(xbias.e1)=0.05 v(xbias.e2)=0.105 v(xbias.e3)=0.05\n")
 
 
 def bias_core(bench):
@@ -140,10 +146,18 @@ def bias_core(bench):
     then held by .ic in the decks that include the bias block, because
     ngspice's operating point fails on the whole lane without them.
     """
-    start = f".nodeset v(xbias.g1)={bench.vcc - 0.95} v(xbias.g2)={bench.vcc - 1.3} v(xbias.h0)={bench.vcc - 0.27}\n"
-    parts = {"bias_loads.spice": bias_loads(used=()), "bias_start.spice": start}
-    body = bench.block("lane_bias_core", "bias_core", parts)
-    found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
+    start = (f".nodeset v(xbias.g1)={bench.vcc - 0.95} v(xbias.g2)={bench.vcc - 1.3} v(xbias.h0)={bench.vcc - 0.27}"
+             f" v(xbias.gz)={bench.vcc - 0.95} v(xbias.hz)={bench.vcc - 0.27} v(xbias.hsz)={bench.vcc - 0.1}\n")
+    for extra in BIAS_STARTS:
+        parts = {"bias_loads.spice": bias_loads(used=()), "bias_start.spice": start + extra}
+        body = bench.block("lane_bias_core", "bias_core", parts)
+        try:
+            found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
+            break
+        except ngspice.SimulationError as error:
+            log(f"lane: bias core start failed ({error}); next start")
+    else:
+        raise ngspice.SimulationError(f"the bias core failed with every start; see {bench.dir / 'bias_core'}")
     core = {}
     for node in BIAS_NODES:
         if f"bias_{node}" not in found:
@@ -232,7 +246,7 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
     latches themselves are left out, for the same operating-point reason as
     in the front end. `extra`, when given, replaces the four static detectors.
     """
-    seed = converter_seed(bench.vcc, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)])
+    seed = converter_seed(bench, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)], inner=True)
     seed += ngspice.nodesets(buffer_seed(bench, core))
     detectors = extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
     parts = {
@@ -281,7 +295,38 @@ def ring_run(bench, core, band, integral, name, stop=RING_STOP):
 
 
 
-def converter_seed(vcc, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc1", "xcvc5")):
-    """Input-stage collectors of every cml2cmos near VCC, where Newton does not saturate the pair."""
-    return "".join(f".nodeset v({prefix}{name}.an)={vcc - 0.17:.4f} v({prefix}{name}.ap)={vcc - 0.17:.4f}\n"
+# Converters: one cml2cmos's operating point, which the decks with converters take as nodesets
+
+CONVERTER_NODES = ("pq", "nc", "taila", "an", "ap", "crep", "erep", "fref", "srep", "ep", "en", "fp", "fn",
+                   "sp", "sn", "d1", "y", "tailc", "d2", "z", "taild", "yb", "zb", "yc", "zc", "yd")
+
+
+def converter_core(bench):
+    """One cml2cmos on a 100 uA unit with its input held high: the voltage of every inner node.
+
+    The ring decks hold eight converters at that input, and their operating
+    point at slow_cold failed every fallback until each converter started
+    near its solution. IB only sets the converter's currents, so a unit near
+    the bias block's bandgap line serves every corner.
+    """
+    body = bench.block("lane_converter", "converter_core", {"levels.spice": levels(bench.vcc)})
+    found = bench.operating_point("converter_core", bench.deck("clock converter, input held", body))
+    if not found:
+        raise ngspice.SimulationError(f"the converter's operating point failed; see {bench.dir / 'converter_core'}")
+    missing = [node for node in CONVERTER_NODES if f"xcv.{node}" not in found]
+    if missing:
+        raise ngspice.SimulationError(f"converter_core gave no value for {', '.join(missing)}")
+    return {node: float(found[f"xcv.{node}"]) for node in CONVERTER_NODES}
+
+
+def converter_seed(bench, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc1", "xcvc5"),
+                   inner=False):
+    """Nodesets for every cml2cmos: the input stage's collectors near VCC, where Newton does not
+    saturate the pair, or with `inner` every node from converter_core, run once a bench."""
+    if not inner:
+        return "".join(f".nodeset v({prefix}{name}.an)={bench.vcc - 0.17:.4f} v({prefix}{name}.ap)={bench.vcc - 0.17:.4f}\n"
+                       for name in names)
+    if bench.converter is None:
+        bench.converter = converter_core(bench)
+    return "".join(ngspice.nodesets({f"{prefix}{name}.{node}": value for node, value in bench.converter.items()})
                    for name in names)

@@ -299,7 +299,7 @@ def lane_start(bench, body, core_seed):
         elif name == "start_sampled":
             seed = ngspice.held({node: value for node, value in found.items()
                                  if SAMPLED_NETS.fullmatch(node) and not CORE_LOADED.fullmatch(node)})
-            seed += converter_seed(bench.vcc) + latch_hold(bench.vcc)
+            seed += converter_seed(bench) + latch_hold(bench.vcc)
         else:
             seed = "".join(f".ic v({node})={found[node]}\n" for node in found
                             if re.fullmatch(r"xlane\.(line\d|ckc\d)", node))
