@@ -57,7 +57,7 @@ rthermometer thermometer 0 1meg
 * core guess, since Newton from zero needs source stepping at the slow corners
 .nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43 v(xbias.s2)=0.3 v(xbias.s3)=0.3
 .nodeset v(xbias.g1)={vcc-0.95} v(xbias.g2)={vcc-1.3} v(xbias.h0)={vcc-0.27}
-.nodeset v(xbias.stk)=1.6 v(xbias.dio)=0.8 v(xbias.vz)=0.78 v(xbias.gz)={vcc-0.95} v(xbias.hz)={vcc-0.27} v(xbias.hsz)={vcc-0.1}
+.nodeset v(xbias.gz)={vcc-0.95} v(xbias.hz)={vcc-0.27} v(xbias.hsz)={vcc-0.1}
 .nodeset v(xcomp.base)=0.8 v(xcomp.c1)=0.55 v(xcomp.c2)=0.55 v(xcomp.kick)=1.1 v(xcomp.n1)=0.43 v(xcomp.s2)=0.3 v(xcomp.s3)=0.3
 .nodeset v(xcomp.g1)={vcc-0.95} v(xcomp.g2)={vcc-1.3} v(xcomp.h0)={vcc-0.27}
 .nodeset v(xcomp.stk)=1.6 v(xcomp.dio)=0.8 v(xcomp.vz)=0.78 v(xcomp.gz)={vcc-0.95} v(xcomp.hz)={vcc-0.27} v(xcomp.hsz)={vcc-0.1}

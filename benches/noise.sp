@@ -20,6 +20,7 @@ rib11 ib11 0 9k
 * the bias core starts from near its solution, or the operating point fails
 .nodeset v(xbias.base)=0.8 v(xbias.c1)=0.6 v(xbias.c2)=0.62 v(xbias.kick)=1.15 v(xbias.n1)=0.42
 .nodeset v(xbias.s2)=0.35 v(xbias.s3)=0.35 v(xbias.g1)={vcc-0.93} v(xbias.g2)={vcc-1.29} v(xbias.h0)={vcc-0.25}
+.nodeset v(xbias.gz)={vcc-0.93} v(xbias.hz)={vcc-0.25} v(xbias.hsz)={vcc-0.1}
 
 * diode, bond wire and pad
 iph 0 iph dc 0 ac 1

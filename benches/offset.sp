@@ -21,6 +21,7 @@ rload8 ib8 0 2250
 rload9 ib9 0 900
 .nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
 .nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={vcc-0.95} v(xbias.g2)={vcc-1.3} v(xbias.h0)={vcc-0.27}
+.nodeset v(xbias.gz)={vcc-0.93} v(xbias.hz)={vcc-0.25} v(xbias.hsz)={vcc-0.1}
 
 * diode in the dark, bond wire and pad
 * The measurement current is a DC level that the search below sets between

@@ -15,11 +15,10 @@ xmnb IB IB VSS VSS sg13_hv_nmos w=4u l=2u m=10        $ 100 uA from IB9
 xmnq pq IB VSS VSS sg13_hv_nmos w=4u l=2u             $ 10 uA turned up to the VDD side
 xmpq pq pq VDD VDD sg13_lv_pmos w=4u l=1u
 xmpc nc pq VDD VDD sg13_lv_pmos w=4u l=1u             $ 10 uA into the comparator tails' diode
-* The tails' reference sits under a replica of a comparator input at the comparator's
-* common mode, so its drain is at the tails' own voltage, 0.13 to 0.19 V, where the
-* tails are near triode and a plain diode reference gave 7% less current at slow_hot.
-xmnr nc fref rr VSS sg13_lv_nmos w=0.2u l=0.13u       $ a tenth of one comparator input at 10 uA
-xmnc rr nc VSS VSS sg13_lv_nmos w=4u l=1u
+* The tails sit at 0.15 to 0.19 V, near triode, and take about 7% less than the
+* ratio at the slow corners. A reference under a replica of a comparator input made up
+* for that, but the ring deck's operating point at slow_cold failed with it.
+xmnc nc nc VSS VSS sg13_lv_nmos w=4u l=1u
 
 * input stage, latch-level and clk_buf-level inputs to one level near VCC
 xmt taila IB VSS VSS sg13_hv_nmos w=4u l=2u m=18    $ 180 uA; with 150 uA the clock's duty at slow_hot was 30%

@@ -129,7 +129,8 @@ def supplies(vcc, vdd):
 
 # Bias: the core's operating point, which the other decks hold by .ic
 
-BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0", "stk", "dio", "vz", "gz", "hz", "hsz", "sz")
+BANDGAP_LINE = ("stk", "dio", "vz", "gz", "hz", "hsz", "sz")
+BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0") + BANDGAP_LINE
 BIAS_UNITS = (1, 1, 1, 2, 8, 4, 1, 8, 4, 10, 1, 1)
 
 
@@ -235,7 +236,9 @@ def ring_ic(vcc, prefix=""):
 # next. The set that converged last goes first, which saves a failed try a run there.
 # With the clock buffers on their Vbe/R tails, the stepped-vote deck at fast_hot
 # failed both, and converged from the tuning table deck's nets as nodesets.
-RING_SEED_OPTIONS = ["noopiter gminsteps=0", ""]
+# With the converters on the bias block's bandgap line, a third set with a 1 Tohm shunt
+# on every node and more Newton iterations, as conv_tran runs, is the last fallback.
+RING_SEED_OPTIONS = ["noopiter gminsteps=0", "", "rshunt=1e12 itl1=500 itl2=200"]
 
 
 def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):

@@ -2,7 +2,7 @@
 
 import math
 
-from bench_steps import bias_loads
+from bench_steps import BANDGAP_LINE, bias_loads
 from azorx import ngspice
 
 # codes either side of the lane's start code, inside the thermometer segment
@@ -72,7 +72,9 @@ def dac_run(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
     """
     low, high = codes
     parts = {
-        "bias_start.spice": ngspice.nodesets({f"xbias.{node}": value for node, value in core.items()}),
+        # the bandgap line's nodes are left to Newton: seeded too, the operating point failed at slow_hot
+        "bias_start.spice": ngspice.nodesets({f"xbias.{node}": value for node, value in core.items()
+                                              if node not in BANDGAP_LINE}),
         "bias_loads.spice": bias_loads(used=(1,)),
         "dac_inputs.spice": f"vinp inp_s 0 {level}\nvsp inp_s inp 0\nvinn inn_s 0 {level}\nvsn inn_s inn 0\n",
         "dac_codes.spice": bench.codes("dac", low, 9, "d"),
