@@ -89,6 +89,23 @@ x_slowdev_fastpass   2.071        3.969         141.6         2, 564            
 
 The thinnest margin is x_fast_hot_low's lowest frequency, 59 MHz under the 2.30 GHz row.
 
+Clock converter on the bandgap line
+-----------------------------------
+
+cml2cmos now takes every current from the bias block's bandgap line (IB9), and we ran conv_tran at the four crossings on commit 3d46c32, with the bias block in the deck as in the lane. Each run is ``scripts/conv_tran.py`` with the crossing's model sections, temperature and supplies in front, outside signoff.
+
+==================== ======== ======== ============= ============= ========== =========
+crossing             duty, %  delay,   comparator    comparator    reference  worst
+                     (45-55)  ps       swing, mV     half, uA      unit, uA   Vce, V
+==================== ======== ======== ============= ============= ========== =========
+x_slow_cold_high     48.5     259      335           164           8.83       1.49
+x_fast_hot_low       50.1     226      319           218           10.91      1.25
+x_fastdev_slowpass   48.9     239      331           186           9.01       1.24
+x_slowdev_fastpass   52.4     280      318           178           10.40      1.46
+==================== ======== ======== ============= ============= ========== =========
+
+The duty meets 45 to 55% at every crossing, and no HBT reaches 1.5 V. The converter's five locked corners are in Design failures (clock converter at slow MOS in the cold with the bias block's current). The bias core's first start stopped on a singular matrix at x_slow_cold_high, and its fallback with the emitter nodes set converged.
+
 What failed
 -----------
 
@@ -99,7 +116,7 @@ clk_buf overstress with the PTAT bias at -40 C
    The clock buffer's output high sits IB times its common resistor below VCC, and that drop is PTAT (about 0.43 V at -40 C instead of 0.55 V). At the same time the input follower's and the pair's Vbe grow in the cold, so the off-side pair transistor's Vce is two Vbe plus 0.02 V minus the drop. With the stand-ins scaled to the bias block's output, conv_tran gives 1.63 V and five warnings at x_slowdev_fastpass, and 1.61 V and five warnings at the locked slow_cold (stand-ins at its 64.5 uA). The decks as they stand give 1.56 V and 1.46 V there, so the overstress is only seen with the lane's own bias. The buffer's tail now follows a Vbe/R reference, which holds the drop near 0.55 V, and the same runs give at most 1.49 V (Design failures, clock buffer overstress in the cold with the bias block's current). The table above keeps the figures of the release that was crossed.
 
 Clock converter duty cycle at slow MOS and -40 C
-   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold. With the clock buffer's drop later held near 0.55 V, the PTAT runs give 69.5% at slow_cold and 80.4% at x_slowdev_fastpass, so the buffer's level is not the cause. The converter's own PTAT currents are the next suspect, and the cause was not traced. This is not mended.
+   With the PTAT stand-ins the clock converter's duty cycle is 76.7% at x_slowdev_fastpass and 66.7% at slow_cold, against 48 to 53% elsewhere, and the data converter's rising and falling delays differ by 43.5 ps and 26.5 ps. The deck as it stands gives 51% at slow_cold. With the clock buffer's drop later held near 0.55 V, the PTAT runs give 69.5% at slow_cold and 80.4% at x_slowdev_fastpass, so the buffer's level is not the cause. The converter's own PTAT currents are the next suspect, and the cause was not traced. The converter now takes its currents from the bias block's bandgap line, and the duty holds within 45 to 55% at every crossing (section above).
 
 TSPC setup at slow MOS and -40 C
    tspc_char gives 127 ps of setup at x_slowdev_fastpass and at slow_cold, over the 100 ps that each first-rank flop has on either side of its clock edge. These runs used the flop before its precharge pMOS was widened for the divider, after which tspc_char gave 95 ps of setup at slow_cold (seven search steps, schematic). That deck clocked the flop from a sharp edge. On the demultiplexer's loaded clock (tspc_char of commit 427c6ac) the wider flop gives 109 ps at x_slowdev_fastpass and slow_cold and 110 ps at slow_hot, so the miss stands at the locked slow corners too. It is not mended.

@@ -368,7 +368,30 @@ Clock converter at slow MOS in the cold with the bias block's current
    fast_hot   50.5     210      287           1.27      1392
    ========== ======== ======== ============= ========= =========
 
-   The duty then held within 45 to 55% and the swing within 3% at the five corners, at the price of 60 ps more delay and twice the VDD current. Its ring decks at slow_cold converged only through later fallbacks (a 1 Tohm shunt with more Newton iterations, or an earlier deck's nets), and in a lane bench run at slow_cold with it the stepped-vote deck converged on its second option set (162 CPU-s of seed), training chose band 10 at code 721, and the ring deck at those codes then failed its cold seed with every option set and with the earlier deck's nets, so the lane itself never ran with it. The cell stayed as it was, and the slow_cold lane still forms no word. Not mended yet.
+   The duty then held within 45 to 55% and the swing within 3% at the five corners, at the price of 60 ps more delay and twice the VDD current. Its ring decks at slow_cold converged only through later fallbacks (a 1 Tohm shunt with more Newton iterations, or an earlier deck's nets), and in a lane bench run at slow_cold with it the stepped-vote deck converged on its second option set (162 CPU-s of seed), training chose band 10 at code 721, and the ring deck at those codes then failed its cold seed with every option set and with the earlier deck's nets, so the lane itself never ran with it. That cell did not land.
+
+   The third version keeps the second one's comparator and output stages and moves the reference out of the cell. The bias block's IB9 now comes from a bandgap line of its own: a Vbe/R share (a two-diode stack fed 20 uA from the PTAT line, and a follower that leaves one Vbe across 10.7 kohm of rppd, about 70 uA) plus a 30 uA PTAT share from the core's mirror, summed in a cascoded HV PMOS reference of 100 uA. bias_op gives IB9 974.5, 975.9 and 977.1 uA at -40, 27 and 105 C at typ, and 871 uA at slow_cold and 1102 uA at fast_hot, so the line follows the rppd sheet and hardly the temperature. The converter mirrors everything from IB, a diode of ten 10 uA units: the input tail, the replica, the followers' sinks, and through a PMOS turn-around the two comparator tails. With this reference the input tail had to grow from 150 to 180 uA, since at 150 uA the clock's duty at slow_hot was 29.9% with a 268 mV comparator swing (conv_tran, schematic), and 49.3% at 323 mV. A weaker first cross-coupled pair (0.25u and 0.5u) and second inverters with 2.5u of nMOS brought the duty at x_slowdev_fastpass from 55.5 to 52.4%.
+
+   Three things broke operating points on the way. The ring decks set only the converters' input collectors, and the band 0 deck at slow_cold then failed its first two seed option sets, so every converter in a ring deck is now seeded from the operating point of one converter with its input held (converter_core), and that deck converges on its first set. The bias core's own start stopped on a singular matrix at x_slow_cold_high, and with the emitter nodes set as well it failed at slow_cold, so the second is a fallback. The TIA decks at slow_hot failed from both starts with nodesets on the whole new line at 27 C values, and converge with nodesets on its output reference only, while the DAC step deck at slow_hot converges only with the line left to Newton. A reference for the comparator tails under a replica of a comparator input held their current at 21.3 times the reference at every corner, where the plain diode gives 7% less at the slow corners, but with it and the weaker cross-coupled pair together the lane's band 0 ring deck at slow_cold failed all three seed option sets (each change alone converged), so it was left out.
+
+   conv_tran on the bias block (IB9 into ten converters, IB7 into eight clock buffers) gives, on the schematic of commit 3d46c32 with 20 to 80% edges (the crossings run through the same script outside signoff, with the crossing's model sections, temperature and supplies in front):
+
+   ==================== ======== ======== ========= ============= ============= ========== ========= =========
+   corner               duty, %  delay,   edges,    comparator    comparator    reference  worst     VDD, uA
+                                 ps       ps        swing, mV     half, uA      unit, uA   Vce, V
+   ==================== ======== ======== ========= ============= ============= ========== ========= =========
+   typ                  49.5     244      29, 28    327           190           9.76       1.38      1096
+   slow_hot             50.0     318      40, 39    323           167           8.63       1.25      954
+   slow_cold            50.4     293      34, 34    329           153           8.56       1.46      934
+   fast_cold            48.9     187      21, 21    341           216           11.15      1.50      1231
+   fast_hot             48.9     206      25, 26    325           231           11.20      1.28      1304
+   x_slow_cold_high     48.5     259      28, 28    335           164           8.83       1.49      1052
+   x_fast_hot_low       50.1     226      28, 29    319           218           10.91      1.25      1170
+   x_fastdev_slowpass   48.9     239      28, 29    331           186           9.01       1.24      1104
+   x_slowdev_fastpass   52.4     280      34, 33    318           178           10.40      1.46      990
+   ==================== ======== ======== ========= ============= ============= ========== ========= =========
+
+   The duty holds within 45 to 55% at the five corners and the four crossings, and the comparator swing from 318 to 341 mV. The comparator current does not hold within 10%. It moves from -19% to +22% against typ, because the reference unit follows the rppd sheet (-12% to +15%), which moves by 10% either way at the kit's resistor corners, and the tails near triode lose another 7% at the slow corners. A current that holds in amperes would need a resistor with less spread than rppd, which the kit does not have, or a trim. The VDD column is the clock converter with its five clock drivers.
 
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.

@@ -52,10 +52,11 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q on the demultiplexer's loaded clock | first rank 76, 48, 119 ps and word bank 79, 43, 116 ps (typ); 109, 66, 165 and 113, 63, 162 ps (slow_cold); 110, 62, 163 and 114, 61, 159 ps (slow_hot); 54, 35, 88 and 55, 35, 85 ps (fast_cold); 54, 32, 88 and 58, 30, 85 ps (fast_hot) | tspc_char of commit 427c6ac with seven search steps as the lane runs it, schematic | the first rank's setup is over the plan's 100 ps at slow_cold and slow_hot; the lane's slack decides |
-| cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 184 ps, edges 37 and 36 ps, duty 50.8%, 476 uA VCC and 460 uA VDD (typ); 224 ps, 43 and 43 ps, 48.4%, 381 and 371 uA (slow_cold); 223 ps, 51 and 50 ps, 46.4%, 425 and 378 uA (slow_hot); 152 ps, 28 and 27 ps, 51.0%, 542 and 537 uA (fast_cold); 155 ps, 33 and 32 ps, 50.9%, 592 and 573 uA (fast_hot) | conv_tran, schematic, 20 to 80% edges, ideal 100 uA bias units | VCC and VDD over the 0.5 mA budget at fast_cold and fast_hot; with the bias block's own current at slow_cold the clock converters stop in the lane (pending) |
+| cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 244 ps, edges 29 and 28 ps, duty 49.5%, comparator swing 327 mV and 190 uA a half, 1.10 mA of VDD with its five clock drivers (typ); 318 ps, 50.0%, 323 mV, 167 uA (slow_hot); 293 ps, 50.4%, 329 mV, 153 uA (slow_cold); 187 ps, 48.9%, 341 mV, 216 uA (fast_cold); 206 ps, 48.9%, 325 mV, 231 uA (fast_hot) | conv_tran of commit 3d46c32 on the bias block's own IB9, ten converters and eight clock buffers as in the lane, schematic, 20 to 80% edges | duty 48.5 to 52.4% at the four crossings; the comparator current follows the rppd sheet (-19% to +22%), over the 10% that the design review asks |
 | clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.40 GHz at fast_cold and 2.82 GHz at slow_hot (model bench, commit fda0e50); at slow_hot the sweep's step leaves 2.7 to 2.82 GHz untested |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
+| bias output IB9, the converters' bandgap line | 975.9 uA (typ; 974.5 at -40 C and 977.1 at 105 C), 871.5 (slow_cold), 1102.4 (fast_hot) | bias_op, schematic | follows the rppd sheet, not the temperature |
 
 The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate. The model's error-rate figures are estimates, with the noise and jitter that each states.
 
