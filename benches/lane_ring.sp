@@ -33,11 +33,11 @@ xcb7 ph7 ph3 k7p k7n ib7 vcc 0 clk_buf
 ck7p k7p 0 25f
 ck7n k7n 0 25f
 
-* the word-clock converters on phases 1 and 5
-xcv1 k1p k1n c1 ib9 vcc vdd 0 cml2cmos
-xcv5 k5p k5n c5 ib9 vcc vdd 0 cml2cmos
-cc1 c1 0 30f
-cc5 c5 0 30f
+* the capture-clock converters on phases 2 and 6
+xcv2 k2p k2n c2 ib9 vcc vdd 0 cml2cmos
+xcv6 k6p k6n c6 ib9 vcc vdd 0 cml2cmos
+cc2 c2 0 30f
+cc6 c6 0 30f
 cwprop prop 0 30f
 
 * IB9 feeds all ten converters in the lane, so the eight on latch lines are here too

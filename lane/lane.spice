@@ -42,7 +42,7 @@ xpd1 Q2P Q2N Q3P Q3N Q4P Q4N PROP IB8 VCC VSS alex_pd
 xpd2 Q4P Q4N Q5P Q5N Q6P Q6N PROP IB8 VCC VSS alex_pd
 xpd3 Q6P Q6N Q7P Q7N Q0P Q0N PROP IB8 VCC VSS alex_pd
 
-* converters: eight latch lines and the phase-1 and phase-5 clocks
+* converters: eight latch lines and the phase-2 and phase-6 capture clocks
 xcv0 Q0P Q0N LINE0 IB9 VCC VDD VSS cml2cmos
 xcv1 Q1P Q1N LINE1 IB9 VCC VDD VSS cml2cmos
 xcv2 Q2P Q2N LINE2 IB9 VCC VDD VSS cml2cmos
@@ -51,19 +51,21 @@ xcv4 Q4P Q4N LINE4 IB9 VCC VDD VSS cml2cmos
 xcv5 Q5P Q5N LINE5 IB9 VCC VDD VSS cml2cmos
 xcv6 Q6P Q6N LINE6 IB9 VCC VDD VSS cml2cmos
 xcv7 Q7P Q7N LINE7 IB9 VCC VDD VSS cml2cmos
-xcvc1 CK1P CK1N CKC1 IB9 VCC VDD VSS cml2cmos
-xcvc5 CK5P CK5N CKC5 IB9 VCC VDD VSS cml2cmos
+xcvc2 CK2P CK2N CKC2 IB9 VCC VDD VSS cml2cmos
+xcvc6 CK6P CK6N CKC6 IB9 VCC VDD VSS cml2cmos
 
-* divider and demultiplexers: phases 0 to 3 captured on phase 5, 4 to 7 on phase 1
-xdiv CKC5 CKC1 CLKW CLKW2 CLKO VDD VSS clk_div
-xdmx0 LINE0 CKC5 CLKW DW28 DW24 DW20 DW16 DW12 DW8 DW4 DW0 VDD VSS demux8
-xdmx1 LINE1 CKC5 CLKW EW28 EW24 EW20 EW16 EW12 EW8 EW4 EW0 VDD VSS demux8
-xdmx2 LINE2 CKC5 CLKW DW29 DW25 DW21 DW17 DW13 DW9 DW5 DW1 VDD VSS demux8
-xdmx3 LINE3 CKC5 CLKW EW29 EW25 EW21 EW17 EW13 EW9 EW5 EW1 VDD VSS demux8
-xdmx4 LINE4 CKC1 CLKW2 DW30 DW26 DW22 DW18 DW14 DW10 DW6 DW2 VDD VSS demux8
-xdmx5 LINE5 CKC1 CLKW2 EW30 EW26 EW22 EW18 EW14 EW10 EW6 EW2 VDD VSS demux8
-xdmx6 LINE6 CKC1 CLKW2 DW31 DW27 DW23 DW19 DW15 DW11 DW7 DW3 VDD VSS demux8
-xdmx7 LINE7 CKC1 CLKW2 EW31 EW27 EW23 EW19 EW15 EW11 EW7 EW3 VDD VSS demux8
+* divider and demultiplexers: phases 0 to 3 captured on phase 6, 4 to 7 on phase 2
+* With the converters on the bandgap line the data and clock converters have the same delay, and
+* phases 5 and 1 left line 7 with -71 ps of setup slack at slow_hot.
+xdiv CKC6 CKC2 CLKW CLKW2 CLKO VDD VSS clk_div
+xdmx0 LINE0 CKC6 CLKW DW28 DW24 DW20 DW16 DW12 DW8 DW4 DW0 VDD VSS demux8
+xdmx1 LINE1 CKC6 CLKW EW28 EW24 EW20 EW16 EW12 EW8 EW4 EW0 VDD VSS demux8
+xdmx2 LINE2 CKC6 CLKW DW29 DW25 DW21 DW17 DW13 DW9 DW5 DW1 VDD VSS demux8
+xdmx3 LINE3 CKC6 CLKW EW29 EW25 EW21 EW17 EW13 EW9 EW5 EW1 VDD VSS demux8
+xdmx4 LINE4 CKC2 CLKW2 DW30 DW26 DW22 DW18 DW14 DW10 DW6 DW2 VDD VSS demux8
+xdmx5 LINE5 CKC2 CLKW2 EW30 EW26 EW22 EW18 EW14 EW10 EW6 EW2 VDD VSS demux8
+xdmx6 LINE6 CKC2 CLKW2 DW31 DW27 DW23 DW19 DW15 DW11 DW7 DW3 VDD VSS demux8
+xdmx7 LINE7 CKC2 CLKW2 EW31 EW27 EW23 EW19 EW15 EW11 EW7 EW3 VDD VSS demux8
 
 * wire loads: the phase lines, the converter outputs and the CMOS clock trunks
 cwck0p CK0P VSS 10f
@@ -106,8 +108,8 @@ cwline4 LINE4 VSS 10f
 cwline5 LINE5 VSS 10f
 cwline6 LINE6 VSS 10f
 cwline7 LINE7 VSS 10f
-cwckc1 CKC1 VSS 20f
-cwckc5 CKC5 VSS 20f
+cwckc2 CKC2 VSS 20f
+cwckc6 CKC6 VSS 20f
 cwprop PROP VSS 30f
 * IB10 and IB11 feed the loss-of-signal blocks, which are not built yet
 .ends lane

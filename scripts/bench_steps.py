@@ -249,7 +249,7 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
     latches themselves are left out, for the same operating-point reason as
     in the front end. `extra`, when given, replaces the four static detectors.
     """
-    seed = converter_seed(bench, "", ["xcv1", "xcv5"] + [f"xcvl{k}" for k in range(8)], inner=True)
+    seed = converter_seed(bench, "", ["xcv2", "xcv6"] + [f"xcvl{k}" for k in range(8)], inner=True)
     seed += ngspice.nodesets(buffer_seed(bench, core))
     detectors = extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
     parts = {
@@ -322,7 +322,7 @@ def converter_core(bench):
     return {node: float(found[f"xcv.{node}"]) for node in CONVERTER_NODES}
 
 
-def converter_seed(bench, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc1", "xcvc5"),
+def converter_seed(bench, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc2", "xcvc6"),
                    inner=False):
     """Nodesets for every cml2cmos: the input stage's collectors near VCC, where Newton does not
     saturate the pair, or with `inner` every node from converter_core, run once a bench."""

@@ -232,7 +232,7 @@ LANE_LEVELS = ("lane/rx_front.spice", "lane/ring.spice", "lane/demux8.spice", "l
 # The samplers stay out of the core piece because at slow_hot and slow_cold
 # the core with them failed every fallback, while the core without them and
 # the samplers without the front end each converged.
-TIED = [f"LINE{k}" for k in range(8)] + ["CKC1", "CKC5", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
+TIED = [f"LINE{k}" for k in range(8)] + ["CKC2", "CKC6", "CLKW", "CLKW2", "CLKO"] + [w.upper() for w in WORDS]
 CMOS_SIDE = re.compile(r"xdmx\d+|xdiv|cwline\d+|cwckc\d+", re.I)
 DEMUX_NETS = re.compile(r"xlane\.(xdmx\d|xdiv)\..*|xlane\.clkw2|[de]w\d+|clk[wo]")
 # The second piece holds only the bias block, the clock buffers, the samplers,
