@@ -59,9 +59,9 @@ band, int, dac codes        1.2 V CMOS levels, static during a lane run
 Phases and sampling
 -------------------
 
-The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 1 and 5 give two CMOS clocks. The demux lines from phases 0 to 3 are captured on the phase-5 clock and those from phases 4 to 7 on the phase-1 clock. The plan put them on phases 6 and 2, but the clock path through its converter and buffer lags the data path by about 75 ps, which left lines 0 and 4 short of hold, so the capture moved one phase earlier.
+The ring has four stages. Stage k's OUTP is phase k and its OUTN is phase k+4, so neighbouring phases are 50 ps apart at 2.5 GHz. Data latches D0 to D3 sample on phases 0, 2, 4 and 6 and edge latches E0 to E3 on phases 1, 3, 5 and 7. alex_pd k takes D(k), E(k) and D(k+1), with D4 being D0 of the next ring period. Converters on phases 2 and 6 give two CMOS capture clocks. The demux lines from phases 0 to 3 are captured on the phase-6 clock and those from phases 4 to 7 on the phase-2 clock, as the plan has it. With the converters on the bias block's PTAT line the clock path through its converter and buffer lagged the data path by about 75 ps, so the capture sat one phase earlier for a while. On the bandgap line both converters have nearly the same delay (244 and 237 ps at typ, conv_tran), and phases 5 and 1 left the last line of each group without setup at the slow corners.
 
-clk_div counts on the phase-5 clock and gives clk_word (CKW, ring/8) and clk_out (CKO, ring/16). The word banks of lines 0 to 3 take clk_word itself. The banks of lines 4 to 7 take CKW2, a copy of clk_word on the phase-1 clock that rises half a ring period after it, because their first rank captures each ring period half a ring period after lines 0 to 3 do. A lock-up latch passes the counter's q2 while phase 1 is high and the retiming flop takes it a ring period later, on the edge where it would have taken q3, so that flop's data settles a ring period, less the latch delay, before its edge.
+clk_div counts on the phase-6 clock and gives clk_word (CKW, ring/8) and clk_out (CKO, ring/16). The word banks of lines 0 to 3 take clk_word itself. The banks of lines 4 to 7 take CKW2, a copy of clk_word on the phase-2 clock that rises half a ring period after it, because their first rank captures each ring period half a ring period after lines 0 to 3 do. A lock-up latch passes the counter's q2 while the phase-2 clock is high and the retiming flop takes it a ring period later, on the edge where it would have taken q3, so that flop's data settles a ring period, less the latch delay, before its edge.
 
 Word interface
 --------------

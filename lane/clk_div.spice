@@ -1,6 +1,8 @@
-* clk_div: phase-5 clock to clk_word (ring/8) and clk_out (ring/16), with a phase-1 copy of clk_word half a ring period later
+* clk_div: capture clock of lines 0 to 3 to clk_word (ring/8) and clk_out (ring/16), with a copy of clk_word on the other capture clock half a ring period later
+* CK5 and CK1 keep the names of the phases that first fed them. In the lane they
+* take phases 6 and 2, the capture clocks of lines 0 to 3 and 4 to 7.
 * The /8 is a synchronous Johnson counter, so clk_word leaves one flop delay
-* after the phase-5 edge at every corner. d2 = q1 and (q0 or q2) instead of
+* after the CK5 edge at every corner. d2 = q1 and (q0 or q2) instead of
 * q1 flushes the illegal states within five clocks, so no reset is needed.
 .subckt clk_div CK5 CK1 CKW CKW2 CKO VDD VSS
 
@@ -17,10 +19,10 @@ xinv0 q3 d0 VDD VSS cmos_inv
 xfix q0 q2 q1 d2n VDD VSS cmos_oai21
 xinv2 d2n d2 VDD VSS cmos_inv
 
-* Word clock moved onto phase 1, half a ring period after clk_word, so that the
-* phase-1 banks take the same eight ring periods as the phase-5 banks. A
-* phase-1 flop on q3 would have only half a ring period less clock-to-Q, short
-* of setup at the slow corners, so a lock-up latch passes q2 while phase 1 is
+* Word clock moved onto CK1, half a ring period after clk_word, so that the
+* banks of lines 4 to 7 take the same eight ring periods as those of lines 0
+* to 3. A CK1 flop on q3 would have only half a ring period less clock-to-Q,
+* short of setup at the slow corners, so a lock-up latch passes q2 while CK1 is
 * high and xrt2 takes it a ring period later, on the edge where it would have
 * taken q3.
 xlk q2 ckl1 l0 VDD VSS tspc_latch

@@ -17,9 +17,9 @@ The lane is in SPICE, every block of its data path as transistors, and is simula
  ring_stage x4 (8 phases) -- clk_buf x8 ----------^          |                   |
      ^  ring_tune (band, integral) <-- alex_pd x4 (proportional) <---------------+
      |                                        8 x cml2cmos -- 8 x demux8 (TSPC) -- 32 data + 32 edge bits
-     |         2 x cml2cmos (phases 1, 5) -- clk_div (Johnson /8, /2) --^           @ clk_word
+     |         2 x cml2cmos (phases 2, 6) -- clk_div (Johnson /8, /2) --^           @ clk_word
      +--- band, integral, DAC codes <-- logic (rtl/, trained on the model) <----- 32 data + 32 edge bits
- bias (PTAT, IB0..IB11) feeds every IB input
+ bias (PTAT IB0..IB11, IB9 on a bandgap line) feeds every IB input
 ```
 
 The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels, bias assignments and the word interface's pin map and launch timing are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word half a ring period after it (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase and all eight banks hold the same eight ring periods; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`, `tspc_latch`).
