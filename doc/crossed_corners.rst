@@ -104,6 +104,8 @@ x_fastdev_slowpass   48.9     239      331           186           9.01       1.
 x_slowdev_fastpass   52.4     280      318           178           10.40      1.46
 ==================== ======== ======== ============= ============= ========== =========
 
+bias_op of the same commit gives IB9 886.5, 1085.0 and 891.1 uA at x_slow_cold_high, x_fast_hot_low and x_fastdev_slowpass (975.9 uA at typ), with IB0 as in the table above. At x_slowdev_fastpass its operating point failed in every fallback, with the two bias copies that the deck holds, and the converter's reference unit in conv_tran there, 10.40 uA, stands in. The line follows the rppd sheet, so it is lowest with slow passives.
+
 The duty meets 45 to 55% at every crossing, and no HBT reaches 1.5 V. The converter's five locked corners are in Design failures (clock converter at slow MOS in the cold with the bias block's current). The bias core's first start stopped on a singular matrix at x_slow_cold_high, and its fallback with the emitter nodes set converged.
 
 What failed
