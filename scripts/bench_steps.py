@@ -196,14 +196,19 @@ def buffer_core(bench, core):
     """
     parts = {"bias_hold.spice": hold("xbias.", core), "bias_loads.spice": bias_loads(used=(7,)),
              "levels.spice": levels(bench.vcc)}
-    body = bench.block("lane_buffers", "buffer_core", parts)
-    found = bench.operating_point("buffer_core", bench.deck("clock buffers", body))
+    return block_nodes(bench, "lane_buffers", "buffer_core", "clock buffers", parts, "xcb0", BUFFER_NODES)
+
+
+def block_nodes(bench, deck, name, title, parts, instance, nodes):
+    """Operating point of a block deck: the voltages of the named inner nodes of one instance."""
+    body = bench.block(deck, name, parts)
+    found = bench.operating_point(name, bench.deck(title, body))
     if not found:
-        raise ngspice.SimulationError(f"the clock buffers' operating point failed; see {bench.dir / 'buffer_core'}")
-    missing = [node for node in BUFFER_NODES if f"xcb0.{node}" not in found]
+        raise ngspice.SimulationError(f"the operating point of {name} failed; see {bench.dir / name}")
+    missing = [node for node in nodes if f"{instance}.{node}" not in found]
     if missing:
-        raise ngspice.SimulationError(f"buffer_core gave no value for {', '.join(missing)}")
-    return {node: float(found[f"xcb0.{node}"]) for node in BUFFER_NODES}
+        raise ngspice.SimulationError(f"{name} gave no value for {', '.join(missing)}")
+    return {node: float(found[f"{instance}.{node}"]) for node in nodes}
 
 
 def buffer_seed(bench, core, prefix=""):
@@ -312,14 +317,8 @@ def converter_core(bench):
     near its solution. IB only sets the converter's currents, so a unit near
     the bias block's bandgap line serves every corner.
     """
-    body = bench.block("lane_converter", "converter_core", {"levels.spice": levels(bench.vcc)})
-    found = bench.operating_point("converter_core", bench.deck("clock converter, input held", body))
-    if not found:
-        raise ngspice.SimulationError(f"the converter's operating point failed; see {bench.dir / 'converter_core'}")
-    missing = [node for node in CONVERTER_NODES if f"xcv.{node}" not in found]
-    if missing:
-        raise ngspice.SimulationError(f"converter_core gave no value for {', '.join(missing)}")
-    return {node: float(found[f"xcv.{node}"]) for node in CONVERTER_NODES}
+    return block_nodes(bench, "lane_converter", "converter_core", "clock converter, input held",
+                       {"levels.spice": levels(bench.vcc)}, "xcv", CONVERTER_NODES)
 
 
 def converter_seed(bench, prefix="xlane.", names=tuple(f"xcv{k}" for k in range(8)) + ("xcvc2", "xcvc6"),
