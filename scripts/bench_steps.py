@@ -54,7 +54,7 @@ class Bench:
             return ngspice.run(text, self.dir / name, name, seed=seed, hold=seed and hold, seed_options=seed_options)
         finally:
             spent = ngspice.cpu_seconds() - before
-            self.cpu[name] = spent
+            self.cpu[name] = self.cpu.get(name, 0.0) + spent
             log(f"lane: {name} took {spent:.1f} CPU s")
 
     def folder(self, name):
@@ -265,8 +265,8 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
     return bench.block("lane_ring", name, parts)
 
 
-def ring_start(bench, name, text):
-    """The ring deck with every net held at its cold seed.
+def ring_starts(bench, name, text):
+    """The ring deck with every net held at a cold seed, once for each seed that converges.
 
     The seed tries RING_SEED_OPTIONS in turn, then the nets of the last ring
     deck of this bench that converged, as nodesets.
@@ -284,7 +284,31 @@ def ring_start(bench, name, text):
                 RING_SEED_OPTIONS.remove(options)
                 RING_SEED_OPTIONS.insert(0, options)
             bench.ring_solution = found
-            return text.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
+            yield text.replace("\n.control\n", "\n" + ngspice.held(found) + ".control\n", 1)
+
+
+def ring_start(bench, name, text):
+    """The ring deck held at its first cold seed that converges."""
+    for start in ring_starts(bench, name, text):
+        return start
+    raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {bench.dir / name}")
+
+
+# A held start can still fail in the real run, whose operating point has self-heating
+# on. With ring_tune's band MSB mirror at half, band 15 at slow_hot took its seed from
+# true gmin stepping, and the real run's gmin stepping then met a singular matrix. The
+# seed of the third option set started the same deck cleanly, so every seed is tried.
+def ring_held_run(bench, name, text):
+    """Run the ring deck from the first seed whose held start runs without error."""
+    failure = None
+    for start in ring_starts(bench, name, text):
+        try:
+            return bench.run(name, start, seed=False)
+        except ngspice.SimulationError as error:
+            log(f"lane: {name} failed from this seed, so the next seed is tried ({error})")
+            failure = error
+    if failure:
+        raise failure
     raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {bench.dir / name}")
 
 
@@ -292,7 +316,7 @@ def ring_run(bench, core, band, integral, name, stop=RING_STOP):
     """Ring run at one code from its cold seed: the time, the phase-0 clock and the ring's phase 0 less phase 4."""
     text = bench.deck(f"ring at band {band}, integral {integral}",
                       ring_body(bench, core, band, integral, name, stop), ["lane/ring.spice"])
-    bench.run(name, ring_start(bench, name, text), seed=False)
+    ring_held_run(bench, name, text)
     wave = read_wrdata(bench.dir / name / f"{name}.txt")
     return wave.scale, wave.vectors["ck0"], wave.vectors["ph"]
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from azorx import measure, ngspice  # noqa: E402
 from azorx.waveform import read_wrdata  # noqa: E402
-from bench_steps import bias_loads, hold, ring_body, ring_run, ring_start  # noqa: E402
+from bench_steps import bias_loads, hold, ring_body, ring_held_run, ring_run  # noqa: E402
 from model import ring  # noqa: E402
 
 # Every code acts on the ring through one current, ring_tune's TUNE output.
@@ -237,7 +237,7 @@ def proportional_step(bench, core, band=5, integral=512):
     name = "prop_step"
     body = ring_body(bench, core, band, integral, name, stop=VOTE_STOP, extra=vote_detectors(bench.vcc))
     text = bench.deck(f"ring with stepped votes at band {band}, integral {integral}", body, ["lane/ring.spice"])
-    bench.run(name, ring_start(bench, name, text), seed=False)
+    ring_held_run(bench, name, text)
     wave = read_wrdata(bench.dir / name / f"{name}.txt")
     crossings = measure.crossing_times(wave.scale, wave.vectors["ph"], 0.0)
     return vote_response(crossings)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -169,3 +170,54 @@ def test_typed_tables_hold_the_target_in_a_middle_half(corner):
     table = ring.TuningTable(case["bands_hz"])
     codes = [ring.integral_code(2.5e9, low, high) for low, high in table.bands]
     assert any(code is not None and 256 <= code <= 768 for code in codes)
+
+
+class SeedBench:
+    """A bench whose seeds and real runs succeed or fail as listed."""
+
+    def __init__(self, seeds, runs):
+        self.seeds = list(seeds)
+        self.runs = list(runs)
+        self.ring_solution = None
+        self.dir = Path("ring_runs")
+        self.started = []
+
+    def operating_point(self, name, text, options, folder=None):
+        return self.seeds.pop(0)
+
+    def run(self, name, text, seed=True):
+        self.started.append(text)
+        if not self.runs.pop(0):
+            raise SimulationError("singular matrix in the real run")
+        return "done"
+
+
+DECK = "* ring\n.control\ntran 1p 1n\n.endc\n"
+
+
+@pytest.fixture
+def steps(monkeypatch):
+    module = sys.modules["bench_steps"]
+    monkeypatch.setattr(module, "RING_SEED_OPTIONS", ["first", "second", "third"])
+    return module
+
+
+def test_a_failed_real_run_moves_on_to_the_next_seed(steps):
+    bench = SeedBench([{"a": 1.0}, None, {"a": 2.0}], [False, True])
+    assert steps.ring_held_run(bench, "deck", DECK) == "done"
+    assert len(bench.started) == 2
+    assert ".ic v(a)=1.0" in bench.started[0] and ".ic v(a)=2.0" in bench.started[1]
+    assert bench.ring_solution == {"a": 2.0}
+
+
+def test_the_real_run_error_stands_when_every_seed_fails(steps):
+    bench = SeedBench([{"a": 1.0}, None, None], [False])
+    with pytest.raises(SimulationError, match="singular matrix"):
+        steps.ring_held_run(bench, "deck", DECK)
+
+
+def test_no_converged_seed_is_an_error(steps):
+    bench = SeedBench([None, None, None], [])
+    with pytest.raises(SimulationError, match="every option set"):
+        steps.ring_held_run(bench, "deck", DECK)
+    assert bench.started == []
