@@ -114,6 +114,8 @@ What failed
 TIA decks without an operating point
    At x_fast_hot_low and x_slowdev_fastpass the seeded start of tia_ac and noise failed in both steps. The seed run without self-heating failed dynamic and true gmin stepping and source stepping, and its transient start stopped on the TIA's reference HBT (xqref). The real run, left without nodesets, then stopped at its operating point on the bias core's HBT (xq1). ``signoff/pending`` lists the same failure at slow_hot (and for noise at fast_hot), which were not rerun here. With the bias block replaced by ideal currents equal to its IB0 at that crossing, both decks converge at once and meet the rows (59.8 dBohm and 7.87 GHz, 1.31 uA at x_fast_hot_low). So the block works there, and the fault is the deck's start with the bias block in it, which stays listed with the TIA rows in ``signoff/pending``. The lowest bandwidth of any run is 6.03 GHz at x_fastdev_slowpass, where fast HBTs run hot into slow resistors and capacitors. It meets the 6 GHz row by 0.5%.
 
+   With the TIA decks' later starts (a held transient start, then the deck's own) both decks converge at those crossings on commit e33f413, run through ``scripts/front_ac.py`` with the crossing's model sections in front: tia_ac gives 59.79 dBohm and 7.35 GHz at x_fast_hot_low and 59.78 dBohm and 7.86 GHz at x_slowdev_fastpass, and noise 1.26 and 1.12 uA. At x_fastdev_slowpass tia_ac gives 61.39 dBohm and 6.17 GHz, which meets the 6 GHz row by 3%.
+
 clk_buf overstress with the PTAT bias at -40 C
    The clock buffer's output high sits IB times its common resistor below VCC, and that drop is PTAT (about 0.43 V at -40 C instead of 0.55 V). At the same time the input follower's and the pair's Vbe grow in the cold, so the off-side pair transistor's Vce is two Vbe plus 0.02 V minus the drop. With the stand-ins scaled to the bias block's output, conv_tran gives 1.63 V and five warnings at x_slowdev_fastpass, and 1.61 V and five warnings at the locked slow_cold (stand-ins at its 64.5 uA). The decks as they stand give 1.56 V and 1.46 V there, so the overstress is only seen with the lane's own bias. The buffer's tail now follows a Vbe/R reference, which holds the drop near 0.55 V, and the same runs give at most 1.49 V (Design failures, clock buffer overstress in the cold with the bias block's current). The table above keeps the figures of the release that was crossed.
 
