@@ -40,23 +40,10 @@ cc2 c2 0 30f
 cc6 c6 0 30f
 cwprop prop 0 30f
 
-* IB9 feeds all ten converters in the lane, so the eight on latch lines are here too
-xcvl0 dh dl l0 ib9 vcc vdd 0 cml2cmos
-cl0 l0 0 30f
-xcvl1 dh dl l1 ib9 vcc vdd 0 cml2cmos
-cl1 l1 0 30f
-xcvl2 dh dl l2 ib9 vcc vdd 0 cml2cmos
-cl2 l2 0 30f
-xcvl3 dh dl l3 ib9 vcc vdd 0 cml2cmos
-cl3 l3 0 30f
-xcvl4 dh dl l4 ib9 vcc vdd 0 cml2cmos
-cl4 l4 0 30f
-xcvl5 dh dl l5 ib9 vcc vdd 0 cml2cmos
-cl5 l5 0 30f
-xcvl6 dh dl l6 ib9 vcc vdd 0 cml2cmos
-cl6 l6 0 30f
-xcvl7 dh dl l7 ib9 vcc vdd 0 cml2cmos
-cl7 l7 0 30f
+* IB9 feeds all ten converters in the lane. The eight on latch lines load it here by their input
+* diodes alone, the only path that IB has into a converter. With the whole converters the
+* deck's operating point at slow_cold failed every seed option on some bands.
+xmib9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=2u m=80
 .include ring_seed.spice
 
 * detectors, static or with a vote pattern

@@ -256,7 +256,7 @@ def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
     latches themselves are left out, for the same operating-point reason as
     in the front end. `extra`, when given, replaces the four static detectors.
     """
-    seed = converter_seed(bench, "", ["xcv2", "xcv6"] + [f"xcvl{k}" for k in range(8)], inner=True)
+    seed = converter_seed(bench, "", ["xcv2", "xcv6"], inner=True)
     seed += ngspice.nodesets(buffer_seed(bench, core))
     detectors = extra or "".join(f"xpd{j} dh dl dh dl dh dl prop ib8 vcc 0 alex_pd\n" for j in range(4))
     parts = {
@@ -338,10 +338,10 @@ CONVERTER_NODES = ("pq", "nc", "taila", "an", "ap", "crep", "erep", "fref", "sre
 def converter_core(bench):
     """One cml2cmos on a 100 uA unit with its input held high: the voltage of every inner node.
 
-    The ring decks hold eight converters at that input, and their operating
-    point at slow_cold failed every fallback until each converter started
-    near its solution. IB only sets the converter's currents, so a unit near
-    the bias block's bandgap line serves every corner.
+    The ring decks' operating point at slow_cold failed its first seed
+    options until each converter started near its solution. IB only sets
+    the converter's currents, so a unit near the bias block's bandgap line
+    serves every corner.
     """
     return block_nodes(bench, "lane_converter", "converter_core", "clock converter, input held",
                        {"levels.spice": levels(bench.vcc)}, "xcv", CONVERTER_NODES)
