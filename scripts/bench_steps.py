@@ -129,9 +129,7 @@ def supplies(vcc, vdd):
 
 # Bias: the core's operating point, which the other decks hold by .ic
 
-# The bandgap line's diode stack is left free: held too, its diode's inner collector node
-# gave a singular matrix in the ring deck's real run at slow_hot.
-BANDGAP_LINE = ("gz", "hz", "hsz", "sz")
+BANDGAP_LINE = ("stk", "dio", "vz", "gz", "hz", "hsz", "sz")
 BIAS_NODES = ("base", "c1", "c2", "kick", "n1", "s2", "s3", "g1", "g2", "h0") + BANDGAP_LINE
 BIAS_UNITS = (1, 1, 1, 2, 8, 4, 1, 8, 4, 10, 1, 1)
 
