@@ -295,18 +295,24 @@ def ring_start(bench, name, text):
 
 
 # A held start can still fail in the real run, whose operating point has self-heating
-# on. With ring_tune's band MSB mirror at half, band 15 at slow_hot took its seed from
-# true gmin stepping, and the real run's gmin stepping then met a singular matrix. The
-# seed of the third option set started the same deck cleanly, so every seed is tried.
+# on. With ring_tune's band MSB mirror at half, the ring decks at slow_hot received a
+# NaN in the temperature limiting and then met a singular matrix in gmin stepping, from
+# every seed. A 1 Tohm shunt on every node, as in the third seed option set, took them
+# through, so a failed real run is tried once more with it before the next seed.
+REAL_RUN_FALLBACK = "rshunt=1e12 itl1=500 itl2=200"
+
+
 def ring_held_run(bench, name, text):
     """Run the ring deck from the first seed whose held start runs without error."""
     failure = None
     for start in ring_starts(bench, name, text):
-        try:
-            return bench.run(name, start, seed=False)
-        except ngspice.SimulationError as error:
-            log(f"lane: {name} failed from this seed, so the next seed is tried ({error})")
-            failure = error
+        for options in ("", REAL_RUN_FALLBACK):
+            deck = start.replace("\n.control\n", f"\n.option {options}\n.control\n", 1) if options else start
+            try:
+                return bench.run(name, deck, seed=False)
+            except ngspice.SimulationError as error:
+                log(f"lane: {name} failed from this start ({error})")
+                failure = error
     if failure:
         raise failure
     raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {bench.dir / name}")

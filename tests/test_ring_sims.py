@@ -202,16 +202,25 @@ def steps(monkeypatch):
     return module
 
 
-def test_a_failed_real_run_moves_on_to_the_next_seed(steps):
-    bench = SeedBench([{"a": 1.0}, None, {"a": 2.0}], [False, True])
+def test_a_failed_real_run_is_retried_with_the_shunt(steps):
+    bench = SeedBench([{"a": 1.0}], [False, True])
     assert steps.ring_held_run(bench, "deck", DECK) == "done"
     assert len(bench.started) == 2
-    assert ".ic v(a)=1.0" in bench.started[0] and ".ic v(a)=2.0" in bench.started[1]
+    assert "rshunt" not in bench.started[0]
+    assert f".option {steps.REAL_RUN_FALLBACK}\n.control" in bench.started[1]
+    assert ".ic v(a)=1.0" in bench.started[1]
+
+
+def test_a_start_that_fails_twice_moves_on_to_the_next_seed(steps):
+    bench = SeedBench([{"a": 1.0}, None, {"a": 2.0}], [False, False, True])
+    assert steps.ring_held_run(bench, "deck", DECK) == "done"
+    assert len(bench.started) == 3
+    assert ".ic v(a)=2.0" in bench.started[2] and "rshunt" not in bench.started[2]
     assert bench.ring_solution == {"a": 2.0}
 
 
 def test_the_real_run_error_stands_when_every_seed_fails(steps):
-    bench = SeedBench([{"a": 1.0}, None, None], [False])
+    bench = SeedBench([{"a": 1.0}, None, None], [False, False])
     with pytest.raises(SimulationError, match="singular matrix"):
         steps.ring_held_run(bench, "deck", DECK)
 
