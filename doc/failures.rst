@@ -418,6 +418,8 @@ Model bench stopping on a band gap
 
    Once ring_tune's integral range grew to about 2.5 band steps (Integral range too short for a centred code), the slip stopped being a fault of the product's rows. It makes every second band step two LSBs, and a range of 2.4 band steps or more still bridges that. The model bench on a patched copy of commit fda0e50 gives 56.8 MHz of least overlap at typ (schematic, 139 CPU-s), and a DC sweep of the patched cell through slow_cold's table gives about 46 MHz there. A slip that still moves a model row is the band MSB mirror at half (four units instead of eight). The top band then ends at 2.577 GHz at slow_hot in the model bench (309 CPU-s), under the 2.70 GHz row.
 
+   The band MSB mirror at half is now the planted slip. On a patched copy of commit a1a4e91 the first ring deck at slow_cold converged with its first option set, so the stop above did not come back. The model bench stopped at slow_hot instead. Source stepping had failed at band 0 there, so the later seeds came from gmin stepping, and the real run of band 15 at integral 1023, with self-heating on, received a NaN in the temperature limiting and then met a singular matrix in gmin stepping, which the bench takes as an error. The third option set's seed ran that deck cleanly, but the proportional-step deck (band 15, integral 619) then failed its real run in the same way from all four seeds. The same held start with a 1 Tohm shunt on every node and more Newton iterations (the third seed option set) ran it to its end. A ring deck whose real run fails is now tried once more with those options, and then from the next seed, so a clean run takes the same path as before. With the slip on commit 1de9db4, the model bench runs to its end at all five corners (schematic) and misses ring_band_high at slow_hot (2.577 GHz, 1253 CPU-s, the two retried decks taking 230 and 290 of them) and at slow_cold (2.653 GHz, 1450 CPU-s, on the parent commit, where no real run failed), while the unpatched design gives 2.824 and 2.920 GHz there.
+
 Plant words in time order
    The plant packed each word's samples in time order, so it handed the logic a slice of the stream whatever the lane did. In the lane of commit d7b467f the two halves of a word came from ring periods six apart, the PRBS checker and the integral path could not have worked on such words, and every logic-bench case still passed. The plant now fills one bank per latch line over the word's eight ring periods and reads the words through the lane's pin map, so a bank that holds other periods, or a map that differs from the lane's, changes the words.
 
