@@ -45,7 +45,10 @@ xcg2 VCC g2 cap_cmim w=20u l=20u                 $ 0.6 pF
 xmsz hsz g1 VCC VCC sg13_hv_pmos w=16u l=1u ng=2      $ a fifth of an output unit, 20 uA PTAT
 xmszc stk g2 hsz VCC sg13_hv_pmos w=16u l=1u ng=2     $ cascode
 xqd2 stk stk dio VSS npn13G2 Nx=1 selft=0             $ two-diode stack, 2 Vbe
-xqd1 dio dio VSS VSS npn13G2 Nx=1 selft=0
+xqd1 dcl dio VSS VSS npn13G2 Nx=1 selft=0
+* 20 mV in the lower diode's collector, which changes no Vbe. With the collector on the base,
+* the ring decks' real runs at slow_hot stopped on a singular matrix at its inner collector.
+xrdc dio dcl VSS rppd w=1u l=3.8u
 xqf gz stk vz VSS npn13G2 Nx=1 selft=0                $ follower leaves one Vbe across xrz
 xrz vz VSS VSS rppd w=0.5u l=20.6u                    $ 10.7 k, about 70 uA of Vbe/R
 xmnz sz n1 VSS VSS sg13_lv_nmos w=2u l=1u m=3         $ 30 uA PTAT share, which cancels the Vbe share's slope
