@@ -253,10 +253,11 @@ DETECTOR_LOAD = "rtieprop PROP VSS 12k"
 # slow_cold they leak too little even for that, and a 1 Tohm shunt on every
 # node is the fallback. At typ, where both converge, the shunt moved the
 # dynamic nodes by 32 mV and no logic level. With the capture clocks on phases 6
-# and 2 the piece at fast_cold starts with the other clock levels and failed both,
-# and converged with a 1 Gohm shunt, which only sets the start the real run holds.
+# and 2 the piece at fast_cold and fast_hot starts with the other clock levels and
+# failed both. It converges with a 100 Mohm shunt, which moved only the flops'
+# dynamic nodes (by up to 60 mV at fast_cold) and sets no more than the start.
 PIECE_OPTIONS = {"start_demux": ("noopiter gminsteps=0", "noopiter gminsteps=0 rshunt=1e12",
-                                 "noopiter gminsteps=0 rshunt=1e9")}
+                                 "noopiter gminsteps=0 rshunt=1e8")}
 START_PIECES = (
     ("start_core", lambda name: not re.fullmatch(r"x(lat|pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
     ("start_sampled", lambda name: SAMPLED_SIDE.fullmatch(name) is not None or name[0].lower() in "cr", TIED, ""),
