@@ -132,6 +132,8 @@ div_freq ran on the divider with its lock-up latch (commit e3e4c16, with its clk
 
 dac_dc above is the DAC of this release. The DAC with its bandgap reference (commit 87bfd6a, with the dac_dc deck that includes the real bias block) was run at x_slow_cold_high only, in 594 CPU-s. It gives a step of 1.384 uA over the whole range (1.388 uA near code 32), 7.7% under 1.5 uA, and 662 uA at full scale. Its worst step is -449.5 uA at code 363, a DNL of 326 LSB at code 364. Whether that point is a real fault of the new cell or a wrong solution of the deck's DC sweep was not checked. The other three crossings were not run with it.
 
+We ran both decks once more on commit e33f413, outside signoff. div_freq at x_slowdev_fastpass, on the flop with the wider precharge, still does not divide at 2.5 GHz: it prints no good division there and 7.64 ring periods of lead for the phase-2 word clock, so its fmax search finds no frequency at all. The lane at the locked slow_cold divides (its words form), so the miss is in the crossing of slow MOS with fast passives at low supply, which is not mended. dac_dc at x_slow_cold_high gives 1.382 uA a step near code 32 (7.9% under 1.5 uA) and a worst DNL of 0.06 LSB at code 31, but its full-scale point read 41.8 uA and its step at code 365 read zero after the DC sweep's operating point fell back to a transient, so the sweep above the low codes is void there, as it is at slow_hot, and the earlier 326 LSB point was not seen again.
+
 What was not run
 ----------------
 
