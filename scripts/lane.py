@@ -333,6 +333,10 @@ def lane_run(bench, core, dac, band, integral, delay, bits, front_seed):
 # that edge fell 5.0 ns after the last bit's end with the bit third in its
 # word, so 5.6 ns holds the worst place with room for the slow corners.
 LANE_TAIL = 5.6e-9
+# 1100 groups sent ahead of the preamble. They give the ring time to settle on the
+# data and put a capture edge before the first checked word at the slow corners,
+# where the first word the logic captured already held payload bits.
+LANE_LEAD = (1, 1, 0, 0) * 8
 
 
 def flop_timing(bench):
@@ -464,22 +468,23 @@ def main(mode):
 
     timing = flop_timing(bench)
     bits = prbs.lane_bits()
-    wave, log_path, _ = lane_run(bench, core, dac, band, integral, delay, bits, fe["seed"])
+    sent = list(LANE_LEAD) + bits
+    wave, log_path, _ = lane_run(bench, core, dac, band, integral, delay, sent, fe["seed"])
 
     # The analog figures come first, so that a corner whose words fail still prints them.
     time = wave.scale
     s_lat = wave.vectors["s_lat"]
     first_bit = delay + fe["delay"]
-    payload = first_bit + len(prbs.PREAMBLE) * UI
-    end = first_bit + len(bits) * UI
+    payload = first_bit + (len(LANE_LEAD) + len(prbs.PREAMBLE)) * UI
+    end = first_bit + len(sent) * UI
     window = time >= payload
-    eye = measure.eye_height_mv(time[window], s_lat[window], bits, UI, first_bit)
+    eye = measure.eye_height_mv(time[window], s_lat[window], sent, UI, first_bit)
     figure("eye_height_mv", eye.height_mv)
     figure("eye_error_pct", 100 * abs(fe["eye_model"] * 1e3 - eye.height_mv) / abs(eye.height_mv))
     edges = np.sort(np.concatenate([measure.crossing_times(time, wave.vectors[f"ck{k}"], 0.0, "rise")
                                     for k in (0, 2, 4, 6)]))
     edges = edges[(edges > payload) & (edges < end)]
-    margins = measure.sampling_margins_mv(time, s_lat, bits, UI, first_bit, edges)
+    margins = measure.sampling_margins_mv(time, s_lat, sent, UI, first_bit, edges)
     figure("one_margin_mv", margins.one_mv)
     figure("zero_margin_mv", margins.zero_mv)
     figure("phase_wander_ps", measure.phase_wander_ps(edges, first_bit, UI))
