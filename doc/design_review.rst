@@ -141,7 +141,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - cml2cmos took its input tail from the PTAT bias and its comparator current from (VCC - Vbe - Vgs)/R, so at slow_cold both fell by about a third and the two clock converters stopped, leaving no complete word.
      - high
      - The bias block's IB9 is now a bandgap line (a Vbe/R share and a PTAT share over rppd, 976 uA at typ, within 0.3% from -40 to 105 C), and cml2cmos mirrors its input tail, replica, followers' sinks and comparator tails from it. The comparator is two mirror halves with swapped inputs whose output paths are held complementary, so the clock's duty no longer follows the mirror's slow edge. The comparator's input swing holds within 5%, but its current follows the rppd sheet (-19% to +22% against typ), over the 10% asked, because no resistor of the kit spreads less than rppd. Since the data converter is now as slow as the clock converter, the capture clocks moved to phases 6 and 2 (Design failures, clock converter at slow MOS in the cold, and capture clocks after the converter change).
-     - conv_tran on the bias block at the five corners (48.9 to 50.4% duty) and at the four crossings outside CI (48.5 to 52.4%), commit 3d46c32. The lane at slow_cold forms complete words (127 bits checked, lane bench, slow_cold, commit 3d46c32), and its bit errors are judged in CI.
+     - conv_tran on the bias block at the five corners (48.9 to 50.4% duty) and at the four crossings outside CI (48.5 to 52.4%), commit 3d46c32. The lane carries 127 bits without error on the words at all five corners, slow_cold included (lane bench runs of commit 352a9df, schematic), and CI runs it at every corner.
    * - R12
      - BAND took the first band whose top reached 2.5 GHz, so the integral code landed near the top of its band (1011 of 1023 at slow_hot) and saturated after about 2.5 K of warming, with nothing to re-band in LOCK or DATA.
      - high

@@ -396,6 +396,8 @@ Clock converter at slow MOS in the cold with the bias block's current
 Capture clocks after the converter change
    With both converter kinds on the bandgap line the data converter is as slow as the clock converter (237 and 244 ps at typ, conv_tran), where the clock path used to lag by about 75 ps. On phases 5 and 1 the first rank then had too little setup on the last line of each capture group. The lane at slow_hot (commit 3d46c32, schematic) printed -35 and -71 ps of setup slack on lines 3 and 7 and stopped at the word check, and the lane at slow_cold gave 3 errors in 127 bits with -39 ps on line 7. Read from those waveforms, the capture edge had 80 and 77 ps from the last data change on lines 3 and 7 at slow_hot (110 ps of setup there) and 111 ps to the next change on line 0 at slow_cold (66 ps of hold). The capture clocks moved to phases 6 and 2, as the plan first had them. That adds 50 ps of setup at every corner and takes 50 ps of hold. At typ the lane then gives 0 errors in 127 bits with 93 ps of setup slack on line 3 and 14 ps of hold slack on line 0 (lane bench, typ, commit cdd240a, schematic). The window is tight. Each group spans 150 ps of launch across its four lines, the flop's aperture is 172 ps at slow_hot, and the best capture point moves by about 40 ps from typ to slow_hot, so no one phase leaves margin at every corner. Capturing pairs of lines on four clocks, or a first-rank flop with a shorter aperture, would widen it.
 
+   At slow_hot the lane still stopped at the word check, with the message that the first checked word had no capture edge before it. The divider and converters start later there, so the first word that the logic captured already held payload bits, and the ring was still settling on the data during the first words (line 3 had 60 ps from the last data change to its capture edge in the first 2 ns against 141 ps later on). The lane bench now sends 32 bits of 1100 ahead of the 16-bit preamble. The lane bench runs of commit 352a9df then give 0 errors in 127 bits at all five corners (schematic), and the thinnest first-rank margins are 13 ps of setup at slow_hot and 1 ps of hold at slow_cold.
+
 Ring decks with the bandgap line
    Moving the ring deck's two clock converters from phases 1 and 5 to 2 and 6 made the band 7 deck at slow_cold fail every seed option set and the earlier deck's nets (lane bench, slow_cold, commit cdd240a). The eight latch-line converters in that deck have static inputs and only load IB9, so they are now its input diodes alone (one diode of 80 units on IB9), which loads the bias output exactly as the eight converters do, since IB reaches nothing else in a converter. The deck's seeds at slow_cold then converged in 4 to 59 CPU-s for every band. At slow_hot the real run after a seed sometimes stops on a singular matrix at the bandgap line's lower stack diode, which has no self-heating. With self-heating on in that diode the ring decks run, but the DAC step deck at slow_hot fails from both its starts. The diode now has about 1 kohm in its collector (20 mV, no change of Vbe), and the ring decks at slow_hot for bands 4, 13 and 15 and tia_ac there then ran from their first start (schematic, outside signoff, with the ring decks' retries of a failed real run in place). Left out of the decks' bias holds, the diode stack did not stop that, and the noise deck's start inside the lane bench at slow_hot then failed, so the stack is held with the rest of the bias core.
 

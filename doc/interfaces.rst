@@ -82,15 +82,16 @@ So line 2j's bank output Q_c drives pin DW[4c+j] and line 2j+1's drives EW[4c+j]
 
 The banks launch on the rising edge of clk_word (lines 0 to 3) and half a ring period later (lines 4 to 7, on CKW2). The logic captures both words on the falling edge of clk_word, four ring periods (1.6 ns at 2.5 GHz) after the launch, which leaves more than a ring period on either side of the capture at every corner. For the logic's timing the words are inputs on clk_word's falling edge, with the input delays below taken from clk_word's rising edge at the lane's CLKW pin.
 
-The table gives the delay from clk_word's rising edge at the CLKW pin to the word pins' changes, in ps, from the lane bench in the CI run of commit 48aa708 (schematic, every bank's pins over the payload). slow_cold gives no figure, because its clock converters do not switch yet.
+The table gives the latest delay from clk_word's rising edge at the CLKW pin to a word pin's change, in ps, from the lane bench runs of commit 352a9df (schematic, every bank's pins over the payload). The earliest change of lines 0 to 3 was 150 ps at fast_cold in the lane bench of the CI run of commit 48aa708, before the capture clocks moved to phases 6 and 2. The banks of lines 0 to 3 take clk_word itself, so their launch does not depend on the capture phase.
 
-========= ============================= ==================== ====================
-corner    lines 0 to 3, earliest change lines 0 to 3, latest lines 4 to 7, latest
-========= ============================= ==================== ====================
-typ       205                           235                  389
-slow_hot  283                           329                  468
-fast_cold 150                           172                  338
-fast_hot  160                           180                  344
-========= ============================= ==================== ====================
+========== ==================== ====================
+corner     lines 0 to 3, latest lines 4 to 7, latest
+========== ==================== ====================
+typ        235                  391
+slow_hot   328                  474
+slow_cold  323                  473
+fast_cold  172                  341
+fast_hot   180                  345
+========== ==================== ====================
 
 The flow should therefore constrain data_word and edge_word against clk_word's falling edge with an input delay of at most 0.5 ns and at least 0.15 ns after the rising edge, which leaves about 1.1 ns of setup and 1.7 ns of hold at the logic's pins at 2.5 GHz (the bench prints the measured margins as capture_setup_ps and capture_hold_ps). During the band search the ring runs up to its top frequency (4.40 GHz at fast_cold in the model bench), where half a clk_word period is 0.91 ns, still longer than the latest launch.

@@ -30,16 +30,16 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (143 sent: the 16-bit preamble, then PRBS7), judged on the 32-bit words read at clk_word's falling edge with one latency, on the codes that the logic found on the typical model (band 5, integral 628, DAC 46); 0 edge bits in 63 disagree with their data neighbours, and the logic's prbs_check counts 0 errors in the 3 words that lie wholly in the payload | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | met at typ, slow_hot, fast_cold and fast_hot; slow_cold forms no word (pending) |
-| latch-input eye and margins at the sampling instants | 802 mVppd inner eye, 405 mV one-side and 399 mV zero-side margin | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | the eye row is held at the slow corners with the extracted TIA: pending |
-| sampling phase wander, peak to peak | 6.1 ps over the payload | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | |
-| demultiplexer slack, worst line | first rank 50 ps setup (line 7), 61 ps hold (line 0); word banks 59 ps setup, 153 ps hold; clk_div's phase-1 retiming 197 ps setup, 51 ps hold; the words at the logic's pins settle 1229 ps before clk_word's falling edge and hold 1791 ps after it | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708), against tspc_char's apertures at the same corner | |
-| analog lane energy with ring, logic excluded | 20.1 pJ/bit | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | met |
-| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708) | met at typ, slow_hot, fast_cold and fast_hot; slow_cold prints 0 but its bench stops at the demultiplexer's clocks (pending) |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (175 sent: 32 bits of 1100 while the ring settles, the 16-bit preamble, then PRBS7), judged on the 32-bit words read at clk_word's falling edge with one latency, on the codes that the logic found on the typical model (band 5, integral 628, DAC 46); 0 edge bits in 63 disagree with their data neighbours, and the logic's prbs_check counts 0 errors in the 3 words that lie wholly in the payload | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | met at all five corners (table below) |
+| latch-input eye and margins at the sampling instants | 806 mVppd inner eye, 406 mV one-side and 399 mV zero-side margin | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | the eye row is met at the slow corners on the schematic; the extracted TIA comes with its layout (pending) |
+| sampling phase wander, peak to peak | 6.8 ps over the payload | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | |
+| demultiplexer slack, worst line | first rank 88 ps setup, 13 ps hold (line 0); word banks 59 ps setup, 156 ps hold; clk_div's retiming 196 ps setup, 50 ps hold; the words at the logic's pins settle 1226 ps before clk_word's falling edge and hold 1791 ps after it | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df), against tspc_char's apertures at the same corner | the first rank's window is tight at every corner (table below) |
+| analog lane energy with ring, logic excluded | 20.4 pJ/bit | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | met |
+| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | met at all five corners |
 | centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 46 from the logic trained on the model | lane bench's block simulations and training, typ, schematic (the CI run of commit 48aa708) | |
 | ring band and integral code for 2.5 GHz | band 5, integral 628 from the logic trained on the model, 2.5002 GHz in the ring run at those codes | lane bench, typ, schematic (the CI run of commit 48aa708) | |
 | front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
-| latch-input eye, model | 804 mVppd, 0.16% from the transistor lane | lane, typ, schematic, 3 ps lane step (the CI run of commit 48aa708), model (peak distortion at the TIA output through the limiter's DC transfer) | met at typ, slow_hot, fast_cold and fast_hot; slow_cold's bench stops before signoff takes it (pending) |
+| latch-input eye, model | 804 mVppd, 0.23% from the transistor lane | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df), model (peak distortion at the TIA output through the limiter's DC transfer) | met at all five corners (0.05% to 8.0%) |
 | TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | met on the schematic; the extracted TIA comes with its layout (pending) |
 | TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
@@ -64,17 +64,17 @@ Each block's shortest bench was also run once at four crossed corners outside th
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
-The lane at each corner in the CI run of commit 48aa708 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them. The CI run took 26 minutes of wall time on this machine's eight cores.
+The lane at each corner in the lane bench runs of commit 352a9df (schematic, 3 ps lane step, on the codes that the logic found on that corner's model, one run a corner with the five corners and three model runs sharing the eight cores). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them.
 
 | corner | band, integral, DAC | bit errors / bits checked (words) | edge bits off / checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst slack, setup / hold, ps: first rank, bank, retiming | words at the logic, settled / held, ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 802 (0.16%) | 405, 399 | 6.1 | 20.1 | 0 | 50 / 61, 59 / 153, 197 / 51 | 1229 / 1791 | 793 |
-| slow_hot | 11, 622, 46 | 0 / 127 (4) | 0 / 63 | 668 (2.1%) | 343, 323 | 5.2 | 18.9 | 0 | 16 / 41, 87 / 55, 84 / 118 | 1156 / 1869 | 1383 |
-| fast_cold | 1, 573, 45 | 0 / 127 (5) | 0 / 63 | 762 (0.03%) | 381, 381 | 5.8 | 21.5 | 0 | 63 / 80, 46 / 216, 253 / 34 | 1273 / 1739 | 986 |
-| fast_hot | 1, 420, 44 | 0 / 127 (5) | 0 / 63 | 1034 (7.7%) | 534, 500 | 4.8 | 29.3 | 0 | 71 / 80, 57 / 209, 245 / 42 | 1265 / 1751 | 1275 |
-| slow_cold | 10, 718, 49 | none: the phase-5 clock converter does not switch, so no word forms | | (560, 0.78%) | (280, 278) | (14.2) | (12.9) | (0) | | | (1056 before the bench stopped) |
+| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 806 (0.23%) | 406, 399 | 6.8 | 20.4 | 0 | 88 / 13, 59 / 156, 196 / 50 | 1226 / 1791 | 1082 |
+| slow_hot | 11, 623, 47 | 0 / 127 (5) | 0 / 63 | 674 (2.49%) | 335, 335 | 4.3 | 19.0 | 0 | 13 / 20, 97 / 48, 91 / 117 | 1144 / 1873 | 1770 |
+| slow_cold | 10, 675, 49 | 0 / 127 (4) | 0 / 63 | 564 (0.06%) | 282, 282 | 12.7 | 14.1 | 0 | 46 / 1, 79 / 59, 108 / 104 | 1155 / 1860 | 1568 |
+| fast_cold | 1, 573, 45 | 0 / 127 (5) | 0 / 63 | 763 (0.05%) | 382, 381 | 5.5 | 22.1 | 0 | 113 / 30, 46 / 217, 253 / 34 | 1272 / 1738 | 1465 |
+| fast_hot | 1, 421, 44 | 0 / 127 (5) | 0 / 63 | 1037 (7.99%) | 536, 498 | 4.2 | 29.3 | 0 | 116 / 29, 57 / 209, 246 / 42 | 1264 / 1751 | 1919 |
 
-The figures in parentheses were printed by the slow_cold bench before it stopped at the first rank's clock, which never rises after the preamble, and signoff takes none of them. The two clock converters get too little input swing from their PTAT input tail in the cold, which is not mended yet (Design failures, clock converter at slow MOS in the cold). Every corner trains to an integral code between 256 and 768. The worst first-rank setup slack is 16 ps at slow_hot, on line 3, with tspc_char's 110 ps setup on the loaded clock. fast_hot's 29.3 pJ/bit follows the bias block's PTAT output, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
+Every corner trains to an integral code between 256 and 768 and carries its 127 bits without error. The first rank's window is the thinnest margin: 13 ps of setup at slow_hot and 1 ps of hold at slow_cold, on the last and first line of a capture group. With both converter kinds on the bias block's bandgap line the data path is as slow as the clock path, so the capture clocks sit on phases 6 and 2, and no single phase leaves more at every corner (Design failures, capture clocks after the converter change). fast_hot's 29.3 pJ/bit follows the bias block's PTAT outputs, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
 
 ## The logic
 
@@ -86,21 +86,21 @@ The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Ica
 
 The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
 
-The model's rows at the five corners, from the model bench in the CI run of commit 48aa708, on schematic blocks:
+The model's rows at the five corners, from the model part of the lane bench runs of commit 352a9df, on schematic blocks:
 
-| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | trained band, integral | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.779 / 3.507 / 3.507 | 138.5 | 2.44 | 6.2 | 0.143%, 87 ps | 1.503 | 168 | 23.9 | 5, 628 | 167 |
-| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 1.96 | 6.3 | 0.110%, 124 ps | 1.349 | 208 | 33.7 | 11, 623 | 451 |
-| slow_cold | 1.438 / 2.920 / 2.920 | 116.7 | 1.95 | 5.5 | 0.110%, 127 ps | 1.309 | 142 | 23.5 | 10, 718 | 269 |
-| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.11 | 8.4 | 0.192%, 57 ps | 1.677 | 142 | 17.3 | 1, 573 | 176 |
-| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.08 | 7.4 | 0.188%, 62 ps | 1.691 | 142 | 24.7 | 1, 421 | 367 |
+| corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | trained band, integral |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.779 / 3.493 / 3.493 | 133.0 | 2.74 | 7.4 | 0.161%, 100 ps | 1.503 | 168 | 24.1 | 5, 628 |
+| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 1.98 | 5.9 | 0.111%, 124 ps | 1.293 | 208 | 33.5 | 11, 623 |
+| slow_cold | 1.439 / 2.920 / 2.920 | 112.0 | 1.97 | 5.6 | 0.112%, 129 ps | 1.307 | 142 | 23.5 | 10, 676 |
+| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.14 | 7.5 | 0.194%, 61 ps | 1.677 | 142 | 17.3 | 1, 573 |
+| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.09 | 8.2 | 0.189%, 63 ps | 1.691 | 142 | 24.9 | 1, 421 |
 
 The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it. The model trains by the logic's band rule, so its loop runs at the band and code in the table above, and its lock time counts the second band search where the first lands above code 768.
 
 ### Ring tuning
 
-ring_tune's integral range spans 2.4 to 2.8 band steps at every corner, so the middle half of each band reaches the middle half of the next, and some band holds 2.5 GHz between integral codes 256 and 768. The band search can then end near mid-range and leave the integral path room for the ring's drift with temperature (about 350 ppm/K) after training. The price is a coarser integral step than the plan's 100 ppm at the fast corners. Even there a step is under a tenth of one proportional vote (0.11 to 0.19%). From the same runs' tuning tables:
+ring_tune's integral range spans 2.4 to 2.8 band steps at every corner, so the middle half of each band reaches the middle half of the next, and some band holds 2.5 GHz between integral codes 256 and 768. The band search can then end near mid-range and leave the integral path room for the ring's drift with temperature (about 350 ppm/K) after training. The price is a coarser integral step than the plan's 100 ppm at the fast corners. Even there a step is under a tenth of one proportional vote (0.11 to 0.19%). From the tuning tables of the model bench in the CI run of commit 48aa708:
 
 | corner | band, integral code nearest mid-range for 2.5 GHz | integral step there, ppm of 2.5 GHz | integral range, band steps (bands 0 to 14) | first band reaching 2.5 GHz, its code |
 |---|---|---|---|---|
