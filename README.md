@@ -64,15 +64,15 @@ Each block's shortest bench was also run once at four crossed corners outside th
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
-The lane at each corner in the lane bench runs of commit 352a9df (schematic, 3 ps lane step, on the codes that the logic found on that corner's model, one run a corner with the five corners and three model runs sharing the eight cores). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them.
+The lane at each corner in the CI run of commit 65dbe51 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them. The figures equal those of the lane bench runs of commit 352a9df, whose circuits and benches are the same. The CI run took 47 minutes of wall time on this machine's eight cores.
 
 | corner | band, integral, DAC | bit errors / bits checked (words) | edge bits off / checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst slack, setup / hold, ps: first rank, bank, retiming | words at the logic, settled / held, ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 806 (0.23%) | 406, 399 | 6.8 | 20.4 | 0 | 88 / 13, 59 / 156, 196 / 50 | 1226 / 1791 | 1082 |
-| slow_hot | 11, 623, 47 | 0 / 127 (5) | 0 / 63 | 674 (2.49%) | 335, 335 | 4.3 | 19.0 | 0 | 13 / 20, 97 / 48, 91 / 117 | 1144 / 1873 | 1770 |
-| slow_cold | 10, 675, 49 | 0 / 127 (4) | 0 / 63 | 564 (0.06%) | 282, 282 | 12.7 | 14.1 | 0 | 46 / 1, 79 / 59, 108 / 104 | 1155 / 1860 | 1568 |
-| fast_cold | 1, 573, 45 | 0 / 127 (5) | 0 / 63 | 763 (0.05%) | 382, 381 | 5.5 | 22.1 | 0 | 113 / 30, 46 / 217, 253 / 34 | 1272 / 1738 | 1465 |
-| fast_hot | 1, 421, 44 | 0 / 127 (5) | 0 / 63 | 1037 (7.99%) | 536, 498 | 4.2 | 29.3 | 0 | 116 / 29, 57 / 209, 246 / 42 | 1264 / 1751 | 1919 |
+| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 806 (0.23%) | 406, 399 | 6.8 | 20.4 | 0 | 88 / 13, 59 / 156, 196 / 50 | 1226 / 1791 | 1147 |
+| slow_hot | 11, 623, 47 | 0 / 127 (5) | 0 / 63 | 674 (2.49%) | 335, 335 | 4.3 | 19.0 | 0 | 13 / 20, 97 / 48, 91 / 117 | 1144 / 1873 | 1745 |
+| slow_cold | 10, 675, 49 | 0 / 127 (4) | 0 / 63 | 564 (0.06%) | 282, 282 | 12.7 | 14.1 | 0 | 46 / 1, 79 / 59, 108 / 104 | 1155 / 1860 | 1598 |
+| fast_cold | 1, 573, 45 | 0 / 127 (5) | 0 / 63 | 763 (0.05%) | 382, 381 | 5.5 | 22.1 | 0 | 113 / 30, 46 / 217, 253 / 34 | 1272 / 1738 | 1498 |
+| fast_hot | 1, 421, 44 | 0 / 127 (5) | 0 / 63 | 1037 (7.99%) | 536, 498 | 4.2 | 29.3 | 0 | 116 / 29, 57 / 209, 246 / 42 | 1264 / 1751 | 1910 |
 
 Every corner trains to an integral code between 256 and 768 and carries its 127 bits without error. The first rank's window is the thinnest margin: 13 ps of setup at slow_hot and 1 ps of hold at slow_cold, on the last and first line of a capture group. With both converter kinds on the bias block's bandgap line the data path is as slow as the clock path, so the capture clocks sit on phases 6 and 2, and no single phase leaves more at every corner (Design failures, capture clocks after the converter change). fast_hot's 29.3 pJ/bit follows the bias block's PTAT outputs, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
 
@@ -122,19 +122,19 @@ ngspice's own operating point of the whole lane fails in every fallback, so the 
 
 The bench's decks are plain ngspice decks in `benches/` (`lane_bias_core.sp`, `lane_front.sp`, `lane_buffers.sp`, `lane_ring.sp`, `dac_step.sp`, `ring_tune_dc.sp` and `lane_whole.sp`). For each run the bench writes the parts that change into the run folder, where the deck includes them: supplies, code drivers, held and seeded nets, bias loads, the photocurrent, the detectors, the swept codes, and `settings.spice` with the stop time, largest step and wave file of the transient. The whole-lane deck gets its parts in place of its include lines instead, because its one text runs in the three start pieces' folders and the lane's, and in the behavioural lane test. The steps that the lane, model and TIA benches share (run folder, bias core, clock buffers' reference and ring deck) are in `scripts/bench_steps.py`.
 
-| step | gives | CPU s, typ |
+| step | gives | CPU s, typ (CI run of commit 65dbe51) |
 |---|---|---|
-| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 27 |
-| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 127 |
+| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 44 |
+| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 162 |
 | noise deck | the model's input-referred noise | 1 |
-| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 5 |
-| ring run at the trained codes | the start phase | 26 |
-| tspc_dff characterisation, first rank and word bank | the flops' setup and hold on the lane's loaded clock | 32 |
-| start pieces | the voltages the lane's operating point holds | 63 |
-| lane transient, 20.2 ns | bits, eye, margins, energy, slack | 512 |
-| in all | | 793 |
+| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 6 |
+| ring run at the trained codes | the start phase | 34 |
+| tspc_dff characterisation, first rank and word bank | the flops' setup and hold on the lane's loaded clock | 37 |
+| start pieces | the voltages the lane's operating point holds | 115 |
+| lane transient, 23.4 ns | bits, eye, margins, energy, slack | 749 |
+| in all | | 1147 |
 
-The figures are the CPU seconds of the typical run in the CI run of commit 48aa708, single-threaded, with the other corners and benches running on the same eight cores. The lane bench took 793 to 1383 CPU-s a corner there (slow_hot the most), under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 26 minutes of wall time, under its 60. CPU seconds on this machine move with its load: the same typical bench took 1,535 CPU-s beside six other simulations during design. The second start piece holds the front end and the ring out and takes 51 CPU-s at typ, where it took 261 with them. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it. At slow_cold the bench stops at the demultiplexer's clocks after the transient, as the table above says.
+The lane bench took 1147 to 1910 CPU-s a corner in the CI run of commit 65dbe51 (fast_hot the most), single-threaded with the other corners and benches on the same eight cores, under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 47 minutes of wall time, under its 60. CPU seconds on this machine move with its load. The second start piece holds the front end and the ring out. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it, and it starts with 32 bits of 1100 ahead of the 16-bit preamble, so that the ring settles and a capture edge comes before the first checked word.
 
 ## Using it
 
