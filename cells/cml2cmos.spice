@@ -7,7 +7,7 @@
 
 * IB is the bias block's bandgap line, Vbe/R plus a PTAT share over rppd. The input swing,
 * tail current into an rppd load, then holds in volts, and every current follows only the
-* rppd sheet (-12% to +14% over the corners). The PTAT line lost a third of the swing and
+* rppd sheet (-12% to +15% over the corners). The PTAT line lost a third of the swing and
 * of the comparator current in the cold.
 
 * IB input and mirrors, 10 uA a unit
