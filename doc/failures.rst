@@ -370,9 +370,9 @@ Clock converter at slow MOS in the cold with the bias block's current
 
    The duty then held within 45 to 55% and the swing within 3% at the five corners, at the price of 60 ps more delay and twice the VDD current. Its ring decks at slow_cold converged only through later fallbacks (a 1 Tohm shunt with more Newton iterations, or an earlier deck's nets), and in a lane bench run at slow_cold with it the stepped-vote deck converged on its second option set (162 CPU-s of seed), training chose band 10 at code 721, and the ring deck at those codes then failed its cold seed with every option set and with the earlier deck's nets, so the lane itself never ran with it. That cell did not land.
 
-   The third version keeps the second one's comparator and output stages and moves the reference out of the cell. The bias block's IB9 now comes from a bandgap line of its own: a Vbe/R share (a two-diode stack fed 20 uA from the PTAT line, and a follower that leaves one Vbe across 10.7 kohm of rppd, about 70 uA) plus a 30 uA PTAT share from the core's mirror, summed in a cascoded HV PMOS reference of 100 uA. bias_op gives IB9 974.5, 975.9 and 977.1 uA at -40, 27 and 105 C at typ, and 871 uA at slow_cold and 1102 uA at fast_hot, so the line follows the rppd sheet and hardly the temperature. The converter mirrors everything from IB, a diode of ten 10 uA units: the input tail, the replica, the followers' sinks, and through a PMOS turn-around the two comparator tails. With this reference the input tail had to grow from 150 to 180 uA, since at 150 uA the clock's duty at slow_hot was 29.9% with a 268 mV comparator swing (conv_tran, schematic), and 49.3% at 323 mV. A weaker first cross-coupled pair (0.25u and 0.5u) and second inverters with 2.5u of nMOS brought the duty at x_slowdev_fastpass from 55.5 to 52.4%.
+   The third version keeps the second one's comparator and output stages and moves the reference out of the cell. The bias block's IB9 now comes from a bandgap line of its own: a Vbe/R share (a two-diode stack fed 20 uA from the PTAT line, and a follower that leaves one Vbe across 10.7 kohm of rppd, about 70 uA) plus a 30 uA PTAT share from the core's mirror, summed in a cascoded HV PMOS reference of 100 uA. bias_op on the bias block of commit 51046af gives IB9 974.5, 975.9 and 977.1 uA at -40, 27 and 105 C at typ, and 871 uA at slow_cold and 1102 uA at fast_hot, so the line follows the rppd sheet and hardly the temperature. The converter mirrors everything from IB, a diode of ten 10 uA units: the input tail, the replica, the followers' sinks, and through a PMOS turn-around the two comparator tails. With this reference the input tail had to grow from 150 to 180 uA, since at 150 uA the clock's duty at slow_hot was 29.9% with a 268 mV comparator swing (conv_tran, schematic), and 49.3% at 323 mV. A weaker first cross-coupled pair (0.25u and 0.5u) and second inverters with 2.5u of nMOS brought the duty at x_slowdev_fastpass from 55.5 to 52.4%.
 
-   Three things broke operating points on the way. The ring decks set only the converters' input collectors, and the band 0 deck at slow_cold then failed its first two seed option sets, so every converter in a ring deck is now seeded from the operating point of one converter with its input held (converter_core), and that deck converges on its first set. The bias core's own start stopped on a singular matrix at x_slow_cold_high, and with the emitter nodes set as well it failed at slow_cold, so the second is a fallback. The TIA decks at slow_hot failed from both starts with nodesets on the whole new line at 27 C values, and converge with nodesets on its output reference only, while the DAC step deck at slow_hot converges only with the line left to Newton. A reference for the comparator tails under a replica of a comparator input held their current at 21.3 times the reference at every corner, where the plain diode gives 7% less at the slow corners, but with it and the weaker cross-coupled pair together the lane's band 0 ring deck at slow_cold failed all three seed option sets (each change alone converged), so it was left out.
+   Three things broke operating points on the way. The ring decks set only the converters' input collectors, and the band 0 deck at slow_cold then failed its first two seed option sets, so every converter in a ring deck is now seeded from the operating point of one converter with its input held (converter_core), and that deck converges on its first set. The bias core's own start stopped on a singular matrix at x_slow_cold_high, and with the emitter nodes set as well it failed at slow_cold, so the second is a fallback. The TIA decks at slow_hot failed from both starts with nodesets on the whole new line at 27 C values, and converge with nodesets on its output reference only, while the DAC step deck at slow_hot converges only with the line left to Newton. Left to Newton, the same deck then failed at fast_cold, so it now tries the whole bias core as its seed first and the core without the line second. A reference for the comparator tails under a replica of a comparator input held their current at 21.3 times the reference at every corner, where the plain diode gives 7% less at the slow corners, but with it and the weaker cross-coupled pair together the lane's band 0 ring deck at slow_cold failed all three seed option sets (each change alone converged), so it was left out.
 
    conv_tran on the bias block (IB9 into ten converters, IB7 into eight clock buffers) gives, on the schematic of commit 3d46c32 with 20 to 80% edges (the crossings run through the same script outside signoff, with the crossing's model sections, temperature and supplies in front):
 
@@ -400,6 +400,9 @@ Capture clocks after the converter change
 
 Ring decks with the bandgap line
    Moving the ring deck's two clock converters from phases 1 and 5 to 2 and 6 made the band 7 deck at slow_cold fail every seed option set and the earlier deck's nets (lane bench, slow_cold, commit cdd240a). The eight latch-line converters in that deck have static inputs and only load IB9, so they are now its input diodes alone (one diode of 80 units on IB9), which loads the bias output exactly as the eight converters do, since IB reaches nothing else in a converter. The deck's seeds at slow_cold then converged in 4 to 59 CPU-s for every band. At slow_hot the real run after a seed sometimes stops on a singular matrix at the bandgap line's lower stack diode, which has no self-heating. With self-heating on in that diode the ring decks run, but the DAC step deck at slow_hot fails from both its starts. The diode now has about 1 kohm in its collector (20 mV, no change of Vbe), and the ring decks at slow_hot for bands 4, 13 and 15 and tia_ac there then ran from their first start (schematic, outside signoff, with the ring decks' retries of a failed real run in place). Left out of the decks' bias holds, the diode stack did not stop that, and the noise deck's start inside the lane bench at slow_hot then failed, so the stack is held with the rest of the bias core.
+
+Demultiplexer start piece with the capture clocks on phases 6 and 2
+   With the capture clocks moved, the held converter outputs start the divider and the demultiplexers with the other clock levels (the phase-6 clock high, the phase-2 clock low). The lane's demultiplexer start piece then failed both its option sets at fast_cold and fast_hot, at the divider's input clock driver (lane bench runs of commit cdd240a). Run again by hand, the piece converged with a 1 Gohm shunt at fast_cold and with a 100 Mohm shunt at both, so a 100 Mohm shunt is now its last option set. It moved only the flops' dynamic nodes, by up to 60 mV at fast_cold, and it sets no more than the start that the real run holds and lets go.
 
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.

@@ -56,7 +56,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.40 GHz at fast_cold and 2.82 GHz at slow_hot (model bench, commit fda0e50); at slow_hot the sweep's step leaves 2.7 to 2.82 GHz untested |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
-| bias output IB9, the converters' bandgap line | 975.9 uA (typ; 974.5 at -40 C and 977.1 at 105 C), 871.5 (slow_cold), 1102.4 (fast_hot) | bias_op, schematic | follows the rppd sheet, not the temperature |
+| bias output IB9, the converters' bandgap line | 975.9 uA (typ; 974.5 at -40 C and 977.1 at 105 C), 871.5 (slow_cold), 1102.4 (fast_hot) | bias_op on the bias block of commit 51046af, before the 1 kohm in the stack diode's collector (not rerun since), schematic | follows the rppd sheet, not the temperature |
 
 The 127 bits show that the transistor lane carries data; so short a run says nothing about the error rate. The model's error-rate figures are estimates, with the noise and jitter that each states.
 
