@@ -243,7 +243,8 @@ def ring_ic(vcc, prefix=""):
 # failed both, and converged from the tuning table deck's nets as nodesets.
 # With the converters on the bias block's bandgap line, a third set with a 1 Tohm shunt
 # on every node and more Newton iterations, as conv_tran runs, is the last fallback.
-RING_SEED_OPTIONS = ["noopiter gminsteps=0", "", "rshunt=1e12 itl1=500 itl2=200"]
+SHUNT_OPTIONS = "rshunt=1e12 itl1=500 itl2=200"
+RING_SEED_OPTIONS = ["noopiter gminsteps=0", "", SHUNT_OPTIONS]
 
 
 def ring_body(bench, core, band, integral, name, stop=RING_STOP, extra=""):
@@ -304,14 +305,13 @@ def ring_start(bench, name, text):
 # NaN in the temperature limiting and then met a singular matrix in gmin stepping, from
 # every seed. A 1 Tohm shunt on every node, as in the third seed option set, took them
 # through, so a failed real run is tried once more with it before the next seed.
-REAL_RUN_FALLBACK = "rshunt=1e12 itl1=500 itl2=200"
 
 
 def ring_held_run(bench, name, text):
     """Run the ring deck from the first seed whose held start runs without error."""
     failure = None
     for start in ring_starts(bench, name, text):
-        for options in ("", REAL_RUN_FALLBACK):
+        for options in ("", SHUNT_OPTIONS):
             deck = start.replace("\n.control\n", f"\n.option {options}\n.control\n", 1) if options else start
             try:
                 return bench.run(name, deck, seed=False)

@@ -207,7 +207,7 @@ def test_a_failed_real_run_is_retried_with_the_shunt(steps):
     assert steps.ring_held_run(bench, "deck", DECK) == "done"
     assert len(bench.started) == 2
     assert "rshunt" not in bench.started[0]
-    assert f".option {steps.REAL_RUN_FALLBACK}\n.control" in bench.started[1]
+    assert f".option {steps.SHUNT_OPTIONS}\n.control" in bench.started[1]
     assert ".ic v(a)=1.0" in bench.started[1]
 
 
