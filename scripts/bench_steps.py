@@ -23,6 +23,23 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def first_run(bench, name, decks, none_run):
+    """Run the decks in turn under one name and return the log of the first that runs.
+
+    When every deck fails the last error is raised, and none_run when there was no deck to run.
+    """
+    failure = None
+    for deck in decks:
+        try:
+            return bench.run(name, deck, seed=False)
+        except ngspice.SimulationError as error:
+            log(f"{name}: this start failed ({error}); next start")
+            failure = error
+    if failure:
+        raise ngspice.SimulationError(f"{name} failed from every start, last with: {failure}; see {bench.dir / name}")
+    raise ngspice.SimulationError(none_run)
+
+
 def bits_of(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
@@ -149,16 +166,11 @@ def bias_core(bench):
     """
     start = (f".nodeset v(xbias.g1)={bench.vcc - 0.95} v(xbias.g2)={bench.vcc - 1.3} v(xbias.h0)={bench.vcc - 0.27}"
              f" v(xbias.gz)={bench.vcc - 0.95} v(xbias.hz)={bench.vcc - 0.27} v(xbias.hsz)={bench.vcc - 0.1}\n")
-    for extra in BIAS_STARTS:
-        parts = {"bias_loads.spice": bias_loads(used=()), "bias_start.spice": start + extra}
-        body = bench.block("lane_bias_core", "bias_core", parts)
-        try:
-            found = ngspice.values(bench.run("bias_core", bench.deck("bias core", body), seed=False))
-            break
-        except ngspice.SimulationError as error:
-            log(f"lane: bias core start failed ({error}); next start")
-    else:
-        raise ngspice.SimulationError(f"the bias core failed with every start; see {bench.dir / 'bias_core'}")
+    decks = (bench.deck("bias core", bench.block("lane_bias_core", "bias_core",
+                                                {"bias_loads.spice": bias_loads(used=()),
+                                                 "bias_start.spice": start + extra}))
+             for extra in BIAS_STARTS)
+    found = ngspice.values(first_run(bench, "bias_core", decks, "the bias core has no start"))
     core = {}
     for node in BIAS_NODES:
         if f"bias_{node}" not in found:
@@ -309,18 +321,10 @@ def ring_start(bench, name, text):
 
 def ring_held_run(bench, name, text):
     """Run the ring deck from the first seed whose held start runs without error."""
-    failure = None
-    for start in ring_starts(bench, name, text):
-        for options in ("", SHUNT_OPTIONS):
-            deck = start.replace("\n.control\n", f"\n.option {options}\n.control\n", 1) if options else start
-            try:
-                return bench.run(name, deck, seed=False)
-            except ngspice.SimulationError as error:
-                log(f"lane: {name} failed from this start ({error})")
-                failure = error
-    if failure:
-        raise failure
-    raise ngspice.SimulationError(f"the cold seed of {name} failed with every option set; see {bench.dir / name}")
+    decks = (start.replace("\n.control\n", f"\n.option {options}\n.control\n", 1) if options else start
+             for start in ring_starts(bench, name, text) for options in ("", SHUNT_OPTIONS))
+    return first_run(bench, name, decks,
+                     f"the cold seed of {name} failed with every option set; see {bench.dir / name}")
 
 
 def ring_run(bench, core, band, integral, name, stop=RING_STOP):

@@ -2,7 +2,7 @@
 
 import math
 
-from bench_steps import BANDGAP_LINE, bias_loads, log
+from bench_steps import BANDGAP_LINE, bias_loads, first_run
 from azorx import ngspice
 
 # codes either side of the lane's start code, inside the thermometer segment
@@ -74,7 +74,8 @@ def dac_run(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
     # Seeded with every node of the bias core the operating point failed at slow_hot, and
     # without the bandgap line's nodes at fast_cold, so both starts are tried in turn.
     starts = (core, {node: value for node, value in core.items() if node not in BANDGAP_LINE})
-    for seed in starts:
+
+    def deck(seed):
         parts = {
             "bias_start.spice": ngspice.nodesets({f"xbias.{node}": value for node, value in seed.items()}),
             "bias_loads.spice": bias_loads(used=(1,)),
@@ -82,12 +83,7 @@ def dac_run(bench, core, codes=STEP_CODES, level=INPUT_LEVEL):
             "dac_codes.spice": bench.codes("dac", low, 9, "d"),
             "dac_alters.spice": code_alters(low, high, bench.vdd) + "\n",
         }
-        body = bench.block("dac_step", "dac_step", parts)
-        try:
-            text = bench.run("dac_step", bench.deck(f"DAC step between codes {low} and {high}", body), seed=False)
-            break
-        except ngspice.SimulationError as error:
-            log(f"dac_step: start failed ({error}); next start")
-    else:
-        raise ngspice.SimulationError(f"the DAC step deck failed from every start; see {bench.dir / 'dac_step'}")
+        return bench.deck(f"DAC step between codes {low} and {high}", bench.block("dac_step", "dac_step", parts))
+
+    text = first_run(bench, "dac_step", (deck(seed) for seed in starts), "the DAC step deck has no start")
     return read_step(text, low, high), read_core(text)
