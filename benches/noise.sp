@@ -44,5 +44,15 @@ let irn = sqrt(power[length(power) - 1]) * 1e6
 echo "irn_ua = $&irn"
 setplot noise2
 print inoise_total
+
+* the transfer on the same operating point, so every corner that runs noise prints it
+ac dec 100 10e6 40e9
+let zt = db(v(outp) - v(outn))
+meas ac zt100 find zt at=100e6
+let edge = zt100 - 3
+meas ac f3db when zt=edge fall=1
+let bw = f3db / 1e9
+echo "zt_dbohm = $&zt100"
+echo "bw_ghz = $&bw"
 .endc
 .end

@@ -10,7 +10,7 @@ import bench_steps  # noqa: E402
 import dac_sims  # noqa: E402
 from azorx import ngspice  # noqa: E402
 
-FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua",)}
+FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua", "zt_dbohm", "bw_ghz")}
 
 
 def deck_figures(bench, name, core=None, dac_core=None):
