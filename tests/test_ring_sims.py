@@ -230,3 +230,18 @@ def test_no_converged_seed_is_an_error(steps):
     with pytest.raises(SimulationError, match="every option set"):
         steps.ring_held_run(bench, "deck", DECK)
     assert bench.started == []
+
+
+def _device(path, name):
+    line = next(line for line in path.read_text().splitlines() if line.split()[:1] == [name])
+    fields = dict(item.split("=") for item in line.split(";")[0].split("$")[0].split() if "=" in item)
+    return line.split()[5], fields
+
+
+def test_the_ring_deck_loads_ib9_as_eight_converter_input_diodes():
+    root = Path(__file__).resolve().parents[1]
+    model, load = _device(root / "benches" / "lane_ring.sp", "xmib9")
+    converter_model, diode = _device(root / "cells" / "cml2cmos.spice", "xmnb")
+    assert model == converter_model
+    assert (load["w"], load["l"]) == (diode["w"], diode["l"])
+    assert int(load["m"]) == 8 * int(diode["m"])
