@@ -24,6 +24,7 @@ module prbs_words_tb;
   prbs_check prbs (
     .clk_word    (clk_word),
     .rst_n       (rst_n),
+    .run         (1'b1),
     .data_word   (data_word),
     .enable      (enable),
     .error_count (error_count),

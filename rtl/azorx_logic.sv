@@ -68,6 +68,7 @@ module azorx_logic (
   logic        dcr_restore;
   logic        dcr_track;
   logic        prbs_enable;
+  logic        loops_run;
   logic        los_ref;
   logic        word_ready_ref;
   logic        quiet_ref;
@@ -92,6 +93,7 @@ module azorx_logic (
   logic        dcr_restore_word;
   logic        dcr_track_word;
   logic        prbs_enable_word;
+  logic        loops_run_word;
   logic [9:0]  int_threshold_word;
   logic [7:0]  trim_settle_word;
   logic        int_load_done;
@@ -164,6 +166,7 @@ module azorx_logic (
     .dcr_restore   (dcr_restore),
     .dcr_track     (dcr_track),
     .prbs_enable   (prbs_enable),
+    .loops_run     (loops_run),
     .dark_code     (dark_code),
     .status        (status)
   );
@@ -197,12 +200,23 @@ module azorx_logic (
   );
 
   // into clk_word
-  sync_level #(.WIDTH(7)) levels_to_word (
+  sync_level #(.WIDTH(2)) controls_to_word (
     .clk       (clk_word),
     .rst_n     (rst_word_n),
-    .level_in  ({int_load, int_enable, dcr_clear, dcr_trim, dcr_restore, dcr_track, prbs_enable}),
-    .level_out ({int_load_word, int_enable_word, dcr_clear_word, dcr_trim_word, dcr_restore_word,
-                 dcr_track_word, prbs_enable_word})
+    .level_in  ({int_load, dcr_clear}),
+    .level_out ({int_load_word, dcr_clear_word})
+  );
+
+  // The sequencer holds every mode low while the ring may run above its
+  // target (RESET, BAND and FAIL), and the loops do no work without
+  // loops_run, so only the capture, the code loads, the quiet flag and the
+  // synchronisers must work at the ring's top frequency.
+  sync_level #(.WIDTH(6)) modes_to_word (
+    .clk       (clk_word),
+    .rst_n     (rst_word_n),
+    .level_in  ({loops_run, int_enable, dcr_trim, dcr_restore, dcr_track, prbs_enable}),
+    .level_out ({loops_run_word, int_enable_word, dcr_trim_word, dcr_restore_word, dcr_track_word,
+                 prbs_enable_word})
   );
 
   cdc_bus #(.WIDTH(18), .RESET_VALUE({10'd32, 8'd16})) settings (
@@ -244,6 +258,7 @@ module azorx_logic (
   cdr_integral integral (
     .clk_word  (clk_word),
     .rst_n     (rst_integral_n),
+    .run       (loops_run_word),
     .data_word (data_word_q),
     .edge_word (edge_word_q),
     .enable    (int_enable_word),
@@ -257,6 +272,7 @@ module azorx_logic (
   dcr_loop dc_restore (
     .clk_word    (clk_word),
     .rst_n       (rst_restore_n),
+    .run         (loops_run_word),
     .data_word   (data_word_q),
     .edge_word   (edge_word_q),
     .clear       (dcr_clear_word),
@@ -275,6 +291,7 @@ module azorx_logic (
   prbs_check prbs (
     .clk_word    (clk_word),
     .rst_n       (rst_prbs_n),
+    .run         (loops_run_word),
     .data_word   (data_word_q),
     .enable      (prbs_enable_word),
     .error_count (prbs_errors),
@@ -292,6 +309,7 @@ module azorx_logic (
   gearbox output_gearbox (
     .clk_word   (clk_word),
     .rst_word_n (rst_word_n),
+    .run        (loops_run_word),
     .data_word  (data_word_q),
     .clk_out    (clk_out),
     .rst_out_n  (rst_out_n),

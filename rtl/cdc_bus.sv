@@ -2,7 +2,9 @@
 // The source copies its value into a holding register and toggles a request.
 // The destination takes the held copy when it sees the toggle and answers with
 // its own toggle, and the source then copies a fresh value, so the destination
-// always holds a recent and coherent sample.
+// always holds a recent and coherent sample. Each side decides a cycle ahead
+// into a single flop (copy, take), so that the wide enable starts at a flop
+// and not at a comparison.
 module cdc_bus #(
   parameter int WIDTH = 8,
   parameter logic [WIDTH-1:0] RESET_VALUE = '0
@@ -16,6 +18,8 @@ module cdc_bus #(
 );
 
   logic [WIDTH-1:0] hold;
+  logic copy;
+  logic take;
   logic request;
   logic request_dst;
   logic acknowledge;
@@ -25,10 +29,14 @@ module cdc_bus #(
   always_ff @(posedge clk_src or negedge rst_src_n) begin
     if (!rst_src_n) begin
       hold    <= RESET_VALUE;
+      copy    <= 1'b0;
       request <= 1'b0;
-    end else if (acknowledge_src == request) begin
-      hold    <= data_src;
-      request <= ~request;
+    end else begin
+      copy <= !copy && acknowledge_src == request;
+      if (copy) begin
+        hold    <= data_src;
+        request <= ~request;
+      end
     end
   end
 
@@ -44,10 +52,14 @@ module cdc_bus #(
   always_ff @(posedge clk_dst or negedge rst_dst_n) begin
     if (!rst_dst_n) begin
       data_dst    <= RESET_VALUE;
+      take        <= 1'b0;
       acknowledge <= 1'b0;
-    end else if (request_dst != acknowledge) begin
-      data_dst    <= hold;
-      acknowledge <= request_dst;
+    end else begin
+      take <= !take && request_dst != acknowledge;
+      if (take) begin
+        data_dst    <= hold;
+        acknowledge <= ~acknowledge;
+      end
     end
   end
 

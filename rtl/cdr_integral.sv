@@ -2,10 +2,12 @@
 // differ, the edge sample between them votes up (it already shows the new
 // bit, so the clock is late) or down. Each word's net vote goes into a signed
 // accumulator, and each time the accumulator reaches the threshold it gives
-// the threshold back and int_code steps one code the same way.
+// the threshold back and int_code steps one code the same way. The vote
+// pipeline works only while run is set.
 module cdr_integral (
   input  logic        clk_word,
   input  logic        rst_n,
+  input  logic        run,
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
   input  logic        enable,
@@ -29,18 +31,12 @@ module cdr_integral (
   logic [5:0]  up_count;
   logic [5:0]  down_count;
   logic [9:0]  limit;
+  logic [9:0]  limit_less_one;
   logic signed [12:0] net;
   logic signed [12:0] net_same;
   logic signed [12:0] net_less;
   logic signed [12:0] net_more;
   logic signed [12:0] net_more_less_one;
-  logic signed [12:0] accumulator;
-  logic signed [12:0] sum;
-  logic signed [12:0] sum_less;
-  logic signed [12:0] sum_more;
-  logic signed [12:0] sum_more_less_one;
-  logic step_up;
-  logic step_down;
 
   // votes of the previous word, whose last edge sample pairs with this word's first bit
   assign data_next  = {data_word[0], data_last[31:1]};
@@ -52,7 +48,7 @@ module cdr_integral (
       edge_last <= '0;
       up        <= '0;
       down      <= '0;
-    end else begin
+    end else if (run) begin
       data_last <= data_word;
       edge_last <= edge_word;
       up        <= transition & ~(edge_last ^ data_next);
@@ -60,68 +56,119 @@ module cdr_integral (
     end
   end
 
-  ones_count up_ones (.clk(clk_word), .rst_n(rst_n), .bits(up), .count(up_count));
-  ones_count down_ones (.clk(clk_word), .rst_n(rst_n), .bits(down), .count(down_count));
+  ones_count up_ones (.clk(clk_word), .rst_n(rst_n), .enable(run), .bits(up), .count(up_count));
+  ones_count down_ones (.clk(clk_word), .rst_n(rst_n), .enable(run), .bits(down), .count(down_count));
 
   // net vote, and the net vote with the threshold taken off or added
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       limit             <= THRESHOLD_MIN;
+      limit_less_one    <= THRESHOLD_MIN - 1'b1;
       net               <= '0;
       net_same          <= '0;
       net_less          <= '0;
       net_more          <= '0;
       net_more_less_one <= '0;
-    end else begin
+    end else if (run) begin
       limit             <= (threshold < THRESHOLD_MIN) ? THRESHOLD_MIN : threshold;
+      limit_less_one    <= limit - 1'b1;
       net               <= $signed({7'd0, up_count}) - $signed({7'd0, down_count});
       net_same          <= net;
       net_less          <= net - $signed({3'd0, limit});
       net_more          <= net + $signed({3'd0, limit});
-      net_more_less_one <= net + $signed({3'd0, limit}) - 13'sd1;
+      net_more_less_one <= net + $signed({3'd0, limit_less_one});
     end
   end
 
-  // accumulator: the three outcomes are added in parallel and one is chosen
-  assign sum               = accumulator + net_same;
-  assign sum_less          = accumulator + net_less;
-  assign sum_more          = accumulator + net_more;
-  assign sum_more_less_one = accumulator + net_more_less_one;
+  // Accumulator. sum is the running total before any give-back, and
+  // sum_less, sum_more and sum_more_less_one are that total with the
+  // threshold taken off, added, and added less one. Their signs decide the
+  // step from registers, and the give-back is folded into the next word's
+  // add, so the loop holds one adder and a three-way choice. The code takes
+  // the same signs from flops of its own, away from the adders' fanout.
+  // step_down_n is kept low-active so that synthesis does not merge it with
+  // the sign flop of sum_more_less_one.
+  logic signed [12:0] sum;
+  logic signed [12:0] sum_less;
+  logic signed [12:0] sum_more;
+  logic signed [12:0] sum_more_less_one;
+  logic signed [12:0] sum_less_next;
+  logic signed [12:0] sum_more_less_one_next;
+  logic signed [12:0] base;
+  logic give_up;
+  logic give_down;
+  logic step_up;
+  logic step_down_n;
+
+  assign give_up   = !sum_less[12];
+  assign give_down = sum_more_less_one[12];
+  assign base      = give_up ? sum_less : (give_down ? sum_more : sum);
+
+  assign sum_less_next          = base + net_less;
+  assign sum_more_less_one_next = base + net_more_less_one;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator <= '0;
-      step_up     <= 1'b0;
-      step_down   <= 1'b0;
-    end else if (load || !enable) begin
-      accumulator <= '0;
-      step_up     <= 1'b0;
-      step_down   <= 1'b0;
+      sum               <= '0;
+      sum_less          <= -13'sd1;
+      sum_more          <= '0;
+      sum_more_less_one <= '0;
+      step_up           <= 1'b0;
+      step_down_n       <= 1'b1;
+    end else if (!enable) begin
+      sum               <= '0;
+      sum_less          <= -13'sd1;
+      sum_more          <= '0;
+      sum_more_less_one <= '0;
+      step_up           <= 1'b0;
+      step_down_n       <= 1'b1;
     end else begin
-      step_up   <= !sum_less[12];
-      step_down <= sum_more_less_one[12];
-      if (!sum_less[12])
-        accumulator <= sum_less;
-      else if (sum_more_less_one[12])
-        accumulator <= sum_more;
-      else
-        accumulator <= sum;
+      sum               <= base + net_same;
+      sum_less          <= sum_less_next;
+      sum_more          <= base + net_more;
+      sum_more_less_one <= sum_more_less_one_next;
+      step_up           <= !sum_less_next[12];
+      step_down_n       <= !sum_more_less_one_next[12];
     end
   end
 
-  // code
+  // Code. The codes one above and one below, and whether the code sits at
+  // either end, are kept ready beside it, so a step is only a choice and
+  // int_code meets the ring's top frequency while it loads.
+  logic [9:0] code_up;
+  logic [9:0] code_down;
+  logic       code_top;
+  logic       code_bottom;
+
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      int_code  <= '0;
-      load_done <= 1'b0;
+      int_code    <= '0;
+      code_up     <= 10'd1;
+      code_down   <= 10'd1023;
+      code_top    <= 1'b0;
+      code_bottom <= 1'b1;
+      load_done   <= 1'b0;
     end else begin
       load_done <= load;
-      if (load)
-        int_code <= load_code;
-      else if (step_up && int_code != 10'd1023)
-        int_code <= int_code + 1'b1;
-      else if (step_down && int_code != 10'd0)
-        int_code <= int_code - 1'b1;
+      if (load) begin
+        int_code    <= load_code;
+        code_up     <= load_code + 1'b1;
+        code_down   <= load_code - 1'b1;
+        code_top    <= load_code == 10'd1023;
+        code_bottom <= load_code == 10'd0;
+      end else if (step_up && !code_top) begin
+        int_code    <= code_up;
+        code_up     <= code_up + 1'b1;
+        code_down   <= int_code;
+        code_top    <= code_up == 10'd1023;
+        code_bottom <= 1'b0;
+      end else if (!step_down_n && !code_bottom) begin
+        int_code    <= code_down;
+        code_up     <= int_code;
+        code_down   <= code_down - 1'b1;
+        code_top    <= 1'b0;
+        code_bottom <= code_down == 10'd0;
+      end
     end
   end
 

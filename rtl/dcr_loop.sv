@@ -4,7 +4,8 @@
 // With light, tracking moves the code one step whenever a 256-sample window
 // holds more than BALANCE_LIMIT extra ones (up) or zeros (down), and once the
 // data is balanced it also centres the threshold on the crossing level, using
-// the edge samples taken where neighbouring data bits differ.
+// the edge samples taken where neighbouring data bits differ. Only the
+// clear, the quiet flag and the mode changes work while run is clear.
 module dcr_loop #(
   parameter int BALANCE_LIMIT   = 16,
   parameter int BALANCE_RUN     = 4,
@@ -15,6 +16,7 @@ module dcr_loop #(
 ) (
   input  logic        clk_word,
   input  logic        rst_n,
+  input  logic        run,
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
 
@@ -68,7 +70,7 @@ module dcr_loop #(
       edge_one_stage    <= '0;
       edge_samples_last <= '0;
       edge_excess       <= '0;
-    end else begin
+    end else if (run) begin
       data_last         <= data_word;
       edge_last         <= edge_word;
       data_stage        <= data_last;
@@ -79,37 +81,61 @@ module dcr_loop #(
     end
   end
 
-  ones_count data_count (.clk(clk_word), .rst_n(rst_n), .bits(data_stage), .count(data_ones));
-  ones_count sample_count (.clk(clk_word), .rst_n(rst_n), .bits(transition_stage), .count(edge_samples));
-  ones_count edge_one_count (.clk(clk_word), .rst_n(rst_n), .bits(edge_one_stage), .count(edge_ones));
+  ones_count data_count (.clk(clk_word), .rst_n(rst_n), .enable(run), .bits(data_stage), .count(data_ones));
+  ones_count sample_count (.clk(clk_word), .rst_n(rst_n), .enable(run), .bits(transition_stage), .count(edge_samples));
+  ones_count edge_one_count (.clk(clk_word), .rst_n(rst_n), .enable(run), .bits(edge_one_stage), .count(edge_ones));
 
-  // 256-sample data windows for balance, trim and the quiet flag
+  // 256-sample data windows for balance and trim
   logic [2:0] window_words;
   logic [8:0] window_ones;
-  logic       window_transitions;
   logic [8:0] window_total;
   logic       window_ready;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      window_words       <= '0;
-      window_ones        <= '0;
-      window_transitions <= 1'b0;
-      window_total       <= '0;
-      window_ready       <= 1'b0;
-      quiet              <= 1'b0;
-    end else begin
+      window_words <= '0;
+      window_ones  <= '0;
+      window_total <= '0;
+      window_ready <= 1'b0;
+    end else if (run) begin
       window_words <= window_words + 1'b1;
       window_ready <= (window_words == 3'd7);
       if (window_words == 3'd7) begin
-        window_total       <= window_ones + data_ones;
-        window_ones        <= '0;
-        quiet              <= !(window_transitions || edge_samples != '0);
-        window_transitions <= 1'b0;
-      end else begin
-        window_ones        <= window_ones + data_ones;
-        window_transitions <= window_transitions || edge_samples != '0;
-      end
+        window_total <= window_ones + data_ones;
+        window_ones  <= '0;
+      end else
+        window_ones  <= window_ones + data_ones;
+    end
+  end
+
+  // Quiet flag: no data transition in a window of 8 words. It decides
+  // whether BAND is followed by TRIM, so it works while run is clear and the
+  // ring may be fast, in two shallow stages.
+  logic [31:0] quiet_last;
+  logic [31:0] quiet_next;
+  logic [3:0]  quiet_moved;
+  logic [2:0]  quiet_words;
+  logic        quiet_seen;
+
+  assign quiet_next = {data_word[0], quiet_last[31:1]};
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      quiet_last  <= '0;
+      quiet_moved <= '0;
+      quiet_words <= '0;
+      quiet_seen  <= 1'b0;
+      quiet       <= 1'b0;
+    end else begin
+      quiet_last  <= data_word;
+      for (int part = 0; part < 4; part++)
+        quiet_moved[part] <= |(quiet_last[8*part +: 8] ^ quiet_next[8*part +: 8]);
+      quiet_words <= quiet_words + 1'b1;
+      if (quiet_words == 3'd7) begin
+        quiet      <= !(quiet_seen || quiet_moved != '0);
+        quiet_seen <= 1'b0;
+      end else
+        quiet_seen <= quiet_seen || quiet_moved != '0;
     end
   end
 
@@ -133,7 +159,7 @@ module dcr_loop #(
       centre_ready   <= 1'b0;
       centre_up      <= 1'b0;
       centre_down    <= 1'b0;
-    end else begin
+    end else if (run) begin
       centre_ready <= 1'b0;
       centre_up    <= 1'b0;
       centre_down  <= 1'b0;
@@ -163,7 +189,7 @@ module dcr_loop #(
       balance_up    <= 1'b0;
       balance_down  <= 1'b0;
       balance_ready <= 1'b0;
-    end else begin
+    end else if (run) begin
       balance_up    <= window_ready && window_total > 9'd128 + BALANCE_LIMIT / 2;
       balance_down  <= window_ready && window_total < 9'd128 - BALANCE_LIMIT / 2;
       balance_ready <= window_ready;
@@ -182,14 +208,19 @@ module dcr_loop #(
   logic [9:0] code_distance;
   logic       code_near;
 
+  logic [8:0] settle_limit;
+
   assign trim_result   = (window_total > 9'd128) ? dac_code : trim_kept;
   assign code_distance = {1'b0, dac_code} - {1'b0, settle_reference};
 
   always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n)
-      code_near <= 1'b1;
-    else
-      code_near <= code_distance == 10'd0 || code_distance == 10'd1 || code_distance == 10'h3ff;
+    if (!rst_n) begin
+      code_near    <= 1'b1;
+      settle_limit <= STATS_DELAY;
+    end else if (run) begin
+      code_near    <= code_distance == 10'd0 || code_distance == 10'd1 || code_distance == 10'h3ff;
+      settle_limit <= {1'b0, trim_settle} + STATS_DELAY;
+    end
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
@@ -221,7 +252,7 @@ module dcr_loop #(
         dac_code  <= ZERO_CODE;
         dark_code <= ZERO_CODE;
 
-      end else if (trim) begin
+      end else if (run && trim) begin
         case (trim_step)
           TRIM_IDLE: begin
             trim_bit     <= TRIM_TOP_BIT;
@@ -232,7 +263,7 @@ module dcr_loop #(
           end
           TRIM_SETTLE: begin
             settle_words <= settle_words + 1'b1;
-            if (settle_words >= {1'b0, trim_settle} + STATS_DELAY)
+            if (settle_words >= settle_limit)
               trim_step <= TRIM_SKIP;
           end
           // the window that is running now began before the settling ended
@@ -257,10 +288,10 @@ module dcr_loop #(
           default: ;
         endcase
 
-      end else if (restore) begin
+      end else if (run && restore) begin
         dac_code <= dark_code;
 
-      end else if (track) begin
+      end else if (run && track) begin
         if (balance_up && dac_code != CODE_MAX)
           dac_code <= dac_code + 1'b1;
         else if (balance_down && dac_code != 9'd0)

@@ -3,10 +3,11 @@
 // clk_out, because clk_out comes from the same divider but with no phase
 // that we can rely on. Both clocks divide the same ring, so the FIFO neither
 // fills nor drains once running, and rx_valid marks each clk_out cycle with a
-// new word while data_mode is set.
+// new word while data_mode is set. Words are written only while run is set.
 module gearbox (
   input  logic        clk_word,
   input  logic        rst_word_n,
+  input  logic        run,
   input  logic [31:0] data_word,
 
   input  logic        clk_out,
@@ -42,7 +43,7 @@ module gearbox (
       second        <= 1'b0;
       write_pointer <= '0;
       write_gray    <= '0;
-    end else begin
+    end else if (run) begin
       second <= !second;
       if (!second)
         first_half <= data_word;
@@ -54,7 +55,7 @@ module gearbox (
   end
 
   always_ff @(posedge clk_word)
-    if (second && !full)
+    if (run && second && !full)
       entries[write_pointer[ADDRESS_BITS-1:0]] <= {data_word, first_half};
 
   // read side

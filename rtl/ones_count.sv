@@ -2,6 +2,7 @@
 module ones_count (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        enable,
   input  logic [31:0] bits,
   output logic [5:0]  count
 );
@@ -18,7 +19,7 @@ module ones_count (
       byte2 <= '0;
       byte3 <= '0;
       count <= '0;
-    end else begin
+    end else if (enable) begin
       byte0 <= $countones(bits[7:0]);
       byte1 <= $countones(bits[15:8]);
       byte2 <= $countones(bits[23:16]);

@@ -6,6 +6,8 @@
 // WAIT_LIGHT waits for steady light on the dark code, LOCK runs the loops until
 // the DC restore settles, and DATA checks PRBS. An integral code that comes
 // within INT_GUARD of either end in LOCK or DATA sends the lane back to BAND.
+// loops_run is set only in TRIM, WAIT_LIGHT, LOCK and DATA, where the ring
+// runs near its target.
 module train_seq #(
   parameter int FA_SETTLE   = 64,
   parameter int LOS_HOLDOFF = 1024,
@@ -53,6 +55,7 @@ module train_seq #(
   output logic        dcr_restore,
   output logic        dcr_track,
   output logic        prbs_enable,
+  output logic        loops_run,
   output logic [8:0]  dark_code,
   output logic [15:0] status
 );
@@ -67,7 +70,7 @@ module train_seq #(
     RESET      = 3'd7
   } state_t;
 
-  typedef enum logic [2:0] {LOAD, RELEASE, SETTLE, MEASURE, COUNTING, HOLDOFF} step_t;
+  typedef enum logic [2:0] {LOAD, RELEASE, SETTLE, MEASURE, COUNTING, JUDGE, DECIDE, HOLDOFF} step_t;
 
   // SCAN tries each band at the top code, SEARCH is the binary search,
   // ZERO measures code 0 itself and FINAL only loads the chosen code
@@ -136,17 +139,25 @@ module train_seq #(
     end
   end
 
-  // count against the target
+  // count against the target, judged the cycle after the count arrives
   logic [16:0] count_wide;
   logic        above;
   logic        in_tolerance;
   logic [9:0]  kept;
 
   assign count_wide = {5'd0, fa_count};
-  assign above      = count_wide >= {1'b0, fa_target};
-  assign in_tolerance     = count_wide + fa_tolerance >= {1'b0, fa_target}
-                   && count_wide <= {1'b0, fa_target} + fa_tolerance;
   assign kept       = above ? search_code : int_value;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      above        <= 1'b0;
+      in_tolerance <= 1'b0;
+    end else if (fa_done) begin
+      above        <= count_wide >= {1'b0, fa_target};
+      in_tolerance <= count_wide + fa_tolerance >= {1'b0, fa_target}
+                   && count_wide <= {1'b0, fa_target} + fa_tolerance;
+    end
+  end
 
   // A search lands on a code, or in the band above finds no code and falls back.
   logic        landed;
@@ -186,6 +197,11 @@ module train_seq #(
   logic try_above;
   logic keep_first;
   logic guard;
+  logic landed_q;
+  logic fall_back_q;
+  logic [9:0] landed_code_q;
+  logic try_above_q;
+  logic keep_first_q;
 
   assign try_above  = !second && !moved_down && band != 4'd15 && landed_code > INT_UPPER;
   assign keep_first = second && from_middle(landed_code) >= from_middle(first_code);
@@ -229,6 +245,11 @@ module train_seq #(
       first_code   <= '0;
       rebanding    <= 1'b0;
       rebanded     <= 1'b0;
+      landed_q      <= 1'b0;
+      fall_back_q   <= 1'b0;
+      landed_code_q <= '0;
+      try_above_q   <= 1'b0;
+      keep_first_q  <= 1'b0;
     end else if (restart) begin
       state        <= RESET;
       step         <= LOAD;
@@ -267,100 +288,111 @@ module train_seq #(
                 if (!int_load_done) begin
                   delay <= '0;
                   step  <= SETTLE;
-                  if (search == FINAL) begin
-                    band_done <= 1'b1;
-                    if (rebanding) begin
-                      // the dark code and the tracked DAC code still hold
-                      rebanding <= 1'b0;
-                      state     <= LOCK;
-                    end else if (los || quiet)
-                      state <= TRIM;
-                    else begin
-                      trim_skipped <= 1'b1;
-                      state        <= WAIT_LIGHT;
-                    end
-                  end
                 end
+              // the final code settles too, before the loops start on it
               SETTLE: begin
                 if (delay != FA_SETTLE)
                   delay <= delay + 1'b1;
-                else if (!fa_busy)
+                else if (search == FINAL) begin
+                  band_done <= 1'b1;
+                  if (rebanding) begin
+                    // the dark code and the tracked DAC code still hold
+                    rebanding <= 1'b0;
+                    state     <= LOCK;
+                  end else if (los || quiet)
+                    state <= TRIM;
+                  else begin
+                    trim_skipped <= 1'b1;
+                    state        <= WAIT_LIGHT;
+                  end
+                end else if (!fa_busy)
                   step <= MEASURE;
               end
               MEASURE:
                 step <= COUNTING;
               COUNTING:
-                if (fa_done) begin
-                  step <= LOAD;
-                  case (search)
-                    SCAN:
-                      if (above) begin
-                        search      <= SEARCH;
-                        search_code <= '0;
-                        search_bit  <= 4'd9;
-                        int_value   <= 10'd512;
-                      end else if (band == 4'd15) begin
+                if (fa_done)
+                  step <= JUDGE;
+              // the search's outcome is registered before it is acted on
+              JUDGE: begin
+                landed_q      <= landed;
+                fall_back_q   <= fall_back;
+                landed_code_q <= landed_code;
+                try_above_q   <= try_above;
+                keep_first_q  <= keep_first;
+                step          <= DECIDE;
+              end
+              DECIDE: begin
+                step <= LOAD;
+                case (search)
+                  SCAN:
+                    if (above) begin
+                      search      <= SEARCH;
+                      search_code <= '0;
+                      search_bit  <= 4'd9;
+                      int_value   <= 10'd512;
+                    end else if (band == 4'd15) begin
+                      state     <= FAIL;
+                      fail_code <= FAIL_NO_BAND;
+                    end else begin
+                      band      <= band + 1'b1;
+                      int_value <= 10'd1023;
+                    end
+
+                  SEARCH, ZERO:
+                    if (landed_q && try_above_q) begin
+                      // high in its band: search the band above as well
+                      second      <= 1'b1;
+                      first_band  <= band;
+                      first_code  <= landed_code_q;
+                      band        <= band + 1'b1;
+                      search      <= SEARCH;
+                      search_code <= '0;
+                      search_bit  <= 4'd9;
+                      int_value   <= 10'd512;
+                    end else if ((landed_q && keep_first_q) || fall_back_q) begin
+                      band      <= first_band;
+                      int_value <= first_code;
+                      search    <= FINAL;
+                    end else if (landed_q) begin
+                      int_value <= landed_code_q;
+                      search    <= FINAL;
+                    end else if (search == SEARCH && search_bit != 4'd0) begin
+                      search_code <= kept;
+                      search_bit  <= search_bit - 1'b1;
+                      int_value   <= kept | (10'd1 << (search_bit - 1'b1));
+                    end else if (search == SEARCH && kept == 10'd1023) begin
+                      // the target lies above this band
+                      search_code <= '0;
+                      search_bit  <= 4'd9;
+                      int_value   <= 10'd512;
+                      if (band == 4'd15 || moved_down) begin
                         state     <= FAIL;
-                        fail_code <= FAIL_NO_BAND;
+                        fail_code <= FAIL_INT_LIMIT;
                       end else begin
-                        band      <= band + 1'b1;
-                        int_value <= 10'd1023;
+                        band     <= band + 1'b1;
+                        moved_up <= 1'b1;
                       end
-
-                    SEARCH, ZERO:
-                      if (landed && try_above) begin
-                        // high in its band: search the band above as well
-                        second      <= 1'b1;
-                        first_band  <= band;
-                        first_code  <= landed_code;
-                        band        <= band + 1'b1;
-                        search      <= SEARCH;
-                        search_code <= '0;
-                        search_bit  <= 4'd9;
-                        int_value   <= 10'd512;
-                      end else if ((landed && keep_first) || fall_back) begin
-                        band      <= first_band;
-                        int_value <= first_code;
-                        search    <= FINAL;
-                      end else if (landed) begin
-                        int_value <= landed_code;
-                        search    <= FINAL;
-                      end else if (search == SEARCH && search_bit != 4'd0) begin
-                        search_code <= kept;
-                        search_bit  <= search_bit - 1'b1;
-                        int_value   <= kept | (10'd1 << (search_bit - 1'b1));
-                      end else if (search == SEARCH && kept == 10'd1023) begin
-                        // the target lies above this band
-                        search_code <= '0;
-                        search_bit  <= 4'd9;
-                        int_value   <= 10'd512;
-                        if (band == 4'd15 || moved_down) begin
-                          state     <= FAIL;
-                          fail_code <= FAIL_INT_LIMIT;
-                        end else begin
-                          band     <= band + 1'b1;
-                          moved_up <= 1'b1;
-                        end
-                      end else if (search == SEARCH) begin
-                        search    <= ZERO;
-                        int_value <= '0;
+                    end else if (search == SEARCH) begin
+                      search    <= ZERO;
+                      int_value <= '0;
+                    end else begin
+                      // the target lies below this band
+                      search      <= SEARCH;
+                      search_code <= '0;
+                      search_bit  <= 4'd9;
+                      int_value   <= 10'd512;
+                      if (band == 4'd0 || moved_up) begin
+                        state     <= FAIL;
+                        fail_code <= FAIL_INT_LIMIT;
                       end else begin
-                        // the target lies below this band
-                        search      <= SEARCH;
-                        search_code <= '0;
-                        search_bit  <= 4'd9;
-                        int_value   <= 10'd512;
-                        if (band == 4'd0 || moved_up) begin
-                          state     <= FAIL;
-                          fail_code <= FAIL_INT_LIMIT;
-                        end else begin
-                          band       <= band - 1'b1;
-                          moved_down <= 1'b1;
-                        end
+                        band       <= band - 1'b1;
+                        moved_down <= 1'b1;
                       end
+                    end
 
-                    default: ;
-                  endcase
+                  default: ;
+                endcase
                 end
               default:
                 step <= LOAD;
@@ -438,6 +470,7 @@ module train_seq #(
       dcr_restore <= 1'b0;
       dcr_track   <= 1'b0;
       prbs_enable <= 1'b0;
+      loops_run   <= 1'b0;
     end else begin
       fa_start    <= state == BAND && step == MEASURE;
       int_load    <= state == BAND && step == LOAD;
@@ -447,6 +480,7 @@ module train_seq #(
       dcr_restore <= state == WAIT_LIGHT;
       dcr_track   <= state == LOCK || state == DATA;
       prbs_enable <= state == DATA;
+      loops_run   <= state == TRIM || state == WAIT_LIGHT || state == LOCK || state == DATA;
     end
   end
 

@@ -35,6 +35,7 @@ module unit_tb;
   cdr_integral integral (
     .clk_word  (clk_word),
     .rst_n     (rst_n),
+    .run       (1'b1),
     .data_word (int_data),
     .edge_word (int_edge),
     .enable    (int_enable),
@@ -73,6 +74,7 @@ module unit_tb;
   prbs_check checker_under_test (
     .clk_word    (clk_word),
     .rst_n       (rst_n),
+    .run         (1'b1),
     .data_word   (prbs_data),
     .enable      (prbs_enable),
     .error_count (prbs_errors),
@@ -105,6 +107,7 @@ module unit_tb;
   gearbox gear (
     .clk_word   (clk_word),
     .rst_word_n (rst_n),
+    .run        (1'b1),
     .data_word  (gear_data),
     .clk_out    (clk_out),
     .rst_out_n  (rst_n),
