@@ -7,7 +7,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth reset rtl-unit rtl-smoke logic plots-training offset
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset
 
 all: lane
 
@@ -67,6 +67,10 @@ dac:
 # the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test
 synth:
 	$(PYTHON) scripts/synth_check.py build/synth
+
+# the logic mapped onto the kit's cells and timed at its slow and fast libraries, a first look before the flow
+timing:
+	$(PYTHON) scripts/timing.py build/timing
 
 reset:
 	$(PYTHON) scripts/reset_test.py build/reset
