@@ -115,7 +115,7 @@ module cdr_integral (
       sum_more_less_one <= '0;
       step_up           <= 1'b0;
       step_down_n       <= 1'b1;
-    end else if (!enable) begin
+    end else if (load || !enable) begin
       sum               <= '0;
       sum_less          <= -13'sd1;
       sum_more          <= '0;
@@ -133,12 +133,19 @@ module cdr_integral (
   end
 
   // Code. The codes one above and one below, and whether the code sits at
-  // either end, are kept ready beside it, so a step is only a choice and
-  // int_code meets the ring's top frequency while it loads.
+  // either end, are kept ready beside it, so a step is only a choice. They
+  // follow a load a cycle later, from the loaded code, so that the load
+  // strobe meets the ring's top frequency. A load clears the accumulator,
+  // so no step comes before they have.
   logic [9:0] code_up;
   logic [9:0] code_down;
   logic       code_top;
   logic       code_bottom;
+  logic       move_up;
+  logic       move_down;
+
+  assign move_up   = step_up && !code_top;
+  assign move_down = !step_down_n && !code_bottom;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
@@ -150,20 +157,24 @@ module cdr_integral (
       load_done   <= 1'b0;
     end else begin
       load_done <= load;
-      if (load) begin
-        int_code    <= load_code;
-        code_up     <= load_code + 1'b1;
-        code_down   <= load_code - 1'b1;
-        code_top    <= load_code == 10'd1023;
-        code_bottom <= load_code == 10'd0;
-      end else if (step_up && !code_top) begin
-        int_code    <= code_up;
+      if (load)
+        int_code <= load_code;
+      else if (move_up)
+        int_code <= code_up;
+      else if (move_down)
+        int_code <= code_down;
+
+      if (load_done) begin
+        code_up     <= int_code + 1'b1;
+        code_down   <= int_code - 1'b1;
+        code_top    <= int_code == 10'd1023;
+        code_bottom <= int_code == 10'd0;
+      end else if (move_up) begin
         code_up     <= code_up + 1'b1;
         code_down   <= int_code;
         code_top    <= code_up == 10'd1023;
         code_bottom <= 1'b0;
-      end else if (!step_down_n && !code_bottom) begin
-        int_code    <= code_down;
+      end else if (move_down) begin
         code_up     <= int_code;
         code_down   <= code_down - 1'b1;
         code_top    <= 1'b0;
