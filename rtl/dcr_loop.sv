@@ -4,8 +4,8 @@
 // With light, tracking moves the code one step whenever a 256-sample window
 // holds more than BALANCE_LIMIT extra ones (up) or zeros (down), and once the
 // data is balanced it also centres the threshold on the crossing level, using
-// the edge samples taken where neighbouring data bits differ. Only the
-// clear, the quiet flag and the mode changes work while run is clear.
+// the edge samples taken where neighbouring data bits differ. The word
+// statistics and windows work only while run is set, the quiet flag always.
 module dcr_loop #(
   parameter int BALANCE_LIMIT   = 16,
   parameter int BALANCE_RUN     = 4,
@@ -252,7 +252,7 @@ module dcr_loop #(
         dac_code  <= ZERO_CODE;
         dark_code <= ZERO_CODE;
 
-      end else if (run && trim) begin
+      end else if (trim) begin
         case (trim_step)
           TRIM_IDLE: begin
             trim_bit     <= TRIM_TOP_BIT;
@@ -288,10 +288,10 @@ module dcr_loop #(
           default: ;
         endcase
 
-      end else if (run && restore) begin
+      end else if (restore) begin
         dac_code <= dark_code;
 
-      end else if (run && track) begin
+      end else if (track) begin
         if (balance_up && dac_code != CODE_MAX)
           dac_code <= dac_code + 1'b1;
         else if (balance_down && dac_code != 9'd0)
