@@ -116,7 +116,7 @@ The netlists of the first landing were read as a designer would read them, and i
 Review at commit d7b467f
 ------------------------
 
-The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 and R15 are mended with the margins that come before the TIA is drawn and the logic is flowed.
+The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 waits for the margins that come before the TIA is drawn. R15 is mended in the RTL, and the flow that signs it off is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -160,5 +160,5 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
    * - R15
      - The clk_word logic misses a 2.1 ns period by about 2.8 ns on the kit's slow library, so the flow cannot close as the logic stands.
      - high
-     - Not mended yet. It comes with the margins before the logic is flowed.
-     - The flow of release 1.0; its rows stay in signoff/pending.
+     - The sequencer's loops_run level (TRIM, WAIT_LIGHT, LOCK and DATA, after the final code has settled) enables every loop register, so in BAND, RESET and FAIL, where the ring may reach ring_top, only the word capture, the synchronisers, int_code's load and the quiet flag work. The integral accumulator keeps its shifted totals and their signs in flops, the codes beside int_code and the PRBS counts' high bytes plus one are kept ready, cdc_bus decides a cycle ahead, and the sequencer registers the count's comparison and then the search's outcome. doc/logic.rst gives the clock and rate table and the latencies.
+     - ``make timing`` (Yosys onto the slow library, OpenSTA at the slow and fast libraries, ideal clocks, 5% derate) on commit 3331c26: no negative slack at either library, worst setup 99 ps on clk_word at ring_top and 156 ps at 2.5 GHz / 8, at the slow library; on the RTL of commit 85b6cfa the same script, with no register held in BAND, gives -1.20 ns on clk_word at ring_top and -1.41 ns on clk_ref (a run outside the tests). The logic bench passes 15 of 15 cases at commit 3331c26. The flow of release 1.0 is not built, so its rows stay in signoff/pending.

@@ -53,6 +53,24 @@ Clock domains
 
 clk_ref runs the registers, the sequencer and the counting window. clk_word runs everything that sees the words: the votes and integral accumulator, the DC-restore windows, the PRBS check and the gearbox input. clk_out only reads the gearbox FIFO and counts cycles for fa_counter.
 
+clk_word and clk_out divide the ring, so their rate depends on the state. In LOCK and DATA the ring stays within about 1% of 2.5 GHz. During BAND it runs at the top of every band that the scan tries at int_code 1023, and a target that no band holds (or an FA_TARGET written above the default) takes it to the highest band's top. The model bench prints that frequency as ``ring_top``, and the highest over the five corners is 4.398 GHz at fast_cold. After a fail in BAND the ring stays wherever the search left it. We therefore hold the loops while the ring may run fast. The sequencer raises loops_run only in TRIM, WAIT_LIGHT, LOCK and DATA, and only after the final code of a search has had FA_SETTLE clk_ref cycles to settle. While loops_run is low, and with it every mode level of the loops, each loop register holds its value or sits at a constant (the DAC code at 32 under dcr_clear, the accumulator at 0), so only a few registers must work at the ring's top frequency. The rates below include the ring's 1% above its frequency.
+
+================================================================== ========= ====================================================
+registers                                                          clock     must work at
+================================================================== ========= ====================================================
+word capture on both edges, word_ready, domain resets              clk_word  555.3 MHz (1.801 ns), ring_top / 8, in every state
+synchronisers into clk_word, settings destination, readback source clk_word  555.3 MHz
+int_code and its load echo                                         clk_word  555.3 MHz, because BAND loads every trial code
+quiet flag                                                         clk_word  555.3 MHz, because it decides TRIM at the end of BAND
+votes, accumulator, the codes beside int_code                      clk_word  315.6 MHz (3.168 ns), 2.5 GHz / 8, held in BAND
+DC-restore windows, trim, balance, centring, dac_code, dark_code   clk_word  315.6 MHz, held in BAND
+PRBS check and counts, FIFO write side                             clk_word  315.6 MHz, held in BAND
+fa_counter's count and gate synchroniser, FIFO read side, rx_word  clk_out   277.6 MHz (3.602 ns), ring_top / 16
+registers, sequencer, counting window, readback destination        clk_ref   156.25 MHz (6.400 ns)
+================================================================== ========= ====================================================
+
+The codes beside int_code (one above, one below, and the flags for either end) change in BAND only on a load, whose code and strobe stand still for several clk_ref cycles, and they are read only on a step. They are timed with the held loops. While loops_run is low the FIFO takes no words, so rx_word holds in RESET, BAND and FAIL.
+
 The demultiplexer banks launch their words on the rising edge of clk_word, lines 0 to 3 just after it and lines 4 to 7 half a ring period (200 ps) later, so azorx_logic captures data_word and edge_word on the falling edge of clk_word, about 1.6 ns after the launch. A second rank moves them onto the rising edge before any other use. The path between the two ranks has half a word clock, and the flow must time it so. A word that leaves the banks on a rising edge reaches the loops on the next rising edge, as it did when the capture was on the rising edge.
 
 Levels cross through two-flop synchronisers. Values cross in one of three ways, and the flow must treat these paths as held, not timed:
@@ -61,10 +79,12 @@ Levels cross through two-flop synchronisers. Values cross in one of three ways, 
 - The sender holds a value before it raises a synchronised flag and until the flag's echo returns (the integral code that the sequencer loads, the trim result, and the fa_counter count once its window's echo has fallen).
 - The gearbox FIFO's pointers cross in Gray code.
 
+Each side of ``cdc_bus`` decides its copy or its take one cycle ahead into a single flop, so that the wide enable starts at a flop and not at a comparison. This adds a cycle on each side to every crossing through it.
+
 Training
 --------
 
-The sequencer runs through BAND, TRIM, WAIT_LIGHT, LOCK and DATA. A new colleague can follow a start in the dark as an example. After reset the ring runs at band 0 and int_code 0, far below 2.5 GHz. BAND loads int_code 1023 and counts clk_out over 1024 clk_ref cycles, so a ring at 2.5 GHz gives 1024 counts. Band 0 gives fewer than FA_TARGET, so BAND steps to band 1 and counts again, until the first band that reaches FA_TARGET at code 1023. It then binary-searches int_code from the top bit down, counting at each trial, and stops as soon as a count falls within FA_TOLERANCE of FA_TARGET (2 counts, 0.2%). A search that ends at code 0 or 1023 without a count inside the tolerance means that the target lies in the next band down or up, so the sequencer moves there and searches again. Because the LOS input is asserted, TRIM follows. It trims the DAC in the dark, keeps the result as DARK_CODE, and then ignores LOS for 1024 clk_ref cycles while the rectifier settles after the last trial. WAIT_LIGHT puts DARK_CODE on the DAC and waits, with no time-out, until LOS has stayed deasserted for LIGHT_WAIT ticks. LOCK then runs the integral and balance loops, adds centring once the data is balanced, and moves to DATA when the DAC code has settled. DATA keeps the loops running and counts PRBS7 errors.
+The sequencer runs through BAND, TRIM, WAIT_LIGHT, LOCK and DATA. A new colleague can follow a start in the dark as an example. After reset the ring runs at band 0 and int_code 0, far below 2.5 GHz. BAND loads int_code 1023 and counts clk_out over 1024 clk_ref cycles, so a ring at 2.5 GHz gives 1024 counts. Band 0 gives fewer than FA_TARGET, so BAND steps to band 1 and counts again, until the first band that reaches FA_TARGET at code 1023. It then binary-searches int_code from the top bit down, counting at each trial, and stops as soon as a count falls within FA_TOLERANCE of FA_TARGET (2 counts, 0.2%). Each count is compared with the target the cycle after it arrives, and the search acts on the outcome a cycle later again, so that no clk_ref path holds both the comparison and the next code. The final code also gets FA_SETTLE cycles before BAND ends and the loops start on it. A search that ends at code 0 or 1023 without a count inside the tolerance means that the target lies in the next band down or up, so the sequencer moves there and searches again. Because the LOS input is asserted, TRIM follows. It trims the DAC in the dark, keeps the result as DARK_CODE, and then ignores LOS for 1024 clk_ref cycles while the rectifier settles after the last trial. WAIT_LIGHT puts DARK_CODE on the DAC and waits, with no time-out, until LOS has stayed deasserted for LIGHT_WAIT ticks. LOCK then runs the integral and balance loops, adds centring once the data is balanced, and moves to DATA when the DAC code has settled. DATA keeps the loops running and counts PRBS7 errors.
 
 The integral code must keep room to follow the ring as the die warms or cools after training. The ring slows by about 350 ppm/K (the model bench's ring_top falls from 2.969 GHz at slow_cold to 2.817 GHz at slow_hot, 145 K apart), so a band whose code lands near the top of its range would run out of codes after a few kelvin of warming. So when the search lands above code 768, BAND searches the band above as well and keeps whichever band's code lies nearer 512, the lower band on a tie. If the band above starts above the target, its search ends at code 0 without a count in tolerance and BAND goes back to the first result. For example, with bands 100 MHz wide and 60 MHz apart, a search that lands at code 1000 in band 6 is followed by one in band 7, which lands near code 386, and band 7 is kept. The second search is skipped when the search had already moved down a band, because the band above is then known to start above the target.
 
@@ -138,8 +158,13 @@ Votes
 Integral
    Each word adds its ups minus downs to a signed accumulator. When the accumulator reaches +INT_THRESHOLD it gives INT_THRESHOLD back and int_code rises by one, and the same downward. int_code saturates at 0 and 1023. Because a word's net vote never exceeds 32 and the threshold is at least 32, the accumulator stays within plus or minus the threshold. A vote reaches int_code 8 clk_word cycles after the word that completes it arrives at the pins, and the demultiplexer adds its own latency.
 
+   To fit a 3.168 ns word clock on the slow library, the accumulator register holds the total before the give-back, together with the total less the threshold, plus the threshold, and plus the threshold less one. Their signs are the step decisions, so the loop holds one 13-bit adder behind a three-way choice that comes straight from flops. The codes one above and one below int_code are kept ready beside it, so that a step is a choice and not an increment. The step sequence and its latency are those of a plain accumulator.
+
 Dark trim
    The code starts at 0. For each bit from 5 down to 0 the trial is the code with that bit set, so the search covers codes 0 to 63, 48 uA either way of code 32. Higher codes are left out because a dark trial above them sinks hundreds of microamps from the TIA input and takes its input HBT past its Vce limit. After TRIM_SETTLE word clocks, plus the 4 that a word takes from the pins to its count, the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 63 is a failed trim.
+
+Quiet flag
+   BAND goes on to TRIM when LOS is asserted or when a window of 8 words held no data transition. The flag has its own detector in two shallow stages, apart from the windows below, because it must work while the loops are held and the ring may be fast.
 
 Balance
    In LOCK and DATA the code moves one step in every 256-sample window whose ones and zeros differ by more than 16: up when ones exceed 136, down when they fall below 120.
@@ -151,14 +176,14 @@ Settling
    LOCK goes to DATA once the code has stayed within one step of where it was when counting began for 8 centring windows in a row. A code that dithers between two neighbours therefore counts as settled.
 
 PRBS check
-   Each data bit is compared with the XOR of the received bits six and seven places before it (x^7 + x^6 + 1), so the checker needs no seed and finds the sequence by itself. One wrong bit shows as up to three errors. Both counts clear when DATA is entered.
+   Each data bit is compared with the XOR of the received bits six and seven places before it (x^7 + x^6 + 1), so the checker needs no seed and finds the sequence by itself. One wrong bit shows as up to three errors. Both counts clear when DATA is entered. Each count is kept as two bytes, and the high byte takes a copy plus one that is held ready beside it when the low byte carries, so no carry runs through 16 bits in one word clock. The counts keep their latency of three words from the checker's input.
 
 The windows, dead band and settle count are parameters of dcr_loop, not registers.
 
 Gearbox
 -------
 
-Every second clk_word word completes an entry of the FIFO, with the earlier word in bits 31:0. clk_out reads an entry whenever the FIFO, as seen through its synchronised pointer, is not empty. Both clocks divide the same ring, so after the first few cycles there is one entry for every clk_out cycle. rx_word follows the data in every state, and rx_valid is set only in DATA.
+Every second clk_word word completes an entry of the FIFO, with the earlier word in bits 31:0. clk_out reads an entry whenever the FIFO, as seen through its synchronised pointer, is not empty. Both clocks divide the same ring, so after the first few cycles there is one entry for every clk_out cycle. rx_word follows the data in TRIM, WAIT_LIGHT, LOCK and DATA and holds in RESET, BAND and FAIL, where the FIFO takes no words. rx_valid is set only in DATA.
 
 Checks
 ------
@@ -167,15 +192,49 @@ Checks
 
 ``make synth`` runs ``scripts/synth_check.py``: Yosys reads the RTL with read_slang, runs a generic ``synth -top azorx_logic`` and fails on any error, on ``check -assert`` or on any latch. It prints the cell count. This is a lint, not the flow, whose timing and routing are separate.
 
+``make timing`` runs ``scripts/timing.py``. Yosys reads the RTL with read_slang, keeps its hierarchy and maps it onto the kit's standard cells at the slow library (sg13g2_stdcell_slow_1p08V_125C). ABC runs a structural mapping with buffering and sizing, because its rewriting turns the prefix adders back into ripple chains. OpenSTA 3.1.0 then times that netlist at the slow library and at the fast one (sg13g2_stdcell_fast_1p32V_m40C), in two modes. The lock mode has every register at the rates of LOCK and DATA. The band mode has clk_word and clk_out at ring_top and leaves out the paths to and from the loop registers that are held in BAND (those of cdr_integral, dcr_loop, prbs_check and the FIFO's write side, except int_code and its load echo, the quiet flag and the read pointer's synchroniser). The script writes its Yosys script, ABC constraints and OpenSTA scripts into ``build/timing``. The constraints are:
+
+- ideal clocks with 100 ps of setup and 50 ps of hold uncertainty for the tree and the ring's jitter, and a derate of 1.05 late and 0.95 early;
+- the three clocks in asynchronous groups, so that the crossings above are held and not timed, the synchronisers' first flops included;
+- data_word and edge_word with an input delay of 0.5 ns (maximum) and 0.15 ns (minimum) from clk_word's rising edge, taken on its falling edge;
+- the register port with a third of the clk_ref period outside the block on each side, and rx_word and rx_valid with an output delay of 1.0 ns to clk_out;
+- rst_n and los as false paths (both enter through synchronisers), and the band, integral, DAC and LOS codes as false paths, because they drive DACs with no clock;
+- no recovery or removal checks, because the reset nets have no buffer tree yet either.
+
+It prints, for each library, mode and clock, the worst setup and hold slack and the start and end points of that path, and it exits non-zero on a tool error, a missing library, a report that does not parse or any negative slack. ``tests/test_timing.py`` checks its report parser on a short typed-in report. This is a first look before the flow, not the flow, whose rows stay pending.
+
 ``make rtl-unit`` runs ``tests/rtl/unit_tb.sv`` through pytest. It checks the sign of the votes and the integral rule (32 up votes a word step int_code once a word at a threshold of 32, and every second word at 64), saturation at 1023, that one wrong bit in PRBS7 gives exactly three checker errors, and that the gearbox sets rx_valid every clk_out cycle in DATA with the earlier word in the low half.
 
 ``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band), a target in a gap between two bands, a target near code 1000 of one band and code 182 of the band above (the band above is kept) and a target near code 1000 of a band whose upper neighbour starts above it (the first band is kept). The self-checking bench that closes the loops around the model is separate.
 
-=============== ============================================ ===================================
-check           result                                       run
-=============== ============================================ ===================================
-reset test      reset_unknowns = 0                           ``make reset``, Icarus 13
-synthesis lint  7392 generic cells, no latch                 ``make synth``, Yosys 0.69
-unit tests      14 passed, 0 failed                          ``make rtl-unit``, Icarus 13
-smoke test      40 passed, 0 failed                          ``make rtl-smoke``, Icarus 13, 148 CPU-s
-=============== ============================================ ===================================
+The figures below come from the runs of commit 3331c26, on this machine.
+
+=============== ==================================================== ==============================================
+check           result                                               run
+=============== ==================================================== ==============================================
+reset test      reset_unknowns = 0                                   ``make reset``, Icarus 13
+synthesis lint  7986 generic cells, no latch                         ``make synth``, Yosys 0.69, 4 CPU-s
+unit tests      14 passed, 0 failed                                  ``make rtl-unit``, Icarus 13
+smoke test      40 passed, 0 failed                                  ``make rtl-smoke``, Icarus 13, 96 CPU-s
+logic bench     15 cases passed, 0 failed, reset_unknowns = 0        ``make logic``, typ, 54 CPU-s
+timing          no negative slack at either library in either mode   ``make timing``, Yosys 0.69, OpenSTA 3.1.0, 7 CPU-s
+=============== ==================================================== ==============================================
+
+``make timing`` maps the logic onto 10,565 cells of the slow library. Its worst slacks, in ns, from the netlist without wires or a clock tree:
+
+======= ===== ======== ====== ============ ============================================================ ==========
+library mode  clock    period worst setup  setup path                                                    worst hold
+======= ===== ======== ====== ============ ============================================================ ==========
+slow    band  clk_word 1.801  0.099        data_word[0] to data_word_fall[0] (the words' input delay)   0.227
+slow    band  clk_out  3.602  1.493        the FIFO's read pointer to rx_word                           0.184
+slow    lock  clk_word 3.168  0.156        dac_code to the settle check's nearness flag                  0.227
+slow    lock  clk_out  6.337  4.228        the FIFO's read pointer to rx_word                           0.184
+slow    both  clk_ref  6.400  1.456        the count's comparison to the search's registered outcome    0.184
+fast    band  clk_word 1.801  0.223        data_word[0] to data_word_fall[0]                            0.068
+fast    lock  clk_word 3.168  0.907        data_word[0] to data_word_fall[0]                            0.068
+fast    band  clk_out  3.602  2.384        rx_word to its output                                        0.050
+fast    lock  clk_out  6.337  5.118        rx_word to its output                                        0.050
+fast    both  clk_ref  6.400  3.469        reg_addr to reg_rdata                                        0.050
+======= ===== ======== ====== ============ ============================================================ ==========
+
+With ideal clocks the worst hold paths are direct flop-to-flop links, such as a synchroniser's two ranks, whose slack is the flop's own delay less the 50 ps of hold uncertainty. The thinnest setup margin, 99 ps at the slow library in BAND, is the words' own input path, which the interface's 0.5 ns launch allows against half a word clock at ring_top. Inside the logic the thinnest is 156 ps, from the DAC code to the settle check in LOCK. The flow's wiring and clock tree can take margins of that size, so those paths are the first to look at when the flow is built.
