@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Static timing of azorx_logic on the kit's slow and fast standard-cell libraries.
-
-Yosys maps the RTL onto the slow library and OpenSTA times that netlist at
-both libraries in the two clock modes of the lane logic. Prints the worst
-setup and hold slack of every clock with its path's start and end points.
-Exits non-zero on a tool error, a missing library, an unparsed report or a
-negative slack.
-"""
+"""Static timing of azorx_logic on the kit's slow and fast standard-cell libraries."""
 
 import argparse
 import os
@@ -148,6 +141,7 @@ def sta_script(liberty, netlist, mode):
         lines += ["", "# loops held while the ring may run fast", "set held {}", "set kept 0"]
         for block, exceptions in MODES[mode]["held"].items():
             lines.append(f"set kept_{block} 0")
+            lines.append(f"set held_{block} 0")
         lines.append("foreach cell [all_registers -clock clk_word -cells] {")
         lines.append("  set name [get_full_name $cell]")
         for block, exceptions in MODES[mode]["held"].items():
@@ -155,14 +149,15 @@ def sta_script(liberty, netlist, mode):
             for pattern in exceptions:
                 lines.append(f"    if {{[string match {{{pattern}}} $name]}} {{ incr kept_{block}; continue }}")
             lines.append("    lappend held $cell")
+            lines.append(f"    incr held_{block}")
             lines.append("    continue")
             lines.append("  }")
         lines.append("  incr kept")
         lines.append("}")
         lines.append("set_false_path -from $held")
         lines.append("set_false_path -to $held")
-        counts = " ".join(f"{block} $kept_{block}" for block in MODES[mode]["held"])
-        lines.append(f"puts \"held = [llength $held], working = $kept, kept in blocks: {counts}\"")
+        counts = " ".join(f"{block} $held_{block} $kept_{block}" for block in MODES[mode]["held"])
+        lines.append(f"puts \"held = [llength $held], working = $kept, held and kept by block: {counts}\"")
     lines += [
         "",
         "puts \"== setup\"",
@@ -240,6 +235,7 @@ def synthesise(run_dir, rtl, liberty):
     netlist = run_dir / "netlist.v"
     constraints = run_dir / "abc.constr"
     constraints.write_text("set_driving_cell sg13g2_buf_4\nset_load 6\n")
+    # a delay target below every period, so that ABC maps for speed throughout
     period_ps = 400
     script = run_dir / "synth.ys"
     script.write_text(synthesis_script(sources, liberty, netlist, constraints, period_ps))
@@ -265,12 +261,16 @@ def time_netlist(run_dir, netlist, library, liberty, mode):
     if re.search(r"^Warning( \d+)?: .*(not found|no pins|case analysis)", report, re.MULTILINE):
         raise RuntimeError(f"a constraint found no object, see {run_dir / f'sta_{library}_{mode}.log'}")
     if MODES[mode]["held"]:
-        held = re.search(r"^held = (\d+), working = (\d+), kept in blocks: (.*)$", report, re.MULTILINE)
+        held = re.search(r"^held = (\d+), working = (\d+), held and kept by block: (.*)$", report, re.MULTILINE)
         if not held:
             raise RuntimeError(f"no count of held registers, see {run_dir / f'sta_{library}_{mode}.log'}")
-        kept = dict(zip(held.group(3).split()[::2], (int(n) for n in held.group(3).split()[1::2])))
+        fields = held.group(3).split()
+        counts = {fields[n]: (int(fields[n + 1]), int(fields[n + 2])) for n in range(0, len(fields), 3)}
         for block, exceptions in MODES[mode]["held"].items():
-            if exceptions and kept.get(block, 0) == 0:
+            held_count, kept_count = counts.get(block, (0, 0))
+            if held_count == 0:
+                raise RuntimeError(f"no register of {block} found to hold")
+            if exceptions and kept_count == 0:
                 raise RuntimeError(f"no register of {block} matched {', '.join(exceptions)}")
         if int(held.group(1)) == 0 or int(held.group(2)) == 0:
             raise RuntimeError("no held or no working clk_word register found")

@@ -1,5 +1,7 @@
 """The timing script's reading of OpenSTA's reports."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from timing import parse_report, register_name  # noqa: E402
 
 REPORT = ROOT / "tests" / "cases" / "sta_report_short.txt"
+SCRIPT = ROOT / "scripts" / "timing.py"
 
 
 def test_worst_paths_by_check_and_group():
@@ -46,3 +49,22 @@ def test_slack_without_its_path_fails():
 def test_report_with_no_path_fails():
     with pytest.raises(ValueError):
         parse_report("== setup\nNo paths found.\n== hold\nNo paths found.\n== end\n")
+
+
+def run_script(tmp_path, **env):
+    return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run")], capture_output=True, text=True,
+                          env=dict(os.environ, **env))
+
+
+def test_missing_library_fails(tmp_path):
+    run = run_script(tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert run.returncode == 1
+    assert "library" in run.stderr and "not found" in run.stderr
+    assert "timing_violations" not in run.stdout
+
+
+def test_missing_tool_fails(tmp_path):
+    run = run_script(tmp_path, PATH=str(tmp_path))
+    assert run.returncode == 1
+    assert "not found" in run.stderr
+    assert "timing_violations" not in run.stdout
