@@ -71,7 +71,7 @@ module cdr_integral (
       net_more_less_one <= '0;
     end else if (run) begin
       limit             <= (threshold < THRESHOLD_MIN) ? THRESHOLD_MIN : threshold;
-      limit_less_one    <= limit - 1'b1;
+      limit_less_one    <= (threshold < THRESHOLD_MIN) ? THRESHOLD_MIN - 1'b1 : threshold - 1'b1;
       net               <= $signed({7'd0, up_count}) - $signed({7'd0, down_count});
       net_same          <= net;
       net_less          <= net - $signed({3'd0, limit});
