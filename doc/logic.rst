@@ -158,7 +158,7 @@ Votes
 Integral
    Each word adds its ups minus downs to a signed accumulator. When the accumulator reaches +INT_THRESHOLD it gives INT_THRESHOLD back and int_code rises by one, and the same downward. int_code saturates at 0 and 1023. Because a word's net vote never exceeds 32 and the threshold is at least 32, the accumulator stays within plus or minus the threshold. A vote reaches int_code 8 clk_word cycles after the word that completes it arrives at the pins, and the demultiplexer adds its own latency.
 
-   To fit a 3.168 ns word clock on the slow library, the accumulator register holds the total before the give-back, together with the total less the threshold, plus the threshold, and plus the threshold less one. Their signs are the step decisions, so the loop holds one 13-bit adder behind a three-way choice that comes straight from flops. The codes one above and one below int_code are kept ready beside it, so that a step is a choice and not an increment. The step sequence and its latency are those of a plain accumulator.
+   To fit a 3.168 ns word clock on the slow library, the accumulator register holds the total before the give-back, together with the total less the threshold, plus the threshold, and plus the threshold less one. Their signs are the step decisions, so the loop holds one 13-bit adder behind a three-way choice that comes straight from flops. The codes one above and one below int_code are kept ready beside it, so that a step is a choice and not an increment. The step sequence and its latency are those of a plain accumulator. In a comparison outside the tests (Icarus, 300,000 words each on two seeds, with random votes, loads, threshold changes and enable toggles) int_code and the load echo equalled those of the earlier plain accumulator on every word, and the same kind of comparison gave equal DAC codes, dark codes and trim, centring and settle flags for dcr_loop over 400,000 words and equal PRBS counts over 200,000.
 
 Dark trim
    The code starts at 0. For each bit from 5 down to 0 the trial is the code with that bit set, so the search covers codes 0 to 63, 48 uA either way of code 32. Higher codes are left out because a dark trial above them sinks hundreds of microamps from the TIA input and takes its input HBT past its Vce limit. After TRIM_SETTLE word clocks, plus the 4 that a word takes from the pins to its count, the trim skips the window that was already running and takes the next 256 data samples (8 words). If more than 128 of them read one, the dark input still lies above the threshold and the bit is kept. The pedestal of 32.5 steps makes this search round to the nearest code. A result of 0 or 63 is a failed trim.
@@ -207,20 +207,20 @@ It prints, for each library, mode and clock, the worst setup and hold slack and 
 
 ``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band), a target in a gap between two bands, a target near code 1000 of one band and code 182 of the band above (the band above is kept) and a target near code 1000 of a band whose upper neighbour starts above it (the first band is kept). The self-checking bench that closes the loops around the model is separate.
 
-The figures below come from the runs of commit 3331c26, on this machine.
+The figures below come from the runs of commit 2ca2fb4, on this machine.
 
 =============== ==================================================== ==============================================
 check           result                                               run
 =============== ==================================================== ==============================================
 reset test      reset_unknowns = 0                                   ``make reset``, Icarus 13
-synthesis lint  7986 generic cells, no latch                         ``make synth``, Yosys 0.69, 4 CPU-s
+synthesis lint  7971 generic cells, no latch                         ``make synth``, Yosys 0.69, 4 CPU-s
 unit tests      14 passed, 0 failed                                  ``make rtl-unit``, Icarus 13
-smoke test      40 passed, 0 failed                                  ``make rtl-smoke``, Icarus 13, 96 CPU-s
-logic bench     15 cases passed, 0 failed, reset_unknowns = 0        ``make logic``, typ, 54 CPU-s
-timing          no negative slack at either library in either mode   ``make timing``, Yosys 0.69, OpenSTA 3.1.0, 7 CPU-s
+smoke test      40 passed, 0 failed                                  ``make rtl-smoke``, Icarus 13, 100 CPU-s
+logic bench     15 cases passed, 0 failed, reset_unknowns = 0        ``make logic``, typ, 60 CPU-s
+timing          no negative slack at either library in either mode   ``make timing``, Yosys 0.69, OpenSTA 3.1.0, 10 CPU-s
 =============== ==================================================== ==============================================
 
-``make timing`` maps the logic onto 10,565 cells of the slow library. Its worst slacks, in ns, from the netlist without wires or a clock tree:
+``make timing`` maps the logic onto 10,583 cells of the slow library. Its worst slacks, in ns, from the netlist without wires or a clock tree:
 
 ======= ===== ======== ====== ============ ============================================================ ==========
 library mode  clock    period worst setup  setup path                                                    worst hold
