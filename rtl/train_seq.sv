@@ -459,7 +459,9 @@ module train_seq #(
     end
   end
 
-  // controls, registered so that no decode glitch reaches a synchroniser
+  // Controls, registered so that no decode glitch reaches a synchroniser.
+  // A code is loaded only once loops_run has fallen, so that at a re-band
+  // the loops are held before the ring can leave its target.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       fa_start    <= 1'b0;
@@ -473,7 +475,7 @@ module train_seq #(
       loops_run   <= 1'b0;
     end else begin
       fa_start    <= state == BAND && step == MEASURE;
-      int_load    <= state == BAND && step == LOAD;
+      int_load    <= state == BAND && step == LOAD && !loops_run;
       int_enable  <= state == LOCK || state == DATA;
       dcr_clear   <= state == BAND && !rebanding;
       dcr_trim    <= state == TRIM && step != HOLDOFF;
