@@ -161,4 +161,4 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - The clk_word logic misses a 2.1 ns period by about 2.8 ns on the kit's slow library, so the flow cannot close as the logic stands.
      - high
      - The sequencer's loops_run level (TRIM, WAIT_LIGHT, LOCK and DATA, after the final code has settled) enables every loop register, so in BAND, RESET and FAIL, where the ring may reach ring_top, only the word capture, the synchronisers, int_code's load and the quiet flag work. The integral accumulator keeps its shifted totals and their signs in flops, the codes beside int_code and the PRBS counts' high bytes plus one are kept ready, cdc_bus decides a cycle ahead, and the sequencer registers the count's comparison and then the search's outcome. doc/logic.rst gives the clock and rate table and the latencies.
-     - ``make timing`` (Yosys onto the slow library, OpenSTA at the slow and fast libraries, ideal clocks, 5% derate) on commit 2ca2fb4: no negative slack at either library, worst setup 99 ps on clk_word at ring_top and 156 ps at 2.5 GHz / 8, at the slow library; on the RTL of commit 85b6cfa the same script, with no register held in BAND, gives -1.20 ns on clk_word at ring_top and -1.41 ns on clk_ref (a run outside the tests). The logic bench passes 15 of 15 cases at commit 2ca2fb4, and with the vote-swap fault planted on a copy it fails 9 of them. The flow of release 1.0 is not built, so its rows stay in signoff/pending.
+     - ``make timing`` (Yosys onto the slow library, OpenSTA at the slow and fast libraries, ideal clocks, 5% derate) on commit b9d0382: no negative slack at either library, worst setup 99 ps on clk_word at ring_top and 156 ps at 2.5 GHz / 8, at the slow library; on the RTL of commit 85b6cfa the same script, with no register held in BAND, gives -1.20 ns on clk_word at ring_top and -1.41 ns on clk_ref (a run outside the tests). The logic bench passes 15 of 15 cases at commit b9d0382, and with the vote-swap fault planted on a copy it fails 9 of them. The flow of release 1.0 is not built, so its rows stay in signoff/pending.

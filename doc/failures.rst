@@ -446,7 +446,7 @@ Logic timing
 Loops too slow for the ring's rates
    A first look outside the project's flow (Yosys, ABC and OpenROAD on the slow library, no clock tree) put the clk_word logic about 2.8 ns short of a 2.1 ns period. Every loop ran on clk_word in every state, so in BAND the votes, windows and counters had to work at the ring's top frequency (1.801 ns on clk_word at ring_top, 4.40 GHz at fast_cold, with 1% more). The integral accumulator and the PRBS counts put a 13- or 16-bit carry in series with a choice, and the sequencer compared a count with its target and chose the next code in the same clk_ref cycle. Two of the misses came from the synthesis itself: Yosys's opt -full merged the accumulator's parallel adders back behind its multiplexer, and ABC's rewriting turned prefix adders into ripple chains. With those two left out, the RTL of commit 85b6cfa still gave -1.20 ns on clk_word at ring_top and -1.41 ns on clk_ref at the slow library (``make timing`` with no register held in BAND, a run outside the tests).
 
-   The sequencer now raises loops_run only in TRIM, WAIT_LIGHT, LOCK and DATA, after the final code has settled, and every loop register works only with it or with its mode. The accumulator keeps its total and the three shifted totals, whose signs are the step decisions, the codes beside int_code and the counts' high bytes plus one are kept ready, ``cdc_bus`` decides its copy and take a cycle ahead, and the sequencer registers the count's comparison and then the search's outcome. ``make timing`` on commit 2ca2fb4 gives no negative slack at either library, and the logic bench passes 15 of 15 cases.
+   The sequencer now raises loops_run only in TRIM, WAIT_LIGHT, LOCK and DATA, after the final code has settled, and every loop register works only with it or with its mode. The accumulator keeps its total and the three shifted totals, whose signs are the step decisions, the codes beside int_code and the counts' high bytes plus one are kept ready, ``cdc_bus`` decides its copy and take a cycle ahead, and the sequencer registers the count's comparison and then the search's outcome. ``make timing`` on commit b9d0382 gives no negative slack at either library, and the logic bench passes 15 of 15 cases.
 
 Step flag merged with the sign it copies
    The integral code first took its step flags from the accumulator's sign flops, which also drive the adders' three-way choice, and at ring_top the fanout left int_code 0.38 ns short. A flop of its own for the down step had the same input as the sign flop, and synthesis merged the two. The down step's flop is now kept low-active, so it is a different flop.

@@ -53,7 +53,7 @@ Clock domains
 
 clk_ref runs the registers, the sequencer and the counting window. clk_word runs everything that sees the words: the votes and integral accumulator, the DC-restore windows, the PRBS check and the gearbox input. clk_out only reads the gearbox FIFO and counts cycles for fa_counter.
 
-clk_word and clk_out divide the ring, so their rate depends on the state. In LOCK and DATA the ring stays within about 1% of 2.5 GHz. During BAND it runs at the top of every band that the scan tries at int_code 1023, and a target that no band holds (or an FA_TARGET written above the default) takes it to the highest band's top. The model bench prints that frequency as ``ring_top``, and the highest over the five corners is 4.398 GHz at fast_cold. After a fail in BAND the ring stays wherever the search left it. We therefore hold the loops while the ring may run fast. The sequencer raises loops_run only in TRIM, WAIT_LIGHT, LOCK and DATA, and only after the final code of a search has had FA_SETTLE clk_ref cycles to settle. While loops_run is low, and with it every mode level of the loops, each loop register holds its value or sits at a constant (the DAC code at 32 under dcr_clear, the accumulator at 0), so only a few registers must work at the ring's top frequency. The rates below include the ring's 1% above its frequency.
+clk_word and clk_out divide the ring, so their rate depends on the state. In LOCK and DATA the ring stays within about 1% of 2.5 GHz. During BAND it runs at the top of every band that the scan tries at int_code 1023, and a target that no band holds (or an FA_TARGET written above the default) takes it to the highest band's top. The model bench prints that frequency as ``ring_top``, and the highest over the five corners is 4.398 GHz at fast_cold. After a fail in BAND the ring stays wherever the search left it. We therefore hold the loops while the ring may run fast. The sequencer raises loops_run only in TRIM, WAIT_LIGHT, LOCK and DATA, and only after the final code of a search has had FA_SETTLE clk_ref cycles to settle. It loads no trial code before loops_run has fallen, so at a re-band the loops are held before the ring can leave its target. While loops_run is low, and with it every mode level of the loops, each loop register holds its value or sits at a constant (the DAC code at 32 under dcr_clear, the accumulator at 0), so only a few registers must work at the ring's top frequency. The rates below include the ring's 1% above its frequency.
 
 ================================================================== ========= ====================================================
 registers                                                          clock     must work at
@@ -207,17 +207,17 @@ It prints, for each library, mode and clock, the worst setup and hold slack and 
 
 ``make rtl-smoke`` runs ``tests/rtl/train_tb.sv``, a training run on a plain behavioural lane (linear bands, an ideal sampling phase, Gaussian noise of 1.5 uA rms). It covers a dark start with an 8 uA offset, light arriving, LOS in DATA, a restart under light, an offset beyond the DAC's reach, a target that no band reaches, the three time-outs, a target just below the lowest code of the first band that reaches it (the search moves down a band), a target in a gap between two bands, a target near code 1000 of one band and code 182 of the band above (the band above is kept) and a target near code 1000 of a band whose upper neighbour starts above it (the first band is kept). The self-checking bench that closes the loops around the model is separate.
 
-The figures below come from the runs of commit 2ca2fb4, on this machine.
+The figures below come from the runs of commit b9d0382, on this machine.
 
 =============== ==================================================== ==============================================
 check           result                                               run
 =============== ==================================================== ==============================================
 reset test      reset_unknowns = 0                                   ``make reset``, Icarus 13
-synthesis lint  7971 generic cells, no latch                         ``make synth``, Yosys 0.69, 4 CPU-s
+synthesis lint  8001 generic cells, no latch                         ``make synth``, Yosys 0.69, 4 CPU-s
 unit tests      14 passed, 0 failed                                  ``make rtl-unit``, Icarus 13
-smoke test      40 passed, 0 failed                                  ``make rtl-smoke``, Icarus 13, 100 CPU-s
-logic bench     15 cases passed, 0 failed, reset_unknowns = 0        ``make logic``, typ, 60 CPU-s
-timing          no negative slack at either library in either mode   ``make timing``, Yosys 0.69, OpenSTA 3.1.0, 10 CPU-s
+smoke test      40 passed, 0 failed                                  ``make rtl-smoke``, Icarus 13, 93 CPU-s
+logic bench     15 cases passed, 0 failed, reset_unknowns = 0        ``make logic``, typ, 57 CPU-s
+timing          no negative slack at either library in either mode   ``make timing``, Yosys 0.69, OpenSTA 3.1.0, 6 to 10 CPU-s
 =============== ==================================================== ==============================================
 
 ``make timing`` maps the logic onto 10,583 cells of the slow library. Its worst slacks, in ns, from the netlist without wires or a clock tree:

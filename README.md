@@ -80,7 +80,7 @@ Every corner trains to an integral code between 256 and 768 and carries its 127 
 
 The RTL in `rtl/` trains the lane and carries its data: fa_counter picks the ring's band and binary-searches the integral code against the 156.25 MHz reference, dcr_loop runs the dark trim and then holds the data samples' ones and zeros in balance and centres the threshold with the edge samples, cdr_integral is the clock recovery's integral path, train_seq sequences BAND, TRIM, WAIT_LIGHT, LOCK and DATA with time-outs and fail codes, and prbs_check, regs and gearbox finish the data path. Ports, registers, states and fail codes are tabled in [doc/logic.rst](doc/logic.rst). The dark trim searches codes 0 to 63 (48 uA either way of the zero point at code 32), because a dark trial at a higher code sinks hundreds of microamps from the TIA input and took its input HBT to 2.14 V in the offset bench.
 
-The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Icarus through cocotb and closes every loop around a word-level plant built from the model's parameters: fifteen cases, from 20 uApp to 1 mApp, a drop in power, reset under light, late light, LOS during LOCK, dark offsets in and beyond the trim's reach, no band at the target, the fast_cold tuning table, 0.3 UIpp of jitter at 4 MHz, a ring that slows after training (by 0.25% and by 3%) and two bands that overlap by less than the integral code's guard. The training trace of its 50 uApp case is in `doc/img/training.png`. Generic synthesis with Yosys (`make synth`) gives 7,971 cells and no latch. The loops on clk_word are held while the ring may run above its target (RESET, BAND and FAIL), so only the word capture, the synchronisers, the integral code's load and the quiet flag must work at the ring's top frequency (555 MHz on clk_word, from the 4.40 GHz ring_top at fast_cold and 1% more), and the rest at 2.5 GHz / 8 with 1% more (315.6 MHz). `make timing` maps the RTL onto the kit's slow library with Yosys and times it with OpenSTA at the slow and fast libraries, with ideal clocks and a 5% derate. On the RTL of commit 2ca2fb4 it shows no negative slack: the worst setup slack is 99 ps on clk_word at ring_top (the words' input path) and 156 ps at the target rate, at the slow library. This is a first look before the flow of release 1.0, whose rows stay in `signoff/pending`. The clock table and the constraints are in [doc/logic.rst](doc/logic.rst).
+The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Icarus through cocotb and closes every loop around a word-level plant built from the model's parameters: fifteen cases, from 20 uApp to 1 mApp, a drop in power, reset under light, late light, LOS during LOCK, dark offsets in and beyond the trim's reach, no band at the target, the fast_cold tuning table, 0.3 UIpp of jitter at 4 MHz, a ring that slows after training (by 0.25% and by 3%) and two bands that overlap by less than the integral code's guard. The training trace of its 50 uApp case is in `doc/img/training.png`. Generic synthesis with Yosys (`make synth`) gives 8,001 cells and no latch. The loops on clk_word are held while the ring may run above its target (RESET, BAND and FAIL), so only the word capture, the synchronisers, the integral code's load and the quiet flag must work at the ring's top frequency (555 MHz on clk_word, from the 4.40 GHz ring_top at fast_cold and 1% more), and the rest at 2.5 GHz / 8 with 1% more (315.6 MHz). `make timing` maps the RTL onto the kit's slow library with Yosys and times it with OpenSTA at the slow and fast libraries, with ideal clocks and a 5% derate. On the RTL of commit b9d0382 it shows no negative slack: the worst setup slack is 99 ps on clk_word at ring_top (the words' input path) and 156 ps at the target rate, at the slow library. This is a first look before the flow of release 1.0, whose rows stay in `signoff/pending`. The clock table and the constraints are in [doc/logic.rst](doc/logic.rst).
 
 ## The model
 
