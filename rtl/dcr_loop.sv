@@ -207,7 +207,6 @@ module dcr_loop #(
   logic [8:0] trim_result;
   logic [9:0] code_distance;
   logic       code_near;
-
   logic [8:0] settle_limit;
 
   assign trim_result   = (window_total > 9'd128) ? dac_code : trim_kept;
