@@ -43,7 +43,7 @@ signoff: $(DEPS)
 	  $(SIGNOFF) run $$c; \
 	done
 
-test: pytest pending signoff
+test: pytest timing pending signoff
 
 # the eye comes from the last `make lane` run
 LANE_RUN := build/signoff/azorx.sim.lane/spec/lane/typ

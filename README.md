@@ -142,7 +142,7 @@ Two commands set up and run everything on a fresh machine:
 
 ```
 make lane     # the transistor lane at the typical corner: bit errors and bits checked
-make test     # the project's tests, then signoff on each configuration in signoff/
+make test     # the project's tests, the logic's timing, then signoff on each configuration in signoff/
 ```
 
 Other targets:
@@ -153,7 +153,7 @@ Other targets:
 | `make logic` | the logic bench (cocotb on Icarus, closed around the model's plant) and the reset test |
 | `make offset` | the offset bench at typ with its 20 mismatch samples |
 | `make synth`, `make reset`, `make rtl-unit`, `make rtl-smoke` | generic Yosys synthesis as a lint, the reset test, the RTL unit tests and a training smoke test |
-| `make timing` | the logic mapped onto the kit's standard cells and timed with OpenSTA at the slow and fast libraries, a first look before the flow |
+| `make timing` | the logic mapped onto the kit's standard cells and timed with OpenSTA at the slow and fast libraries, a first look before the flow; `make test` runs it and fails on any negative slack |
 | `make pytest` | the project's Python tests |
 | `make plots`, `make plots-model`, `make plots-training` | the channel and eye plots (after `make lane`), the model's jitter tolerance and bathtub, and the training trace |
 | `make dac` | rewrites the DAC's netlist from its generator |
