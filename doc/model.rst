@@ -69,8 +69,8 @@ Lock time adds these steps from reset:
 =============== ========================================================================================================================================================================================================================================
 step            time
 =============== ========================================================================================================================================================================================================================================
-band search     one fa_counter window (1024 cycles of the 156.25 MHz reference, 6.55 us) for each band from 0 up to the first band that reaches 2.5 GHz at integral code 1023
-integral search ten windows of the binary search, twice when the first search ends above code 768 and the band above is searched too
+band search     one count for each band from 0 up to the first that reaches 2.5 GHz at code 1023: 64 reference cycles of settling, the fa_counter window of 1024 and 2 to act on it (6.98 us)
+integral search ten counts of the binary search, twice when the first search ends above code 768 and the band above is searched too
 trim            6 steps of TRIM_SETTLE word clocks (160), 4 words of delay, the window already running and 256 samples (8 words)
 centring        one 256-bit window for each DAC step between the dark trim and the crossing
 pull-in         from the loop simulation, started 0.2% off the target either way (the integral search's tolerance) at four phases across the UI, until the sampling point stays inside the open width and the integral code within 2 of the trained code

@@ -13,7 +13,10 @@ from model.params import LaneParams
 
 TARGET = 2.5e9
 REF_CLOCK = 156.25e6
-WINDOW = 1024 / REF_CLOCK
+# one count of the band or integral search: the code settles for FA_SETTLE reference cycles,
+# the window counts 1024 and two more register and act on the outcome
+FA_SETTLE = 64
+WINDOW = (FA_SETTLE + 1024 + 2) / REF_CLOCK
 INT_SEARCH_WINDOWS = 10
 INT_MIDDLE = 512
 INT_UPPER = 768

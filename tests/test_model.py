@@ -213,9 +213,9 @@ def test_a_code_at_three_quarters_takes_one_search():
 def test_the_second_search_adds_to_the_lock_time():
     one = lane_model.lock_time(make_params(table=shifted_table(700, 60e6)), make_loop())
     two = lane_model.lock_time(make_params(table=shifted_table(1000, 60e6)), make_loop())
-    assert one["integral"] == pytest.approx(10 * 1024 / 156.25e6)
+    assert one["integral"] == pytest.approx(10 * 1090 / 156.25e6)
     assert two["integral"] == pytest.approx(2 * one["integral"])
-    assert one["band"] == two["band"] == pytest.approx(7 * 1024 / 156.25e6)
+    assert one["band"] == two["band"] == pytest.approx(7 * 1090 / 156.25e6)
 
 
 def test_training_fails_when_no_band_reaches_the_target():
@@ -350,8 +350,8 @@ def test_rows_at_a_corner(typical_rows):
     assert found["prop_step_pct"] == pytest.approx(0.141)
     assert found["dac_step_ua"] == pytest.approx(1.5)
     # band 7 is the eighth fa_counter window, then ten for the integral search
-    assert found["lock_band_us"] == pytest.approx(8 * 1024 / 156.25)
-    assert found["lock_integral_us"] == pytest.approx(10 * 1024 / 156.25)
+    assert found["lock_band_us"] == pytest.approx(8 * 1090 / 156.25)
+    assert found["lock_integral_us"] == pytest.approx(10 * 1090 / 156.25)
     # nine trim steps of 64 settling and 8 sampling words at 312.5 MHz
     assert found["lock_trim_us"] == pytest.approx(6 * 180 / 312.5)
     # 25 uA of crossing is 17 steps of 1.5 uA, one 256-bit window each

@@ -96,7 +96,7 @@ The model's rows at the five corners, from the model part of the lane bench runs
 | fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.14 | 7.5 | 0.194%, 61 ps | 1.677 | 142 | 17.3 | 1, 573 |
 | fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.09 | 8.2 | 0.189%, 63 ps | 1.691 | 142 | 24.9 | 1, 421 |
 
-The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, and the logic's flow must be timed at it. The model trains by the logic's band rule, so its loop runs at the band and code in the table above, and its lock time counts the second band search where the first lands above code 768.
+The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, so the logic holds its loops while the ring may run there and `make timing` times the rest at it. The model trains by the logic's band rule, so its loop runs at the band and code in the table above, and its lock time counts the second band search where the first lands above code 768.
 
 ### Ring tuning
 
