@@ -11,7 +11,7 @@ Xqc2 cas2 cas2 VSS VSS npn13G2 Nx=1
 Xccas vcas VSS cap_cmim w=20u l=20u            ; 0.6 pF holds the cascode bases quiet
 
 * signal half
-Xq1p x1p INP VSS VSS npn13G2 Nx=3              ; 1.8 mA, Nx=3 trades base resistance noise against Cbe
+Xq1p x1p INP VSS VSS npn13G2 Nx=5              ; 1.8 mA, Nx=5 for bandwidth at slow_hot and less noise than Nx=3
 Xrbp VCC x1p VSS rppd w=1u l=3.8u              ; 1.05 k bleed carries most of Q1's current around R1
 Xq2p n1p vcas x1p VSS npn13G2 Nx=1             ; cascode, 0.47 mA, holds Q1 near one Vbe
 Xr1p VCC n1p VSS rppd w=1u l=3.62u             ; 1 k, gm1 R1 near 55 before the inner loop
@@ -28,7 +28,7 @@ Xcfp fbp INP cap_cmim w=1.4u l=1.4u            ; 3 fF keeps the loop stable when
 * dummy half, a copy of the signal half
 Xcdp INN VCC cap_cmim w=12u l=12u              ; 220 fF stands for the diode
 Xcdn INN VSS cap_cmim w=10u l=10u              ; 150 fF stands for the pad
-Xq1n x1n INN VSS VSS npn13G2 Nx=3
+Xq1n x1n INN VSS VSS npn13G2 Nx=5
 Xrbn VCC x1n VSS rppd w=1u l=3.8u
 Xq2n n1n vcas x1n VSS npn13G2 Nx=1
 Xr1n VCC n1n VSS rppd w=1u l=3.62u
