@@ -47,8 +47,11 @@ def deck_figures(bench, name, core=None, dac_core=None):
     nodesets = folder / f"{name}_start.ns"
     nodesets.write_text(ngspice.nodesets(start))
 
-    # Neither start converges everywhere: the held one fails at slow_hot, the deck's own at slow_cold.
-    starts = (("held", f".include {nodesets}\n"), ("deck", reference))
+    # Neither of the first two starts converges everywhere: the held one fails at slow_hot,
+    # the deck's own at slow_cold. The third skips the plain Newton step from the deck's own
+    # start and goes straight to gmin stepping, because that step takes the bias core's HBTs
+    # to NaN at slow_hot with the TIA's input HBTs on five emitters.
+    starts = (("held", f".include {nodesets}\n"), ("deck", reference), ("gmin", reference + ".option noopiter\n"))
     for label, lines in starts:
         attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n", 1)
         try:
