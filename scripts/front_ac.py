@@ -47,11 +47,17 @@ def deck_figures(bench, name, core=None, dac_core=None):
     nodesets = folder / f"{name}_start.ns"
     nodesets.write_text(ngspice.nodesets(start))
 
-    # Neither of the first two starts converges everywhere: the held one fails at slow_hot,
-    # the deck's own at slow_cold. The third skips the plain Newton step from the deck's own
-    # start and goes straight to gmin stepping, because that step takes the bias core's HBTs
-    # to NaN at slow_hot with the TIA's input HBTs on five emitters.
-    starts = (("held", f".include {nodesets}\n"), ("deck", reference), ("gmin", reference + ".option noopiter\n"))
+    # No start converges everywhere. The held one fails at slow_hot and the deck's own at
+    # slow_cold. At slow_hot with the TIA's input HBTs on five emitters both of them take the
+    # bias core's HBTs to NaN, and the deck's own start converges when it skips the plain
+    # Newton step. With the planted wide feedback resistor only the last one converges there,
+    # the held start with a 1 Tohm shunt on every node and more iterations.
+    starts = (
+        ("held", f".include {nodesets}\n"),
+        ("deck", reference),
+        ("gmin", reference + ".option noopiter\n"),
+        ("shunt", f".include {nodesets}\n.option rshunt=1e12 itl1=500 itl2=200\n"),
+    )
     for label, lines in starts:
         attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n", 1)
         try:
