@@ -1,4 +1,4 @@
-* tia: nested-feedback TIA, worst Vce 1.30 V typ, 1.36 V fast_hot (op bench)
+* tia: nested-feedback TIA, worst Vce 1.40 V fast_hot (op bench)
 .subckt tia INP INN OUTP OUTN IB VCC VSS
 
 * bias
