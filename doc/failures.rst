@@ -27,6 +27,11 @@ Dummy filter offset
 TIA sink degeneration
    The sinks had 0.25 V of emitter degeneration, under the 0.3 V rule. Both bias resistors were raised.
 
+TIA bandwidth at slow_hot
+   The TIA gave 5.87 GHz at slow_hot (tia_ac, schematic, commit 85b6cfa), too little margin for the wiring that the drawn TIA adds ahead of a 6 GHz row judged on the extracted layout. Smaller feedback resistors could not pay for it, because fast_hot had only 59.9 dBohm of transimpedance against the 59 dBohm we hold on the schematic. We swept one size at a time in the tia_ac deck with the bias block replaced by ideal currents equal to its output at each corner, which reproduces the deck's figures within 0.02 GHz. The input HBTs on five emitters instead of three, at the same 1.8 mA, gave the most: 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, 0.1 dB more transimpedance, and 1.25 uA of noise at slow_hot against 1.44 uA in the same deck. A weaker inner loop (7.36 GHz) or a larger R1 (6.50 GHz) also helped, but with 0.8 and 1.5 dB of peaking, and a bigger follower or cascode gave only 6.2 GHz. The cost is overshoot on a 50 uA step at fast_cold, 6.7% against 1.0% before (same deck, transient). Through signoff the TIA now gives 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, and 59.9 to 61.5 dBohm and 0.82 to 1.26 uA over the five corners (tia_ac and noise, schematic, commit a97a7e1).
+
+   In the same deck 7 fF more on OUTP or 5 fF more on the feedback tap raise a peak near 21 GHz, 1.5 to 3.5 dB over the low-frequency level, with the old input HBTs as with the new. A 4 fF feedback capacitor instead of 3 fF holds the OUTP case to 0.8 dB. The layout must keep both nets short or take the larger capacitor.
+
 Limiter and DAC
 ---------------
 
@@ -322,6 +327,9 @@ AC decks at the slow corners
 
 AC decks lost their seed
    When the seeded start learned to hold every net for transient decks, the TIA's AC and noise decks got the held form too, whose .ic lines an AC operating point ignores. Their operating points then failed at slow_cold and fast_cold, where they had converged. The AC decks take the seed as nodesets again, which gives 61.4 dBohm, 7.07 GHz and 1.11 uA at slow_cold as before.
+
+AC decks at slow_hot with the five-emitter input HBTs
+   With the TIA's input HBTs on five emitters, tia_ac and noise at slow_hot failed from the held start and from the deck's own, each ending with NaN in the bias core, and the planted feedback fault failed the same way. The deck's own start with ``.option noopiter``, which skips the plain Newton step and goes to gmin stepping, converges for the TIA but not for the fault or for the old three-emitter TIA. The held start with ``.option rshunt=1e12 itl1=500 itl2=200`` converges for the fault but not for the TIA. ``scripts/front_ac.py`` now tries both after the first two, in that order, so a corner that converged before takes the same start and gives the same figures. At slow_hot tia_ac and noise now take the third start (about 200 CPU-s a run, most of it in the two starts that fail), and so does the lane bench's noise deck. The cause is not known, and the outcome still turns on small changes of the circuit.
 
 The lane's start at slow_hot and slow_cold
    At both slow corners the first start piece (front end, ring, clock buffers, samplers and bias) failed every fallback, with NaN at the bias core's HBT. We cut that piece of the last CI run's slow_hot deck down and reran its operating point as blocks joined. The bias with the front end converged, and so did the bias, ring, buffers and samplers without the front end, and the bias, front end, ring and buffers without the samplers, each through dynamic gmin stepping. With the front end and the samplers together it failed again. The samplers therefore moved to the second piece, where they join the detectors and converters with the core's nets held, all but those that they load (the latch inputs, the clock lines and IB4). The first piece now converges at slow_hot, slow_cold, typ, fast_cold and fast_hot in 20 to 38 CPU-s.

@@ -40,12 +40,12 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | ring band and integral code for 2.5 GHz | band 5, integral 628 from the logic trained on the model, 2.5002 GHz in the ring run at those codes | lane bench, typ, schematic (the CI run of commit 48aa708) | |
 | front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
 | latch-input eye, model | 804 mVppd, 0.23% from the transistor lane | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df), model (peak distortion at the TIA output through the limiter's DC transfer) | met at all five corners (0.05% to 8.0%) |
-| TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | met on the schematic; the extracted TIA comes with its layout (pending) |
-| TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
-| TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
-| input-referred noise to 7.5 GHz | 1.46 uA (slow_hot), 1.11 (slow_cold), 1.16 (typ), 0.93 (fast_cold), 1.24 (fast_hot) | noise, schematic, real bias block | met |
-| input-referred noise during design | 1.46 uA (slow_hot) | noise with an ideal 100 uA bias, schematic | not a sign-off figure |
-| worst HBT Vce at the operating point | TIA 1.36 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot), no warnings; the typical deck's operating point does not converge | op, schematic | |
+| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.7 (typ), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block (tia_ac of commit a97a7e1) | met on the schematic; the extracted TIA comes with its layout (pending) |
+| TIA bandwidth | 7.42 GHz (slow_hot), 9.65 (slow_cold), 10.7 (typ), 15.6 (fast_cold), 11.9 (fast_hot), with 0.09 to 0.20 dB of peaking | tia_ac, schematic, real bias block (tia_ac of commit a97a7e1) | met on the schematic with 12% over the 6.6 GHz we hold before layout; pending as above |
+| TIA transimpedance and bandwidth during design | 61.3 dBohm and 7.42 GHz (slow_hot), 61.5 dBohm and 9.65 GHz (slow_cold) | tia_ac with ideal bias currents equal to the bias block's output at the corner (109.4 uA at slow_hot, 64.5 uA at slow_cold), schematic, outside signoff | not a sign-off figure |
+| input-referred noise to 7.5 GHz | 1.26 uA (slow_hot), 0.95 (slow_cold), 1.02 (typ), 0.82 (fast_cold), 1.10 (fast_hot) | noise, schematic, real bias block (noise of commit a97a7e1) | met |
+| input-referred noise during design | 1.25 uA (slow_hot) | noise with ideal bias currents as above, schematic, outside signoff | not a sign-off figure |
+| worst HBT Vce at the operating point | TIA 1.40 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot), no warnings; the typical deck's operating point does not converge | op, schematic (op of commit 39fe388) | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.7 GHz (typ), 30.9 dB, 9.3 GHz (slow_cold) | lim_ac, schematic | |
 | dark-trim residual offset, worst of the mismatch run | 1.72 uA over 20 of 20 samples (codes 9 to 45, steps 1.42 to 1.66 uA); untrimmed up to 35.9 uA, 12.5 uA rms | offset, typ, schematic, seeds 1 to 20, 10 ns code edges, HBT self-heating off | met on the schematic |
 | DAC step at code 32, from its own bandgap reference | 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold), 1.70 (fast_hot) | dac_dc, schematic, bias block in the deck | follows the rppd sheet (-9%, +11%) |
