@@ -92,7 +92,7 @@ The thinnest margin is x_fast_hot_low's lowest frequency, 59 MHz under the 2.30 
 TIA with five-emitter input HBTs
 --------------------------------
 
-The TIA's input HBTs moved from three emitters to five for bandwidth at slow_hot (Design failures, TIA bandwidth at slow_hot), so we ran tia_ac once more at x_fastdev_slowpass, the crossing with the least bandwidth before. The run is ``scripts/front_ac.py`` on commit 9d13685 with the crossing's model sections, temperature and supplies in front, outside signoff. It gives 61.47 dBohm and 7.36 GHz with 0.12 dB of peaking, where the three-emitter TIA gave 61.39 dBohm and 6.17 GHz. The deck converged from its held start in 7 CPU-s.
+The TIA's input HBTs moved from three emitters to five for bandwidth at slow_hot (Design failures, TIA bandwidth at slow_hot), so we ran tia_ac once more at x_fastdev_slowpass, the crossing with the least bandwidth before. The run is ``scripts/front_ac.py`` on commit 9d13685 with the crossing's model sections, temperature and supplies in front, outside signoff. It gives 61.47 dBohm and 7.36 GHz with 0.12 dB of peaking, where the three-emitter TIA gave 61.39 dBohm and 6.17 GHz. noise gives 1.12 uA there, against 1.27 uA for the three-emitter TIA in the first crossing runs. Both decks converged from their held start, in 7 and 9 CPU-s.
 
 Clock converter on the bandgap line
 -----------------------------------
