@@ -1,4 +1,4 @@
-* tia: nested-feedback TIA, worst Vce 1.40 V fast_hot (op bench)
+* tia: nested-feedback TIA, worst Vce 1.43 V fast_cold, 1.40 V fast_hot (op bench)
 .subckt tia INP INN OUTP OUTN IB VCC VSS
 
 * bias

@@ -30,7 +30,7 @@ TIA sink degeneration
 TIA bandwidth at slow_hot
    The TIA gave 5.87 GHz at slow_hot (tia_ac, schematic, commit 85b6cfa), too little margin for the wiring that the drawn TIA adds ahead of a 6 GHz row judged on the extracted layout. Smaller feedback resistors could not pay for it, because fast_hot had only 59.9 dBohm of transimpedance against the 59 dBohm we hold on the schematic. We swept one size at a time in the tia_ac deck with the bias block replaced by ideal currents equal to its output at each corner, which reproduces the deck's figures within 0.02 GHz. The input HBTs on five emitters instead of three, at the same 1.8 mA, gave the most: 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, 0.1 dB more transimpedance, and 1.25 uA of noise at slow_hot against 1.44 uA in the same deck. A weaker inner loop (7.36 GHz) or a larger R1 (6.50 GHz) also helped, but with 0.8 and 1.5 dB of peaking, and a bigger follower or cascode gave only 6.2 GHz. The cost is overshoot on a 50 uA step, 6.7% against 1.0% before at fast_cold and 5.8% against 3.8% at slow_hot (same deck, transient, the peak in the first 300 ps over the level 500 ps after the step). Through signoff the TIA now gives 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, and 59.9 to 61.5 dBohm and 0.82 to 1.26 uA over the five corners (tia_ac and noise, schematic, commit a97a7e1).
 
-   In the same deck 7 fF more on OUTP or 5 fF more on the feedback tap raise a peak near 21 GHz, 1.5 to 3.5 dB over the low-frequency level, with the old input HBTs as with the new. A 4 fF feedback capacitor instead of 3 fF holds the OUTP case to 0.8 dB. The layout must keep both nets short or take the larger capacitor.
+   In the same deck 7 fF more on OUTP or 5 fF more on the feedback tap raise a peak near 21 GHz, 1.5 to 3.5 dB over the low-frequency level, with the old input HBTs as with the new. A feedback capacitor of about 4 fF (1.6 um square) instead of 3 fF holds the OUTP case to 0.8 dB. The layout must keep both nets short or take the larger capacitor.
 
 Limiter and DAC
 ---------------

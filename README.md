@@ -45,7 +45,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | TIA transimpedance and bandwidth during design | 61.3 dBohm and 7.42 GHz (slow_hot), 61.5 dBohm and 9.65 GHz (slow_cold) | tia_ac with ideal bias currents equal to the bias block's output at the corner (109.4 uA at slow_hot, 64.5 uA at slow_cold), schematic, outside signoff | not a sign-off figure |
 | input-referred noise to 7.5 GHz | 1.26 uA (slow_hot), 0.95 (slow_cold), 1.02 (typ), 0.82 (fast_cold), 1.10 (fast_hot) | noise, schematic, real bias block (noise of commit a97a7e1) | met |
 | input-referred noise during design | 1.25 uA (slow_hot) | noise with ideal bias currents as above, schematic, outside signoff | not a sign-off figure |
-| worst HBT Vce at the operating point | TIA 1.40 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot), no warnings; the typical deck's operating point does not converge | op, schematic (op of commit 39fe388) | |
+| worst HBT Vce at the operating point | TIA 1.40 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot); TIA 1.43 V, lim_input 1.23 V, lim_stage 1.24 V (fast_cold); no warnings; the decks at typ, slow_hot and slow_cold do not converge | op, schematic (op of commit 39fe388 at fast_hot and typ, of commit c93462b at fast_cold, slow_hot and slow_cold) | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.7 GHz (typ), 30.9 dB, 9.3 GHz (slow_cold) | lim_ac, schematic | |
 | dark-trim residual offset, worst of the mismatch run | 1.72 uA over 20 of 20 samples (codes 9 to 45, steps 1.42 to 1.66 uA); untrimmed up to 35.9 uA, 12.5 uA rms | offset, typ, schematic, seeds 1 to 20, 10 ns code edges, HBT self-heating off | met on the schematic |
 | DAC step at code 32, from its own bandgap reference | 1.52 uA (typ), 1.41 (slow_cold), 1.37 (slow_hot), 1.69 (fast_cold), 1.70 (fast_hot) | dac_dc, schematic, bias block in the deck | follows the rppd sheet (-9%, +11%) |
