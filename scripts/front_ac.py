@@ -56,7 +56,7 @@ def deck_figures(bench, name, core=None, dac_core=None):
         ("held", f".include {nodesets}\n"),
         ("deck", reference),
         ("gmin", reference + ".option noopiter\n"),
-        ("shunt", f".include {nodesets}\n.option rshunt=1e12 itl1=500 itl2=200\n"),
+        ("shunt", f".include {nodesets}\n.option {bench_steps.SHUNT_OPTIONS}\n"),
     )
     for label, lines in starts:
         attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n", 1)
