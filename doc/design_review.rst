@@ -116,7 +116,7 @@ The netlists of the first landing were read as a designer would read them, and i
 Review at commit d7b467f
 ------------------------
 
-The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 waits for the margins that come before the TIA is drawn. R15 is mended in the RTL, and the flow that signs it off is not built yet.
+The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 is mended on the schematic, and its row waits for the drawn TIA. R15 is mended in the RTL, and the flow that signs it off is not built yet.
 
 .. list-table::
    :header-rows: 1
