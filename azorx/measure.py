@@ -1,4 +1,4 @@
-"""Lane measurements: bit check, eye, margins, energy, overstress and flop slack."""
+"""Lane measurements: bit check, eye, margins, energy and its split, overstress and flop slack."""
 
 import re
 from pathlib import Path
@@ -177,6 +177,66 @@ def energy_pj_per_bit(time, supplies, start, stop, bit_rate=10e9):
             raise MeasureError(f"{name}: mean delivered current {mean:.4g} A is negative")
         power += voltage * mean
     return 1e12 * power / bit_rate
+
+
+class GroupEnergy(NamedTuple):
+    currents_ma: dict    # supply name to mean current, mA
+    pj_per_bit: float
+    percent: float       # of the supplies' total energy
+
+
+class EnergySplit(NamedTuple):
+    groups: dict         # group name to GroupEnergy
+    group_sum_ma: dict   # supply name to the groups' summed mean current, mA
+    total_ma: dict       # supply name to the supply's own mean current, mA
+    total_pj_per_bit: float
+
+    def mismatch_pct(self):
+        """The largest difference between a supply's groups and its total, in percent of the total."""
+        worst = 0.0
+        for name, total in self.total_ma.items():
+            difference = abs(self.group_sum_ma[name] - total)
+            if difference:
+                worst = max(worst, 100 * difference / abs(total) if total else float("inf"))
+        return worst
+
+
+def energy_by_group(time, supplies, groups, start, stop, bit_rate=10e9):
+    """Each block group's mean supply currents over [start, stop], its energy per bit and its share.
+
+    supplies maps a supply's name to (voltage, total current delivered), as
+    energy_pj_per_bit takes them, and groups maps a group's name to
+    {supply name: current delivered to that group}. A group's share is of
+    the supplies' total energy. The groups' summed currents come back beside
+    each supply's own, because nothing here forces them to agree: a block
+    left out of every group shows up as a difference.
+    """
+    total = energy_pj_per_bit(time, supplies, start, stop, bit_rate)
+    time = _time(time)
+    if not groups:
+        raise MeasureError("no block groups")
+    found = {}
+    sums = {name: 0.0 for name in supplies}
+    for group, currents in groups.items():
+        if not currents:
+            raise MeasureError(f"{group}: draws from no supply")
+        means = {}
+        power = 0.0
+        for name, current in currents.items():
+            if name not in supplies:
+                raise MeasureError(f"{group}: no supply named {name}")
+            current = np.asarray(current, dtype=float)
+            if current.shape != time.shape or not np.all(np.isfinite(current)):
+                raise MeasureError(f"{group}: {name} current does not match the time axis")
+            mean = _window_mean(time, current, start, stop)
+            means[name] = 1e3 * mean
+            sums[name] += 1e3 * mean
+            power += supplies[name][0] * mean
+        energy = 1e12 * power / bit_rate
+        found[group] = GroupEnergy(means, energy, 100 * energy / total)
+    totals = {name: 1e3 * _window_mean(time, np.asarray(current, dtype=float), start, stop)
+              for name, (_, current) in supplies.items()}
+    return EnergySplit(found, sums, totals, total)
 
 
 def _window_mean(time, values, start, stop):

@@ -81,7 +81,8 @@ cclko clko 0 10f
 .include lane_start.spice
 
 * The wave file carries every clock, first-rank and bank pin that the
-* bench's slack and word checks read, and the supplies' currents.
+* bench's slack and word checks read, the supplies' currents and each
+* block group's share of them.
 .control
 .include settings.spice
 set wr_singlescale
@@ -98,6 +99,20 @@ let ck6 = v(xlane.ck6p) - v(xlane.ck6n)
 let ck7 = v(xlane.ck7p) - v(xlane.ck7n)
 let i_vcc = -i(vcc)
 let i_vdd = -i(vdd)
-wrdata lane_wave.txt s_lat ck0 xlane.xdmx0.dl xlane.xdmx0.ckl xlane.xdmx0.ckwl xlane.xdmx0.s0 ck1 xlane.xdmx1.dl xlane.xdmx1.ckl xlane.xdmx1.ckwl xlane.xdmx1.s0 ck2 xlane.xdmx2.dl xlane.xdmx2.ckl xlane.xdmx2.ckwl xlane.xdmx2.s0 ck3 xlane.xdmx3.dl xlane.xdmx3.ckl xlane.xdmx3.ckwl xlane.xdmx3.s0 ck4 xlane.xdmx4.dl xlane.xdmx4.ckl xlane.xdmx4.ckwl xlane.xdmx4.s0 ck5 xlane.xdmx5.dl xlane.xdmx5.ckl xlane.xdmx5.ckwl xlane.xdmx5.s0 ck6 xlane.xdmx6.dl xlane.xdmx6.ckl xlane.xdmx6.ckwl xlane.xdmx6.s0 ck7 xlane.xdmx7.dl xlane.xdmx7.ckl xlane.xdmx7.ckwl xlane.xdmx7.s0 xlane.xdiv.l0 xlane.xdiv.ckl1 clkw dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dw8 dw9 dw10 dw11 dw12 dw13 dw14 dw15 dw16 dw17 dw18 dw19 dw20 dw21 dw22 dw23 dw24 dw25 dw26 dw27 dw28 dw29 dw30 dw31 ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 ew8 ew9 ew10 ew11 ew12 ew13 ew14 ew15 ew16 ew17 ew18 ew19 ew20 ew21 ew22 ew23 ew24 ew25 ew26 ew27 ew28 ew29 ew30 ew31 i_vcc i_vdd
+let s_tia = v(xlane.xfront.ton) - v(xlane.xfront.top)
+let i_tia_dac_vcc = i(v.xlane.xfront.vtia)
+let i_tia_dac_vdd = i(v.xlane.xfront.vdac)
+let i_limiters_vcc = i(v.xlane.xfront.vlim)
+let i_samplers_vcc = i(v.xlane.vlatcc)
+let i_clock_buffers_vcc = i(v.xlane.vbufcc)
+let i_ring_vcc = i(v.xlane.vringcc)
+let i_ring_vdd = i(v.xlane.vringdd)
+let i_detectors_vcc = i(v.xlane.vdetcc)
+let i_converters_vcc = i(v.xlane.vconvcc)
+let i_converters_vdd = i(v.xlane.vconvdd)
+let i_demux_divider_vdd = i(v.xlane.vdmxdd)
+let i_bias_vcc = i(v.xlane.vbiascc)
+let i_bias_vdd = i(v.xlane.vbiasdd)
+wrdata lane_wave.txt s_lat ck0 xlane.xdmx0.dl xlane.xdmx0.ckl xlane.xdmx0.ckwl xlane.xdmx0.s0 ck1 xlane.xdmx1.dl xlane.xdmx1.ckl xlane.xdmx1.ckwl xlane.xdmx1.s0 ck2 xlane.xdmx2.dl xlane.xdmx2.ckl xlane.xdmx2.ckwl xlane.xdmx2.s0 ck3 xlane.xdmx3.dl xlane.xdmx3.ckl xlane.xdmx3.ckwl xlane.xdmx3.s0 ck4 xlane.xdmx4.dl xlane.xdmx4.ckl xlane.xdmx4.ckwl xlane.xdmx4.s0 ck5 xlane.xdmx5.dl xlane.xdmx5.ckl xlane.xdmx5.ckwl xlane.xdmx5.s0 ck6 xlane.xdmx6.dl xlane.xdmx6.ckl xlane.xdmx6.ckwl xlane.xdmx6.s0 ck7 xlane.xdmx7.dl xlane.xdmx7.ckl xlane.xdmx7.ckwl xlane.xdmx7.s0 xlane.xdiv.l0 xlane.xdiv.ckl1 clkw dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 dw8 dw9 dw10 dw11 dw12 dw13 dw14 dw15 dw16 dw17 dw18 dw19 dw20 dw21 dw22 dw23 dw24 dw25 dw26 dw27 dw28 dw29 dw30 dw31 ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 ew8 ew9 ew10 ew11 ew12 ew13 ew14 ew15 ew16 ew17 ew18 ew19 ew20 ew21 ew22 ew23 ew24 ew25 ew26 ew27 ew28 ew29 ew30 ew31 i_vcc i_vdd s_tia i_tia_dac_vcc i_tia_dac_vdd i_limiters_vcc i_samplers_vcc i_clock_buffers_vcc i_ring_vcc i_ring_vdd i_detectors_vcc i_converters_vcc i_converters_vdd i_demux_divider_vdd i_bias_vcc i_bias_vdd
 .endc
 .end

@@ -118,6 +118,11 @@ def front_end(bench, core, step, dac_core):
     delay_rise = rises[rises > rise - UI / 2][0] - rise
     delay_fall = falls[falls > fall - UI / 2][0] - fall
 
+    # the TIA output's own delay, at the level where its edges cross
+    rises = measure.crossing_times(time0, s_tia0, cross_level, "rise")
+    falls = measure.crossing_times(time0, s_tia0, cross_level, "fall")
+    tia_delay = (rises[rises > rise - UI / 2][0] - rise + falls[falls > fall - UI / 2][0] - fall) / 2
+
     before = PATTERN_START + (PULSE_BIT - 1) * UI
     baseline = np.interp(before, time0, s_tia0)
     window = (time0 >= before) & (time0 <= PATTERN_START + (PULSE_BIT + 11) * UI)
@@ -128,12 +133,13 @@ def front_end(bench, core, step, dac_core):
     slope, offset = np.polyfit(current, tia0, 1)
     level_zero = offset - slope * shift
 
+    inner = front.inner_eye(pulse_time, pulse, UI)
     return dict(
         code=code, threshold=threshold, crossing=crossing, dac_step=step, dac_core=dac_core,
         dark_threshold=threshold0 + (front.ZERO_CODE - START_CODE) * step,
-        delay=(delay_rise + delay_fall) / 2, delay_rise=delay_rise, delay_fall=delay_fall,
+        delay=(delay_rise + delay_fall) / 2, delay_rise=delay_rise, delay_fall=delay_fall, tia_delay=tia_delay,
         eye_model=front.eye_height(pulse_time, pulse, UI, level_zero, tia0, lat0),
-        eye_ua=front.inner_eye(pulse_time, pulse, UI) / slope,
+        tia_eye_model=inner, eye_ua=inner / slope,
         pulse_time=pulse_time, pulse=pulse, seed=front_seed(bench.dir / "front_transfer" / "front_transfer.log"),
     )
 
@@ -150,6 +156,8 @@ def front_seed(log_path):
         raise ngspice.SimulationError(f"no initial solution in {log_path}")
     seed = {}
     for node, value in solution.items():
+        if SUPPLY_SPLITS.fullmatch(node):
+            continue
         if node.startswith("xfe."):
             seed["xlane.xfront." + node[len("xfe."):]] = value
         elif node in ("lp", "ln") or re.fullmatch(r"ib[0-3]", node):
@@ -163,6 +171,26 @@ def front_seed(log_path):
 # The transistor lane
 
 WORDS = [f"dw{i}" for i in range(32)] + [f"ew{i}" for i in range(32)]
+
+# Block groups and the supplies each draws, as the lane level and rx_front
+# split them. The whole-lane deck writes each group's current as
+# i_GROUP_SUPPLY.
+SUPPLY_GROUPS = {
+    "tia_dac": ("vcc", "vdd"),
+    "limiters": ("vcc",),
+    "samplers": ("vcc",),
+    "clock_buffers": ("vcc",),
+    "ring": ("vcc", "vdd"),
+    "detectors": ("vcc",),
+    "converters": ("vcc", "vdd"),
+    "demux_divider": ("vdd",),
+    "bias": ("vcc", "vdd"),
+}
+# The nets behind the splits' 0 V sources. No start piece holds them, because
+# their sources already set them.
+SUPPLY_SPLITS = re.compile(r"(xlane\.|xfe\.|xlane\.xfront\.)(vcc|vdd)_\w+")
+# the groups' currents may differ from the supplies' by this much, in percent
+SPLIT_TOLERANCE_PCT = 1.0
 
 
 def latch_seed(vcc):
@@ -314,7 +342,7 @@ def lane_start(bench, body, core_seed):
         if name == "start_demux":
             # only its own nets: the pad, tied off in this piece, sits at 0 V here
             piece = {node: value for node, value in piece.items() if DEMUX_NETS.fullmatch(node)}
-        found.update(piece)
+        found.update({node: value for node, value in piece.items() if not SUPPLY_SPLITS.fullmatch(node)})
     return found
 
 
@@ -429,6 +457,30 @@ def lane_params(bench, core, fe):
                       prop_latency=prop_latency, noise_rms=noise)
 
 
+def energy_split(wave, supplies, start, stop):
+    """Print each block group's currents, energy and share, and whether the groups add up to the supplies."""
+    groups = {group: {supply: wave.vectors[f"i_{group}_{supply}"] for supply in names}
+              for group, names in SUPPLY_GROUPS.items()}
+    split = measure.energy_by_group(wave.scale, supplies, groups, start, stop)
+    for group, share in split.groups.items():
+        for supply, current in share.currents_ma.items():
+            figure(f"energy_{group}_{supply}_ma", current)
+        figure(f"energy_{group}_pj_per_bit", share.pj_per_bit)
+        figure(f"energy_{group}_pct", share.percent)
+    for supply in supplies:
+        figure(f"energy_groups_{supply}_ma", split.group_sum_ma[supply])
+        figure(f"energy_total_{supply}_ma", split.total_ma[supply])
+    figure("energy_groups_pj_per_bit", sum(share.pj_per_bit for share in split.groups.values()))
+    mismatch = split.mismatch_pct()
+    figure("energy_split_error_pct", mismatch)
+    if mismatch > SPLIT_TOLERANCE_PCT:
+        log(f"lane: the block groups' currents miss the supplies' by {mismatch:.2f}% "
+            f"(VCC {split.group_sum_ma['vcc']:.3f} of {split.total_ma['vcc']:.3f} mA, "
+            f"VDD {split.group_sum_ma['vdd']:.3f} of {split.total_ma['vdd']:.3f} mA), so a block is outside every group")
+        return False
+    return True
+
+
 def main(mode):
     bench = Bench()
     core = bias_core(bench)
@@ -438,6 +490,8 @@ def main(mode):
     figure("crossing_ua", fe["crossing"] * 1e6)
     figure("front_delay_ps", fe["delay"] * 1e12)
     figure("eye_model_mv", fe["eye_model"] * 1e3)
+    figure("tia_eye_model_mv", fe["tia_eye_model"] * 1e3)
+    figure("tia_delay_ps", fe["tia_delay"] * 1e12)
 
     params = lane_params(bench, core, fe)
     result = lane_model.evaluate(params, pulse=(fe["pulse_time"], fe["pulse"]))
@@ -481,6 +535,12 @@ def main(mode):
     eye = measure.eye_height_mv(time[window], s_lat[window], sent, UI, first_bit)
     figure("eye_height_mv", eye.height_mv)
     figure("eye_error_pct", 100 * abs(fe["eye_model"] * 1e3 - eye.height_mv) / abs(eye.height_mv))
+    # the TIA output over the same bits, each taken at its own time there
+    tia_first = delay + fe["tia_delay"]
+    tia_window = time >= tia_first + (len(LANE_LEAD) + len(prbs.PREAMBLE)) * UI
+    tia_eye = measure.eye_height_mv(time[tia_window], wave.vectors["s_tia"][tia_window], sent, UI, tia_first)
+    figure("tia_eye_height_mv", tia_eye.height_mv)
+    figure("tia_eye_error_pct", 100 * abs(fe["tia_eye_model"] * 1e3 - tia_eye.height_mv) / abs(tia_eye.height_mv))
     edges = np.sort(np.concatenate([measure.crossing_times(time, wave.vectors[f"ck{k}"], 0.0, "rise")
                                     for k in (0, 2, 4, 6)]))
     edges = edges[(edges > payload) & (edges < end)]
@@ -489,9 +549,10 @@ def main(mode):
     figure("zero_margin_mv", margins.zero_mv)
     figure("phase_wander_ps", measure.phase_wander_ps(edges, first_bit, UI))
 
-    energy = measure.energy_pj_per_bit(time, {"vcc": (bench.vcc, wave.vectors["i_vcc"]),
-                                              "vdd": (bench.vdd, wave.vectors["i_vdd"])}, payload, end)
+    supplies = {"vcc": (bench.vcc, wave.vectors["i_vcc"]), "vdd": (bench.vdd, wave.vectors["i_vdd"])}
+    energy = measure.energy_pj_per_bit(time, supplies, payload, end)
     figure("energy_pj_per_bit", energy)
+    split_ok = energy_split(wave, supplies, payload, end)
     figure("overstress_count", measure.overstress_count(log_path))
     demux_timing(wave, bench.vdd, timing, payload)
 
@@ -512,7 +573,7 @@ def main(mode):
     line_check(wave, bench.vdd, bits)
     log("lane: CPU seconds " + ", ".join(f"{name} {spent:.0f}" for name, spent in bench.cpu.items()))
     figure("cpu_s", sum(bench.cpu.values()))
-    return 0
+    return 0 if split_ok else 1
 
 
 if __name__ == "__main__":

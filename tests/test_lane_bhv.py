@@ -110,3 +110,18 @@ def test_one_flipped_bit_is_one_error(tmp_path, start):
     checked = range(counts.words.start * words.WORD_BITS, counts.words.stop * words.WORD_BITS)
     assert place in checked and place + 7 in checked
     assert counts.error_count == 3
+
+
+def test_block_groups_add_up_to_the_supplies(tmp_path):
+    """Every block of the lane level sits in exactly one group of the energy split."""
+    bits = [0] * 4 + [1, 0, 1, 1, 0, 0, 1, 0] * 3
+    delay = 200e-12
+    stop = delay + len(bits) * prbs.UI + 100e-12
+    wave = _run(tmp_path, bits, delay, stop)
+    supplies = {"vcc": (VCC, wave.vectors["i_vcc"]), "vdd": (VDD, wave.vectors["i_vdd"])}
+    groups = {group: {supply: wave.vectors[f"i_{group}_{supply}"] for supply in names}
+              for group, names in lane.SUPPLY_GROUPS.items()}
+    split = measure.energy_by_group(wave.scale, supplies, groups, 1e-9, wave.scale[-1])
+    # the stand-ins' CMOS draws nothing from VDD
+    assert split.total_ma["vcc"] > 1.0
+    assert split.mismatch_pct() < 1e-3

@@ -1,9 +1,10 @@
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from azorx.measure import (MeasureError, compare_bits, crossing_times, energy_pj_per_bit,
+from azorx.measure import (MeasureError, compare_bits, crossing_times, energy_by_group, energy_pj_per_bit,
                            eye_height_mv, overstress_count, phase_wander_ps, sampling_margins_mv,
                            setup_hold_slack)
 from azorx.prbs import lane_bits
@@ -284,6 +285,67 @@ def test_energy_rejects_bad_input(case):
         rate = 0.0
     with pytest.raises(MeasureError):
         energy_pj_per_bit(time, supplies, start, stop, bit_rate=rate)
+
+
+# Energy by block group
+
+def _group_case():
+    case = json.loads((CASES / "supply_groups.json").read_text())
+    time = np.array(case["time"])
+    groups = {name: {supply: np.array(values) for supply, values in currents.items()}
+              for name, currents in case["groups"].items()}
+    totals = {supply: sum((currents[supply] for currents in groups.values() if supply in currents),
+                          np.zeros_like(time)) for supply in case["voltages"]}
+    supplies = {supply: (voltage, totals[supply]) for supply, voltage in case["voltages"].items()}
+    return time, supplies, groups, case["window"], case["expected"]
+
+
+def test_energy_split_known_answer():
+    time, supplies, groups, (start, stop), expected = _group_case()
+    split = energy_by_group(time, supplies, groups, start, stop)
+    assert split.total_pj_per_bit == pytest.approx(expected["total_pj_per_bit"], rel=1e-9)
+    for supply, current in expected["total_ma"].items():
+        assert split.total_ma[supply] == pytest.approx(current, rel=1e-9)
+        assert split.group_sum_ma[supply] == pytest.approx(current, rel=1e-9)
+    for name, currents in expected["currents_ma"].items():
+        assert split.groups[name].currents_ma == pytest.approx(currents, rel=1e-9)
+        assert split.groups[name].pj_per_bit == pytest.approx(expected["pj_per_bit"][name], rel=1e-9)
+    assert sum(share.percent for share in split.groups.values()) == pytest.approx(100, rel=1e-9)
+    assert split.mismatch_pct() == pytest.approx(0, abs=1e-9)
+
+
+def test_energy_split_shows_a_group_left_out():
+    time, supplies, groups, (start, stop), _ = _group_case()
+    del groups["c"]
+    split = energy_by_group(time, supplies, groups, start, stop)
+    assert split.group_sum_ma["vdd"] == pytest.approx(2.0, rel=1e-9)
+    assert split.mismatch_pct() == pytest.approx(60.0, rel=1e-9)
+
+
+def test_energy_split_of_a_supply_with_no_current():
+    time, supplies, groups, (start, stop), _ = _group_case()
+    supplies["vdd"] = (1.2, np.zeros_like(time))
+    split = energy_by_group(time, supplies, groups, start, stop)
+    assert split.mismatch_pct() == float("inf")
+
+
+@pytest.mark.parametrize("case", ["unknown supply", "length", "nan", "no groups", "empty group", "window outside"])
+def test_energy_split_rejects_bad_input(case):
+    time, supplies, groups, (start, stop), _ = _group_case()
+    if case == "unknown supply":
+        groups["c"] = {"vee": groups["c"]["vdd"]}
+    elif case == "length":
+        groups["a"]["vdd"] = groups["a"]["vdd"][:-1]
+    elif case == "nan":
+        groups["b"]["vcc"] = np.where(time > 2e-9, np.nan, groups["b"]["vcc"])
+    elif case == "no groups":
+        groups = {}
+    elif case == "empty group":
+        groups["d"] = {}
+    elif case == "window outside":
+        stop = 5e-9
+    with pytest.raises(MeasureError):
+        energy_by_group(time, supplies, groups, start, stop)
 
 
 # Overstress
