@@ -189,6 +189,8 @@ SUPPLY_GROUPS = {
 # The nets behind the splits' 0 V sources. No start piece holds them, because
 # their sources already set them.
 SUPPLY_SPLITS = re.compile(r"(xlane\.|xfe\.|xlane\.xfront\.)(vcc|vdd)_\w+")
+SPLIT_SOURCE = re.compile(r"v\w+ (VCC|VDD) (VCC|VDD)_[A-Z]+ 0")
+SPLIT_NET = re.compile(r"\b(VCC|VDD)_[A-Z]+\b")
 # the groups' currents may differ from the supplies' by this much, in percent
 SPLIT_TOLERANCE_PCT = 1.0
 
@@ -294,15 +296,22 @@ START_PIECES = (
 
 
 def lane_piece(keep, tied, extra=""):
-    """The lane level with only the instances that `keep` accepts, the nets in `tied` tied to VSS by 1 Mohm, and `extra` lines."""
+    """The lane level with only the instances that `keep` accepts, the nets in `tied` tied to VSS by 1 Mohm, and `extra` lines.
+
+    The pieces leave out the lane level's supply splits and put every group
+    straight on VCC and VDD. With the splits in, the demultiplexers' piece
+    at typ no longer converged by source stepping, and took the 100 Mohm
+    shunt of the fast corners.
+    """
     out, skip = [], False
     for line in (ROOT / "lane" / "lane.spice").read_text().split("\n"):
         fields = line.split()
         if line.startswith("+") and skip:
             continue
         skip = bool(fields) and fields[0][0].lower() in "xcr" and not keep(fields[0])
-        if skip:
+        if skip or SPLIT_SOURCE.fullmatch(line.strip()):
             continue
+        line = SPLIT_NET.sub(r"\1", line)
         if line.lower().startswith(".ends lane"):
             out += [f"rtie{net.lower()} {net} VSS 1meg" for net in tied] + [extra]
             # Weak pulls on the latch outputs. The detectors' and converters'
