@@ -404,6 +404,9 @@ Ring decks with the bandgap line
 Demultiplexer start piece with the capture clocks on phases 6 and 2
    With the capture clocks moved, the held converter outputs start the divider and the demultiplexers with the other clock levels (the phase-6 clock high, the phase-2 clock low). The lane's demultiplexer start piece then failed both its option sets at fast_cold and fast_hot, at the divider's input clock driver (lane bench runs of commit cdd240a). Run again by hand, the piece converged with a 1 Gohm shunt at fast_cold and with a 100 Mohm shunt at both, so a 100 Mohm shunt is now its last option set. It moved only the flops' dynamic nodes, by up to 60 mV at fast_cold, and it sets no more than the start that the real run holds and lets go.
 
+Demultiplexer start piece with the supply splits
+   To read each block group's supply current, the lane level feeds every group through a 0 V source from VCC and VDD. With those sources in the start pieces, the demultiplexers' piece at typ failed source stepping alone and the 1 Tohm shunt, and converged only with the 100 Mohm shunt that the fast corners need, in 99.5 CPU-s against about 19 before (lane bench, typ, commit a4c2351). The lane still gave 0 errors in 127 bits and the same eye and energy. The cause was not traced further than the sources themselves, which add a node and a branch row for every group and change the order in which the matrix is pivoted. The start pieces now leave the splits out and put every group straight on VCC and VDD, so that they are the pieces of before, and only the real run has the splits. The demultiplexers' piece at typ then converged by source stepping in 18.5 CPU-s again (lane bench, typ, commit ec18804).
+
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
 

@@ -92,13 +92,17 @@ def front_end(bench, core, step, dac_core):
         part = time >= RAMP_START
         return vectors["i_ph"][part], vectors["s_tia"][part], vectors["s_lat"][part]
 
-    def pattern(code, name):
+    def pattern(code, name, points):
         stop = PATTERN_START + len(FRONT_PATTERN) * UI + 200e-12
-        time, vectors = run(code, name, list(zip(times, values)), stop, STEP)
+        time, vectors = run(code, name, points, stop, STEP)
         return time, vectors["s_tia"], vectors["s_lat"]
 
     current, tia0, lat0 = transfer(START_CODE, "front_transfer")
-    time0, s_tia0, s_lat0 = pattern(START_CODE, "front_start")
+    time0, s_tia0, s_lat0 = pattern(START_CODE, "front_start", list(zip(times, values)))
+    # The deck is still settling from its held start: in the dark its TIA
+    # output fell 0.1 mV a UI before the pulse at typ. The pulse is taken
+    # against this dark run, not against one level before it.
+    dark_time, dark_tia, _ = pattern(START_CODE, "front_dark", [(0.0, 0.0), (PATTERN_START, 0.0)])
     threshold0 = front.zero_crossing(current, lat0)
     rise = PATTERN_START + RISE_BIT * UI
     fall = PATTERN_START + FALL_BIT * UI
@@ -124,10 +128,9 @@ def front_end(bench, core, step, dac_core):
     tia_delay = (rises[rises > rise - UI / 2][0] - rise + falls[falls > fall - UI / 2][0] - fall) / 2
 
     before = PATTERN_START + (PULSE_BIT - 1) * UI
-    baseline = np.interp(before, time0, s_tia0)
     window = (time0 >= before) & (time0 <= PATTERN_START + (PULSE_BIT + 11) * UI)
     pulse_time = time0[window]
-    pulse = s_tia0[window] - baseline
+    pulse = s_tia0[window] - np.interp(pulse_time, dark_time, dark_tia)
 
     # the TIA is linear, so its dark level at the centred code extrapolates the ramp
     slope, offset = np.polyfit(current, tia0, 1)
