@@ -162,3 +162,5 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - high
      - Not mended yet. It comes with the margins before the logic is flowed.
      - The flow of release 1.0; its rows stay in signoff/pending.
+
+Of the review's lesser points, the model's latch-input eye at 50 uApp is the limiters' saturated swing and says little about the TIA. The model and lane benches now also give the eye at the TIA's output pair (The lane model, The TIA output). Its first comparison showed that the model's pulse carried the front-end deck's settling (Design failures, front-end pulse against one dark level). With the pulse taken against a dark run, the model gives 51.5 mV against the transistor lane's 51.7 mV at typ, 0.44% apart (lane bench, typ, schematic, commit edbec8e).

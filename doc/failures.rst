@@ -407,6 +407,9 @@ Demultiplexer start piece with the capture clocks on phases 6 and 2
 Demultiplexer start piece with the supply splits
    To read each block group's supply current, the lane level feeds every group through a 0 V source from VCC and VDD. With those sources in the start pieces, the demultiplexers' piece at typ failed source stepping alone and the 1 Tohm shunt, and converged only with the 100 Mohm shunt that the fast corners need, in 99.5 CPU-s against about 19 before (lane bench, typ, commit a4c2351). The lane still gave 0 errors in 127 bits and the same eye and energy. The cause was not traced further than the sources themselves, which add a node and a branch row for every group and change the order in which the matrix is pivoted. The start pieces now leave the splits out and put every group straight on VCC and VDD, so that they are the pieces of before, and only the real run has the splits. The demultiplexers' piece at typ then converged by source stepping in 18.5 CPU-s again (lane bench, typ, commit ec18804).
 
+Front-end pulse against one dark level
+   The model's pulse was the front-end pattern run's TIA output less its level one UI before the pulse. That deck is still settling from its held start, and in the dark its TIA output fell by about 0.1 mV a UI at typ, so the pulse carried a false tail of -0.5 to -1.0 mV on cursors 2 to 10, and peak distortion added all of them. The TIA-output eye, once printed, showed it: 45.5 mV from the model against 51.7 mV in the transistor lane, 11.9% apart (lane bench, typ, commit ec18804). The pulse is now taken against a dark run of the same deck at the same code (20 CPU-s at typ). Its cursors 2 to 10 are then each under 0.12 mV, and the model gives 51.5 mV, 0.44% from the lane, and 808 mVppd at the latch inputs instead of 804 (lane bench, typ, commit edbec8e). The sensitivity estimate at typ moved from 24.1 to 24.0 uApp and the loop's open width from 63.9 to 68.8 ps.
+
 Divider and converter deck after the clock buffer change
    The clock buffer's Vbe/R tail took away div_conv's operating point. It now fails every fallback with NaN at typ and slow_cold, with the old converter as well, and rshunt with nodesets did not bring it back at slow_cold. The deck is outside signoff and has not been mended.
 

@@ -15,7 +15,7 @@ parameter                       meaning                                         
 ``prop_step``, ``prop_latency`` frequency step for one net vote, and its delay               ring_prop bench
 ``dac_step``                    DC-restore step at the centred code                          dac_dc bench
 ``ipp``, ``crossing``           input amplitude and the photocurrent at the crossing         front-end ramp and pattern runs
-``pulse`` (optional)            TIA output for one bit at ``ipp``, dark level removed        front-end pattern run
+``pulse`` (optional)            TIA output for one bit at ``ipp``, less the dark run         front-end pattern and dark runs
 ``eye_ua``                      inner eye referred to the photocurrent, used without a pulse front end
 ``noise_rms``                   input-referred noise current                                 noise bench
 ``random_jitter_rms``           random jitter of the sampling clock                          assumed, 1 ps rms
@@ -28,7 +28,16 @@ The eye
 
 The pulse is scaled so that its cursors, one UI apart, sum to ``ipp``, which refers it to the photocurrent. We build the PRBS7 waveform from it by superposition and take the median time at which it crosses the threshold (``crossing``). That is where a bang-bang loop puts its edge samples, because there the old and the new bit are read equally often. The data sample sits half a UI later. Around that point, peak distortion gives the worst '1' above the threshold and the worst '0' below it as the sampling point moves over a UI. The width over which both stay open is the eye's open width, and the UI less that width is the ISI item of the budget. The mean slope of the PRBS7 waveform through the threshold sets how input noise turns into timing noise at an edge sample.
 
+The pulse is the pattern run's TIA output less a run of the same deck in the dark. The deck is still settling from its held start during the pattern, and a single dark level taken before the pulse gave it a false tail of -0.5 to -1.0 mV a cursor at typ (Design failures, front-end pulse against one dark level).
+
 Without a pulse the eye is a diamond. Each side falls linearly from ``eye_ua``/2 at the sampling point to zero at half of the UI less 25 ps, and the crossing slope is ``eye_ua`` over that width.
+
+The TIA output
+--------------
+
+At 50 uApp the limiters are in saturation, so the latch-input eye is mostly their swing and says little about the front end. The model bench therefore also gives the inner eye at the TIA's output pair, ahead of lim_input, by the same peak distortion on the same pulse but without the limiter's DC transfer (``tia_eye_model_mv``). The pair is taken as OUTN less OUTP, so that light is positive. The lane bench measures the same pair in the transistor lane with the latch-input eye's own measure and over the same payload bits, each bit placed by the TIA's own delay from the pattern run (``tia_delay_ps``), and prints ``tia_eye_height_mv`` and the difference ``tia_eye_error_pct``. No row of the specification holds these figures.
+
+At typ the model gives 51.5 mV and the transistor lane 51.7 mV, 0.44% apart, against 808 and 806 mVppd (0.32%) at the latch inputs (lane bench, typ, schematic, commit edbec8e, 127 payload bits). The TIA stays linear at this input (53.5 mV on the pulse's main cursor), and the comparison then tests the front end's bandwidth and ISI, which the saturated latch-input eye hides.
 
 The CDR loop
 ------------

@@ -40,6 +40,7 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | ring band and integral code for 2.5 GHz | band 5, integral 628 from the logic trained on the model, 2.5002 GHz in the ring run at those codes | lane bench, typ, schematic (the CI run of commit 48aa708) | |
 | front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
 | latch-input eye, model | 804 mVppd, 0.23% from the transistor lane | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df), model (peak distortion at the TIA output through the limiter's DC transfer) | met at all five corners (0.05% to 8.0%) |
+| TIA-output eye, model | 51.5 mV from the model, 51.7 mV in the transistor lane (OUTN less OUTP of the TIA, over the same 127 payload bits as the latch-input eye), 0.44% apart | lane, typ, schematic, 3 ps lane step (lane bench of commit edbec8e), model (peak distortion at the TIA output, without the limiter) | printed, not a row |
 | TIA transimpedance at 100 MHz | 61.2 dBohm (slow_hot), 61.4 (slow_cold), 60.6 (typ), 60.0 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block | met on the schematic; the extracted TIA comes with its layout (pending) |
 | TIA bandwidth | 5.87 GHz (slow_hot), 6.87 (slow_cold), 7.74 (typ), 12.4 (fast_cold), 8.70 (fast_hot) | tia_ac, schematic, real bias block | missed at slow_hot on the schematic; pending as above |
 | TIA transimpedance and bandwidth during design | 61.2 dBohm and 6.07 GHz (slow_hot), 61.3 dBohm and 6.58 GHz (slow_cold) | tia_ac with an ideal 100 uA bias, schematic | not a sign-off figure |
@@ -75,6 +76,26 @@ The lane at each corner in the CI run of commit 65dbe51 (lane bench, schematic, 
 | fast_hot | 1, 421, 44 | 0 / 127 (5) | 0 / 63 | 1037 (7.99%) | 536, 498 | 4.2 | 29.3 | 0 | 116 / 29, 57 / 209, 246 / 42 | 1264 / 1751 | 1910 |
 
 Every corner trains to an integral code between 256 and 768 and carries its 127 bits without error. The first rank's window is the thinnest margin: 13 ps of setup at slow_hot and 1 ps of hold at slow_cold, on the last and first line of a capture group. With both converter kinds on the bias block's bandgap line the data path is as slow as the clock path, so the capture clocks sit on phases 6 and 2, and no single phase leaves more at every corner (Design failures, capture clocks after the converter change). fast_hot's 29.3 pJ/bit follows the bias block's PTAT outputs, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
+
+### Energy by block
+
+The lane level feeds each block group from VCC and VDD through a 0 V source of its own, so the lane bench reads every group's supply current in the whole-lane transient and averages it over the window of the energy figure (the 127 payload bits). The bias group includes the reference currents that it delivers to every block's IB input. From the lane bench at typ (schematic, 3 ps lane step, commit edbec8e):
+
+| block group | VCC, mA | VDD, mA | pJ/bit | share |
+|---|---|---|---|---|
+| TIA, pad and DC-restore DAC | 5.39 | 0.08 | 1.36 | 6.6% |
+| limiters (lim_input and two lim_stage) | 13.97 | | 3.49 | 17.1% |
+| samplers (eight latches) | 18.81 | | 4.70 | 23.0% |
+| clock buffers (eight clk_buf) | 13.19 | | 3.30 | 16.1% |
+| ring and ring_tune | 14.09 | 0.11 | 3.54 | 17.3% |
+| phase detectors (four alex_pd) | 1.91 | | 0.48 | 2.3% |
+| converters (ten cml2cmos) | 4.13 | 6.25 | 1.78 | 8.7% |
+| demultiplexers and divider | | 5.99 | 0.72 | 3.5% |
+| bias | 4.27 | 0.12 | 1.08 | 5.3% |
+| sum of the groups | 75.76 | 12.55 | 20.45 | |
+| supplies | 75.76 | 12.55 | 20.45 | 100% |
+
+The groups add up to the supplies' currents to within 1e-10 of a percent, and the bench fails if they miss by more than 1%. The samplers, ring, limiters and clock buffers, all CML on VCC, take three quarters of the energy, and all that VDD delivers (1.51 pJ/bit, mostly the converters' CMOS stages, the demultiplexers and the divider) is 7%.
 
 ## The logic
 
