@@ -95,7 +95,7 @@ The lane level feeds each block group from VCC and VDD through a 0 V source of i
 | sum of the groups | 75.76 | 12.55 | 20.45 | |
 | supplies | 75.76 | 12.55 | 20.45 | 100% |
 
-The groups add up to the supplies' currents to within 1e-10 of a percent, and the bench fails if they miss by more than 1%. The samplers, ring, limiters and clock buffers, all CML on VCC, take three quarters of the energy, and all that VDD delivers (1.51 pJ/bit, mostly the converters' CMOS stages, the demultiplexers and the divider) is 7%.
+The groups add up to the supplies' currents to within 1e-10 of a percent, and the bench fails if they miss by more than 1%. The samplers, ring, limiters and clock buffers, all CML on VCC, take three quarters of the energy, and all that VDD delivers (1.51 pJ/bit, mostly the converters' CMOS stages, the demultiplexers and the divider) is 7%. At fast_hot (29.32 pJ/bit, lane bench, schematic, commit edbec8e) the blocks on the bias block's PTAT outputs grow most, the samplers to 7.43 pJ/bit, the limiters to 5.56 and the ring to 5.44, while the clock buffers on their Vbe/R tails go only from 3.30 to 3.71.
 
 ## The logic
 
