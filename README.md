@@ -30,21 +30,21 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 
 | figure | value | run | status |
 |---|---|---|---|
-| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (175 sent: 32 bits of 1100 while the ring settles, the 16-bit preamble, then PRBS7), judged on the 32-bit words read at clk_word's falling edge with one latency, on the codes that the logic found on the typical model (band 5, integral 628, DAC 46); 0 edge bits in 63 disagree with their data neighbours, and the logic's prbs_check counts 0 errors in the 3 words that lie wholly in the payload | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | met at all five corners (table below) |
-| latch-input eye and margins at the sampling instants | 806 mVppd inner eye, 406 mV one-side and 399 mV zero-side margin | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | the eye row is met at the slow corners on the schematic; the extracted TIA comes with its layout (pending) |
-| sampling phase wander, peak to peak | 6.8 ps over the payload | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | |
-| demultiplexer slack, worst line | first rank 88 ps setup, 13 ps hold (line 0); word banks 59 ps setup, 156 ps hold; clk_div's retiming 196 ps setup, 50 ps hold; the words at the logic's pins settle 1226 ps before clk_word's falling edge and hold 1791 ps after it | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df), against tspc_char's apertures at the same corner | the first rank's window is tight at every corner (table below) |
-| analog lane energy with ring, logic excluded | 20.4 pJ/bit | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | met |
-| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df) | met at all five corners |
-| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.59 uA), 46 from the logic trained on the model | lane bench's block simulations and training, typ, schematic (the CI run of commit 48aa708) | |
-| ring band and integral code for 2.5 GHz | band 5, integral 628 from the logic trained on the model, 2.5002 GHz in the ring run at those codes | lane bench, typ, schematic (the CI run of commit 48aa708) | |
-| front-end delay, photocurrent to latch inputs | 59.9 ps | lane bench's front-end runs, typ, schematic | |
-| latch-input eye, model | 804 mVppd, 0.23% from the transistor lane | lane, typ, schematic, 3 ps lane step (lane bench of commit 352a9df), model (peak distortion at the TIA output through the limiter's DC transfer) | met at all five corners (0.05% to 8.0%) |
-| TIA-output eye, model | 51.5 mV from the model, 51.7 mV in the transistor lane (OUTN less OUTP of the TIA, over the same 127 payload bits as the latch-input eye), 0.44% apart | lane, typ, schematic, 3 ps lane step (lane bench of commit edbec8e), model (peak distortion at the TIA output, without the limiter) | printed, not a row |
-| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.7 (typ), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac, schematic, real bias block (tia_ac of commit a97a7e1) | met on the schematic; the extracted TIA comes with its layout (pending) |
-| TIA bandwidth | 7.42 GHz (slow_hot), 9.65 (slow_cold), 10.7 (typ), 15.6 (fast_cold), 11.9 (fast_hot), with 0.09 to 0.20 dB of peaking | tia_ac, schematic, real bias block (tia_ac of commit a97a7e1) | met on the schematic with 12% over the 6.6 GHz we hold before layout; pending as above |
+| PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (175 sent: 32 bits of 1100 while the ring settles, the 16-bit preamble, then PRBS7), judged on the 32-bit words read at clk_word's falling edge with one latency, on the codes that the logic found on the typical model (band 5, integral 628, DAC 46); 0 edge bits in 63 disagree with their data neighbours, and the logic's prbs_check counts 0 errors in the 3 words that lie wholly in the payload | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | met at all five corners (table below) |
+| latch-input eye and margins at the sampling instants | 810 mVppd inner eye, 407 mV one-side and 402 mV zero-side margin | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | the eye row is met at the slow corners on the schematic; the extracted TIA comes with its layout (pending) |
+| sampling phase wander, peak to peak | 5.2 ps over the payload | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | |
+| demultiplexer slack, worst line | first rank 88 ps setup, 13 ps hold (line 0); word banks 59 ps setup, 155 ps hold; clk_div's retiming 196 ps setup, 50 ps hold; the words at the logic's pins settle 1226 ps before clk_word's falling edge and hold 1790 ps after it | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678), against tspc_char's apertures at the same corner | the first rank's window is tight at every corner (table below) |
+| analog lane energy with ring, logic excluded | 20.5 pJ/bit | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | met |
+| HBT safe-operating-area warnings | 0 | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | met at all five corners |
+| centred DC-restore code | 46 from the front end's ramp (threshold 25.52 uA against a crossing level of 25.40 uA), 46 from the logic trained on the model | lane bench's block simulations and training, typ, schematic (the CI run of commit 5740678) | |
+| ring band and integral code for 2.5 GHz | band 5, integral 628 from the logic trained on the model, 2.5002 GHz in the ring run at those codes | lane bench, typ, schematic (the CI run of commit 5740678) | |
+| front-end delay, photocurrent to latch inputs | 57.6 ps | lane bench's front-end runs, typ, schematic (CI run of commit 5740678) | |
+| latch-input eye, model | 810 mVppd, 0.02% from the transistor lane | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678), model (peak distortion at the TIA output through the limiter's DC transfer) | met at all five corners (0.02% to 6.3%) |
+| TIA-output eye, model | 53.2 mV from the model, 53.4 mV in the transistor lane (OUTN less OUTP of the TIA, over the same 127 payload bits as the latch-input eye), 0.37% apart, and 0.21% to 0.50% apart at the five corners | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678), model (peak distortion at the TIA output, without the limiter) | printed, not a row |
+| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.7 (typ), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac at the slow corners and the noise bench's transfer at all five, schematic, real bias block (CI run of commit 5740678) | met on the schematic; the extracted TIA comes with its layout (pending) |
+| TIA bandwidth | 7.42 GHz (slow_hot), 9.65 (slow_cold), 10.7 (typ), 15.6 (fast_cold), 11.9 (fast_hot), with 0.09 to 0.20 dB of peaking (peaking from tia_ac of commit a97a7e1 at every corner) | tia_ac at the slow corners and the noise bench's transfer at all five, schematic, real bias block (CI run of commit 5740678) | met on the schematic with 12% over the 6.6 GHz we hold before layout; the extracted TIA comes with its layout (pending, layout_tia) |
 | TIA transimpedance and bandwidth during design | 61.3 dBohm and 7.42 GHz (slow_hot), 61.5 dBohm and 9.65 GHz (slow_cold) | tia_ac with ideal bias currents equal to the bias block's output at the corner (109.4 uA at slow_hot, 64.5 uA at slow_cold), schematic, outside signoff | not a sign-off figure |
-| input-referred noise to 7.5 GHz | 1.26 uA (slow_hot), 0.95 (slow_cold), 1.02 (typ), 0.82 (fast_cold), 1.10 (fast_hot) | noise, schematic, real bias block (noise of commit a97a7e1) | met |
+| input-referred noise to 7.5 GHz | 1.26 uA (slow_hot), 0.95 (slow_cold), 1.02 (typ), 0.82 (fast_cold), 1.10 (fast_hot) | noise, schematic, real bias block (CI run of commit 5740678) | met |
 | input-referred noise during design | 1.25 uA (slow_hot) | noise with ideal bias currents as above, schematic, outside signoff | not a sign-off figure |
 | worst HBT Vce at the operating point | TIA 1.40 V, lim_input 1.29 V, lim_stage 1.07 V (fast_hot); TIA 1.43 V, lim_input 1.23 V, lim_stage 1.24 V (fast_cold); no warnings; the decks at typ, slow_hot and slow_cold do not converge | op, schematic (op of commit 39fe388 at fast_hot and typ, of commit c93462b at fast_cold, slow_hot and slow_cold) | |
 | limiter chain gain and bandwidth | 28.1 dB, 12.7 GHz (typ), 30.9 dB, 9.3 GHz (slow_cold) | lim_ac, schematic | |
@@ -65,35 +65,35 @@ Each block's shortest bench was also run once at four crossed corners outside th
 
 The channel's loss is in `doc/img/channel_loss.png` (diode, bond wire and pad, from the channel test's AC run), and the eye at the latch inputs in `doc/img/eye_latch.png` (lane bench, typ, schematic).
 
-The lane at each corner in the CI run of commit 65dbe51 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them. The figures equal those of the lane bench runs of commit 352a9df, whose circuits and benches are the same. The CI run took 47 minutes of wall time on this machine's eight cores.
+The lane at each corner in the CI run of commit 5740678 (lane bench, schematic, 3 ps lane step, on the codes that the logic found on that corner's model). The bits are the 32-bit words read at every falling edge of clk_word, as the logic takes them. Lane bench runs of the same commit outside CI gave the same figures.
 
 | corner | band, integral, DAC | bit errors / bits checked (words) | edge bits off / checked | eye, mVppd (model agreement) | margins, mV | phase wander, ps pp | energy, pJ/bit | overstress | worst slack, setup / hold, ps: first rank, bank, retiming | words at the logic, settled / held, ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 806 (0.23%) | 406, 399 | 6.8 | 20.4 | 0 | 88 / 13, 59 / 156, 196 / 50 | 1226 / 1791 | 1147 |
-| slow_hot | 11, 623, 47 | 0 / 127 (5) | 0 / 63 | 674 (2.49%) | 335, 335 | 4.3 | 19.0 | 0 | 13 / 20, 97 / 48, 91 / 117 | 1144 / 1873 | 1745 |
-| slow_cold | 10, 675, 49 | 0 / 127 (4) | 0 / 63 | 564 (0.06%) | 282, 282 | 12.7 | 14.1 | 0 | 46 / 1, 79 / 59, 108 / 104 | 1155 / 1860 | 1598 |
-| fast_cold | 1, 573, 45 | 0 / 127 (5) | 0 / 63 | 763 (0.05%) | 382, 381 | 5.5 | 22.1 | 0 | 113 / 30, 46 / 217, 253 / 34 | 1272 / 1738 | 1498 |
-| fast_hot | 1, 421, 44 | 0 / 127 (5) | 0 / 63 | 1037 (7.99%) | 536, 498 | 4.2 | 29.3 | 0 | 116 / 29, 57 / 209, 246 / 42 | 1264 / 1751 | 1910 |
+| typ | 5, 628, 46 | 0 / 127 (5) | 0 / 63 | 810 (0.02%) | 407, 402 | 5.2 | 20.5 | 0 | 88 / 13, 59 / 155, 196 / 50 | 1226 / 1790 | 1145 |
+| slow_hot | 11, 623, 46 | 0 / 127 (5) | 0 / 63 | 695 (2.66%) | 358, 337 | 5.4 | 19.0 | 0 | 16 / 21, 97 / 48, 91 / 117 | 1149 / 1870 | 1741 |
+| slow_cold | 10, 675, 49 | 0 / 127 (4) | 0 / 63 | 565 (0.11%) | 283, 283 | 12.2 | 14.1 | 0 | 46 / 1, 79 / 59, 108 / 104 | 1154 / 1861 | 1444 |
+| fast_cold | 1, 573, 44 | 0 / 127 (5) | 0 / 63 | 762 (0.14%) | 382, 379 | 5.2 | 22.1 | 0 | 113 / 30, 46 / 217, 253 / 34 | 1272 / 1738 | 1345 |
+| fast_hot | 1, 420, 44 | 0 / 127 (5) | 0 / 63 | 1047 (6.28%) | 539, 504 | 3.8 | 29.3 | 0 | 117 / 29, 57 / 209, 246 / 42 | 1264 / 1751 | 1763 |
 
-Every corner trains to an integral code between 256 and 768 and carries its 127 bits without error. The first rank's window is the thinnest margin: 13 ps of setup at slow_hot and 1 ps of hold at slow_cold, on the last and first line of a capture group. With both converter kinds on the bias block's bandgap line the data path is as slow as the clock path, so the capture clocks sit on phases 6 and 2, and no single phase leaves more at every corner (Design failures, capture clocks after the converter change). fast_hot's 29.3 pJ/bit follows the bias block's PTAT outputs, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
+Every corner trains to an integral code between 256 and 768 and carries its 127 bits without error. The first rank's window is the thinnest margin: 16 ps of setup at slow_hot and 1 ps of hold at slow_cold, on the last and first line of a capture group. With both converter kinds on the bias block's bandgap line the data path is as slow as the clock path, so the capture clocks sit on phases 6 and 2, and no single phase leaves more at every corner (Design failures, capture clocks after the converter change). fast_hot's 29.3 pJ/bit follows the bias block's PTAT outputs, 148 uA against 100 uA at typ. The energy row itself is stated at typ.
 
 ### Energy by block
 
-The lane level feeds each block group from VCC and VDD through a 0 V source of its own, so the lane bench reads every group's supply current in the whole-lane transient and averages it over the window of the energy figure (the 127 payload bits). The bias group includes the reference currents that it delivers to every block's IB input. From the lane bench at typ (schematic, 3 ps lane step, commit edbec8e):
+The lane level feeds each block group from VCC and VDD through a 0 V source of its own, so the lane bench reads every group's supply current in the whole-lane transient and averages it over the window of the energy figure (the 127 payload bits). The bias group includes the reference currents that it delivers to every block's IB input. From the lane bench at typ in the CI run of commit 5740678 (schematic, 3 ps lane step):
 
 | block group | VCC, mA | VDD, mA | pJ/bit | share |
 |---|---|---|---|---|
-| TIA, pad and DC-restore DAC | 5.39 | 0.08 | 1.36 | 6.6% |
-| limiters (lim_input and two lim_stage) | 13.97 | | 3.49 | 17.1% |
+| TIA, pad and DC-restore DAC | 5.43 | 0.08 | 1.37 | 6.7% |
+| limiters (lim_input and two lim_stage) | 13.94 | | 3.48 | 17.0% |
 | samplers (eight latches) | 18.81 | | 4.70 | 23.0% |
 | clock buffers (eight clk_buf) | 13.19 | | 3.30 | 16.1% |
-| ring and ring_tune | 14.09 | 0.11 | 3.54 | 17.3% |
+| ring and ring_tune | 14.09 | 0.11 | 3.53 | 17.3% |
 | phase detectors (four alex_pd) | 1.91 | | 0.48 | 2.3% |
 | converters (ten cml2cmos) | 4.13 | 6.25 | 1.78 | 8.7% |
-| demultiplexers and divider | | 5.99 | 0.72 | 3.5% |
+| demultiplexers and divider | | 6.06 | 0.73 | 3.6% |
 | bias | 4.27 | 0.12 | 1.08 | 5.3% |
-| sum of the groups | 75.76 | 12.55 | 20.45 | |
-| supplies | 75.76 | 12.55 | 20.45 | 100% |
+| sum of the groups | 75.77 | 12.62 | 20.46 | |
+| supplies | 75.77 | 12.62 | 20.46 | 100% |
 
 The groups add up to the supplies' currents to within 1e-10 of a percent, and the bench fails if they miss by more than 1%. The samplers, ring, limiters and clock buffers, all CML on VCC, take three quarters of the energy, and all that VDD delivers (1.51 pJ/bit, mostly the converters' CMOS stages, the demultiplexers and the divider) is 7%. At fast_hot (29.32 pJ/bit, lane bench, schematic, commit edbec8e) the blocks on the bias block's PTAT outputs grow most, the samplers to 7.43 pJ/bit, the limiters to 5.56 and the ring to 5.44, while the clock buffers on their Vbe/R tails go only from 3.30 to 3.71.
 
@@ -107,17 +107,17 @@ The logic bench ([doc/logic_bench.rst](doc/logic_bench.rst)) runs the RTL in Ica
 
 The model in `model/` ([doc/model.rst](doc/model.rst)) takes every parameter from block simulations that the same bench run makes at the same corner: the ring's tuning table from a sweep of ring_tune's current and four ring runs, the proportional step and latency from a ring run with timed votes, the DAC step from a DC run of the DAC, the front end's pulse, threshold and crossing from its ramp and pattern runs, and the input-referred noise from the noise deck. It gives the latch-input eye by peak distortion, a voltage and timing budget, the clock recovery in time with the logic's integral rule, jitter tolerance at 4 MHz, lock time and the 1e-12 sensitivity estimate, which states the noise and jitter it assumes (the noise deck's figure and 1 ps rms of random jitter). `doc/img/jitter_tolerance.png` and `doc/img/bathtub.png` are the model's curves at typ.
 
-The model's rows at the five corners, from the model part of the lane bench runs of commit 352a9df, on schematic blocks:
+The model's rows at the five corners, from the model part of the lane bench in the CI run of commit 5740678, on schematic blocks:
 
 | corner | ring low / high / top, GHz | least band overlap, MHz | jitter tolerance at 4 MHz, UIpp | dither, ps pp | proportional step, latency | DAC step, uA | lock time, us | 1e-12 sensitivity, uApp (estimate) | trained band, integral |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 1.779 / 3.493 / 3.493 | 133.0 | 2.74 | 7.4 | 0.161%, 100 ps | 1.503 | 168 | 24.1 | 5, 628 |
-| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 1.98 | 5.9 | 0.111%, 124 ps | 1.293 | 208 | 33.5 | 11, 623 |
-| slow_cold | 1.439 / 2.920 / 2.920 | 112.0 | 1.97 | 5.6 | 0.112%, 129 ps | 1.307 | 142 | 23.5 | 10, 676 |
-| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.14 | 7.5 | 0.194%, 61 ps | 1.677 | 142 | 17.3 | 1, 573 |
-| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.09 | 8.2 | 0.189%, 63 ps | 1.691 | 142 | 24.9 | 1, 421 |
+| typ | 1.779 / 3.493 / 3.493 | 133.0 | 2.77 | 7.4 | 0.161%, 100 ps | 1.503 | 179 | 19.4 | 5, 628 |
+| slow_hot | 1.488 / 2.824 / 2.824 | 109.3 | 2.02 | 5.9 | 0.111%, 124 ps | 1.293 | 221 | 25.9 | 11, 623 |
+| slow_cold | 1.439 / 2.920 / 2.920 | 112.0 | 1.99 | 5.1 | 0.112%, 129 ps | 1.307 | 151 | 18.2 | 10, 676 |
+| fast_cold | 2.136 / 4.398 / 4.398 | 179.5 | 3.20 | 7.5 | 0.194%, 61 ps | 1.677 | 151 | 16.2 | 1, 573 |
+| fast_hot | 2.220 / 4.256 / 4.256 | 168.9 | 3.16 | 8.2 | 0.189%, 63 ps | 1.691 | 151 | 20.8 | 1, 421 |
 
-The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at four corners. It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, so the logic holds its loops while the ring may run there and `make timing` times the rest at it. The model trains by the logic's band rule, so its loop runs at the band and code in the table above, and its lock time counts the second band search where the first lands above code 768.
+The ring rows (at most 2.30 GHz low, at least 2.70 GHz high, at least 10 MHz overlap) and jitter tolerance (at least 0.3 UIpp) are met at every corner. The sensitivity estimate misses the stretch target of 20 uApp at slow_hot (25.9 uApp) and fast_hot (20.8 uApp). It assumes the noise deck's input-referred noise at the corner, 1 ps rms of random jitter, one DAC step of residual offset and the plan's 5 ps of phase spacing and 10 ps of aperture. The top frequency at the fast corners (4.40 GHz at fast_cold) is well above the 3.8 GHz the plan assumed, so the logic holds its loops while the ring may run there and `make timing` times the rest at it. The model trains by the logic's band rule, so its loop runs at the band and code in the table above, and its lock time counts the second band search where the first lands above code 768.
 
 ### Ring tuning
 
@@ -143,19 +143,19 @@ ngspice's own operating point of the whole lane fails in every fallback, so the 
 
 The bench's decks are plain ngspice decks in `benches/` (`lane_bias_core.sp`, `lane_front.sp`, `lane_buffers.sp`, `lane_ring.sp`, `dac_step.sp`, `ring_tune_dc.sp` and `lane_whole.sp`). For each run the bench writes the parts that change into the run folder, where the deck includes them: supplies, code drivers, held and seeded nets, bias loads, the photocurrent, the detectors, the swept codes, and `settings.spice` with the stop time, largest step and wave file of the transient. The whole-lane deck gets its parts in place of its include lines instead, because its one text runs in the three start pieces' folders and the lane's, and in the behavioural lane test. The steps that the lane, model and TIA benches share (run folder, bias core, clock buffers' reference and ring deck) are in `scripts/bench_steps.py`.
 
-| step | gives | CPU s, typ (CI run of commit 65dbe51) |
+| step | gives | CPU s, typ (CI run of commit 5740678) |
 |---|---|---|
-| bias core, DAC step, front-end ramp and pattern | the DAC step, centred code, delay, pulse, model eye | 44 |
-| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 162 |
+| bias core, DAC step, front-end ramp, pattern and dark runs | the DAC step, centred code, delay, pulse, model eye | 63 |
+| clock buffers' reference, ring_tune current sweep, four ring runs, proportional-step run | the tuning table, the proportional step and latency | 119 |
 | noise deck | the model's input-referred noise | 1 |
-| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 6 |
-| ring run at the trained codes | the start phase | 34 |
-| tspc_dff characterisation, first rank and word bank | the flops' setup and hold on the lane's loaded clock | 37 |
-| start pieces | the voltages the lane's operating point holds | 115 |
-| lane transient, 23.4 ns | bits, eye, margins, energy, slack | 749 |
-| in all | | 1147 |
+| model, then the logic trained on it in Icarus | the model's rows; band, integral and DAC codes | 4 |
+| ring run at the trained codes | the start phase | 22 |
+| tspc_dff characterisation, first rank and word bank | the flops' setup and hold on the lane's loaded clock | 31 |
+| start pieces | the voltages the lane's operating point holds | 190 |
+| lane transient, 23.4 ns | bits, eye, margins, energy, slack | 713 |
+| in all, with the small buffer and converter runs | | 1145 |
 
-The lane bench took 1147 to 1910 CPU-s a corner in the CI run of commit 65dbe51 (fast_hot the most), single-threaded with the other corners and benches on the same eight cores, under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 47 minutes of wall time, under its 60. CPU seconds on this machine move with its load. The second start piece holds the front end and the ring out. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it, and it starts with 32 bits of 1100 ahead of the 16-bit preamble, so that the ring settles and a capture edge comes before the first checked word.
+The lane bench took 1145 to 1763 CPU-s a corner in the CI run of commit 5740678 (slow_cold the most), single-threaded with the other corners and benches on the same eight cores, under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 48 minutes of wall time, under its 60. CPU seconds on this machine move with its load. The second start piece holds the front end and the ring out. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it, and it starts with 32 bits of 1100 ahead of the 16-bit preamble, so that the ring settles and a capture edge comes before the first checked word.
 
 ## Using it
 
