@@ -1,5 +1,6 @@
 # Azorx receiver lane
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG ?= signoff/azorx.toml
@@ -7,7 +8,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset layout
 
 all: lane
 
@@ -63,6 +64,10 @@ plots-model: $(DEPS)
 # the DC-restore DAC's unit array and decoders
 dac:
 	$(PYTHON) scripts/gen_dcr_dac.py
+
+# the TIA's layout from the kit's PCells
+layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) scripts/layout_tia.py
 
 # the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test
 synth:
