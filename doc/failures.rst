@@ -32,6 +32,15 @@ TIA bandwidth at slow_hot
 
    In the same deck 7 fF more on OUTP or 5 fF more on the feedback tap raise a peak near 21 GHz, 1.5 to 3.5 dB over the low-frequency level, with the old input HBTs as with the new. A feedback capacitor of about 4 fF (1.6 um square) instead of 3 fF holds the OUTP case to 0.8 dB. The layout must keep both nets short or take the larger capacitor.
 
+Drawn TIA opens at every strap
+   The first drawn TIA had 58 nets against the schematic's 22, and LVS found every VCC, VSS and IB pin short of devices. The layout script put a Metal3 to Metal4 via only where a route turned, so a straight drop onto a strap or trunk ended on it without a via. Every route point now gets a via, and the script refuses to write a layout in which two nets' own wires come within 0.3 um.
+
+Drawn TIA TopMetal1 tabs (DRC TM1.a, TM1.b)
+   The tabs that bring the MIM top plates out ended 0.5 um inside the MIM edge. The PCell insets its TopMetal1 from the MIM more as the capacitor grows (0.07 um at 1.4 um, 0.33 um at 12 um), so on the 10, 12, 20 and 42 um capacitors tab and plate left narrow steps and gaps, 12 places under the 1.64 um TopMetal1 width and one notch. A tab now runs 2 um into its plate, and on capacitors under 4 um it covers the plate whole.
+
+Drawn TIA via notch (DRC M3.b, M4.b)
+   The vcas route turned 0.9 um short of the 20 um capacitor's top-plate via, so two 0.61 um via pads stood 0.2 um apart with a 0.5 um wire between them, which leaves a notch under 0.21 um on Metal3 and Metal4. The capacitor moved 0.9 um out.
+
 Limiter and DAC
 ---------------
 

@@ -293,8 +293,9 @@ def shorts():
 problems = shorts()
 for line in problems:
     print("short or too close:", line, file=sys.stderr)
+if problems:
+    sys.exit(1)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 print(f"{OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
-sys.exit(1 if problems else 0)
