@@ -8,7 +8,7 @@ CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
 
-.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset layout
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset layout plots-layout
 
 all: lane
 
@@ -68,6 +68,9 @@ dac:
 # the TIA's layout from the kit's PCells
 layout:
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) scripts/layout_tia.py
+
+plots-layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) scripts/layout_tia.py --png doc/img/tia_layout.png
 
 # the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test
 synth:

@@ -41,6 +41,9 @@ Drawn TIA TopMetal1 tabs (DRC TM1.a, TM1.b)
 Drawn TIA via notch (DRC M3.b, M4.b)
    The vcas route turned 0.9 um short of the 20 um capacitor's top-plate via, so two 0.61 um via pads stood 0.2 um apart with a 0.5 um wire between them, which leaves a notch under 0.21 um on Metal3 and Metal4. The capacitor moved 0.9 um out.
 
+tia_ac at slow_hot without the wire loads
+   Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic (in the lane's configuration and in the TIA's own) and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's emitter or collector and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. Before, the third start (``noopiter``) converged there. On the cap-less schematic at slow_hot we also tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with ``noopiter rshunt=1e12 itl1=500 itl2=200 gminsteps=0``, and without node damping. Each failed or fell through to the transient operating point, which the bench refuses, and KLU refuses the nodesets. On the extraction, the held start's nodesets without thermal and internal nodes also reached the transient operating point, where we stopped the run. The cause is not known and the row stays unmeasured at slow_hot. At slow_cold the extraction converges from the held start.
+
 Limiter and DAC
 ---------------
 

@@ -20,7 +20,6 @@ SPACE = 0.3
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tia")
-kit = db.Library.library_by_name("SG13_dev")
 shapes = []  # (layer, box, net) of what we draw ourselves, for the short check
 pcells = {}
 
@@ -42,13 +41,10 @@ class Frame:
     def __init__(self, s):
         self.s = s
 
-    def point(self, x, y):
-        return self.s * x, y
-
-    def place(self, cell, x, y, flip=False):
+    def place(self, cell, x, y):
         # KLayout mirrors about the x axis first, so a y-axis mirror is that plus 180 degrees
-        angle = 180 if self.s < 0 else 0
-        trans = db.DCplxTrans(1, angle, (self.s < 0) != flip, db.DVector(self.s * x, y))
+        mirror = self.s < 0
+        trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, db.DVector(self.s * x, y))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     def box(self, name, x1, y1, x2, y2, net):
@@ -98,7 +94,6 @@ class Npn:
     """npn13G2 at (x, y) of its first emitter; pads are Metal4 landings."""
 
     def __init__(self, frame, x, y, nx, collector, base, emitter, c_dx=0.0, b_dx=0.0, e_dx=(0.0,)):
-        self.f, self.x, self.y, self.nx = frame, x, y, nx
         frame.place(pcell("npn13G2", Nx=nx), x, y)
         c_top = 1.25 if nx == 1 else 1.46
         self.c = (x + c_dx, y + 2.3)
@@ -155,54 +150,55 @@ RCAS_Y = 2.6
 def half(f, dummy):
     inp = "INN" if dummy else "INP"
     outp = "outr" if dummy else "OUTP"
+    n1, x1, fb, ef, ek = (name + ("n" if dummy else "p") for name in ("n1", "x1", "fb", "ef", "ek"))
 
     # main row: follower, cascode, inner feedback and input HBT out to the pad side
-    q3 = Npn(f, 5.35, 0, 2, "VCC", "n1", outp, c_dx=2.4, b_dx=-0.6, e_dx=(0.6,))
-    q2 = Npn(f, 14.9, 0, 1, "n1", "vcas", "x1", c_dx=-0.55, b_dx=-0.55, e_dx=(0.55,))
-    qf = Npn(f, 22.6, 0, 1, "x1", "fb", "efp", c_dx=-0.55, b_dx=-0.55, e_dx=(0.55,))
-    q1 = Npn(f, 30.3, 0, 5, "x1", inp, "VSS", c_dx=3.7, b_dx=3.7, e_dx=(1.2, 6.2))
+    q3 = Npn(f, 5.35, 0, 2, "VCC", n1, outp, c_dx=2.4, b_dx=-0.6, e_dx=(0.6,))
+    q2 = Npn(f, 14.9, 0, 1, n1, "vcas", x1, c_dx=-0.55, b_dx=-0.55, e_dx=(0.55,))
+    qf = Npn(f, 22.6, 0, 1, x1, fb, ef, c_dx=-0.55, b_dx=-0.55, e_dx=(0.55,))
+    q1 = Npn(f, 30.3, 0, 5, x1, inp, "VSS", c_dx=3.7, b_dx=3.7, e_dx=(1.2, 6.2))
 
     # loads up to VCC
-    r1 = Rppd(f, 11.0, 8.5, 1, 3.62, "n1", "VCC")
-    rb = Rppd(f, 24.0, 8.5, 1, 3.8, "x1", "VCC")
+    r1 = Rppd(f, 11.0, 8.5, 1, 3.62, n1, "VCC")
+    rb = Rppd(f, 24.0, 8.5, 1, 3.8, x1, "VCC")
 
     # feedback row
     out_y = -12.78
-    cls = Cmim(f, 3.0, out_y - 2.05, 4.1, outp, "fb", out_y, out_y)
-    rls = Rppd(f, 10.2, -12.5, 1, 1.53, outp, "fb")
-    qk = Npn(f, 15.35, -12, 2, "fb", "IB", "ekp", c_dx=1.2, b_dx=1.2, e_dx=(0.0,))
-    rek = Rppd(f, 14.85, -21.0, 1, 1.65, "VSS", "ekp")
+    cls = Cmim(f, 3.0, out_y - 2.05, 4.1, outp, fb, out_y, out_y)
+    rls = Rppd(f, 10.2, -12.5, 1, 1.53, outp, fb)
+    qk = Npn(f, 15.35, -12, 2, fb, "IB", ek, c_dx=1.2, b_dx=1.2, e_dx=(0.0,))
+    rek = Rppd(f, 14.85, -21.0, 1, 1.65, "VSS", ek)
     fb_y = -13.28
-    cf = Cmim(f, 22.1, fb_y - 0.7, 1.4, "fb", inp, fb_y, fb_y)
-    rf = Rppd(f, 25.6, -13.0, 1, 2.38, "fb", inp)
-    ref = Rppd(f, 28.0, -13.0, 1, 2.0, "VSS", "efp")
+    cf = Cmim(f, 22.1, fb_y - 0.7, 1.4, fb, inp, fb_y, fb_y)
+    rf = Rppd(f, 25.6, -13.0, 1, 2.38, fb, inp)
+    ref = Rppd(f, 28.0, -13.0, 1, 2.0, "VSS", ef)
 
     # above the row
-    f.route("n1", q3.b, (q3.b[0], 6.2), (q2.c[0], 6.2), q2.c)
-    f.route("n1", r1.lo, (r1.lo[0], 6.2))
-    f.route("x1", q2.e[0], (q2.e[0][0], 5.0), (q1.c[0], 5.0), q1.c)
-    f.route("x1", qf.c, (qf.c[0], 5.0))
-    f.route("x1", rb.lo, (rb.lo[0], 5.0))
+    f.route(n1, q3.b, (q3.b[0], 6.2), (q2.c[0], 6.2), q2.c)
+    f.route(n1, r1.lo, (r1.lo[0], 6.2))
+    f.route(x1, q2.e[0], (q2.e[0][0], 5.0), (q1.c[0], 5.0), q1.c)
+    f.route(x1, qf.c, (qf.c[0], 5.0))
+    f.route(x1, rb.lo, (rb.lo[0], 5.0))
     for point in (q3.c, r1.hi, rb.hi):
         f.route("VCC", point, (point[0], VCC_Y))
 
     # below the row
     f.route("vcas", q2.b, (q2.b[0], -4.8), (0, -4.8))
     f.route(outp, q3.e[0], (q3.e[0][0], out_y), rls.lo)
-    f.route("fb", cls.bot, (cls.bot[0], -7.2), (cf.top[0], -7.2), cf.top, rf.lo)
+    f.route(fb, cls.bot, (cls.bot[0], -7.2), (cf.top[0], -7.2), cf.top, rf.lo)
     for point in (rls.hi, qk.c, qf.b):
-        f.route("fb", point, (point[0], -7.2))
+        f.route(fb, point, (point[0], -7.2))
     f.route(inp, cf.bot, (cf.bot[0], -6.0), (EDGE, -6.0))
     f.route(inp, rf.hi, (rf.hi[0], -6.0))
     f.route(inp, q1.b, (q1.b[0], -6.0))
-    f.route("efp", qf.e[0], (qf.e[0][0], -8.4), (ref.hi[0], -8.4), ref.hi)
-    f.route("ekp", qk.e[0], rek.hi)
+    f.route(ef, qf.e[0], (qf.e[0][0], -8.4), (ref.hi[0], -8.4), ref.hi)
+    f.route(ek, qk.e[0], rek.hi)
     f.route("IB", qk.b, (qk.b[0], -17.0), (1.2 * f.s, -17.0))
     for point in (rek.lo, ref.lo) + tuple(q1.e):
         f.route("VSS", point, (point[0], VSS_Y))
 
-    # port labels sit where the signal half's nets are widest
-    return {"inp": (EDGE - 0.5, -6.0), "outp": ((q3.e[0][0] + rls.lo[0]) / 2, out_y), "rls": rls}
+    # where INP and OUTP are labelled
+    return {"inp": (EDGE - 0.5, -6.0), "outp": ((q3.e[0][0] + rls.lo[0]) / 2, out_y)}
 
 
 def label(name, x, y):
@@ -254,7 +250,7 @@ for net, y in (("VCC", VCC_Y), ("VSS", VSS_Y), ("VSS", VSS2_Y)):
 
 # guard ring
 bottom, ceiling = -96.5, 17.5
-span_x, span_y = 2 * RING + 0.78, ceiling - bottom
+span_y = ceiling - bottom
 axis.place(pcell("ptap1", w="0.78u", l=f"{span_y:.2f}u"), -RING - 0.78, bottom)
 axis.place(pcell("ptap1", w="0.78u", l=f"{span_y:.2f}u"), RING, bottom)
 inner = 2 * RING
@@ -299,3 +295,16 @@ if problems:
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 print(f"{OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+# picture for the docs
+if len(sys.argv) == 3 and sys.argv[1] == "--png":
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.load_layout(OUT)
+    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 700, 800)
+    print(f"{sys.argv[2]}: written by scripts/layout_tia.py")
