@@ -33,7 +33,7 @@ TIA bandwidth at slow_hot
    In the same deck 7 fF more on OUTP or 5 fF more on the feedback tap raise a peak near 21 GHz, 1.5 to 3.5 dB over the low-frequency level, with the old input HBTs as with the new. A feedback capacitor of about 4 fF (1.6 um square) instead of 3 fF holds the OUTP case to 0.8 dB. The layout must keep both nets short or take the larger capacitor.
 
 Drawn TIA opens at every strap
-   The first drawn TIA had 58 nets against the schematic's 22, and LVS found every VCC, VSS and IB pin short of devices. The layout script put a Metal3 to Metal4 via only where a route turned, so a straight drop onto a strap or trunk ended on it without a via. Every route point now gets a via, and the script refuses to write a layout in which two nets' own wires come within 0.3 um.
+   The first drawn TIA had 58 nets against the schematic's 22, and LVS found every VCC, VSS and IB pin short of devices. The layout script put a Metal3 to Metal4 via only where a route turned, so a straight drop onto a strap or trunk ended on it without a via. Every route point now gets a via.
 
 Drawn TIA TopMetal1 tabs (DRC TM1.a, TM1.b)
    The tabs that bring the MIM top plates out ended 0.5 um inside the MIM edge. The PCell insets its TopMetal1 from the MIM more as the capacitor grows (0.07 um at 1.4 um, 0.33 um at 12 um), so on the 10, 12, 20 and 42 um capacitors tab and plate left narrow steps and gaps, 12 places under the 1.64 um TopMetal1 width and one notch. A tab now runs 2 um into its plate, and on capacitors under 4 um it covers the plate whole.
@@ -42,7 +42,7 @@ Drawn TIA via notch (DRC M3.b, M4.b)
    The vcas route turned 0.9 um short of the 20 um capacitor's top-plate via, so two 0.61 um via pads stood 0.2 um apart with a 0.5 um wire between them, which leaves a notch under 0.21 um on Metal3 and Metal4. The capacitor moved 0.9 um out.
 
 tia_ac at slow_hot without the wire loads
-   Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic (in the lane's configuration and in the TIA's own) and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's emitter or collector and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. Before, the third start (``noopiter``) converged there. On the cap-less schematic at slow_hot we also tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with ``noopiter rshunt=1e12 itl1=500 itl2=200 gminsteps=0``, and without node damping. Each failed or fell through to the transient operating point, which the bench refuses, and KLU refuses the nodesets. On the extraction, the held start's nodesets without thermal and internal nodes also reached the transient operating point, where we stopped the run. The cause is not known and the row stays unmeasured at slow_hot. At slow_cold the extraction converges from the held start.
+   Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's inner collector and thermal node and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. We tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with a 1 Gohm shunt, and a transient operating point of 2 us from the held start or from zero, with and without a supply ramp. All failed. The held start converges with the junction gmin raised from 1e-12 to 1e-10 S, which is 0.1 nA at 1 V. It is now the second start of the AC decks, after the held start. At slow_cold it gives 9.65507 GHz against 9.65503 GHz with the default gmin, and the same transimpedance to five digits.
 
 Limiter and DAC
 ---------------

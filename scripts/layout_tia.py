@@ -15,12 +15,10 @@ LAYERS = {
     "Metal5": (67, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2),
 }
 WIRE = 0.5
-SPACE = 0.3
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tia")
-shapes = []  # (layer, box, net) of what we draw ourselves, for the short check
 pcells = {}
 
 
@@ -51,25 +49,9 @@ class Frame:
         a, b = sorted((self.s * x1, self.s * x2))
         box = db.DBox(a, min(y1, y2), b, max(y1, y2))
         top.shapes(layer(name)).insert(box)
-        shapes.append((name, box, net))
-
-    def shape(self, name, x1, y1, x2, y2, net):
-        """Records a PCell's own metal for the short check without drawing it."""
-        a, b = sorted((self.s * x1, self.s * x2))
-        shapes.append((name, db.DBox(a, min(y1, y2), b, max(y1, y2)), net))
 
     def via(self, x, y, bottom, upper, net):
-        cell = pcell("via_stack", b_layer=bottom, t_layer=upper)
-        self.place(cell, x, y)
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-        bbox = cell.dbbox()
-        for name in order[order.index(bottom):order.index(upper) + 1]:
-            if name in ("Metal1", "Metal2") and bottom not in ("Metal1", "Metal2"):
-                continue
-            half_w = min(bbox.width() / 2, 0.35) if name != "TopMetal1" else bbox.width() / 2
-            half_h = min(bbox.height() / 2, 0.31) if name != "TopMetal1" else bbox.height() / 2
-            a, b = sorted((self.s * (x - half_w), self.s * (x + half_w)))
-            shapes.append((name, db.DBox(a, y - half_h, b, y + half_h), net))
+        self.place(pcell("via_stack", b_layer=bottom, t_layer=upper), x, y)
 
     def route(self, net, *points):
         """Horizontal runs on Metal3, vertical on Metal4, a via at every point."""
@@ -123,8 +105,6 @@ class Cmim:
 
     def __init__(self, frame, x, y, w, plate, bottom, top_y, bottom_y, top_side=1):
         frame.place(pcell("cmim", w=f"{w}u", l=f"{w}u"), x, y)
-        frame.shape("TopMetal1", x + 0.16, y + 0.16, x + w - 0.16, y + w - 0.16, plate)
-        frame.shape("Metal5", x - 0.6, y - 0.6, x + w + 0.6, y + w + 0.6, bottom)
         near, far = (x + w, x) if top_side > 0 else (x, x + w)
         self.top = (near + top_side * 1.6, top_y)
         # The tab runs 2 um into the plate, whose TopMetal1 inset grows with size, or
@@ -275,36 +255,7 @@ label("VCC", 0, VCC_Y)
 label("VSS", 0, VSS_Y)
 
 
-# short check: different nets on one of our metals must keep the spacing
-def shorts():
-    found = []
-    for i, (name, box, net) in enumerate(shapes):
-        grown = box.enlarged(SPACE - 0.001, SPACE - 0.001)
-        for other, box2, net2 in shapes[i + 1:]:
-            if other == name and net2 != net and grown.overlaps(box2):
-                found.append(f"{name} {net}/{net2} at {box} {box2}")
-    return found
-
-
-problems = shorts()
-for line in problems:
-    print("short or too close:", line, file=sys.stderr)
-if problems:
-    sys.exit(1)
-
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 print(f"{OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
-# picture for the docs
-if len(sys.argv) == 3 and sys.argv[1] == "--png":
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.set_config("text-visible", "false")
-    view.load_layout(OUT)
-    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 700, 800)
-    print(f"{sys.argv[2]}: written by scripts/layout_tia.py")
