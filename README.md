@@ -107,10 +107,11 @@ The layout is clean in the kit's KLayout DRC deck and matches the schematic in L
 |---|---|---|
 | area | 11,385 um2 (99.8 x 114.1 um) | signoff run of the drawn TIA's configuration, layout of commit 46c79a5 |
 | wiring capacitance, extracted | 140.6 fF in all; INP 7.1, x1p 6.0, n1p 4.0, OUTP 4.8 and fbp 9.6 fF, of which 1.9 fF lies between fbp and INP across Cf | same run, extraction |
-| TIA bandwidth | 7.42 GHz (slow_hot), 9.66 (slow_cold), 0.20 and 0.11 dB of peaking | tia_ac, extracted, same run |
-| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold) | tia_ac, extracted, same run |
+| TIA bandwidth | 7.42 GHz (slow_hot), 9.66 (slow_cold), with 0.20 and 0.11 dB of peaking; 15.9 GHz (fast_cold) and 12.2 (fast_hot), with 0.09 and 0.13 dB | tia_ac, extracted, same run at the slow corners; `make sim` at the fast corners, which have no row |
+| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac, extracted, as above |
 | input-referred noise to 7.5 GHz | 1.27 uA (slow_hot) | noise, slow_hot, extracted, `make sim` on the same layout |
-LANE_ROWS
+| lane at slow_hot | 0 bit errors in 127 bits checked (5 words) on band 11, integral 623, DAC 46; 0 of 63 edge bits off; latch-input eye 699 mVppd, 3.5% from the model, margins 357 and 341 mV; TIA-output eye 56.2 mV, 0.52% from the model; 8.4 ps of phase wander; 19.0 pJ/bit; no overstress warning; first rank's worst slack 20.8 ps setup and 20.6 ps hold; 2,176 CPU-s | lane, slow_hot, extracted TIA, `make sim` on the same layout, 3 ps lane step |
+
 The drawn TIA's configuration holds one row, the bandwidth of the drawn TIA. Its bench also holds pad_esd, dcr_dac, lim_input and bias, which are not drawn, so signoff counts the figure as the schematic's and the row stays in `signoff/pending` until those blocks are drawn too. Its planted fault drops the via stack from the input HBTs' base contact to the input wire, and LVS finds INP and INN without their base. The lane's planted feedback fault is now drawn as well as netlisted (the signal half's Rf 0.6 um long), since a schematic that no longer matches the layout cannot be extracted, and it takes the transimpedance to 57.1 dBohm at slow_cold on the extraction.
 
 ## The logic
