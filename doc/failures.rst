@@ -44,6 +44,9 @@ Drawn TIA via notch (DRC M3.b, M4.b)
 tia_ac at slow_hot without the wire loads
    Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's inner collector and thermal node and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. We tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with a 1 Gohm shunt, and a transient operating point of 2 us from the held start or from zero, with and without a supply ramp. All failed. The held start converges with the junction gmin raised from 1e-12 to 1e-10 S, which is 0.1 nA at 1 V. It is now the second start of the AC decks, after the held start. At slow_cold it gives 9.65507 GHz against 9.65503 GHz with the default gmin, and the same transimpedance to five digits.
 
+Front-end runs at fast_hot with the drawn TIA
+   With the TIA's extraction in place of its schematic, the lane bench's front-end ramp at fast_hot failed its first time step (timestep too small at 10 ps, on lim_input's input HBT). Its transient held every net at the voltages of a run without self-heating and let them go at t = 0, and from there ngspice could not follow. With the junctions' gmin at 1e-10 S a copy of the failed deck went through, but in the bench, where the seed run takes the same option, the ramp failed again on a bias HBT. Held only at the bias core, as the deck itself holds it, the ramp runs. When any of the three front-end runs (ramp, pattern and dark) fails from the cold seed, all three are now run again that way, so that the pattern and dark runs settle alike.
+
 Limiter and DAC
 ---------------
 
