@@ -155,7 +155,7 @@ The bench's decks are plain ngspice decks in `benches/` (`lane_bias_core.sp`, `l
 | lane transient, 23.4 ns | bits, eye, margins, energy, slack | 713 |
 | in all, with the small buffer and converter runs | | 1145 |
 
-The lane bench took 1145 to 1763 CPU-s a corner in the CI run of commit 5740678 (slow_cold the most), single-threaded with the other corners and benches on the same eight cores, under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 48 minutes of wall time, under its 60. CPU seconds on this machine move with its load. The second start piece holds the front end and the ring out. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it, and it starts with 32 bits of 1100 ahead of the 16-bit preamble, so that the ring settles and a capture edge comes before the first checked word.
+The lane bench took 1145 to 1763 CPU-s a corner in the CI run of commit 5740678 (fast_hot the most), single-threaded with the other corners and benches on the same eight cores, under the design review's 2,400 CPU-s, and the whole of `.ci/run` took 48 minutes of wall time, under its 60. CPU seconds on this machine move with its load. The second start piece holds the front end and the ring out. The transient runs 5.6 ns past the last bit, because the last word is read at clk_word's falling edge, four ring periods after its bank launches it, and it starts with 32 bits of 1100 ahead of the 16-bit preamble, so that the ring settles and a capture edge comes before the first checked word.
 
 ## Using it
 
