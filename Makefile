@@ -1,13 +1,15 @@
 # Azorx receiver lane
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG ?= signoff/azorx.toml
 CORNER ?= typ
 BENCH ?= lane
 DEPS := build/.deps
+GDS := build/gds/tia.gds
 
-.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset layout plots-layout
 
 all: lane
 
@@ -19,15 +21,15 @@ $(DEPS): requirements.txt
 	touch $@
 
 # the transistor lane at the typical corner
-lane: $(DEPS)
+lane: $(DEPS) $(GDS)
 	$(SIGNOFF) sim $(CONFIG) lane --corner typ
 
 # dark trim and offset over the mismatch run
-offset: $(DEPS)
+offset: $(DEPS) $(GDS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 20
 
 # one bench at one corner, while designing
-sim: $(DEPS)
+sim: $(DEPS) $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: $(DEPS)
@@ -37,7 +39,7 @@ pending:
 	@echo "== signoff/pending: figures not met and parts not built"
 	@cat signoff/pending
 
-signoff: $(DEPS)
+signoff: $(DEPS) $(GDS)
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$c; \
@@ -63,6 +65,15 @@ plots-model: $(DEPS)
 # the DC-restore DAC's unit array and decoders
 dac:
 	$(PYTHON) scripts/gen_dcr_dac.py
+
+# the TIA's layout from the kit's PCells; every bench with the TIA simulates its extraction
+layout: $(GDS)
+$(GDS): scripts/layout_tia.py
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) scripts/layout_tia.py
+
+# the TIA's layout picture, from the GDS that make layout writes
+plots-layout: $(GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) --out doc/img/tia_layout.png
 
 # the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test
 synth:

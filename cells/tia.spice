@@ -49,15 +49,4 @@ Xcfn fbn INN cap_cmim w=1.4u l=1.4u
 Xrflt outr OUTN VSS rppd w=0.5u l=0.92u        ; 600 ohm
 Xcflt OUTN VSS cap_cmim w=42u l=42u            ; 2.65 pF
 
-* wire loads
-Cw1 INP VSS 5f                                 ; input, pad to Q1
-Cw2 x1p VSS 2f
-Cw3 n1p VSS 3f
-Cw4 OUTP VSS 5f                                ; output run to lim_input
-Cw5 fbp VSS 3f
-Cw6 INN VSS 5f
-Cw7 x1n VSS 2f
-Cw8 n1n VSS 3f
-Cw9 outr VSS 5f
-Cw10 fbn VSS 3f
 .ends tia

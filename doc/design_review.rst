@@ -151,7 +151,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - The TIA's bandwidth on the schematic is 5.87 GHz at slow_hot, before the wiring that the layout adds, against at least 6 GHz extracted.
      - high
      - The input HBTs of both halves are on five emitters instead of three, at the same current. The schematic gives 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, at least 59.9 dBohm and at most 1.26 uA of noise at every corner, with 0.2 dB of peaking or less. The TIA decks have two more starts for their operating point at slow_hot (Design failures, TIA bandwidth at slow_hot, and AC decks at slow_hot with the five-emitter input HBTs).
-     - tia_ac and noise at all five corners through signoff, schematic, commit a97a7e1. The planted feedback fault gives 56.3 dBohm at slow_hot and 56.4 dBohm at slow_cold. The lane bench at slow_hot on commit 82f7e92, with the same TIA, gives 0 errors in 127 bits, a 697 mVppd eye 2.7% from the model and no overstress warning. In the CI run of commit 5740678 tia_ac gives 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, the noise bench prints the transfer at all five corners (59.9 to 61.5 dBohm, 7.42 to 15.6 GHz), and the lane carries 127 bits without error at every corner. The bandwidth row is met on the schematic, so it has left signoff/pending, and the layout_tia row holds it open until the TIA is drawn and extracted.
+     - tia_ac and noise at all five corners through signoff, schematic, commit a97a7e1. The planted feedback fault gives 56.3 dBohm at slow_hot and 56.4 dBohm at slow_cold. The lane bench at slow_hot on commit 82f7e92, with the same TIA, gives 0 errors in 127 bits, a 697 mVppd eye 2.7% from the model and no overstress warning. In the CI run of commit 5740678 tia_ac gives 7.42 GHz at slow_hot and 9.65 GHz at slow_cold, the noise bench prints the transfer at all five corners (59.9 to 61.5 dBohm, 7.42 to 15.6 GHz), and the lane carries 127 bits without error at every corner. The bandwidth row is met on the schematic, so it has left signoff/pending. The TIA is now drawn, and tia_ac on its extraction in the drawn TIA's configuration gives 7.42 GHz and 61.3 dBohm at slow_hot and 9.66 GHz and 61.5 dBohm at slow_cold (layout of commit 46c79a5). The planted feedback fault is now drawn as well as netlisted, a feedback resistor 0.6 um long, and gives 57.1 dBohm at slow_cold on the extraction.
    * - R14
      - The lane's cost is device evaluation, not the solver (72 of 88 s of a 1.5 ns piece is the matrix load), and KLU refuses .ic on a node with no matrix element. The lane bench took 1,508 to 2,442 CPU-s a corner and .ci/run 44.5 minutes on 8 cores in the review's CI run.
      - medium

@@ -32,6 +32,21 @@ TIA bandwidth at slow_hot
 
    In the same deck 7 fF more on OUTP or 5 fF more on the feedback tap raise a peak near 21 GHz, 1.5 to 3.5 dB over the low-frequency level, with the old input HBTs as with the new. A feedback capacitor of about 4 fF (1.6 um square) instead of 3 fF holds the OUTP case to 0.8 dB. The layout must keep both nets short or take the larger capacitor.
 
+Drawn TIA opens at every strap
+   The first drawn TIA had 58 nets against the schematic's 22, and LVS found every VCC, VSS and IB pin short of devices. The layout script put a Metal3 to Metal4 via only where a route turned, so a straight drop onto a strap or trunk ended on it without a via. Every route point now gets a via.
+
+Drawn TIA TopMetal1 tabs (DRC TM1.a, TM1.b)
+   The tabs that bring the MIM top plates out ended 0.5 um inside the MIM edge. The PCell insets its TopMetal1 from the MIM more as the capacitor grows (0.07 um at 1.4 um, 0.33 um at 12 um), so on the 10, 12, 20 and 42 um capacitors tab and plate left narrow steps and gaps, 12 places under the 1.64 um TopMetal1 width and one notch. A tab now runs 2 um into its plate, and on capacitors under 4 um it covers the plate whole.
+
+Drawn TIA via notch (DRC M3.b, M4.b)
+   The vcas route turned 0.9 um short of the 20 um capacitor's top-plate via, so two 0.61 um via pads stood 0.2 um apart with a 0.5 um wire between them, which leaves a notch under 0.21 um on Metal3 and Metal4. The capacitor moved 0.9 um out.
+
+tia_ac at slow_hot without the wire loads
+   Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's inner collector and thermal node and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. We tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with a 1 Gohm shunt, and a transient operating point of 2 us from the held start or from zero, with and without a supply ramp. All failed. The held start converges with the junction gmin raised from 1e-12 to 1e-10 S, which is 0.1 nA at 1 V. It is now the second start of the AC decks, after the held start. At slow_cold it gives 9.65507 GHz against 9.65503 GHz with the default gmin, and the same transimpedance to five digits.
+
+Front-end runs at fast_hot with the drawn TIA
+   With the TIA's extraction in place of its schematic, the lane bench's front-end ramp at fast_hot failed its first time step (timestep too small at 10 ps, on lim_input's input HBT). Its transient held every net at the voltages of a run without self-heating and let them go at t = 0, and from there ngspice could not follow. With the junctions' gmin at 1e-10 S a copy of the failed deck went through, but in the bench, where the seed run takes the same option, the ramp failed again on a bias HBT. Held only at the bias core, as the deck itself holds it, the ramp runs. When any of the three front-end runs (ramp, pattern and dark) fails from the cold seed, all three are now run again that way, so that the pattern and dark runs settle alike.
+
 Limiter and DAC
 ---------------
 

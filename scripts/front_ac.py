@@ -48,12 +48,15 @@ def deck_figures(bench, name, core=None, dac_core=None):
     nodesets.write_text(ngspice.nodesets(start))
 
     # No start converges everywhere. The held one fails at slow_hot and the deck's own at
-    # slow_cold. At slow_hot with the TIA's input HBTs on five emitters both of them take the
-    # bias core's HBTs to NaN, and the deck's own start converges when it skips the plain
-    # Newton step. With the planted wide feedback resistor only the last one converges there,
-    # the held start with a 1 Tohm shunt on every node and more iterations.
+    # slow_cold. At slow_hot, with the drawn TIA's extraction or its schematic without wire
+    # loads, the other four starts take an HBT's thermal node and then the bias core to NaN,
+    # and the held start converges with the junctions' gmin raised to 1e-10 S (0.1 nA at
+    # 1 V), so that start comes second. The deck's own start, the same with noopiter, and
+    # the held start with a 1 Tohm shunt on every node follow; each served a corner of an
+    # earlier TIA.
     starts = (
         ("held", f".include {nodesets}\n"),
+        ("junction", f".include {nodesets}\n.option gmin=1e-10\n"),
         ("deck", reference),
         ("gmin", reference + ".option noopiter\n"),
         ("shunt", f".include {nodesets}\n.option {bench_steps.SHUNT_OPTIONS}\n"),

@@ -78,31 +78,43 @@ def front_end(bench, core, step, dac_core):
     ramp = [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_STOP, IPP)]
     times, values = prbs.pwl_points(FRONT_PATTERN, IPP, delay=PATTERN_START)
 
-    def run(code, name, points, stop, tmax):
+    def run(code, name, points, stop, tmax, seed):
         pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
         reference = {f"xfe.xdac.{node}": value for node, value in dac_core.items()}
         start = hold("xbias.", core) + ngspice.nodesets(reference)
         body = front_body(bench, name, code, start, pwl, stop, tmax)
-        bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]))
+        bench.run(name, bench.deck(f"front end at DAC code {code}", body, ["lane/rx_front.spice"]), seed=seed)
         wave = read_wrdata(bench.dir / name / f"{name}.txt")
         return wave.scale, wave.vectors
 
-    def transfer(code, name):
-        time, vectors = run(code, name, ramp, RAMP_STOP, "10p")
+    def transfer(code, name, seed):
+        time, vectors = run(code, name, ramp, RAMP_STOP, "10p", seed)
         part = time >= RAMP_START
         return vectors["i_ph"][part], vectors["s_tia"][part], vectors["s_lat"][part]
 
-    def pattern(code, name, points):
+    def pattern(code, name, points, seed):
         stop = PATTERN_START + len(FRONT_PATTERN) * UI + 200e-12
-        time, vectors = run(code, name, points, stop, STEP)
+        time, vectors = run(code, name, points, stop, STEP, seed)
         return time, vectors["s_tia"], vectors["s_lat"]
 
-    current, tia0, lat0 = transfer(START_CODE, "front_transfer")
-    time0, s_tia0, s_lat0 = pattern(START_CODE, "front_start", list(zip(times, values)))
     # The deck is still settling from its held start: in the dark its TIA
     # output fell 0.1 mV a UI before the pulse at typ. The pulse is taken
     # against this dark run, not against one level before it.
-    dark_time, dark_tia, _ = pattern(START_CODE, "front_dark", [(0.0, 0.0), (PATTERN_START, 0.0)])
+    def runs(seed):
+        return (transfer(START_CODE, "front_transfer", seed),
+                pattern(START_CODE, "front_start", list(zip(times, values)), seed),
+                pattern(START_CODE, "front_dark", [(0.0, 0.0), (PATTERN_START, 0.0)], seed))
+
+    # With the drawn TIA's extraction the ramp at fast_hot failed its first time
+    # step, once every net held at the cold seed's voltages was let go. Held only at
+    # the bias core, as the deck itself holds it, the runs go through. All three
+    # then start that way, so that the pattern and dark runs settle alike.
+    try:
+        first = runs(seed=True)
+    except ngspice.SimulationError as error:
+        log(f"lane: the front-end runs failed from the cold seed ({error}); all three again without it")
+        first = runs(seed=False)
+    (current, tia0, lat0), (time0, s_tia0, s_lat0), (dark_time, dark_tia, _) = first
     threshold0 = front.zero_crossing(current, lat0)
     rise = PATTERN_START + RISE_BIT * UI
     fall = PATTERN_START + FALL_BIT * UI

@@ -2,7 +2,7 @@
 
 Azorx is receiver IP for the electrical side of a short-reach 850 nm optical module. It takes the photocurrent of an external PIN diode at 10 Gb/s NRZ and delivers a 64-bit word at 156.25 MHz, on IHP SG13G2, with npn13G2 HBTs on a 2.5 V supply and 1.2 V CMOS for bias, trim and demultiplexing. The front end is a nested-feedback TIA: an active inner loop around a cascoded HBT gain stage, inside a passive resistive outer loop, so the lane keeps its bandwidth without shunt-peaking inductors.
 
-The lane is in SPICE, every block of its data path as transistors, and is simulated at the five locked corners. The logic that trains it is synthesisable SystemVerilog in `rtl/`, and a Python model in `model/` turns the blocks' own simulations at each corner into the tuning table, jitter tolerance, lock time and sensitivity estimate. At each corner the lane bench trains the logic in Icarus on that corner's model and runs the transistor lane on the codes it found. Nothing is drawn yet.
+The lane is in SPICE, every block of its data path as transistors, and is simulated at the five locked corners. The logic that trains it is synthesisable SystemVerilog in `rtl/`, and a Python model in `model/` turns the blocks' own simulations at each corner into the tuning table, jitter tolerance, lock time and sensitivity estimate. At each corner the lane bench trains the logic in Icarus on that corner's model and runs the transistor lane on the codes it found. The TIA is drawn from the kit's device cells, and every bench that holds it simulates its extraction; the other blocks are schematics.
 
 ## Block diagram
 
@@ -26,12 +26,12 @@ The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_
 
 ## Results
 
-Every figure comes from the schematic (no layout is extracted yet) and names the bench and corner of its run. Rows of the specification that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure names the bench and corner of its run and says whether it comes from the schematic or from the drawn TIA's extraction. The figures in this table were made before the TIA was drawn, on its schematic with wire-load capacitors in place of the layout's wiring; the drawn TIA's own figures are in the next section. Rows of the specification that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 | figure | value | run | status |
 |---|---|---|---|
 | PRBS7 bit errors and bits checked, 50 uApp | 0 errors in 127 bits checked (175 sent: 32 bits of 1100 while the ring settles, the 16-bit preamble, then PRBS7), judged on the 32-bit words read at clk_word's falling edge with one latency, on the codes that the logic found on the typical model (band 5, integral 628, DAC 46); 0 edge bits in 63 disagree with their data neighbours, and the logic's prbs_check counts 0 errors in the 3 words that lie wholly in the payload | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | met at all five corners (table below) |
-| latch-input eye and margins at the sampling instants | 810 mVppd inner eye, 407 mV one-side and 402 mV zero-side margin | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | the eye row is met at the slow corners on the schematic; the extracted TIA comes with its layout (pending) |
+| latch-input eye and margins at the sampling instants | 810 mVppd inner eye, 407 mV one-side and 402 mV zero-side margin | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | the eye row is met at the slow corners on the schematic; the lane with the extracted TIA is in the next section |
 | sampling phase wander, peak to peak | 5.2 ps over the payload | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | |
 | demultiplexer slack, worst line | first rank 88 ps setup, 13 ps hold (line 0); word banks 59 ps setup, 155 ps hold; clk_div's retiming 196 ps setup, 50 ps hold; the words at the logic's pins settle 1226 ps before clk_word's falling edge and hold 1790 ps after it | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678), against tspc_char's apertures at the same corner | the first rank's window is tight at every corner (table below) |
 | analog lane energy with ring, logic excluded | 20.5 pJ/bit | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678) | met |
@@ -41,8 +41,8 @@ Every figure comes from the schematic (no layout is extracted yet) and names the
 | front-end delay, photocurrent to latch inputs | 57.6 ps | lane bench's front-end runs, typ, schematic (CI run of commit 5740678) | |
 | latch-input eye, model | 810 mVppd, 0.02% from the transistor lane | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678), model (peak distortion at the TIA output through the limiter's DC transfer) | met at all five corners (0.02% to 6.3%) |
 | TIA-output eye, model | 53.2 mV from the model, 53.4 mV in the transistor lane (OUTN less OUTP of the TIA, over the same 127 payload bits as the latch-input eye), 0.37% apart, and 0.21% to 0.50% apart at the five corners | lane, typ, schematic, 3 ps lane step (CI run of commit 5740678), model (peak distortion at the TIA output, without the limiter) | printed, not a row |
-| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.7 (typ), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac at the slow corners and the noise bench's transfer at all five, schematic, real bias block (CI run of commit 5740678) | met on the schematic; the extracted TIA comes with its layout (pending) |
-| TIA bandwidth | 7.42 GHz (slow_hot), 9.65 (slow_cold), 10.7 (typ), 15.6 (fast_cold), 11.9 (fast_hot), with 0.09 to 0.20 dB of peaking (peaking from tia_ac of commit a97a7e1 at every corner) | tia_ac at the slow corners and the noise bench's transfer at all five, schematic, real bias block (CI run of commit 5740678) | met on the schematic with 12% over the 6.6 GHz we hold before layout; the extracted TIA comes with its layout (pending, layout_tia) |
+| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.7 (typ), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac at the slow corners and the noise bench's transfer at all five, schematic, real bias block (CI run of commit 5740678) | met on the schematic, and on the extraction (next section) |
+| TIA bandwidth | 7.42 GHz (slow_hot), 9.65 (slow_cold), 10.7 (typ), 15.6 (fast_cold), 11.9 (fast_hot), with 0.09 to 0.20 dB of peaking (peaking from tia_ac of commit a97a7e1 at every corner) | tia_ac at the slow corners and the noise bench's transfer at all five, schematic, real bias block (CI run of commit 5740678) | met on the schematic with 12% over the 6.6 GHz we held before layout, and on the extraction (next section) |
 | TIA transimpedance and bandwidth during design | 61.3 dBohm and 7.42 GHz (slow_hot), 61.5 dBohm and 9.65 GHz (slow_cold) | tia_ac with ideal bias currents equal to the bias block's output at the corner (109.4 uA at slow_hot, 64.5 uA at slow_cold), schematic, outside signoff | not a sign-off figure |
 | input-referred noise to 7.5 GHz | 1.26 uA (slow_hot), 0.95 (slow_cold), 1.02 (typ), 0.82 (fast_cold), 1.10 (fast_hot) | noise, schematic, real bias block (CI run of commit 5740678) | met |
 | input-referred noise during design | 1.25 uA (slow_hot) | noise with ideal bias currents as above, schematic, outside signoff | not a sign-off figure |
@@ -96,6 +96,23 @@ The lane level feeds each block group from VCC and VDD through a 0 V source of i
 | supplies | 75.77 | 12.62 | 20.46 | 100% |
 
 The groups add up to the supplies' currents to within 1e-10 of a percent, and the bench fails if they miss by more than 1%. The samplers, ring, limiters and clock buffers, all CML on VCC, take three quarters of the energy, and all that VDD delivers (1.51 pJ/bit, mostly the converters' CMOS stages, the demultiplexers and the divider) is 7%. At fast_hot (29.32 pJ/bit, lane bench, schematic, commit edbec8e) the blocks on the bias block's PTAT outputs grow most, the samplers to 7.43 pJ/bit, the limiters to 5.56 and the ring to 5.44, while the clock buffers on their Vbe/R tails go only from 3.30 to 3.71.
+
+## The drawn TIA
+
+The TIA is drawn from the kit's npn13G2, rppd and cmim PCells by `scripts/layout_tia.py` (`make layout`), placed by hand. The signal half lies left of the axis and the dummy half mirrors it on the right. In each half the follower, cascode, inner-feedback HBT and five-emitter input HBT form one row, with the input HBT at the outer edge next to INP, R1 and the bleed resistor above it under the VCC strap, and the feedback parts (level shift, sink, Rf and Cf) in a second row below. The bias stack and the dummy's diode and pad capacitors sit under the first VSS strap, the 0.6 pF cascode and 2.65 pF filter capacitors under the second, and a ptap ring on VSS surrounds the block. Horizontal wires run on Metal3 and vertical ones on Metal4. The picture is `doc/img/tia_layout.png`.
+
+The layout is clean in the kit's KLayout DRC deck and matches the schematic in LVS, and signoff extracts its capacitance (C only). Every bench that holds the TIA (lane, model, tia_ac, noise, offset and op) simulates that extraction, with the other blocks as schematics. The wire-load capacitors that stood in for the wiring have left the schematic.
+
+| figure | value | run |
+|---|---|---|
+| area | 11,385 um2 (99.8 x 114.1 um) | signoff run of the drawn TIA's configuration, layout of commit 46c79a5 |
+| wiring capacitance, extracted | 140.6 fF in all; INP 7.1, x1p 6.0, n1p 4.0, OUTP 4.8 and fbp 9.6 fF, of which 1.9 fF lies between fbp and INP across Cf | same run, extraction |
+| TIA bandwidth | 7.42 GHz (slow_hot), 9.66 (slow_cold), with 0.20 and 0.11 dB of peaking; 15.9 GHz (fast_cold) and 12.2 (fast_hot), with 0.09 and 0.13 dB | tia_ac, extracted, same run at the slow corners; `make sim` at the fast corners, which have no row |
+| TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.1 (fast_cold), 59.9 (fast_hot) | tia_ac, extracted, as above |
+| input-referred noise to 7.5 GHz | 1.27 uA (slow_hot) | noise, slow_hot, extracted, `make sim` on the same layout |
+| lane at slow_hot | 0 bit errors in 127 bits checked (5 words) on band 11, integral 623, DAC 46; 0 of 63 edge bits off; latch-input eye 699 mVppd, 3.5% from the model, margins 357 and 341 mV; TIA-output eye 56.2 mV, 0.52% from the model; 8.4 ps of phase wander; 19.0 pJ/bit; no overstress warning; first rank's worst slack 20.8 ps setup and 20.6 ps hold; 2,176 CPU-s | lane, slow_hot, extracted TIA, `make sim` on the same layout, 3 ps lane step |
+
+The drawn TIA's configuration holds one row, the bandwidth of the drawn TIA. Its bench also holds pad_esd, dcr_dac, lim_input and bias, which are not drawn, so signoff counts the figure as the schematic's and the row stays in `signoff/pending` until those blocks are drawn too. Its planted fault drops the via stack from the input HBTs' base contact to the input wire, and LVS finds INP and INN without their base. The lane's planted feedback fault is now drawn as well as netlisted (the signal half's Rf 0.6 um long), since a schematic that no longer matches the layout cannot be extracted, and it takes the transimpedance to 57.1 dBohm at slow_cold on the extraction.
 
 ## The logic
 
@@ -178,6 +195,7 @@ Other targets:
 | `make pytest` | the project's Python tests |
 | `make plots`, `make plots-model`, `make plots-training` | the channel and eye plots (after `make lane`), the model's jitter tolerance and bathtub, and the training trace |
 | `make dac` | rewrites the DAC's netlist from its generator |
+| `make layout`, `make plots-layout` | the TIA's layout (build/gds/tia.gds, which every bench with the TIA extracts) and its picture, `doc/img/tia_layout.png`, rendered from that GDS by `scripts/plot_layout.py` |
 
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, a C compiler (the logic bench's plant kernel), Python 3 with numpy, scipy, matplotlib, pillow, pytest and cocotb 2.1, and `signoff`, the sign-off tool installed on the machine. Yosys with read_slang serves `make synth`, and Yosys with OpenSTA serves `make timing`. `signoff run signoff/azorx.toml` runs every bench at the locked corners and judges each figure against the specification. Only its last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, CI ends with SIGNOFF OPEN.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, a C compiler (the logic bench's plant kernel), Python 3 with numpy, scipy, matplotlib, pillow, pytest and cocotb 2.1, and `signoff`, the sign-off tool installed on the machine. Yosys with read_slang serves `make synth`, Yosys with OpenSTA serves `make timing`, and a Python with KLayout's module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) serves `make layout`. `signoff run signoff/azorx.toml` runs every bench at the locked corners and judges each figure against the specification, and `signoff run signoff/tia.toml` checks the drawn TIA (DRC in the kit's KLayout deck, LVS, extraction) and its bandwidth row. Only its last line SIGNOFF PASS means signed off. While rows stand in `signoff/pending`, CI ends with SIGNOFF OPEN.
