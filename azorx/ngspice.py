@@ -37,9 +37,10 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+INTERRUPTED = re.compile(r"simulation interrupted", re.I)
 ERROR_PATTERNS = (
+    INTERRUPTED,
     re.compile(r"^\s*Error\b", re.I | re.M),
-    re.compile(r"simulation interrupted", re.I),
     re.compile(r"timestep too small", re.I),
     re.compile(r"singular matrix", re.I),
     re.compile(r"could not find a valid modelname", re.I),
@@ -150,13 +151,15 @@ def seed_operating_point(deck_text, folder, name, hold=False, options=""):
     return held(found) if hold else nodesets(found)
 
 
-def run(deck_text, folder, name, seed=False, hold=False, seed_options=""):
+def run(deck_text, folder, name, seed=False, hold=False, seed_options="", paused=False):
     """Write DECK_TEXT as FOLDER/NAME.sp, run ngspice in batch mode, return the log text.
 
     With seed, the operating point starts from a run without self-heating.
     With hold too, a transient's operating point holds every net at the
     seed's voltages and lets them go at t = 0, which converges where
-    nodesets alone still need gmin stepping.
+    nodesets alone still need gmin stepping. A paused deck stops its
+    transient with `stop when` and resumes it, which ngspice logs as an
+    interrupted simulation.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -177,6 +180,8 @@ def run(deck_text, folder, name, seed=False, hold=False, seed_options=""):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     for pattern in ERROR_PATTERNS:
+        if paused and pattern is INTERRUPTED:
+            continue
         match = pattern.search(text)
         if match:
             line = text[max(0, match.start() - 100): match.end() + 100].strip()

@@ -1,27 +1,14 @@
 * offset: dark trim search and input-referred offset of the front end
-* Gear integration and 1 Gohm from every node to ground, because without them
-* the transient stopped after a code step in some mismatch samples. The shunts
-* move the typical residual by 0.02 uA.
-.option warn=1 method=gear rshunt=1e9
+* 1 Gohm from every node to ground, because without it the transient stopped
+* after a code step in some mismatch samples; it moves the typical residual by
+* 0.02 uA. With Gear integration two samples on the TIA's extraction stopped
+* at the first step after a pause, at the bias core's Q1.
+.option warn=1 method=trap rshunt=1e9
 
-.include benches/fixtures/channel.spice
-.include lane/rx_front.spice
-
-* supplies and bias
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-vpd cath 0 {vcc}
+.include supplies.spice
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias
-* unused bias outputs into their blocks' mirror-input level
-rload4 ib4 0 1125
-rload5 ib5 0 2250
-rload6 ib6 0 9000
-rload7 ib7 0 1125
-rload8 ib8 0 2250
-rload9 ib9 0 900
-.nodeset v(xbias.base)=0.8 v(xbias.c1)=0.55 v(xbias.c2)=0.55 v(xbias.kick)=1.1 v(xbias.n1)=0.43
-.nodeset v(xbias.s2)=0.3 v(xbias.s3)=0.3 v(xbias.g1)={vcc-0.95} v(xbias.g2)={vcc-1.3} v(xbias.h0)={vcc-0.27}
-.nodeset v(xbias.gz)={vcc-0.93} v(xbias.hz)={vcc-0.25} v(xbias.hsz)={vcc-0.1}
+.include bias_loads.spice
+.include offset_start.spice
 
 * diode in the dark, bond wire and pad
 * The measurement current is a DC level that the search below sets between
@@ -84,12 +71,9 @@ clatn ln 0 56.8f
 alterparam npn13g2 selft=0
 reset
 
-* The operating point comes from a 5 us transient start, because gmin and
-* source stepping fail in some mismatch samples. The DAC reference charges
-* about 100 pF of unit gates through 82 kohm and settles to 0.1 mV only after
-* about 5 us. The front end then settles for another microsecond before the
+* The operating point starts from nodesets that the bench finds in this
+* sample's own runs. The front end settles for a microsecond before the
 * first trial.
-optran 0 0 0 1n 5u 0
 
 * one transient, paused after each settling time to read the latch inputs
 * The largest step is 0.5 ns, because with 1 ns the transient stopped after a

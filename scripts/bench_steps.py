@@ -64,11 +64,12 @@ class Bench:
         text += ".option warn=1 maxwarns=100000\n"
         return text + body + "\n.end\n"
 
-    def run(self, name, text, seed=True, seed_options="", hold=True):
+    def run(self, name, text, seed=True, seed_options="", hold=True, paused=False):
         log(f"lane: {name} at {self.corner}")
         before = ngspice.cpu_seconds()
         try:
-            return ngspice.run(text, self.dir / name, name, seed=seed, hold=seed and hold, seed_options=seed_options)
+            return ngspice.run(text, self.dir / name, name, seed=seed, hold=seed and hold, seed_options=seed_options,
+                               paused=paused)
         finally:
             spent = ngspice.cpu_seconds() - before
             self.cpu[name] = self.cpu.get(name, 0.0) + spent
