@@ -1,7 +1,7 @@
 Dark trim and offset
 ====================
 
-The offset bench (``benches/offset.sp``, ``make offset``) runs the dark trim on the transistor front end and measures what is left of the offset. The deck holds ``rx_front`` with the bias block, the PIN diode in the dark, the bond wire and the pad, and the eight latch inputs as their capacitance. The DAC code comes from CMOS code drivers behind 1 kohm. signoff runs it at the typical corner once for each of the 20 mismatch samples of the offset rows.
+The offset bench (``benches/offset.sp`` run by ``scripts/offset.py``, ``make offset``) runs the dark trim on the transistor front end and measures what is left of the offset. The deck holds ``rx_front`` with the bias block, the PIN diode in the dark, the bond wire and the pad, and the eight latch inputs as their capacitance. The DAC code comes from CMOS code drivers behind 1 kohm. signoff runs it at the typical corner once for each of the 20 mismatch samples of the offset rows.
 
 How the bench works
 -------------------
@@ -19,7 +19,7 @@ figure          meaning
 ``step_ua``     the threshold's step from the trimmed code to the one above
 =============== ==============================================================
 
-The whole search is one transient that pauses at each code change (``stop`` and ``resume`` in the control block), because an operating point from scratch fails at the large trial codes. It starts from a 5 us transient operating point, because the DAC reference charges about 100 pF of unit gates through 82 kohm and is still 1.2 mV low after 4 us. The bench prints the unit gate voltage at the first trial and how far it has moved by the last point. HBT self-heating is turned off in the deck (``alterparam npn13g2 selft=0``), because with it on the operating point ends in NaN in the bias core and large code steps stop the transient. The code edges have a 10 ns time constant (10 pF behind each driver's 1 kohm), and every code change is followed by 200 ns of settling, twenty time constants. Each edge capacitor returns to the rail of its bit at code 32, so the transient start sees code 32 from its first step. Together with Gear integration, 1 Gohm from every node to ground and a largest step of 0.5 ns, this keeps the transient going after the large code steps. At the typical corner without mismatch, self-heating moves the threshold at code 32 by about 0.2 uA (a settled hot transient against the cold operating point), and the shunts move the residual by 0.02 uA.
+The whole search is one transient that pauses at each code change (``stop`` and ``resume`` in the control block), because an operating point from scratch fails at the large trial codes. Each sample builds its own start in its own runs (``scripts/offset.py``). The bias core runs alone, then the DAC step deck on it, whose reference nets are kept. The offset deck's first point is then solved with the core held by ``.ic`` and the reference's nets as nodesets, and every net of that point becomes a nodeset of the trim run. The trim run's operating point is therefore solved free, and the DAC reference, which charges about 100 pF of unit gates through 82 kohm, starts settled. The bench prints the unit gate voltage at the first trial and how far it has moved by the last point. HBT self-heating is turned off in the deck (``alterparam npn13g2 selft=0``), because with it on the operating point ends in NaN in the bias core and large code steps stop the transient. The code edges have a 10 ns time constant (10 pF behind each driver's 1 kohm), and every code change is followed by 200 ns of settling, twenty time constants. Each edge capacitor returns to the rail of its bit at code 32, so the transient start sees code 32 from its first step. Together with trapezoidal integration, 1 Gohm from every node to ground and a largest step of 0.5 ns, this keeps the transient going after the large code steps. At the typical corner without mismatch, self-heating moves the threshold at code 32 by about 0.2 uA (a settled hot transient against the cold operating point), and the shunts move the residual by 0.02 uA.
 
 With the search over codes 0 to 63 the DAC sinks at most 94.5 uA from the TIA input, and the run below printed no Vce warning in any sample.
 
