@@ -9,7 +9,7 @@ BENCH ?= lane
 DEPS := build/.deps
 GDS := build/gds/tia.gds
 
-.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset layout plots-layout
+.PHONY: all lane test pytest signoff sim pending plots plots-model clean deps dac synth timing reset rtl-unit rtl-smoke logic plots-training offset layout plots-layout net-caps
 
 all: lane
 
@@ -74,6 +74,10 @@ $(GDS): scripts/layout_tia.py
 # the TIA's layout picture, from the GDS that make layout writes
 plots-layout: $(GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) --out doc/img/tia_layout.png
+
+# wiring capacitance on the TIA's loop nets, from the netlist that `signoff extract signoff/tia.toml tia` writes
+net-caps:
+	$(PYTHON) scripts/net_caps.py --netlist build/extracted/tia.spice INP x1p n1p OUTP fbp
 
 # the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test
 synth:
