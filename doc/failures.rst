@@ -47,6 +47,15 @@ tia_ac at slow_hot without the wire loads
 Front-end runs at fast_hot with the drawn TIA
    With the TIA's extraction in place of its schematic, the lane bench's front-end ramp at fast_hot failed its first time step (timestep too small at 10 ps, on lim_input's input HBT). Its transient held every net at the voltages of a run without self-heating and let them go at t = 0, and from there ngspice could not follow. With the junctions' gmin at 1e-10 S a copy of the failed deck went through, but in the bench, where the seed run takes the same option, the ramp failed again on a bias HBT. Held only at the bias core, as the deck itself holds it, the ramp runs. When any of the three front-end runs (ramp, pattern and dark) fails from the cold seed, all three are now run again that way, so that the pattern and dark runs settle alike.
 
+Folded TIA via stacks side by side (DRC V3.a, V3.b)
+   In the folded layout Cls and Cf take their plates' pins at the ends of Rls and Rf. The top-plate via stood 1.6 um out from the MIM and the bottom-plate via 1.1 um, so with the top-plate via on one resistor head, the bottom-plate via sat 0.5 um off the other head's via. The two stacks overlapped and left Via3 cuts that were neither 0.19 um squares nor 0.22 um apart, in 16 places. The rcas top via and the VCC strap's route via, 0.04 um apart, did the same, and so did R1's lower via and the follower's collector route, 0.42 um apart. Every MIM pin now sits 1.6 um from its plate, so those stacks coincide, rcas lands on the strap with its own stack, and the follower's VCC line runs 0.9 um below its collector.
+
+Folded TIA dummy capacitors against the drops (LVS, DRC M4.b)
+   Moving the MIM pins out by 0.5 um put the pad capacitor's VSS via on the INN drop, and LVS found INN shorted to VSS. The same move left the diode capacitor's VCC via 0.1 um from the OUTN drop, and once the capacitors were shifted the pad capacitor's VSS drop stood 0.15 um from the sink degeneration's, both under the 0.21 um Metal4 space. Both pins of the pad capacitor now sit on its inner side, on the sink degeneration's VSS column, and the diode capacitor moved 1.35 um out.
+
+Folded TIA TopMetal1 between ccas and cflt (DRC TM1.b)
+   With both large capacitors side by side under the halves, ccas's top-plate tab ended 1.3 um from cflt's TopMetal1, under the 1.64 um space. ccas moved 0.5 um toward the ring.
+
 Limiter and DAC
 ---------------
 
