@@ -76,7 +76,8 @@ plots-layout: $(GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) --out doc/img/tia_layout.png
 
 # wiring capacitance on the TIA's loop nets, from the netlist that `signoff extract signoff/tia.toml tia` writes
-net-caps:
+net-caps: $(GDS)
+	$(SIGNOFF) extract signoff/tia.toml tia
 	$(PYTHON) scripts/net_caps.py --netlist build/extracted/tia.spice INP x1p n1p OUTP fbp
 
 # the logic: generic synthesis as a lint, the reset test, unit tests and a training smoke test

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import bench_steps  # noqa: E402
 import dac_sims  # noqa: E402
+import net_caps  # noqa: E402
 from azorx import ngspice  # noqa: E402
 
 FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua", "zt_dbohm", "bw_ghz")}
@@ -85,6 +86,11 @@ def main(name):
     found = deck_figures(bench_steps.Bench(), name)
     for key in FIGURES[name]:
         bench_steps.figure(key, found[key])
+
+    # which TIA the figures belong to, read from the netlist that was simulated
+    extracted, wiring = net_caps.subckt_view(ngspice.kit_environment()[1], "tia")
+    bench_steps.figure("tia_extracted", int(extracted))
+    bench_steps.figure("tia_wiring_ff", wiring * 1e15)
     return 0
 
 
@@ -94,6 +100,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1]))
-    except (ngspice.SimulationError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, net_caps.NetlistError, ValueError, KeyError) as error:
         print(f"front_ac: {error}", file=sys.stderr)
         sys.exit(1)

@@ -24,10 +24,10 @@ def farads(text):
     return float(number) * SCALE[scale.lower()] if scale else float(number)
 
 
-def capacitors(path):
-    """(node, node, farads) for each capacitor, with continuation lines joined and comments dropped."""
+def cards(raw_lines):
+    """The netlist's cards, with continuation lines joined and comments dropped."""
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in raw_lines:
         line = re.split(r";|\s\$", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -35,9 +35,13 @@ def capacitors(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def capacitors(path, lines=None):
+    """(node, node, farads) for each capacitor of the netlist at PATH, or of the cards LINES."""
     found = []
-    for line in lines:
+    for line in cards(path.read_text().splitlines()) if lines is None else lines:
         if line[0] not in "Cc":
             continue
         fields = line.split()
@@ -45,6 +49,30 @@ def capacitors(path):
             raise NetlistError(f"cannot read the capacitor line {line!r}")
         found.append((fields[1], fields[2], farads(fields[3])))
     return found
+
+
+def subckt_view(path, cell):
+    """Whether subcircuit CELL in PATH is an extraction, and its wiring capacitance in farads.
+
+    signoff writes a comment naming the extractor above an extracted cell,
+    and an extraction holds the wiring as plain capacitors, which the
+    schematics' devices never are.
+    """
+    raw = path.read_text().splitlines()
+    head = [k for k, line in enumerate(raw) if line.split()[:2] == [".subckt", cell]]
+    if len(head) != 1:
+        raise NetlistError(f"{path} holds {len(head)} subcircuits named {cell}")
+    start = head[0]
+    end = next((k for k in range(start + 1, len(raw)) if raw[k].split()[:1] in ([".ends"], [".subckt"])), None)
+    if end is None or raw[end].split()[0] != ".ends":
+        raise NetlistError(f"subcircuit {cell} in {path} has no .ends")
+    comment = next((line for line in reversed(raw[:start]) if line.strip()), "")
+    wiring = sum(value for _, _, value in capacitors(path, cards(raw[start + 1:end])))
+    said = comment.startswith("*") and "extracted" in comment
+    if said != (wiring > 0):
+        raise NetlistError(f"subcircuit {cell} in {path}: the comment {comment!r} and {wiring * 1e15:.2f} fF "
+                           "of wiring disagree")
+    return said, wiring
 
 
 def net_caps(path, nets):

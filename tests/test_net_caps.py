@@ -41,3 +41,39 @@ def test_garbled_capacitor_fails(tmp_path, capsys, line):
     netlist.write_text(CASE.read_text().replace("Cw0 IN VSS 1.5f", line))
     assert net_caps.main(["--netlist", str(netlist), "OUT"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+EXTRACTED = """* The cells of bench tia_ac
+* amp, extracted by Magic
+.subckt amp IN OUT VSS
+Xr IN OUT VSS rppd l=1u w=1u b=0
+Cw0 IN VSS 1.5f
+Cw1 IN OUT 2e-15
+.ends amp
+* load
+.subckt load A VSS
+Xc A VSS cap_cmim w=4u l=4u
+.ends load
+"""
+
+
+def test_subckt_view_tells_an_extraction_from_a_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    extracted, wiring = net_caps.subckt_view(netlist, "amp")
+    assert extracted and wiring == pytest.approx(3.5e-15)
+    assert net_caps.subckt_view(netlist, "load") == (False, 0)
+
+
+@pytest.mark.parametrize("text", [
+    EXTRACTED.replace(".subckt amp", ".subckt amp2"),
+    EXTRACTED.replace(".ends amp", ""),
+    EXTRACTED.replace("2e-15", "2x-15"),
+    EXTRACTED.replace("* amp, extracted by Magic", "* amp"),
+    EXTRACTED.replace("Cw0 IN VSS 1.5f\nCw1 IN OUT 2e-15\n", ""),
+])
+def test_subckt_view_fails_when_it_cannot_tell(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(net_caps.NetlistError):
+        net_caps.subckt_view(netlist, "amp")
