@@ -17,7 +17,7 @@ Xq2p n1p vcas x1p VSS npn13G2 Nx=1             ; cascode, 0.47 mA, holds Q1 near
 Xr1p VCC n1p VSS rppd w=1u l=3.62u             ; 1 k, gm1 R1 near 55 before the inner loop
 Xq3p VCC n1p OUTP VSS npn13G2 Nx=2             ; output follower, 0.69 mA
 Xrlsp OUTP fbp VSS rppd w=1u l=1.53u           ; 460 ohm, 0.33 V level shift, first part of RF
-Xclsp OUTP fbp cap_cmim w=4.1u l=4.1u          ; 26 fF cancels the fbp pole, Rls Cls near RF Cfbp
+Xclsp fbp OUTP cap_cmim w=4.1u l=4.1u          ; 26 fF cancels the fbp pole, Rls Cls near RF Cfbp
 Xqkp fbp IB ekp VSS npn13G2 Nx=2               ; 0.65 mA sink for the level shift
 Xrekp ekp VSS VSS rppd w=1u l=1.65u            ; 490 ohm, 0.33 V degeneration
 Xqfp x1p fbp efp VSS npn13G2 Nx=1              ; active inner feedback into the cascode node
@@ -34,7 +34,7 @@ Xq2n n1n vcas x1n VSS npn13G2 Nx=1
 Xr1n VCC n1n VSS rppd w=1u l=3.62u
 Xq3n VCC n1n outr VSS npn13G2 Nx=2
 Xrlsn outr fbn VSS rppd w=1u l=1.53u
-Xclsn outr fbn cap_cmim w=4.1u l=4.1u
+Xclsn fbn outr cap_cmim w=4.1u l=4.1u
 Xqkn fbn IB ekn VSS npn13G2 Nx=2
 Xrekn ekn VSS VSS rppd w=1u l=1.65u
 Xqfn x1n fbn efn VSS npn13G2 Nx=1

@@ -118,12 +118,13 @@ class Cmim:
         side = -top_side if bottom_side is None else bottom_side
         edge = x + w if side > 0 else x
         self.bot = (edge + side * 1.6, bottom_y)
-        # a pin beyond the plate's end gets a tab along its side from the MIM's corner
+        # A pin beyond the plate's end gets a tab along its side that starts halfway
+        # into the plate's Metal5 rim, to keep it off the top plate's via stack.
         low, high = bottom_y - 0.35, bottom_y + 0.35
         if bottom_y > y + w:
-            low = y + w
+            low = y + w + 0.3
         elif bottom_y < y:
-            high = y
+            high = y - 0.3
         frame.box("Metal5", edge + side * 0.3, low, edge + side * 1.95, high, bottom)
         frame.via(*self.bot, "Metal3", "Metal5", bottom)
 
@@ -157,7 +158,9 @@ def half(f, dummy):
     q3 = Npn(f, 6.75, -8.2, 2, "VCC", n1, outp, c_dx=-0.6, b_dx=-0.6, e_dx=(2.4,), flip=True)
     r1 = Rppd(f, 1.7, -9.8, 1, 3.62, "VCC", n1)
     rls = Rppd(f, 13.35, -7.92, 1, 1.53, outp, fb)
-    cls = Cmim(f, 8.15, -10.0, 4.1, outp, fb, rls.lo[1], rls.hi[1], bottom_side=1)
+    # Cls stands so that its plate's TopMetal1 ends flush with the tab on the tap, since a
+    # ledge above the plate adds fringe capacitance on fb
+    cls = Cmim(f, 8.15, -9.23, 4.1, fb, outp, rls.hi[1], rls.lo[1], bottom_side=1)
     rf = Rppd(f, 17.25, -5.83, 1, 2.38, fb, inp)
     cf = Cmim(f, 19.35, rf.lo[1] - 0.7, 1.4, fb, inp, rf.lo[1], IN_Y, top_side=-1, bottom_side=-1)
     qk = Npn(f, 18.35, -10.72, 2, fb, "IB", ek, c_dx=-0.6, b_dx=-0.6, e_dx=(2.4,))
@@ -170,9 +173,9 @@ def half(f, dummy):
     f.route(x1, rb.lo, (rb.lo[0], 4.6))
     f.route(n1, q2.c, (q2.c[0], q3.b[1]), q3.b)
     f.route(n1, r1.hi, (q2.c[0], q3.b[1]))
-    f.route(outp, q3.e[0], rls.lo)
+    f.route(outp, q3.e[0], rls.lo, cls.bot)
     f.route(fb, qf.b, rls.hi)
-    f.route(fb, cls.bot, rls.hi, rf.lo)
+    f.route(fb, cls.top, rls.hi, rf.lo)
     f.route(fb, qk.c, rf.lo)
     f.route(inp, rf.hi, (rf.hi[0], IN_Y), (EDGE, IN_Y))
     f.route(inp, q1.b, (q1.b[0], IN_Y))
