@@ -51,8 +51,11 @@ let zt = db(v(outp) - v(outn))
 meas ac zt100 find zt at=100e6
 let edge = zt100 - 3
 meas ac f3db when zt=edge fall=1
+meas ac peak max zt
 let bw = f3db / 1e9
+let peaking = peak - zt100
 echo "zt_dbohm = $&zt100"
 echo "bw_ghz = $&bw"
+echo "peaking_db = $&peaking"
 .endc
 .end

@@ -46,6 +46,6 @@ let bw = f3db / 1e9
 let peaking = peak - zt100
 echo "zt_dbohm = $&zt100"
 echo "bw_ghz = $&bw"
-echo "peaking $&peaking dB"
+echo "peaking_db = $&peaking"
 .endc
 .end
