@@ -47,22 +47,27 @@ def deck_figures(bench, name, core=None, dac_core=None):
     nodesets = folder / f"{name}_start.ns"
     nodesets.write_text(ngspice.nodesets(start))
 
-    # No start converges everywhere. The held one fails at slow_hot and the deck's own at
-    # slow_cold. At slow_hot, with the drawn TIA's extraction or its schematic without wire
-    # loads, the other four starts take an HBT's thermal node and then the bias core to NaN,
-    # and the held start converges with the junctions' gmin raised to 1e-10 S (0.1 nA at
-    # 1 V), so that start comes second. The deck's own start, the same with noopiter, and
-    # the held start with a 1 Tohm shunt on every node follow; each served a corner of an
-    # earlier TIA.
+    # every HBT, named by its inner nodes in the start's table
+    table = folder / f"{name}_start_op.txt"
+    columns = table.read_text().split("\n", 1)[0].split() if table.is_file() else []
+    hbts = sorted({column.split("#")[0] for column in columns if column.startswith("q.")})
+    off = "".join(f"alter @{hbt}[off] = 1\n" for hbt in hbts)
+
+    # The held start fails at slow_hot. ngspice opens every operating point with each HBT
+    # at Vbe = Vcrit (about 23 mA there, whatever its size) and its thermal node at ambient,
+    # and nodesets hold only the nets, so the error of that guess stays in the HBTs' inner
+    # nodes and Newton goes singular or to NaN. The second start marks every HBT off, so it
+    # opens at zero bias and then takes its junction voltages from the held nets. The flag
+    # only picks the first guess. At -40 C that start fails itself, so it comes second.
+    # The deck's own start, and the same with noopiter, served corners of an earlier TIA.
     starts = (
-        ("held", f".include {nodesets}\n"),
-        ("junction", f".include {nodesets}\n.option gmin=1e-10\n"),
-        ("deck", reference),
-        ("gmin", reference + ".option noopiter\n"),
-        ("shunt", f".include {nodesets}\n.option {bench_steps.SHUNT_OPTIONS}\n"),
+        ("held", f".include {nodesets}\n", ""),
+        ("off", f".include {nodesets}\n", off),
+        ("deck", reference, ""),
+        ("gmin", reference + ".option noopiter\n", ""),
     )
-    for label, lines in starts:
-        attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n", 1)
+    for label, lines, control in starts:
+        attempt = text.replace("\n.control\n", f"\n{lines}.option nodedamping=1\n.control\n{control}", 1)
         try:
             log_text = bench.run(f"{name}_{label}", attempt, seed=False)
         except ngspice.SimulationError as error:
