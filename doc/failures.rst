@@ -44,6 +44,11 @@ Drawn TIA via notch (DRC M3.b, M4.b)
 tia_ac at slow_hot without the wire loads
    Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's inner collector and thermal node and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. We tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with a 1 Gohm shunt, and a transient operating point of 2 us from the held start or from zero, with and without a supply ramp. All failed. The held start converges with the junction gmin raised from 1e-12 to 1e-10 S, which is 0.1 nA at 1 V. It is now the second start of the AC decks, after the held start. At slow_cold it gives 9.65507 GHz against 9.65503 GHz with the default gmin, and the same transimpedance to five digits.
 
+tia_ac and noise at slow_hot from ngspice's first guess
+   The junction start above left 1e-10 S of gmin in the solution, and with the planted feedback fault no start converged at slow_hot. The cause is ngspice's first guess, not a second state of the circuit. Every operating point opens with each HBT at Vbe = Vcrit, about 23 mA at 105 C whatever its size, and with its thermal node at ambient. Nodesets hold only the nets, so the error of that guess is left to the HBTs' inner nodes, where Newton does not settle at 105 C with the typical or slow HBT parameters. From the held start at slow_hot it stayed in its nodeset phase, every net at its nodeset, for 45 iterations and then met the singular matrix at the output follower's inner collector. Scaling every nodeset by 0.9999 gave NaN within two iterations instead, so the first step sits on a knife edge, and capacitors alone (wire loads or the extraction) could tip it by changing the pivot order. One npn13G2 in a deck of its own shows the same. Diode-connected at 20 uA with a nodeset on its node, it fails at 100 C and above without self-heating and at 60 C with it, and converges without the nodeset. Every start that converged at slow_hot found the same operating point, OUTP within 5 uV.
+
+   An HBT marked ``off`` opens at zero bias and, once the nodeset phase is over, takes its junction voltages from the held nets. The AC decks' second start is now the held start with every HBT marked off by ``alter`` in the control block. At slow_hot it converges in 15 iterations, also with every nodeset scaled by 0.95 or 1.05 and with the fault, and gives 61.3115 dBohm and 7.42036 GHz, the junction start's figures to the last digit printed. At -40 C it fails with NaN, also for one self-heating HBT alone, so the plain held start stays first. The junction and 1 Tohm shunt starts are gone. tia_ac and noise now converge on the drawn TIA's extraction at all five corners, with and without the fault, from the off start at slow_hot and the held start elsewhere (signoff sim with front_ac of commit 0c38fe9). The failed held start still costs 70 to 180 CPU-s a run at slow_hot.
+
 Front-end runs at fast_hot with the drawn TIA
    With the TIA's extraction in place of its schematic, the lane bench's front-end ramp at fast_hot failed its first time step (timestep too small at 10 ps, on lim_input's input HBT). Its transient held every net at the voltages of a run without self-heating and let them go at t = 0, and from there ngspice could not follow. With the junctions' gmin at 1e-10 S a copy of the failed deck went through, but in the bench, where the seed run takes the same option, the ramp failed again on a bias HBT. Held only at the bias core, as the deck itself holds it, the ramp runs. When any of the three front-end runs (ramp, pattern and dark) fails from the cold seed, all three are now run again that way, so that the pattern and dark runs settle alike.
 
