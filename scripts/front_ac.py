@@ -11,7 +11,7 @@ import dac_sims  # noqa: E402
 import net_caps  # noqa: E402
 from azorx import ngspice  # noqa: E402
 
-FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz"), "noise": ("irn_ua", "zt_dbohm", "bw_ghz")}
+FIGURES = {"tia_ac": ("zt_dbohm", "bw_ghz", "peaking_db"), "noise": ("irn_ua", "zt_dbohm", "bw_ghz", "peaking_db")}
 
 
 def deck_figures(bench, name, core=None, dac_core=None):
