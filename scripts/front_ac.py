@@ -25,13 +25,26 @@ def deck_figures(bench, name, core=None, dac_core=None):
     title, rest = deck.split("\n", 1)
     rest = rest.replace(".include benches/", f".include {bench_steps.ROOT}/benches/")
     text = f"{title}\n{bench.head}{rest}"
-    if "\n.control\n" not in text:
-        raise ngspice.SimulationError(f"{name} has no .control block")
     if core is None:
         core = bench_steps.bias_core(bench)
     if dac_core is None:
         dac_core = dac_sims.dac_run(bench, core)[1]
     reference = ngspice.nodesets({f"xdac.{node}": value for node, value in dac_core.items()})
+    found = ngspice.values(held_run(bench, name, text, core, reference).read_text(errors="replace"))
+    for key in FIGURES[name]:
+        if key not in found:
+            raise ngspice.SimulationError(f"{name} printed no {key}")
+    return found
+
+
+def held_run(bench, name, text, core, reference):
+    """Run the deck TEXT, whose analysis starts with an operating point, from a held start; return its log's path.
+
+    The start is the deck's first transient point with the bias core held at
+    CORE and the DAC reference seeded by the nodeset lines REFERENCE.
+    """
+    if "\n.control\n" not in text:
+        raise ngspice.SimulationError(f"{name} has no .control block")
 
     # start: the transient's first point holds the core and solves the rest with self-heating on
     folder = bench.dir / name
@@ -78,12 +91,8 @@ def deck_figures(bench, name, core=None, dac_core=None):
         if "Transient op started" in log_text:
             bench_steps.log(f"front_ac: {name} from the {label} start needed the transient operating point")
             continue
-        found = ngspice.values(log_text)
-        for key in FIGURES[name]:
-            if key not in found:
-                raise ngspice.SimulationError(f"{name} printed no {key}")
         bench_steps.log(f"front_ac: {name} converged from the {label} start")
-        return found
+        return bench.dir / f"{name}_{label}" / f"{name}_{label}.log"
     raise ngspice.SimulationError(f"{name}: the operating point failed from every start")
 
 

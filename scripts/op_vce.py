@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import front_ac  # noqa: E402
 import lane  # noqa: E402
 from azorx import ngspice  # noqa: E402
 
@@ -75,9 +76,17 @@ def main():
                          (node(prefix, cell, collector), node(prefix, cell, emitter))]
                 prints.append(f"let vce_{key} = {terms[0]} - {terms[1]}")
                 prints.append(f'echo "vce {cell} {prefix}.{instance} $&vce_{key}"')
+    core = lane.bias_core(bench)
+    dac_core = lane.dac_sims.dac_run(bench, core)[1]
+    reference = ngspice.nodesets({f"xfe.xdac.{node}": value for node, value in dac_core.items()})
     body = lane.front_body(bench, "op_vce", 32, "", "0 0", 1e-12, "1p")
     body = re.sub(r"\.control.*\.endc", ".control\nop\n" + "\n".join(prints) + "\n.endc", body, flags=re.S)
-    text = bench.run("op_vce", bench.deck("HBT Vce at the operating point", body, ["lane/rx_front.spice"]))
+    # the parts stay in the op_vce folder, while each start runs in a folder of its own
+    body = re.sub(r"^\.include (\w+\.spice)$", lambda match: f".include {bench.dir / 'op_vce' / match[1]}", body,
+                  flags=re.M)
+    deck = bench.deck("HBT Vce at the operating point", body, ["lane/rx_front.spice"])
+    log_path = front_ac.held_run(bench, "op_vce", deck, core, reference)
+    text = log_path.read_text(errors="replace")
 
     worst = {}
     for match in re.finditer(r"^vce (\S+) (\S+) ([-+0-9.eE]+)$", text, re.M):
@@ -89,7 +98,7 @@ def main():
         raise ngspice.SimulationError(f"no Vce read for {', '.join(missing)}")
     for cell, value in worst.items():
         lane.figure(f"worst_vce_{cell}_v", value)
-    lane.figure("overstress_count", lane.measure.overstress_count(bench.dir / "op_vce" / "op_vce.log"))
+    lane.figure("overstress_count", lane.measure.overstress_count(log_path))
     return 0
 
 
