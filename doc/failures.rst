@@ -49,6 +49,8 @@ tia_ac and noise at slow_hot from ngspice's first guess
 
    An HBT marked ``off`` opens at zero bias and, once the nodeset phase is over, takes its junction voltages from the held nets. The AC decks' second start is now the held start with every HBT marked off by ``alter`` in the control block. At slow_hot it converges in 15 iterations, also with every nodeset scaled by 0.95 or 1.05 and with the fault, and gives 61.3115 dBohm and 7.42036 GHz, the junction start's figures to the last digit printed. At -40 C it fails with NaN, also for one self-heating HBT alone, so the plain held start stays first. The junction and 1 Tohm shunt starts are gone. tia_ac and noise now converge on the drawn TIA's extraction at all five corners, with and without the fault, from the off start at slow_hot and the held start elsewhere (signoff sim with front_ac of commit 0c38fe9). The failed held start still costs 70 to 180 CPU-s a run at slow_hot.
 
+   The op bench had no operating point at typ, slow_hot and slow_cold, because its ``op`` started from the cold seed's ``.ic`` lines, which an operating point ignores. It now runs its deck through the same starts as the AC decks and converges at all five corners, from the off start at slow_hot and the held start elsewhere (op, extracted TIA, commit 6632b78).
+
 Front-end runs at fast_hot with the drawn TIA
    With the TIA's extraction in place of its schematic, the lane bench's front-end ramp at fast_hot failed its first time step (timestep too small at 10 ps, on lim_input's input HBT). Its transient held every net at the voltages of a run without self-heating and let them go at t = 0, and from there ngspice could not follow. With the junctions' gmin at 1e-10 S a copy of the failed deck went through, but in the bench, where the seed run takes the same option, the ramp failed again on a bias HBT. Held only at the bias core, as the deck itself holds it, the ramp runs. When any of the three front-end runs (ramp, pattern and dark) fails from the cold seed, all three are now run again that way, so that the pattern and dark runs settle alike.
 
