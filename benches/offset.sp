@@ -1,9 +1,8 @@
 * offset: dark trim search and input-referred offset of the front end
 * 1 Gohm from every node to ground, because without it the transient stopped
 * after a code step in some mismatch samples; it moves the typical residual by
-* 0.02 uA. With Gear integration two samples on the TIA's extraction stopped
-* at the first step after a pause, at the bias core's Q1.
-.option warn=1 method=trap rshunt=1e9
+* 0.02 uA. The integration method comes with the start.
+.option warn=1 rshunt=1e9
 
 .include supplies.spice
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcc vdd 0 bias

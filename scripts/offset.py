@@ -12,6 +12,13 @@ from azorx import ngspice  # noqa: E402
 
 FIGURES = ("untrimmed_ua", "residual_ua", "trim_code", "step_ua")
 
+# On the TIA's extraction a few samples in twenty stopped with a collapsed time step, each
+# with one setting only: with trapezoidal integration one inside a code step, with Gear two
+# at the first step after a pause, and with trapezoidal and reltol=1e-4 another after a
+# pause. Every such sample ran through with the next setting, to the same residual within
+# 0.0001 uA, so a run that stops is run again with the next.
+INTEGRATION = ("method=trap", "method=gear", "method=trap reltol=1e-4")
+
 
 def offset_deck(bench, start):
     """benches/offset.sp with the bias loads and the start lines START in its run folder."""
@@ -33,9 +40,20 @@ def main():
     found = bench.operating_point("offset_held", held, folder="offset")
     if not found:
         raise ngspice.SimulationError(f"offset: the held start gave no operating point; see {bench.dir / 'offset'}")
-    text = bench.run("offset", offset_deck(bench, ngspice.nodesets(found)), seed=False, paused=True)
-    if "Transient op started" in text:
-        raise ngspice.SimulationError("offset: the operating point needed ngspice's transient fallback")
+    for options in INTEGRATION:
+        start = ngspice.nodesets(found) + f".option {options}\n"
+        try:
+            text = bench.run("offset", offset_deck(bench, start), seed=False, paused=True)
+        except ngspice.SimulationError as error:
+            if "transient stopped" not in str(error):
+                raise
+            bench_steps.log(f"offset: the trim run with {options} stopped ({error}); next setting")
+            continue
+        if "Transient op started" in text:
+            raise ngspice.SimulationError("offset: the operating point needed ngspice's transient fallback")
+        break
+    else:
+        raise ngspice.SimulationError(f"offset: the trim run stopped with every setting; see {bench.dir / 'offset'}")
 
     values = ngspice.values(text)
     for key in FIGURES:
