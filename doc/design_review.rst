@@ -116,7 +116,7 @@ The netlists of the first landing were read as a designer would read them, and i
 Review at commit d7b467f
 ------------------------
 
-The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 is mended on the schematic, and its row waits for the drawn TIA. R15 is mended in the RTL, and the flow that signs it off is not built yet.
+The netlists, levels, benches and logic at commit d7b467f were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R9 to R15 are the faults found there. R13 is mended on the schematic, and holds on the drawn TIA's extraction too (7.12 GHz at slow_hot in the CI run of commit 1cc7939). R15 is mended in the RTL, and the flow that signs it off is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -162,5 +162,31 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
      - high
      - The sequencer's loops_run level (TRIM, WAIT_LIGHT, LOCK and DATA, after the final code has settled) enables every loop register, so in BAND, RESET and FAIL, where the ring may reach ring_top, only the word capture, the synchronisers, int_code's load and the quiet flag work. The integral accumulator keeps its shifted totals and their signs in flops, the codes beside int_code and the PRBS counts' high bytes plus one are kept ready, cdc_bus decides a cycle ahead, and the sequencer registers the count's comparison and then the search's outcome. doc/logic.rst gives the clock and rate table and the latencies.
      - ``make timing`` (Yosys onto the slow library, OpenSTA at the slow and fast libraries, ideal clocks, 5% derate) on commit b9d0382: no negative slack at either library, worst setup 99 ps on clk_word at ring_top and 156 ps at 2.5 GHz / 8, at the slow library; on the RTL of commit 85b6cfa the same script, with no register held in BAND, gives -1.20 ns on clk_word at ring_top and -1.41 ns on clk_ref (a run outside the tests). The logic bench passes 15 of 15 cases at commit b9d0382, and with the vote-swap fault planted on a copy it fails 9 of them. The flow of release 1.0 is not built, so its rows stay in signoff/pending.
+
+
+Review at commit 2aaa469
+------------------------
+
+The netlists, the layout script of the drawn TIA, the benches and the logic at commit 2aaa469 were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R16 to R20 are the faults found there. R16 and R17 are mended below. R18 (the first rank's capture window and the divider at slow_hot), R19 (the front end at 1 mApp) and R20 (the thresholds of loss-of-signal detection) are not mended yet; the LOS rows and the overload bench stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The front end's start was marginal. The offset bench's operating point converged only through ngspice's transient fallback on the schematic, and on the TIA's extraction its 5 us transient start failed in 8 of 20 mismatch samples at typ. tia_ac at slow_hot converged only with the junction gmin raised to 1e-10 S, and with the planted feedback fault from none of its starts.
+     - high
+     - The cause is ngspice's first guess, not a second state of the circuit: every operating point opens with each HBT at Vbe = Vcrit (about 23 mA at 105 C) and its thermal node at ambient, and nodesets reach only the nets (Design failures, tia_ac and noise at slow_hot from ngspice's first guess). The AC decks' second start marks every HBT ``off``, so it opens at zero bias and takes its junction voltages from the held nets; the junction-gmin and shunt starts are gone, and the op bench takes the same starts. Each offset sample builds its own start: the bias core, then the DAC reference on it, then the deck's first point with the core held, whose nets seed the trim run as nodesets, so its operating point is solved free and the DAC reference starts settled. A trim run that stops with a collapsed time step is run again with another integration setting (Design failures, offset bench start on the drawn TIA).
+     - In the CI run of commit 1cc7939, on the extraction, tia_ac and noise converge at all five corners, from the off start at slow_hot and the held start elsewhere, with no transient fallback. In the same run the planted feedback fault, now drawn, gives 56.9 dBohm at slow_hot and 57.1 dBohm at slow_cold and is caught; on the first layout's extraction tia_ac and noise with the fault converged at all five corners, 55.6 to 57.1 dBohm (front_ac of commit 0c38fe9, outside CI). The offset bench gives its figures in 20 of 20 samples on the extraction, worst residual 1.47 uA (signoff sim at typ, commit a3b7614, sample 14 through the Gear setting), and in 20 of 20 on the schematic (1.30 uA, commit ae7ab58). The op bench converges at all five corners (commit 6632b78). The bias core's own run and the DAC step run, which only seed these starts, still reach their operating point through ngspice's transient fallback at some corners.
+   * - R17
+     - In the drawn TIA the follower sat about 20 um from Rf and Cf, so fbp extracted 9.6 fF and fbn 9.8 fF against the 3 fF that the schematic had assumed, while 5 fF more on fbp had given 1.5 to 3.5 dB of peaking near 21 GHz.
+     - medium
+     - Each half is folded around its feedback tap: the cascode, inner-feedback HBT and input HBT in one row, the follower under the cascode with Cls over it, and the level shift, Rf, Cf and the sink on the inner-feedback HBT's base column. Cls is turned over so that its top plate, not its bottom plate, sits on the tap. The block shrank from 11,385 to 7,489 um2.
+     - ``make net-caps`` on the layout of commit 86e4036: fbp 4.89 fF and fbn 4.91 fF, INP 4.46, x1p 5.22, n1p 2.52 and OUTP 3.73 fF. In the CI run of commit 1cc7939 the peaking on the extraction is 0.09 to 0.19 dB at the five corners, and the bandwidth 7.12 GHz at slow_hot, where the more damped loop gives 0.30 GHz less than the first layout.
 
 Of the review's lesser points, the model's latch-input eye at 50 uApp is the limiters' saturated swing and says little about the TIA. The model and lane benches now also give the eye at the TIA's output pair (The lane model, The TIA output). Its first comparison showed that the model's pulse carried the front-end deck's settling (Design failures, front-end pulse against one dark level). With the pulse taken against a dark run, the model gives 51.5 mV against the transistor lane's 51.7 mV at typ, 0.44% apart (lane bench, typ, schematic, commit edbec8e).

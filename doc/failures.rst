@@ -508,7 +508,7 @@ Offset bench code steps
    With 1 ns edges, samples 2 and 13 of the 20-sample run at typ still stopped within a nanosecond of a 16-code step, with the time step collapsing at the bias block's output IB3 and its core HBT ``xq1``. The edges now have a 10 ns time constant (10 pF behind each driver's 1 kohm), well inside the 200 ns that every code change settles. With all nine capacitors to ground, samples 1 and 8 then stopped in the 5 us transient start, again at ``xq1``, about 8 ns in while d5 was still charging towards VDD. Each capacitor now returns to the rail of its bit at code 32, so the start sees code 32 at once, and all 20 samples run through.
 
 Offset bench start on the drawn TIA
-   On the TIA's extraction the bench's 5 us transient operating point failed in 8 of its 20 mismatch samples at typ, and on the schematic it converged only through ngspice's transient fallback. Each sample now builds its own start, as the lane's front-end runs do. The bias core runs alone, then the DAC reference on it (the DAC step deck), then the offset deck's first point with the core held by .ic and the reference's nets as nodesets. Every net of that point is then a nodeset of the trim run, whose operating point is solved free, so the DAC reference starts settled and the 5 us start is gone. With Gear integration two samples (12 and 16) then stopped at the first step after a pause that had altered only the measurement current, with the time step collapsing at the bias core's ``xq1``. The core's nodes were flat to 0.1 nV up to that point. With trapezoidal integration both samples ran through, and all 20 do on the extraction and on the schematic, at about 30 CPU-s for the trim run against 150 before (``signoff sim`` at typ, commit ae7ab58). We did not find why Gear fails there.
+   On the TIA's extraction the bench's 5 us transient operating point failed in 8 of its 20 mismatch samples at typ, and on the schematic it converged only through ngspice's transient fallback. Each sample now builds its own start, as the lane's front-end runs do. The bias core runs alone, then the DAC reference on it (the DAC step deck), then the offset deck's first point with the core held by .ic and the reference's nets as nodesets. Every net of that point is then a nodeset of the trim run, whose operating point is solved free, so the DAC reference starts settled and the 5 us start is gone. With Gear integration two samples (12 and 16) then stopped at the first step after a pause that had altered only the measurement current, with the time step collapsing at the bias core's ``xq1``. The core's nodes were flat to 0.1 nV up to that point. With trapezoidal integration both samples ran through, and all 20 did on the first layout's extraction and on the schematic, at about 30 CPU-s for the trim run against 150 before (``signoff sim`` at typ, commit ae7ab58). On the folded layout sample 14 then stopped 8 ns into a code step, at the DAC's supply branch (CI run of commit 1cc7939), and ran through with Gear, with a 0.2 ns largest step and with reltol=1e-4, to the same residual within 0.0001 uA. With reltol=1e-4 for all, sample 7 stopped after a pause instead. No single setting ran every sample, and we did not find why, so a trim run that stops is now run again with the next of trapezoidal, Gear, and trapezoidal with reltol=1e-4.
 
 Dark trim overstressing the TIA input
    The dark trim first searched all nine bits, so its first trial, code 256, sank 384 uA from the TIA input with no light to balance it. The input HBT (xq1p) reached a Vce of 2.14 V in every mismatch sample of the offset bench, over the model's 1.6 V. The trim now searches the low six bits only, codes 0 to 63, which reach 48 uA either way of code 32 as the plan's trim range asks, and a result of 0 or 63 is a failed trim. In the next 20-sample run at typ no sample printed a safe-operating-area warning during the trim.

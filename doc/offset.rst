@@ -19,41 +19,41 @@ figure          meaning
 ``step_ua``     the threshold's step from the trimmed code to the one above
 =============== ==============================================================
 
-The whole search is one transient that pauses at each code change (``stop`` and ``resume`` in the control block), because an operating point from scratch fails at the large trial codes. Each sample builds its own start in its own runs (``scripts/offset.py``). The bias core runs alone, then the DAC step deck on it, whose reference nets are kept. The offset deck's first point is then solved with the core held by ``.ic`` and the reference's nets as nodesets, and every net of that point becomes a nodeset of the trim run. The trim run's operating point is therefore solved free, and the DAC reference, which charges about 100 pF of unit gates through 82 kohm, starts settled. The bench prints the unit gate voltage at the first trial and how far it has moved by the last point. HBT self-heating is turned off in the deck (``alterparam npn13g2 selft=0``), because with it on the operating point ends in NaN in the bias core and large code steps stop the transient. The code edges have a 10 ns time constant (10 pF behind each driver's 1 kohm), and every code change is followed by 200 ns of settling, twenty time constants. Each edge capacitor returns to the rail of its bit at code 32, so the transient start sees code 32 from its first step. Together with trapezoidal integration, 1 Gohm from every node to ground and a largest step of 0.5 ns, this keeps the transient going after the large code steps. At the typical corner without mismatch, self-heating moves the threshold at code 32 by about 0.2 uA (a settled hot transient against the cold operating point), and the shunts move the residual by 0.02 uA.
+The whole search is one transient that pauses at each code change (``stop`` and ``resume`` in the control block), because an operating point from scratch fails at the large trial codes. Each sample builds its own start in its own runs (``scripts/offset.py``). The bias core runs alone, then the DAC step deck on it, whose reference nets are kept. The offset deck's first point is then solved with the core held by ``.ic`` and the reference's nets as nodesets, and every net of that point becomes a nodeset of the trim run. The trim run's operating point is therefore solved free, and the DAC reference, which charges about 100 pF of unit gates through 82 kohm, starts settled. The bench prints the unit gate voltage at the first trial and how far it has moved by the last point. HBT self-heating is turned off in the deck (``alterparam npn13g2 selft=0``), because with it on the operating point ends in NaN in the bias core and large code steps stop the transient. The code edges have a 10 ns time constant (10 pF behind each driver's 1 kohm), and every code change is followed by 200 ns of settling, twenty time constants. Each edge capacitor returns to the rail of its bit at code 32, so the transient start sees code 32 from its first step. Together with 1 Gohm from every node to ground and a largest step of 0.5 ns, this keeps the transient going after the large code steps. A few samples in twenty still stop with a collapsed time step, each under one integration setting only, so a run that stops is run again with the next of trapezoidal integration, Gear, and trapezoidal with reltol=1e-4 (Design failures, offset bench start on the drawn TIA). At the typical corner without mismatch, self-heating moves the threshold at code 32 by about 0.2 uA (a settled hot transient against the cold operating point), and the shunts move the residual by 0.02 uA.
 
 With the search over codes 0 to 63 the DAC sinks at most 94.5 uA from the TIA input, and the run below printed no Vce warning in any sample.
 
 Results
 -------
 
-The table comes from the offset bench at the typical corner on the schematic, 20 mismatch samples with signoff's seeds 1 to 20 and 10 ns code edges, run through ``signoff sim`` two samples at a time (27 minutes on two cores, about 150 s of CPU time a sample). Every sample ran through and trimmed. The earlier run with 1 ns edges lost samples 2 and 13 to a stopped transient after a 16-code step, and with the slower edges the other 18 samples' entries below changed by at most 0.001 uA and 0.01 mV.
+The table comes from the offset bench at the typical corner on the drawn TIA's extraction, with the other blocks as schematics, 20 mismatch samples with signoff's seeds 1 to 20, run through ``signoff sim`` three samples at a time (commit a3b7614, about 45 CPU-s a sample). Every sample ran through and trimmed. Sample 14 stopped with trapezoidal integration 8 ns into a code step and ran through with Gear; the other 19 ran with trapezoidal integration.
 
 ====== ============== ========= ========= ============ ================
 sample untrimmed uA   code      step uA   residual uA  unit gate drift
 ====== ============== ========= ========= ============ ================
-1      20.37          45        1.536     0.319        -0.82 mV
-2      3.68           34        1.495     0.721        -0.15 mV
-3      1.89           30        1.461     0.987        0.16 mV
-4      2.22           33        1.519     0.665        -0.10 mV
-5      13.01          40        1.537     0.904        -0.54 mV
-6      11.48          24        1.561     0.853        0.51 mV
-7      8.21           37        1.423     0.938        -0.33 mV
-8      9.37           26        1.589     0.010        0.39 mV
-9      9.85           38        1.485     0.954        -0.39 mV
-10     35.95          9         1.611     1.720        1.51 mV
-11     10.68          39        1.438     0.428        -0.44 mV
-12     9.27           37        1.538     1.470        -0.33 mV
-13     0.98           32        1.564     0.975        -0.04 mV
-14     11.80          40        1.494     0.126        -0.53 mV
-15     13.22          40        1.461     1.435        -0.54 mV
-16     11.77          24        1.655     1.317        0.53 mV
-17     8.11           26        1.425     0.523        0.40 mV
-18     9.33           38        1.544     0.025        -0.39 mV
-19     5.66           35        1.554     0.892        -0.21 mV
-20     5.04           28        1.558     1.196        0.27 mV
+1      2.40           33        1.472     0.918        -0.14 mV
+2      11.57          24        1.501     0.455        0.47 mV
+3      39.88          6         1.514     0.777        1.67 mV
+4      5.08           35        1.535     0.408        -0.25 mV
+5      6.60           27        1.497     0.813        0.30 mV
+6      5.08           35        1.597     0.309        -0.25 mV
+7      24.68          15        1.489     1.059        1.10 mV
+8      2.48           33        1.388     1.127        -0.14 mV
+9      2.71           30        1.436     0.131        0.12 mV
+10     10.30          38        1.500     1.312        -0.44 mV
+11     7.61           36        1.558     1.468        -0.32 mV
+12     15.35          22        1.542     0.162        0.62 mV
+13     5.26           35        1.569     0.511        -0.25 mV
+14     14.05          41        1.543     0.356        -0.62 mV
+15     22.79          46        1.543     1.229        -0.93 mV
+16     8.26           37        1.564     0.559        -0.38 mV
+17     18.44          44        1.517     0.106        -0.81 mV
+18     24.08          47        1.507     0.822        -0.98 mV
+19     7.01           36        1.547     0.865        -0.32 mV
+20     8.82           26        1.588     0.701        0.36 mV
 ====== ============== ========= ========= ============ ================
 
-The worst residual is 1.72 uA (sample 10, code 9, where the step at the trimmed code is 1.61 uA), against the specification's 2 uA. The untrimmed threshold reaches 35.9 uA, and its rms over the 20 samples is 12.5 uA, well above the 3 uA sigma of the plan. The trimmed codes range from 9 to 45, and the steps at those codes from 1.42 to 1.66 uA. No sample printed a Vce warning.
+The worst residual is 1.47 uA (sample 11, code 36, where the step at the trimmed code is 1.56 uA), against the specification's 2 uA. The untrimmed threshold reaches 39.9 uA, and its rms over the 20 samples is 15.3 uA, well above the 3 uA sigma of the plan. The trimmed codes range from 6 to 47, and the steps at those codes from 1.39 to 1.60 uA. The same bench on the schematic (commit ae7ab58, 20 of 20 samples) gave a worst residual of 1.30 uA. The mismatch draws follow the order of the devices in the netlist, so the samples of the extraction and of the schematic are different draws, and the two tables cannot be compared sample by sample.
 
 The unit gate drift is the change of the DAC's unit gate voltage from the first trial to the last point, 400 ns after the code returns from the trimmed code to 32. It is about 0.06 mV for each code that the step back adds, with the sign of the step, so it follows the code step and not the start. The points at the trimmed code follow a step of at most one code, and their drift was not printed.
 
