@@ -42,7 +42,7 @@ Drawn TIA via notch (DRC M3.b, M4.b)
    The vcas route turned 0.9 um short of the 20 um capacitor's top-plate via, so two 0.61 um via pads stood 0.2 um apart with a 0.5 um wire between them, which leaves a notch under 0.21 um on Metal3 and Metal4. The capacitor moved 0.9 um out.
 
 tia_ac at slow_hot without the wire loads
-   Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's inner collector and thermal node and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. We tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with a 1 Gohm shunt, and a transient operating point of 2 us from the held start or from zero, with and without a supply ramp. All failed. The held start converges with the junction gmin raised from 1e-12 to 1e-10 S, which is 0.1 nA at 1 V. It is now the second start of the AC decks, after the held start. At slow_cold it gives 9.65507 GHz against 9.65503 GHz with the default gmin, and the same transimpedance to five digits.
+   Once the wire-load capacitors left the TIA schematic, tia_ac at slow_hot failed its operating point from all four starts, on the schematic and on the drawn TIA's extraction alike. Each run warned of a singular matrix at the output follower's inner collector and thermal node and ended with NaN in the bias core. The capacitors carry no DC current, so only the matrix's structure had changed. We tried the held start's nodesets with ``noopiter``, with ``noopiter gminsteps=0``, with ``itl1=1000 gminsteps=20 srcsteps=20``, with a 1 Gohm shunt, and a transient operating point of 2 us from the held start or from zero, with and without a supply ramp. All failed. The held start converges with the junction gmin raised from 1e-12 to 1e-10 S, which is 0.1 nA at 1 V. It became the second start of the AC decks, after the held start, and has since been replaced (next note). At slow_cold it gives 9.65507 GHz against 9.65503 GHz with the default gmin, and the same transimpedance to five digits.
 
 tia_ac and noise at slow_hot from ngspice's first guess
    The junction start above left 1e-10 S of gmin in the solution, and with the planted feedback fault no start converged at slow_hot. The cause is ngspice's first guess, not a second state of the circuit. Every operating point opens with each HBT at Vbe = Vcrit, about 23 mA at 105 C whatever its size, and with its thermal node at ambient. Nodesets hold only the nets, so the error of that guess is left to the HBTs' inner nodes, where Newton does not settle at 105 C with the typical or slow HBT parameters. From the held start at slow_hot it stayed in its nodeset phase, every net at its nodeset, for 45 iterations and then met the singular matrix at the output follower's inner collector. Scaling every nodeset by 0.9999 gave NaN within two iterations instead, so the first step sits on a knife edge, and capacitors alone (wire loads or the extraction) could tip it by changing the pivot order. One npn13G2 in a deck of its own shows the same. Diode-connected at 20 uA with a nodeset on its node, it fails at 100 C and above without self-heating and at 60 C with it, and converges without the nodeset. Every start that converged at slow_hot found the same operating point, OUTP within 5 uV.

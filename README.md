@@ -110,7 +110,7 @@ The layout is clean in the kit's KLayout DRC deck and matches the schematic in L
 | TIA transimpedance at 100 MHz | 61.3 dBohm (slow_hot), 61.5 (slow_cold), 60.7 (typ), 60.1 (fast_cold), 59.9 (fast_hot) | same |
 | input-referred noise to 7.5 GHz | 1.26 uA (slow_hot), 0.95 (slow_cold), 1.01 (typ), 0.82 (fast_cold), 1.10 (fast_hot) | noise, extracted, same run |
 
-The first drawn TIA put the follower about 20 um from Rf and Cf, and its tap extracted 9.6 fF. The folded one has 4.89 fF there, under the 5 fF that keeps the peak near 21 GHz away (Design failures, TIA bandwidth at slow_hot). With less capacitance on the tap the loop is more damped, so the bandwidth at slow_hot fell from 7.42 GHz on the first layout to 7.12 GHz, and the peaking is at most 0.19 dB at every corner.
+The first drawn TIA put the follower about 20 um from Rf and Cf, and its tap extracted 9.6 fF. The folded one has 4.89 fF there. On the schematic, 5 fF more than the 3 fF wire load on the tap had raised a peak near 21 GHz (Design failures, TIA bandwidth at slow_hot). With less capacitance on the tap the loop is more damped, so the bandwidth at slow_hot fell from 7.42 GHz on the first layout to 7.12 GHz, and the peaking is at most 0.19 dB at every corner.
 
 The drawn TIA's configuration, `signoff/tia.toml`, holds one row, the bandwidth of the drawn TIA. Its bench also holds pad_esd, dcr_dac, lim_input and bias, which are not drawn, so signoff counts the figure as the schematic's although the TIA in it is the extraction. The row stays in `signoff/pending` with a `tool:` reason, and tia_ac's own `tia_extracted = 1` line, read from the netlist it simulated, stands in. Its planted fault drops the via stack from the input HBTs' base contact to the input wire, and LVS finds INP and INN without their base. The lane's planted feedback fault is drawn as well as netlisted (the signal half's Rf 0.6 um long), since a schematic that no longer matches the layout cannot be extracted. On a copy it takes the transimpedance to 56.9 dBohm at slow_hot and 57.1 dBohm at slow_cold on the extraction, under the 58 dBohm row, so signoff counts it as caught (faults check of the CI run of commit 1cc7939).
 
