@@ -20,10 +20,10 @@ FIGURES = ("untrimmed_ua", "residual_ua", "trim_code", "step_ua")
 INTEGRATION = ("method=trap", "method=gear", "method=trap reltol=1e-4")
 
 
-def offset_deck(bench, start):
-    """benches/offset.sp with the bias loads and the start lines START in its run folder."""
+def offset_deck(bench, start, folder="offset"):
+    """benches/offset.sp with the bias loads and the start lines START in the run folder FOLDER."""
     parts = {"bias_loads.spice": bench_steps.bias_loads(used=(0, 1, 2, 3)), "offset_start.spice": start}
-    return bench.deck("offset", bench.block("offset", "offset", parts), ["lane/rx_front.spice"])
+    return bench.deck("offset", bench.block("offset", folder, parts), ["lane/rx_front.spice"])
 
 
 def main():
@@ -40,10 +40,12 @@ def main():
     found = bench.operating_point("offset_held", held, folder="offset")
     if not found:
         raise ngspice.SimulationError(f"offset: the held start gave no operating point; see {bench.dir / 'offset'}")
-    for options in INTEGRATION:
+    # each setting runs in a folder of its own, so a stopped run keeps its log
+    for count, options in enumerate(INTEGRATION):
         start = ngspice.nodesets(found) + f".option {options}\n"
+        name = "offset" if count == 0 else f"offset_{count}"
         try:
-            text = bench.run("offset", offset_deck(bench, start), seed=False, paused=True)
+            text = bench.run(name, offset_deck(bench, start, name), seed=False, paused=True)
         except ngspice.SimulationError as error:
             if "transient stopped" not in str(error):
                 raise
