@@ -46,7 +46,7 @@ def received_bits(wave, vdd):
         best = None
         for offset in (-1, 0, 1, 2):
             agree = sum(values[i] == sampled[last - (7 - i) - offset]
-                        for last, values in words for i in range(8) if 0 <= last - (7 - i) - offset)
+                        for last, values in words for i in range(8) if 0 <= last - (7 - i) - offset < sampled.size)
             if best is None or agree > best[0]:
                 best = (agree, offset)
         offset = best[1]
@@ -54,7 +54,7 @@ def received_bits(wave, vdd):
         for last, values in words:
             for i in range(8):
                 index = last - (7 - i) - offset
-                if index < 0:
+                if not 0 <= index < capture.size:
                     continue
                 source = latch_edges[latch_edges <= capture[index] - lag]
                 if len(source):

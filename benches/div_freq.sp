@@ -1,5 +1,8 @@
 clk_div output frequencies, word clock alignment and highest dividing ring frequency
 .option warn=1
+* A 100 Mohm shunt on every node: without it the TSPC flops' dynamic nodes took the
+* operating point at slow_cold past every fallback. It draws at most 12 nA a node.
+.option rshunt=1e8
 .include lane/clk_div.spice
 
 .param fring = 2.5e9
@@ -27,12 +30,16 @@ ccko cko 0 20f    $ logic clock tree
 
 .control
 * Each frequency runs 88 ring periods and checks the last 64. The output
-* counts are checked against the input's, and the phase-1 word clock must
-* lead clk_word by 1.5 ring periods on every word, because a retiming that
-* slips a period keeps the count but moves the phase-1 word banks.
+* counts are checked against the input's, and the phase-1 word clock CKW2
+* must rise half a ring period after clk_word (within a quarter period) on
+* every word, because a retiming that slips a period keeps the count but
+* moves the phase-1 word banks.
+* The frequency list comes from scripts/div_freq.py: 50 MHz steps from 2.5 GHz
+* to the corner's ring_top, where the band search runs the ring.
 let fmax = 0
 let first = 1
-foreach fset 2.5e9 2.7e9 3.0e9 3.4e9 3.8e9 4.2e9 4.6e9 5.0e9
+let tested = 0
+foreach fset FREQUENCIES
   let f = $fset
   alterparam fring = $fset
   reset
@@ -51,27 +58,26 @@ foreach fset 2.5e9 2.7e9 3.0e9 3.4e9 3.8e9 4.2e9 4.6e9 5.0e9
   let w2_rises = (n-1)*mean(((w2hi[1,n-1] - w2hi[0,n-2]) gt 0.5)*late)
   let o_rises = (n-1)*mean(((ohi[1,n-1] - ohi[0,n-2]) gt 0.5)*late)
 
-  * lead of the phase-1 word clock on each of the first seven words in the window
-  let lead_min = 100
-  let lead_max = -100
+  * lag of the phase-1 word clock on each of the first seven words in the window
+  let lag_min = 100
+  let lag_max = -100
   let word = 1
   while word < 8
     let tw = 0
     let tw2 = 0
     meas tran tw when v(ckw)=$&half rise=$&word td=$&t0 > /dev/null
-    let tfrom = tw - 8/f
-    meas tran tw2 when v(ckw2)=$&half rise=1 td=$&tfrom > /dev/null
-    let lead = (tw - tw2)*f
-    if lead < lead_min
-      let lead_min = lead
+    meas tran tw2 when v(ckw2)=$&half rise=1 td=$&tw > /dev/null
+    let lag = (tw2 - tw)*f
+    if lag < lag_min
+      let lag_min = lag
     end
-    if lead > lead_max
-      let lead_max = lead
+    if lag > lag_max
+      let lag_max = lag
     end
     let word = word + 1
   end
   let good = (abs(8*w_rises - ck_rises) lt 6)*(abs(8*w2_rises - ck_rises) lt 6)*(abs(16*o_rises - ck_rises) lt 12)
-  let good = good*(abs(lead_min - 1.5) lt 0.4)*(abs(lead_max - 1.5) lt 0.4)
+  let good = good*(abs(lag_min - 0.5) lt 0.25)*(abs(lag_max - 0.5) lt 0.25)
   if first > 0.5
     * output frequencies from the first and last rising edges in the window
     let wedge = time[1,n-1]*((whi[1,n-1] - whi[0,n-2]) gt 0.5)*late
@@ -84,15 +90,16 @@ foreach fset 2.5e9 2.7e9 3.0e9 3.4e9 3.8e9 4.2e9 4.6e9 5.0e9
     set m_out = "$&out_mhz"
     set m_idd = "$&idd_ua"
     set m_good0 = "$&good"
-    set m_lead0 = "$&lead_min"
+    set m_lag0 = "$&lag_min"
   end
   set m_good = "$&good"
-  set m_lead_min = "$&lead_min"
-  set m_lead_max = "$&lead_max"
-  echo "f $fset: good $m_good, word clock lead $m_lead_min to $m_lead_max ring periods"
+  set m_lag_min = "$&lag_min"
+  set m_lag_max = "$&lag_max"
+  echo "f $fset: good $m_good, CKW2 after clk_word by $m_lag_min to $m_lag_max ring periods"
   setplot const
   destroy all
   let first = 0
+  let tested = f
   if $m_good > 0.5
     let fmax = f
   else
@@ -100,11 +107,13 @@ foreach fset 2.5e9 2.7e9 3.0e9 3.4e9 3.8e9 4.2e9 4.6e9 5.0e9
   end
 end
 let fmax_ghz = fmax/1e9
+let tested_ghz = tested/1e9
 echo "word_mhz = $m_word"
 echo "out_mhz = $m_out"
 echo "idd_ua = $m_idd"
 echo "divides_at_2g5 = $m_good0"
-echo "w2_lead_periods = $m_lead0"
+echo "w2_lag_periods = $m_lag0"
 echo "fmax_ghz = $&fmax_ghz"
+echo "last_tested_ghz = $&tested_ghz"
 .endc
 .end

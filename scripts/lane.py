@@ -393,12 +393,44 @@ LANE_LEAD = (1, 1, 0, 0) * 8
 
 def flop_timing(bench):
     """tspc_dff's setup, hold and clock to Q in seconds, first rank and word bank, from its own deck at this corner."""
+    return flop_figures(ngspice.values(bench.run("tspc_char", flop_deck(bench))))
+
+
+def flop_deck(bench):
     deck = (ROOT / "benches" / "tspc_char.sp").read_text()
     title, rest = deck.split("\n", 1)
     text = f"{title}\n{bench.head}" + rest.replace(".include benches/", f".include {ROOT}/benches/")
     # seven search steps resolve 2 ps of a 250 ps window
-    text = text.replace(".csparam searches = 10", ".csparam searches = 7")
-    found = ngspice.values(bench.run("tspc_char", text))
+    return text.replace(".csparam searches = 10", ".csparam searches = 7")
+
+
+def flop_mismatch(bench):
+    """tspc_char's printed figures for one mismatch sample, with a shunt start after a failed one.
+
+    With mismatch at slow_cold the seed operating point of half the samples
+    failed every fallback, as the demultiplexer's start piece does there,
+    and a 1 Tohm shunt on every node solves it. In those runs the bank's
+    clock to Q found no edge, so it is printed as found and only the first
+    rank's and the bank's setup and hold must be there.
+    """
+    text = flop_deck(bench)
+    failures = []
+    for name, options in (("tspc_char", ""), ("tspc_char_shunt", "rshunt=1e12")):
+        try:
+            found = ngspice.values(bench.run(name, text, seed_options=options))
+        except ngspice.SimulationError as error:
+            failures.append(f"{name}: {error}")
+            continue
+        needed = [f"{key}_ps" for key in ("setup", "hold", "bank_setup", "bank_hold")]
+        if all(key in found and -1e3 < found[key] < 1e3 for key in needed):
+            figure("shunt_start", float(options != ""))
+            return found
+        failures.append(f"{name}: no setup or hold found")
+    raise ngspice.SimulationError("tspc_char failed in every start: " + "; ".join(failures))
+
+
+def flop_figures(found):
+    """The six apertures in seconds from tspc_char's printed figures."""
     timing = {}
     for name in ("setup", "hold", "clk_q", "bank_setup", "bank_hold", "bank_clk_q"):
         key = f"{name}_ps"
@@ -507,6 +539,12 @@ def energy_split(wave, supplies, start, stop):
 
 def main(mode):
     bench = Bench()
+    if mode == "tspc":
+        # the flop's apertures alone, as the lane measures them, for mismatch runs
+        for name, value in flop_mismatch(bench).items():
+            figure(name, value)
+        figure("cpu_s", sum(bench.cpu.values()))
+        return 0
     core = bias_core(bench)
     fe = front_end(bench, core, *dac_sims.dac_run(bench, core))
     figure("dac_code", fe["code"])
@@ -601,8 +639,8 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("lane", "model"):
-        print("usage: lane.py lane|model", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("lane", "model", "tspc"):
+        print("usage: lane.py lane|model|tspc", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1]))

@@ -11,7 +11,7 @@
 .model buffer_delay d_buffer(rise_delay=18p fall_delay=18p)
 .model inverter_delay d_inverter(rise_delay=10p fall_delay=10p)
 .model or_delay d_or(rise_delay=8p fall_delay=8p)
-.model nand_delay d_nand(rise_delay=8p fall_delay=8p)
+.model and_delay d_and(rise_delay=8p fall_delay=8p)
 .model tspc_flop d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0)
 .model tspc_transparent d_dlatch(data_delay=30p enable_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0)
 
@@ -229,13 +229,14 @@ Agate input output buffer_delay
 Aout [output] [Y] cmos_out
 .ends cmos_buf
 
-* Y = not((A1 or A2) and B)
-.subckt cmos_oai21 A1 A2 B Y VDD VSS
-Ain [A1 A2 B] [first second third] cmos_in
+* rising-edge flop on (A1 or A2) and B
+.subckt tspc_dff_ao21 A1 A2 B CK Q VDD VSS
+Ain [A1 A2 B CK] [first second third clock] cmos_in
 Aor [first second] either or_delay
-Anand [either third] output nand_delay
-Aout [output] [Y] cmos_out
-.ends cmos_oai21
+Aand [either third] data and_delay
+Aflop data clock NULL NULL stored NULL tspc_flop
+Aout [stored] [Q] cmos_out
+.ends tspc_dff_ao21
 
 * mirrored outputs, each falling off as its node nears VCC
 .subckt bias IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 VCC VDD VSS
