@@ -295,14 +295,14 @@ CORE_LOADED = re.compile(r"xlane\.(ib[489]|xbias\.h_[489]|ck\d[pn]|q\d[pn]|line\
 DETECTOR_LOAD = "rtieprop PROP VSS 12k"
 # The TSPC flops' dynamic nodes defeat Newton and gmin stepping in the last
 # piece, and source stepping alone solves them, so it goes first. At
-# slow_cold they leak too little even for that, and a 1 Tohm shunt on every
-# node is the fallback. At typ, where both converge, the shunt moved the
-# dynamic nodes by 32 mV and no logic level. With the capture clocks on phases 6
-# and 2 the piece at fast_cold and fast_hot starts with the other clock levels and
-# failed both. It converges with a 100 Mohm shunt, which moved only the flops'
-# dynamic nodes (by up to 60 mV at fast_cold) and sets no more than the start.
-PIECE_OPTIONS = {"start_demux": ("noopiter gminsteps=0", "noopiter gminsteps=0 rshunt=1e12",
-                                 "noopiter gminsteps=0 rshunt=1e8")}
+# slow_cold, fast_cold and fast_hot that fails too, and a 100 Mohm
+# shunt on every node is the fallback. It moved only the flops' dynamic
+# nodes (by up to 60 mV at fast_cold) and sets no more than the start.
+# A 1 Tohm shunt used to come before it, but with the divider's
+# tspc_dff_ao21 the first time step of that run at slow_cold never ended
+# (no step limit tripped in 80 CPU-minutes), so it comes last.
+PIECE_OPTIONS = {"start_demux": ("noopiter gminsteps=0", "noopiter gminsteps=0 rshunt=1e8",
+                                 "noopiter gminsteps=0 rshunt=1e12")}
 START_PIECES = (
     ("start_core", lambda name: not re.fullmatch(r"x(lat|pd|cv|cvc|dmx)\d+|xdiv", name, re.I), TIED, DETECTOR_LOAD),
     ("start_sampled", lambda name: SAMPLED_SIDE.fullmatch(name) is not None or name[0].lower() in "cr", TIED, ""),
