@@ -167,7 +167,7 @@ The netlists, levels, benches and logic at commit d7b467f were read as a designe
 Review at commit 2aaa469
 ------------------------
 
-The netlists, the layout script of the drawn TIA, the benches and the logic at commit 2aaa469 were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R16 to R20 are the faults found there. R16 and R17 are mended below. R18 (the first rank's capture window and the divider at slow_hot), R19 (the front end at 1 mApp) and R20 (the thresholds of loss-of-signal detection) are not mended yet; the LOS rows and the overload bench stand in ``signoff/pending``.
+The netlists, the layout script of the drawn TIA, the benches and the logic at commit 2aaa469 were read as a designer would read them, with a CI run of that commit and its waveforms. Rows R16 to R20 are the faults found there. R16 and R17 are mended below. Of R18, the divider's test at the ring's top is mended and the first rank's capture window is not; it stands in ``signoff/pending``. R19 (the front end at 1 mApp) and R20 (the thresholds of loss-of-signal detection) are not mended yet; the LOS rows and the overload bench stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -188,5 +188,10 @@ The netlists, the layout script of the drawn TIA, the benches and the logic at c
      - medium
      - Each half is folded around its feedback tap: the cascode, inner-feedback HBT and input HBT in one row, the follower under the cascode with Cls over it, and the level shift, Rf, Cf and the sink on the inner-feedback HBT's base column. Cls is turned over so that its top plate, not its bottom plate, sits on the tap. The block shrank from 11,385 to 7,489 um2.
      - ``make net-caps`` on the layout of commit 86e4036: fbp 4.89 fF and fbn 4.91 fF, INP 4.46, x1p 5.22, n1p 2.52 and OUTP 3.73 fF. In the CI run of commit 1cc7939 the peaking on the extraction is 0.09 to 0.19 dB at the five corners, and the bandwidth 7.12 GHz at slow_hot, where the more damped loop gives 0.30 GHz less than the first layout.
+   * - R18
+     - The first rank of the demultiplexers had 13 ps of hold at typ, 1 ps at slow_cold and 16 ps of setup at slow_hot (lane bench, CI run of commit 2aaa469, schematic), because a capture group's four lines change over 150 ps of the 400 ps ring period. div_freq divided at 2.7 GHz and not at 3.0 GHz at slow_hot, with nothing tested between, while the ring's top there is 2.82 GHz.
+     - high
+     - div_freq steps 50 MHz up to each corner's ring_top and checks CKW2's half-period place. The counter's correction is in xj2's input stage. The capture window is not mended. Three designs with each pair of lines on its own capture clock are recorded in Design failures (capture window with each pair of lines on its own clock); the best kept the first rank at 57 ps or more at every corner, but its divider's moves between phases had -79 ps of setup at slow_hot and the words had errors there.
+     - div_freq of commit fd01411 divides to the first 50 MHz step at or above the ring top at every corner, with CKW2 0.34 to 0.42 ring periods after clk_word, and past the top at slow_hot to 3.2 GHz (schematic, outside CI). The lane keeps its words error-free at every corner (lane bench, extracted TIA: slow_cold and slow_hot in signoff sim runs of commit 74e8066, the other corners in a CI run of commit fd01411 on a clean clone that a machine restart stopped before its verdict), but the first rank has 13 ps of hold at typ and 0.6 ps at slow_cold, the banks 46 ps of setup at fast_cold and 48 ps of hold at slow_hot, and the phase-2 retiming 34 ps of hold at fast_cold, all under 50 ps, so the window stands in ``signoff/pending``. tspc_char over ten mismatch samples at slow_cold spreads the first rank's setup by sigma 1.6 ps and its hold by 3.0 ps (commit fd01411, outside CI).
 
 Of the review's lesser points, the model's latch-input eye at 50 uApp is the limiters' saturated swing and says little about the TIA. The model and lane benches now also give the eye at the TIA's output pair (The lane model, The TIA output). Its first comparison showed that the model's pulse carried the front-end deck's settling (Design failures, front-end pulse against one dark level). With the pulse taken against a dark run, the model gives 51.5 mV against the transistor lane's 51.7 mV at typ, 0.44% apart (lane bench, typ, schematic, commit edbec8e).

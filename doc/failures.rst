@@ -223,6 +223,29 @@ Converter clock edges at the slow corners
 TSPC aperture measured on a sharp clock
    tspc_char drove the flop's clock pin straight from the converter stand-in, a 16 ps edge (20 to 80%, typ) into one flop, and gave 66 ps of setup, 40 ps of hold and 99 ps of clock-to-Q at typ. In the demultiplexer the clock pin sits on a cmos_buf output loaded by eight flop clocks and 15 fF of spine, whose edge is about 58 ps at typ (a waveform of the new deck), and the word bank's flop had no figure at all. The deck now copies the loads of one demux8 line (the clock driver and spine of both the line clock and the word clock, the first rank's data driver, its next shift stage and bank tap, and the 5 fF word pin on the bank flop) and searches both flops in the same runs. The stand-in still feeds each cmos_buf, and its edge is sharper than the real converter's 37 ps (conv_tran, typ), a difference the deck does not model. With seven search steps the first rank gives 76 ps of setup, 48 ps of hold and 119 ps of clock-to-Q at typ and 109, 66 and 165 ps at slow_cold, and the bank flop 79, 43 and 116 ps at typ (tspc_char of commit 427c6ac, schematic). The first rank's setup at slow_cold and slow_hot (109 and 110 ps) is over the 100 ps that the plan gives it on either side of its clock edge. This is not mended. The lane prints each flop's slack against these figures.
 
+Divider sweep between 2.7 and 3.0 GHz
+   div_freq first stepped from 2.7 to 3.0 GHz, and at slow_hot the counter divided at 2.7 GHz and not at 3.0, while the ring's top there is 2.82 GHz. The band search runs the ring at its top, so the divider was untested where it must count. The sweep now runs in 50 MHz steps from 2.5 GHz to the first step at or above each corner's ring_top (scripts/div_freq.py). With the counter's correction through a cmos_oai21 and an inverter, as at commit 189535c, it divides at every step to 2.85 GHz at slow_hot, and a run of the same deck from 2.9 GHz in 100 MHz steps divides to 3.1 GHz and not at 3.2 (div_freq of that commit's divider with the new deck, outside CI). The failure at 3.0 GHz was not seen again with the present deck, whose CKW2 check differs (next note). The correction now sits in xj2's input stage (tspc_dff_ao21), which takes the gate and the inverter out of the loop, and the same runs then divide to 3.2 GHz and not at 3.3 at slow_hot.
+
+CKW2's place in div_freq
+   div_freq asked CKW2 to lead clk_word by 1.5 ring periods, the place of an earlier retiming. Since the lock-up latch, CKW2 rises half a ring period after clk_word, and the deck found no good division even at 2.5 GHz on the divider of commit 189535c (CKW2 0.39 ring periods after clk_word at typ). The deck now asks for CKW2 0.5 ring periods after clk_word, within a quarter period, on every word. It finds 0.34 to 0.42 periods over the five corners at 2.5 GHz.
+
+Capture window with each pair of lines on its own clock
+   With lines 0 to 3 captured on phase 6 and lines 4 to 7 on phase 2, a group's four lines change over 150 ps of each 400 ps ring period, against a flop aperture (setup plus hold) of about 124 ps at typ and 172 ps at the slow corners. The first rank keeps 13 ps of hold at typ, 0.6 ps at slow_cold and 21 ps at slow_hot, where its setup is 23 ps (lane bench, extracted TIA: slow_cold and slow_hot in signoff sim runs of commit 74e8066, the other corners in a CI run of commit fd01411 on a clean clone that a machine restart stopped before its verdict). Capturing each pair of lines on its own clock, four phases after its later line (phases 5, 7, 1 and 3, two more cml2cmos), narrows a pair's change to 50 ps. The hard part is the word banks, each of which must take its pair's shift register on its own phase, and the divider's moves of the count from one phase to the next. With the TSPC flop, a clock to Q and a setup take 273 ps at slow_hot, so a flop on the phase 100 ps earlier (300 ps later) has 27 ps before any skew. Three designs were tried on the schematic and none is kept.
+
+   The first moved the count with a tspc_latch on the clock 200 ps after the launching one and a flop between. The latch's output came 156 to 272 ps after its opening edge at the slow corners, and the retiming flops had 14 ps down to -73 ps of setup at slow_hot and slow_cold (lane bench runs, never committed).
+
+   The second moved it with flops alone, the first of each hop on the inverted clock of the next phase (commit 5cbd759 on branch r18-pairs-wip). In its CI run on a clean clone the first rank kept at least 57 ps of hold at slow_cold and 46 ps of setup at slow_hot, against 0.6 ps of hold and 23 ps of setup with two groups. But the inverted clocks came 57 to 84 ps late at typ and more at the slow corners, so the hops' second flops had -79 ps of setup at slow_hot, and the words at the logic's pins had 6 bit errors in 127 bits there. The banks kept 45 ps of setup at fast_cold and 47 ps of hold at slow_hot, as with two groups.
+
+   The third gated each pair's bank clock from the capture clock 100 ps before the pair's, through a latch and an AND in the demux8, with a one-period enable from a flop on the gate clock's own phase (commit 18293e2 on branch r18-gate). In a deck of clk_div and eight demux8 behind converter stand-ins, it held its words in place at typ, fast_cold and fast_hot with 43 ps or more at every flop, but at slow_hot the counter missed a state because q3 drove five loads, the hops' late clock came 175 ps behind its local clock where the second flops allow about 75, so those flops had -46 ps of setup, and the bank edge sat 64 to 92 ps after the local clock plus 300 ps, where about 60 balances the bank at slow_hot. Each fix adds drivers to the capture-clock nets, whose load sets the first rank's place.
+
+   The moves need a delayed clock whose delay stays within about 25 to 75 ps at the slow corners, while every gate delay at hand grows by about 1.9 times from fast to slow. The lane keeps its two capture groups, and the first rank's window stays open in signoff/pending with its figures.
+
+tspc_char with mismatch at slow_cold
+   Over 10 mismatch samples at slow_cold the seed operating point of half the samples failed every fallback of gmin and source stepping. The mismatch run (``lane.py tspc``) takes a 1 Tohm shunt on every node for a sample whose first start fails. In those samples the bank's clock to Q finds no edge, so only the first rank's and the bank's setup and hold are required. Samples 1, 2, 6, 8 and 10 took the shunt. Over the ten samples the first rank's setup is 106.7 to 111.5 ps (sigma 1.6 ps) and its hold 60.9 to 70.3 ps (sigma 3.0 ps), against 109 and 66 ps without mismatch. The bank flop's hold is 58.4 to 65.9 ps (sigma 2.6 ps), and its setup 111.3 to 114.8 ps over the five samples without the shunt, the shunted ones reading 5 to 10 ps higher (tspc_char of commit fd01411, ``signoff sim`` with ten samples, schematic, outside CI). Three sigma of that spread is about 5 ps of the first rank's setup slack and 9 ps of its hold slack, beside the 0.6 ps of hold that it keeps at slow_cold. The lane's own tspc_char runs without mismatch and keeps its single start.
+
+Demultiplexers' start with tspc_dff_ao21 at slow_cold
+   With the divider's correction in tspc_dff_ao21, the lane's start hung at slow_cold in the demultiplexers' piece. Source stepping failed there, as before ("timestep too small" at the divider's buffer node xbuf5.yb), and the next try, with a 1 Tohm shunt on every node, reached its operating point and then never finished its 0.2 ps time step (80 CPU-minutes before it was stopped, lane bench of commit fd01411 run through ``signoff sim``). The same deck with the cmos_oai21 divider of commit 189535c finished that try in under a minute, and with a 100 Mohm shunt the tspc_dff_ao21 deck finished too. The 100 Mohm shunt, which the fast corners already took, now comes before the 1 Tohm one. It sets only the start of the lane's run.
+
 Bias
 ----
 

@@ -22,7 +22,7 @@ The lane is in SPICE, every block of its data path as transistors, and is simula
  bias (PTAT IB0..IB11, IB9 on a bandgap line) feeds every IB input
 ```
 
-The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels, bias assignments and the word interface's pin map and launch timing are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word half a ring period after it (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase and all eight banks hold the same eight ring periods; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `cmos_oai21`, `tspc_latch`).
+The leaf blocks are one subcircuit each in `cells/`. The levels above them (`rx_front`, `ring`, `demux8`, `clk_div`, `lane`) are in `lane/`. Block levels, bias assignments and the word interface's pin map and launch timing are in [doc/interfaces.rst](doc/interfaces.rst). Three departures from the plan: the demultiplexers capture on phases 5 and 1 instead of 6 and 2, because the clock path lags the data path by about 75 ps and lines 0 and 4 missed hold on the plan's phases; `clk_div` has a phase-1 input and a phase-1 copy of clk_word half a ring period after it (CK1, CKW2), so that each demultiplexer bank is clocked from its own group's phase and all eight banks hold the same eight ring periods; and the demultiplexer and divider use four small CMOS cells of their own (`cmos_inv`, `cmos_buf`, `tspc_dff_ao21`, `tspc_latch`).
 
 ## Results
 
@@ -51,8 +51,9 @@ Every figure names the bench and corner of its run and says whether it comes fro
 | DAC full scale above the pedestal | 713 uA (typ), 642 (slow_cold), 804 (fast_cold, fast_hot); 500 uA serves 1 mApp | dac_dc, schematic | slow_hot's sweep is void above code 127 |
 | proportional step and latency, one vote | 0.141% (3.54 MHz) in 53 ps (typ), 0.122% in 58 ps (fast_hot), 0.152% in 59 ps (slow_cold) | ring_prop, band 5, integral 775, schematic | |
 | tspc_dff setup, hold, clock to Q on the demultiplexer's loaded clock | first rank 76, 48, 119 ps and word bank 79, 43, 116 ps (typ); 109, 66, 165 and 113, 63, 162 ps (slow_cold); 110, 62, 163 and 114, 61, 159 ps (slow_hot); 54, 35, 88 and 55, 35, 85 ps (fast_cold); 54, 32, 88 and 58, 30, 85 ps (fast_hot) | tspc_char of commit 427c6ac with seven search steps as the lane runs it, schematic | the first rank's setup is over the plan's 100 ps at slow_cold and slow_hot; the lane's slack decides |
+| tspc_dff spread over 10 mismatch samples, slow_cold | first rank setup 106.7 to 111.5 ps (sigma 1.6), hold 60.9 to 70.3 ps (sigma 3.0); bank hold 58.4 to 65.9 ps (sigma 2.6), bank setup 111.3 to 114.8 ps in the five samples that started without a shunt | tspc_char of commit fd01411, `signoff sim` with ten samples, schematic, outside CI | three sigma takes about 5 ps of setup and 9 ps of hold from the first rank's slack |
 | cml2cmos at 2.5 GHz, clock converter into the lane's load | delay 244 ps, edges 29 and 28 ps, duty 49.5%, comparator swing 327 mV and 190 uA a half, 1.10 mA of VDD with its five clock drivers (typ); 318 ps, 50.0%, 323 mV, 167 uA (slow_hot); 293 ps, 50.4%, 329 mV, 153 uA (slow_cold); 187 ps, 48.9%, 341 mV, 216 uA (fast_cold); 206 ps, 48.9%, 325 mV, 231 uA (fast_hot) | conv_tran of commit 3d46c32 on the bias block's own IB9, ten converters and eight clock buffers as in the lane, schematic, 20 to 80% edges | duty 48.5 to 52.4% at the four crossings; the comparator current follows the rppd sheet (-19% to +22%), over the 10% that the design review asks |
-| clk_div highest dividing ring frequency | 5.0 GHz or more (fast_cold, the top of the sweep), 2.7 GHz (slow_hot, fails at 3.0) | div_freq, schematic, clock from cmos_buf drivers | the ring's top is 4.40 GHz at fast_cold and 2.82 GHz at slow_hot (model bench, commit fda0e50); at slow_hot the sweep's step leaves 2.7 to 2.82 GHz untested |
+| clk_div highest dividing ring frequency | to each corner's ring top: 3.50 GHz step (typ, top 3.49), 2.85 (slow_hot, 2.82), 2.95 (slow_cold, 2.92), 4.40 (fast_cold, 4.40; fast_hot, 4.26); past the top at slow_hot to 3.2 GHz, not 3.3 | div_freq of commit fd01411 in 50 MHz steps from 2.5 GHz, schematic, clock from cmos_buf drivers, outside CI; at fast_cold and fast_hot the sweep from 3.6 GHz ran as the same deck outside signoff after the bench's 30-minute limit; past the top in 100 MHz steps | ring tops from the model bench of the CI run of commit 189535c; the correction through a cmos_oai21 divided to 3.1 GHz and not 3.2 at slow_hot |
 | clk_div phase-1 retiming slack at 2.5 GHz | 207 ps setup, 58 ps hold (typ), 123 and 118 ps (slow_cold), 112 and 130 ps (slow_hot) | a copy of div_freq that saved the divider's waveforms, schematic, with the corner's tspc_char setup and hold | |
 | bias output IB0 | 100.2 uA (typ), 64.5 (slow_cold), 148.2 (fast_hot) | bias_op, schematic | PTAT by design |
 | bias output IB9, the converters' bandgap line | 975.9 uA (typ; 974.5 at -40 C and 977.1 at 105 C), 871.5 (slow_cold), 1102.4 (fast_hot) | bias_op on the bias block of commit 51046af, before the 1 kohm in the stack diode's collector (not rerun since), schematic | follows the rppd sheet, not the temperature |
